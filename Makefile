@@ -1,0 +1,58 @@
+PYTHON = .venv/bin/python
+BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
+SAIL = $(PYTHON) -m sail_sizer
+CELLS = ota1 ota2
+CORNERS = tt ss_hot ff_cold sf fs
+TABLES = $(foreach kind,nmos pmos,$(foreach corner,$(CORNERS),build/gmid/sg13_lv_$(kind)_$(corner).npz))
+SOURCES = $(wildcard sail_sizer/*.py)
+
+.PHONY: all views tables design netlists layouts check test signoff accept clean
+
+all: views check
+
+views: design netlists layouts
+
+# the project's own environment; python3.11 because hdl21 pins a pydantic without wheels for newer Pythons
+$(PYTHON): pyproject.toml
+	$(BASE_PYTHON) -m venv --clear .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+tables: $(TABLES)
+
+$(TABLES) &: $(PYTHON) sail_sizer/gmid.py sail_sizer/kit.py signoff/slice.limits.toml
+	$(SAIL) gmid
+
+design: build/design/ota.toml
+
+build/design/ota.toml build/design/ota_bias.spice &: $(TABLES) targets/ota.toml sail_sizer/ota.py sail_sizer/gmid.py
+	$(SAIL) size
+
+netlists: $(CELLS:%=build/netlists/%.spice)
+
+$(CELLS:%=build/netlists/%.spice) &: build/design/ota.toml sail_sizer/cells.py sail_sizer/spice.py
+	$(SAIL) netlists
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+$(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) &: build/design/ota.toml sail_sizer/cells.py sail_sizer/layout.py
+	$(SAIL) layouts
+
+check: views
+	$(SAIL) check
+
+test: $(PYTHON) tables
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	signoff run signoff/slice.toml
+
+# copies the views just built over the committed ones
+accept: views
+	cp build/design/ota.toml build/design/ota_bias.spice design/
+	cp $(CELLS:%=build/netlists/%.spice) netlists/
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+import re
+from pathlib import Path
+
+from . import kit, ota, spice
+
+BENCH = kit.ROOT / "benches" / "ota_ac.sp"
+FIGURES = ("vin_cm", "gain_db", "pm_deg", "ugf_mhz", "noise_uv", "current_ua")
+
+# the tool's promise: how far a prediction may lie from ngspice on the schematic
+LIMITS = {"gain_db": ("gain_db", 2.0, "dB"), "ugf_mhz": ("gbw_mhz", 0.10, "relative"),
+          "pm_deg": ("pm_deg", 5.0, "deg"), "current_ua": ("current_ua", 0.05, "relative")}
+
+
+class CheckError(Exception):
+    pass
+
+
+def deck(corner, cell_files, bias_file, bench=BENCH):
+    """The bench at one corner, with the kit's models and the given netlists in place of signoff's."""
+    text = Path(bench).read_text()
+    title, body = text.split("\n", 1)
+    if "$ROOT/build/design/ota_bias.spice" not in body or not re.search(r"(?m)^\.param vdd=", body):
+        raise CheckError(f"{bench} no longer includes the sizing's bias file or sets a default vdd")
+    body = body.replace("$ROOT/build/design/ota_bias.spice", str(Path(bias_file).resolve()))
+    body = re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={corner.vdd}", body)
+    head = [title, *corner.lib_lines(), f".temp {corner.temp}"]
+    head += [f".include {Path(path).resolve()}" for path in cell_files]
+    return "\n".join(head) + "\n" + body
+
+
+def values(log, cells):
+    """Each figure of each cell, in the order the bench prints them."""
+    found = {cell: {} for cell in cells}
+    for name in FIGURES:
+        printed = [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)]
+        if len(printed) != len(cells):
+            raise CheckError(f"the bench printed {name} {len(printed)} times for {len(cells)} cells")
+        for cell, value in zip(cells, printed):
+            found[cell][name] = value
+    return found
+
+
+def schematic(design_path, bias_file, netlists, folder, corners=None):
+    """Runs the bench on the schematics at every corner; returns rows of prediction against simulation."""
+    sized = ota.read_design(design_path)
+    cells = list(sized)
+    corners = corners or kit.corners()
+    files = [Path(netlists) / f"{cell}.spice" for cell in cells]
+    for path in files + [Path(bias_file)]:
+        if not path.is_file():
+            raise CheckError(f"no {path}; `make views` writes it")
+    jobs = [(deck(corner, files, bias_file), Path(folder) / name) for name, corner in corners.items()]
+    logs = spice.run_many(jobs)
+    rows = []
+    for (name, corner), log in zip(corners.items(), logs):
+        simulated = values(log, cells)
+        for cell in cells:
+            predicted = sized[cell].predicted.get(name)
+            if predicted is None:
+                raise CheckError(f"{design_path} has no prediction for {cell} at {name}")
+            rows.append((cell, name, predicted, simulated[cell]))
+    return rows, misses(rows)
+
+
+def misses(rows):
+    """Each figure whose prediction lies further from the simulation than the tool promises."""
+    found = []
+    for cell, corner, predicted, simulated in rows:
+        for figure, (key, limit, unit) in LIMITS.items():
+            guess, value = predicted[key], simulated[figure]
+            difference = guess - value if unit != "relative" else (guess - value) / value
+            if abs(difference) > limit:
+                shown = f"{difference:+.1%}" if unit == "relative" else f"{difference:+.2f} {unit}"
+                found.append((cell, corner, figure, shown))
+    return found
+
+
+def report(rows, found):
+    lines = ["cell  corner   gain dB (pred/sim)  GBW MHz (pred/sim)  PM deg (pred/sim)  current uA (pred/sim)"
+             "  noise uV (pred/sim)  vin_cm V"]
+    for cell, corner, predicted, simulated in rows:
+        lines.append(f"{cell:5} {corner:8} {predicted['gain_db']:7.2f} {simulated['gain_db']:7.2f}    "
+                     f"{predicted['gbw_mhz']:7.2f} {simulated['ugf_mhz']:7.2f}     "
+                     f"{predicted['pm_deg']:6.2f} {simulated['pm_deg']:6.2f}      "
+                     f"{predicted['current_ua']:6.2f} {simulated['current_ua']:6.2f}        "
+                     f"{predicted['noise_uv']:6.2f} {simulated['noise_uv']:6.2f}       {simulated['vin_cm']:.4f}")
+    lines.append("")
+    lines += [f"miss: {cell} {corner} {figure} off by {shown}" for cell, corner, figure, shown in found]
+    lines.append(f"{len(found)} prediction(s) outside the tool's limits")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,528 @@
+import dataclasses
+import itertools
+import math
+import os
+import re
+import time
+import zipfile
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, spice
+
+FOLDER = "build/gmid"
+LAYOUT = 2
+
+WIDTH = 4.0
+FINGERS = 2
+
+# table name, device vector, divided by the width
+STORED = (
+    ("id_w", "ids", True),
+    ("gm_w", "gm", True),
+    ("gds_w", "gds", True),
+    ("gmb_w", "gmb", True),
+    ("cgg_w", "cgg", True),
+    ("cgs_w", "cgs", True),
+    ("cgd_w", "cgd", True),
+    ("cgsol_w", "cgsol", True),
+    ("cgdol_w", "cgdol", True),
+    ("cdd_w", "cdd", True),
+    ("cdg_w", "cdg", True),
+    ("cds_w", "cds", True),
+    ("csd_w", "csd", True),
+    ("csg_w", "csg", True),
+    ("css_w", "css", True),
+    ("cjd_w", "cjd", True),
+    ("cjs_w", "cjs", True),
+    ("vth", "vth", False),
+    ("vdsat", "vdss", False),
+    ("sid_w", "sid", True),
+    ("sfl_w", "sfl", True),
+)
+DERIVED = ("gm_id", "gm_gds", "ft", "gmb_gm")
+QUANTITIES = tuple(name for name, _, _ in STORED) + DERIVED
+
+# these span decades in weak inversion, so they are interpolated in log wherever the neighbours are positive
+LOGARITHMIC = ("id_w", "gm_w", "gds_w", "gmb_w", "sid_w", "sfl_w", "gm_gds", "ft")
+POSITIVE = ("id_w", "sid_w", "sfl_w")
+
+CORNERS = np.array(list(itertools.product((0, 1), repeat=4)))
+
+# the searches along VGS hold (points, corners, vgs) arrays, so long requests go in pieces
+PIECE = 4096
+
+AXES = ("lengths", "vgs", "vds", "vsb")
+ARGUMENTS = {"lengths": ("l", "um"), "vgs": ("vgs", "V"), "vds": ("vds", "V"), "vsb": ("vsb", "V")}
+TEXT = ("kind", "model", "corner", "process", "res", "cap", "ngspice")
+NUMBERS = ("layout", "vdd", "temp", "width", "fingers")
+
+
+class GmidError(Exception):
+    pass
+
+
+def steps(first, last, step):
+    count = round((last - first) / step) + 1
+    return tuple(round(first + index * step, 6) for index in range(count))
+
+
+def spacing(axis):
+    gaps = np.diff(axis)
+    if np.allclose(gaps, gaps[0], rtol=0, atol=1e-9):
+        return float(gaps[0])
+    return None
+
+
+@dataclasses.dataclass(frozen=True)
+class Grid:
+    """Sweep axes. Lengths in um, voltages in V as magnitudes for both kinds."""
+    lengths: tuple
+    vgs: tuple
+    vds: tuple
+    vsb: tuple
+
+    def __post_init__(self):
+        for name in AXES:
+            axis = np.asarray(getattr(self, name), dtype=float)
+            if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
+                raise GmidError(f"grid axis {name} needs two or more increasing values, got {getattr(self, name)}")
+            if name in ("vgs", "vds") and spacing(axis) is None:
+                raise GmidError(f"grid axis {name} must be evenly spaced for the dc sweep")
+        if self.lengths[0] < 0.13:
+            raise GmidError(f"grid length {self.lengths[0]} um is below the kit's 0.13 um")
+        if self.vds[0] <= 0 or self.vgs[0] < 0 or self.vsb[0] < 0:
+            raise GmidError("grid voltages are magnitudes: vgs and vsb start at 0 or above, vds above 0")
+
+
+GRID = Grid(
+    lengths=(0.13, 0.15, 0.18, 0.2, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0, 6.0, 8.0),
+    vgs=steps(0.0, 1.35, 0.025),
+    vds=steps(0.025, 1.35, 0.025),
+    vsb=steps(0.0, 0.8, 0.1),
+)
+
+
+def table_path(kind, corner_name, folder=FOLDER):
+    if kind not in kit.DEVICES:
+        raise GmidError(f"unknown device kind {kind!r}; the tables hold {', '.join(kit.DEVICES)}")
+    return Path(folder) / f"{kit.DEVICES[kind]}_{corner_name}.npz"
+
+
+# sweep decks
+
+def deck(kind, corner, grid, vsb):
+    """One dc sweep of VDS inside VGS for every length at one body bias."""
+    # the pmos is swept with its source at ground, so its gate and drain go negative
+    sign = 1 if kind == "nmos" else -1
+    model = kit.DEVICES[kind]
+    vgs_step = spacing(np.asarray(grid.vgs))
+    vds_step = spacing(np.asarray(grid.vds))
+    lines = [f"* gm/ID sweep {model} {corner.name} vsb={vsb}", *corner.lib_lines(), f".temp {corner.temp}",
+             "vg g 0 0", f"vd d 0 {sign * grid.vds[0]:.9g}", f"vb b 0 {-sign * vsb:.9g}"]
+    for index, length in enumerate(grid.lengths):
+        lines.append(f"x{index} d g 0 b {model} w={WIDTH}u l={length}u ng={FINGERS}")
+
+    lines += [".control", "save v(g) v(d)"]
+    for index in range(len(grid.lengths)):
+        lines.append("save " + " ".join(kit.op_param(f"x{index}", kind, vector) for _, vector, _ in STORED))
+    lines += [
+        f"dc vd {sign * grid.vds[0]:.9g} {sign * grid.vds[-1]:.9g} {sign * vds_step:.9g} "
+        f"vg {sign * grid.vgs[0]:.9g} {sign * grid.vgs[-1]:.9g} {sign * vgs_step:.9g}",
+        "set filetype=binary",
+        "write gmid.raw",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def vectors(raw):
+    """Raw vectors by plain name, without the v() or i() that ngspice wraps around some."""
+    found = {}
+    for name, values in raw.items():
+        match = re.fullmatch(r"[vi]\((@.*)\)", name)
+        found[match.group(1) if match else name] = values
+    return found
+
+
+def ngspice_version(log, folder):
+    match = re.search(r"\bngspice-([\w.+]+)", log)
+    if not match:
+        raise GmidError(f"{folder}: the ngspice log does not name its version")
+    return match.group(1)
+
+
+def collect(kind, grid, folder):
+    """Per-um arrays of one run, shaped (length, vgs, vds)."""
+    path = Path(folder) / "gmid.raw"
+    found = vectors(spice.read_raw(path))
+    sign = 1 if kind == "nmos" else -1
+    shape = (len(grid.vgs), len(grid.vds))
+    points = shape[0] * shape[1]
+
+    # the dc loops must land on the grid
+    for node, axis, column in (("v(g)", grid.vgs, 0), ("v(d)", grid.vds, 1)):
+        if node not in found or found[node].size != points:
+            raise GmidError(f"{path}: {node} has {found.get(node, np.empty(0)).size} points, the grid {points}")
+        swept = sign * found[node].real.reshape(shape)
+        expected = np.asarray(axis)[:, None] if column == 0 else np.asarray(axis)[None, :]
+        if np.max(np.abs(swept - expected)) > 1e-6:
+            raise GmidError(f"{path}: {node} does not follow the grid")
+
+    data = {}
+    for name, vector, per_width in STORED:
+        stack = []
+        for index in range(len(grid.lengths)):
+            key = kit.op_param(f"x{index}", kind, vector)
+            if key not in found:
+                raise GmidError(f"{path}: no vector {key}")
+            values = found[key].real.reshape(shape)
+            stack.append(values / WIDTH if per_width else values)
+        data[name] = np.stack(stack)
+    return data
+
+
+def check(data, where):
+    for name in data:
+        if not np.all(np.isfinite(data[name])):
+            raise GmidError(f"{where}: {name} has values that are not finite")
+    for name in POSITIVE:
+        if not np.all(data[name] > 0):
+            raise GmidError(f"{where}: {name} is not positive everywhere")
+    # vgs() inverts the current density along VGS
+    if not np.all(np.diff(data["id_w"], axis=1) > 0):
+        raise GmidError(f"{where}: id_w does not rise with vgs everywhere")
+
+
+def write(path, kind, corner, grid, data, version):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    arrays = {name: np.asarray(data[name], dtype=np.float32) for name, _, _ in STORED}
+    check(arrays, path)
+    meta = {
+        "layout": LAYOUT, "kind": kind, "model": kit.DEVICES[kind], "corner": corner.name,
+        "process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "res": corner.res, "cap": corner.cap,
+        "width": WIDTH, "fingers": FINGERS, "ngspice": version,
+    }
+    axes = {name: np.asarray(getattr(grid, name), dtype=float) for name in AXES}
+
+    # write beside the table and rename, so a stopped sweep leaves no half file
+    partial = path.with_suffix(".partial")
+    with open(partial, "wb") as handle:
+        np.savez_compressed(handle, **axes, **arrays, **{key: np.asarray(value) for key, value in meta.items()})
+    os.replace(partial, path)
+    return path
+
+
+def sweep(corners=None, folder=FOLDER, workers=None, grid=GRID, kinds=("nmos", "pmos")):
+    """Sweeps every kind at every corner and writes one table per kind and corner. Returns the table paths."""
+    if corners is None:
+        corners = list(kit.corners().values())
+    corners = [kit.corner(item) if isinstance(item, str) else item for item in corners]
+    if not corners:
+        raise GmidError("no corner to sweep")
+    for kind in kinds:
+        if kind not in kit.DEVICES:
+            raise GmidError(f"unknown device kind {kind!r}; the tables hold {', '.join(kit.DEVICES)}")
+    workers = workers or os.cpu_count() or 1
+    folder = Path(folder)
+    written = []
+
+    for corner in corners:
+        start = time.perf_counter()
+        jobs = []
+        for kind in kinds:
+            for index, vsb in enumerate(grid.vsb):
+                run = folder / "runs" / f"{kit.DEVICES[kind]}_{corner.name}_vsb{index}"
+                jobs.append((kind, vsb, run))
+        logs = spice.run_many([(deck(kind, corner, grid, vsb), run) for kind, vsb, run in jobs], workers)
+
+        for kind in kinds:
+            parts = []
+            for (job_kind, _, run), log in zip(jobs, logs):
+                if job_kind != kind:
+                    continue
+                version = ngspice_version(log, run)
+                parts.append(collect(kind, grid, run))
+                # the raw files are large and the table holds all they had
+                (run / "gmid.raw").unlink()
+            data = {name: np.stack([part[name] for part in parts], axis=-1) for name, _, _ in STORED}
+            written.append(write(table_path(kind, corner.name, folder), kind, corner, grid, data, version))
+        print(f"gmid {corner.name}: {time.perf_counter() - start:.1f} s, {len(jobs)} runs on {workers} workers",
+              flush=True)
+    return written
+
+
+# look-up
+
+def locate(axis, values):
+    index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, axis.size - 2)
+    fraction = (values - axis[index]) / (axis[index + 1] - axis[index])
+    return index, fraction
+
+
+class Table:
+    """One kind at one corner: per-um quantities over (L, VGS, VDS, VSB)."""
+
+    def __init__(self, path, axes, data, meta):
+        self.path = Path(path)
+        self.lengths = axes["lengths"]
+        self.vgs_axis = axes["vgs"]
+        self.vds_axis = axes["vds"]
+        self.vsb_axis = axes["vsb"]
+        self.kind = meta["kind"]
+        self.model = meta["model"]
+        self.corner = kit.Corner(meta["corner"], meta["process"], meta["vdd"], meta["temp"], meta["res"], meta["cap"])
+        self.width = meta["width"]
+        self.fingers = int(meta["fingers"])
+        self.ngspice = meta["ngspice"]
+        self.stored = data
+        self.derived = {}
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise GmidError(f"no gm/ID table at {path}; sail_sizer.gmid.sweep() writes the tables")
+        names = list(AXES) + [name for name, _, _ in STORED] + list(TEXT) + list(NUMBERS)
+        try:
+            with np.load(path, allow_pickle=False) as archive:
+                missing = [name for name in names if name not in archive.files]
+                if missing:
+                    raise GmidError(f"{path} is not a gm/ID table: it lacks {', '.join(missing)}")
+                loaded = {name: archive[name] for name in names}
+        except GmidError:
+            raise
+        except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
+            raise GmidError(f"{path} is not a readable gm/ID table: {error}") from None
+
+        if int(loaded["layout"]) != LAYOUT:
+            raise GmidError(f"{path} has table layout {int(loaded['layout'])}, this tool reads layout {LAYOUT}")
+        axes = {}
+        for name in AXES:
+            axis = np.asarray(loaded[name], dtype=float)
+            if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
+                raise GmidError(f"{path}: axis {name} is not an increasing list of two or more values")
+            axes[name] = axis
+        shape = tuple(axes[name].size for name in AXES)
+        data = {}
+        for name, _, _ in STORED:
+            array = np.asarray(loaded[name])
+            if array.shape != shape:
+                raise GmidError(f"{path}: {name} has shape {array.shape}, the axes give {shape}")
+            data[name] = array.astype(float)
+        check(data, path)
+        meta = {name: str(loaded[name]) for name in TEXT}
+        meta.update({name: float(loaded[name]) for name in NUMBERS})
+        if meta["kind"] not in kit.DEVICES:
+            raise GmidError(f"{path}: unknown device kind {meta['kind']!r}")
+        try:
+            return cls(path, axes, data, meta)
+        except kit.KitError as error:
+            raise GmidError(f"{path}: {error}") from None
+
+    def __repr__(self):
+        return f"Table({self.model} {self.corner.name}, {self.path})"
+
+    @property
+    def quantities(self):
+        return QUANTITIES
+
+    def values(self, quantity):
+        """The full array of one quantity, per um where it scales with the width."""
+        if quantity in self.stored:
+            return self.stored[quantity]
+        if quantity not in DERIVED:
+            raise GmidError(f"unknown quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
+        if quantity not in self.derived:
+            data = self.stored
+            with np.errstate(divide="ignore", invalid="ignore"):
+                if quantity == "gm_id":
+                    result = data["gm_w"] / data["id_w"]
+                elif quantity == "gm_gds":
+                    result = data["gm_w"] / data["gds_w"]
+                elif quantity == "ft":
+                    result = data["gm_w"] / (2 * math.pi * (data["cgg_w"] + data["cgsol_w"] + data["cgdol_w"]))
+                else:
+                    result = data["gmb_w"] / data["gm_w"]
+            self.derived[quantity] = result
+        return self.derived[quantity]
+
+    def axis(self, name):
+        return {"lengths": self.lengths, "vgs": self.vgs_axis, "vds": self.vds_axis, "vsb": self.vsb_axis}[name]
+
+    def inside(self, name, values):
+        """Values on one axis, checked against its range; a rounding error at either end is let through."""
+        axis = self.axis(name)
+        argument, unit = ARGUMENTS[name]
+        low, high = axis[0], axis[-1]
+        margin = 1e-9 * max(1.0, abs(high))
+        bad = ~((values >= low - margin) & (values <= high + margin))
+        if np.any(bad):
+            value = values[bad].flat[0]
+            raise GmidError(f"{argument}={value:g} {unit} is outside the {self.model} {self.corner.name} table, "
+                            f"which spans {low:g} to {high:g} {unit} ({self.path})")
+        return np.clip(values, low, high)
+
+    def positions(self, **arguments):
+        """Grid cell and fraction along each named axis."""
+        found = {}
+        for name, values in arguments.items():
+            values = self.inside(name, values)
+            if name == "lengths":
+                found[name] = locate(np.log(self.lengths), np.log(values))
+            else:
+                found[name] = locate(self.axis(name), values)
+        return found
+
+    def blend(self, quantity, index, weights):
+        """Weighted sum of the surrounding grid values along axis 1, in log where they are all positive."""
+        picked = self.values(quantity)[index]
+        linear = np.sum(weights * picked, axis=1)
+        if quantity not in LOGARITHMIC:
+            return linear
+        positive = picked > 0
+        logarithmic = np.exp(np.sum(weights * np.log(np.where(positive, picked, 1.0)), axis=1))
+        return np.where(np.all(positive, axis=1), logarithmic, linear)
+
+    def lookup(self, quantity, l, vgs, vds, vsb=0.0):
+        """A quantity at L (um) and the bias magnitudes VGS, VDS, VSB (V)."""
+        return self.lookup_many((quantity,), l, vgs, vds, vsb)[quantity]
+
+    def lookup_many(self, quantities, l, vgs, vds, vsb=0.0):
+        """Several quantities at one bias, locating the point in the grid once."""
+        for quantity in quantities:
+            self.values(quantity)
+        l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(item, dtype=float) for item in (l, vgs, vds, vsb)))
+        shape = l.shape
+        places = self.positions(lengths=l.reshape(-1), vgs=vgs.reshape(-1), vds=vds.reshape(-1), vsb=vsb.reshape(-1))
+        index = tuple(places[name][0][:, None] + CORNERS[None, :, axis] for axis, name in enumerate(AXES))
+        weights = np.ones(index[0].shape)
+        for axis, name in enumerate(AXES):
+            fraction = places[name][1][:, None]
+            weights = weights * np.where(CORNERS[None, :, axis] == 1, fraction, 1 - fraction)
+        found = {}
+        for quantity in quantities:
+            result = self.blend(quantity, index, weights).reshape(shape)
+            found[quantity] = result if result.ndim else float(result)
+        return found
+
+    def curves(self, quantity, l, vds, vsb):
+        """Interpolated in L, VDS and VSB, kept on the VGS grid: shape (points, vgs)."""
+        places = self.positions(lengths=l, vds=vds, vsb=vsb)
+        names = ("lengths", "vds", "vsb")
+        corners = CORNERS[:8, 1:]
+        starts = [places[name][0][:, None] + corners[None, :, axis] for axis, name in enumerate(names)]
+        weights = np.ones(starts[0].shape)
+        for axis, name in enumerate(names):
+            fraction = places[name][1][:, None]
+            weights = weights * np.where(corners[None, :, axis] == 1, fraction, 1 - fraction)
+        index = (starts[0], slice(None), starts[1], starts[2])
+        return self.blend(quantity, index, weights[:, :, None])
+
+    def bias(self, l, vds, vsb):
+        return f"l={l:g} um, vds={vds:g} V, vsb={vsb:g} V"
+
+    def gm_id_vgs(self, gm_id, l, vds, vsb=0.0):
+        """VGS where gm/ID has the given value, on the strong-inversion side of its peak."""
+        return self.in_pieces(self.gm_id_crossing, gm_id, l, vds, vsb)
+
+    def in_pieces(self, search, target, l, vds, vsb):
+        target, l, vds, vsb = np.broadcast_arrays(*(np.asarray(item, dtype=float) for item in (target, l, vds, vsb)))
+        shape = target.shape
+        flat = [item.reshape(-1) for item in (target, l, vds, vsb)]
+        pieces = [search(*(item[start:start + PIECE] for item in flat)) for start in range(0, flat[0].size, PIECE)]
+        result = np.concatenate(pieces).reshape(shape) if pieces else np.empty(shape)
+        return result if result.ndim else float(result)
+
+    def gm_id_crossing(self, gm_id, l, vds, vsb):
+        curve = self.curves("gm_id", l, vds, vsb)
+        rows = np.arange(l.size)
+        grid = self.vgs_axis
+        peak_index = np.argmax(curve, axis=1)
+        peak = curve[rows, peak_index]
+        low = curve[:, -1]
+        bad = ~(gm_id <= peak)
+        if np.any(bad):
+            first = np.flatnonzero(bad)[0]
+            raise GmidError(f"gm_id={gm_id[first]:g} 1/V is above the peak gm/ID of the {self.model} "
+                            f"{self.corner.name} table, {peak[first]:g} 1/V at {self.bias(l[first], vds[first], vsb[first])}")
+        bad = gm_id < low
+        if np.any(bad):
+            first = np.flatnonzero(bad)[0]
+            raise GmidError(f"gm_id={gm_id[first]:g} 1/V is below the {low[first]:g} 1/V that the {self.model} "
+                            f"{self.corner.name} table reaches at vgs={grid[-1]:g} V, "
+                            f"{self.bias(l[first], vds[first], vsb[first])}")
+
+        # first grid point past the peak at or below the target
+        columns = np.arange(grid.size)
+        crossed = (columns[None, :] > peak_index[:, None]) & (curve <= gm_id[:, None])
+        after = np.where(gm_id >= peak, peak_index, np.argmax(crossed, axis=1))
+        before = np.maximum(after - 1, 0)
+        upper = curve[rows, before]
+        span = upper - curve[rows, after]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            fraction = np.where(span > 0, (upper - gm_id) / span, 0.0)
+        return np.where(gm_id >= peak, grid[peak_index], grid[before] + fraction * (grid[after] - grid[before]))
+
+    def at_gm_id(self, quantity, gm_id, l, vds, vsb=0.0):
+        """A quantity at the VGS that sets gm/ID; the quantity 'vgs' gives that VGS."""
+        if quantity != "vgs":
+            self.values(quantity)
+        vgs = self.gm_id_vgs(gm_id, l, vds, vsb)
+        if quantity == "vgs":
+            return vgs
+        return self.lookup(quantity, l, vgs, vds, vsb)
+
+    def size(self, id, gm_id, l, vds, vsb=0.0):
+        """Width (um) and VGS (V) that carry the drain current id (A) at the given gm/ID."""
+        current = np.asarray(id, dtype=float)
+        if not np.all(current > 0):
+            raise GmidError(f"id={current[~(current > 0)].flat[0]:g} A: the drain current must be above 0")
+        vgs = self.gm_id_vgs(gm_id, l, vds, vsb)
+        id_w = self.lookup("id_w", l, vgs, vds, vsb)
+        width = current / id_w
+        if np.ndim(width) == 0:
+            return float(width), float(vgs)
+        return width, vgs
+
+    def fingers_for(self, w):
+        """Finger count that keeps the table's finger width; the current per um shifts with the finger width."""
+        return max(1, round(float(w) * self.fingers / self.width))
+
+    def vgs(self, id_w, l, vds, vsb=0.0):
+        """VGS (V) that gives the current density id_w (A/um)."""
+        return self.in_pieces(self.current_crossing, id_w, l, vds, vsb)
+
+    def current_crossing(self, id_w, l, vds, vsb):
+        if not np.all(id_w > 0):
+            raise GmidError(f"id_w={id_w[~(id_w > 0)][0]:g} A/um: the current density must be above 0")
+        curve = np.log(self.curves("id_w", l, vds, vsb))
+        target = np.log(id_w)
+        grid = self.vgs_axis
+        for bad, edge, word in ((target < curve[:, 0], 0, "below"), (target > curve[:, -1], -1, "above")):
+            if np.any(bad):
+                first = np.flatnonzero(bad)[0]
+                raise GmidError(f"id_w={id_w[first]:g} A/um is {word} the {math.exp(curve[first, edge]):g} A/um "
+                                f"that the {self.model} {self.corner.name} table gives at vgs={grid[edge]:g} V, "
+                                f"{self.bias(l[first], vds[first], vsb[first])}")
+
+        # id_w rises with VGS in every table, so the last point at or below the target opens the cell
+        before = np.clip(np.sum(curve <= target[:, None], axis=1) - 1, 0, grid.size - 2)
+        rows = np.arange(l.size)
+        lower = curve[rows, before]
+        fraction = np.clip((target - lower) / (curve[rows, before + 1] - lower), 0.0, 1.0)
+        return grid[before] + fraction * (grid[before + 1] - grid[before])
+
+
+def load(kind, corner_name, folder=FOLDER):
+    """The table of one kind at one corner, checked to be the one asked for."""
+    path = table_path(kind, corner_name, folder)
+    table = Table.load(path)
+    if table.kind != kind or table.corner.name != corner_name:
+        raise GmidError(f"{path} holds {table.kind} at {table.corner.name}, not {kind} at {corner_name}")
+    return table

@@ -1,0 +1,109 @@
+import dataclasses
+import os
+import tomllib
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "signoff" / "slice.limits.toml"
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+DEVICES = {"nmos": NMOS, "pmos": PMOS}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+class KitError(Exception):
+    pass
+
+
+def pdk_root():
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    if not (root / KIT).is_dir():
+        raise KitError(f"no {KIT} under PDK_ROOT ({root})")
+    return root
+
+
+def kit_dir(kit=KIT):
+    if kit != KIT:
+        raise KitError(f"unknown kit {kit!r}: sail-sizer knows only {KIT}")
+    return pdk_root() / kit
+
+
+def models_dir():
+    return kit_dir() / "libs.tech" / "ngspice" / "models"
+
+
+def spiceinit():
+    path = kit_dir() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise KitError(f"the kit has no ngspice start-up file at {path}")
+    return path
+
+
+def klayout_python_paths():
+    base = kit_dir() / "libs.tech" / "klayout" / "python"
+    return [base / "pycell4klayout-api" / "source" / "python", base]
+
+
+def klayout_tech_dir():
+    return kit_dir() / "libs.tech" / "klayout"
+
+
+def op_param(instance, kind, name):
+    """Operating-point vector of a kit transistor, e.g. @n.xm1.nsg13_lv_nmos[gm]."""
+    return f"@n.{instance}.n{DEVICES[kind]}[{name}]"
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise KitError(f"corner {self.name}: unknown process {self.process!r}")
+        for passive in (self.res, self.cap):
+            if passive not in PASSIVES:
+                raise KitError(f"corner {self.name}: unknown passive corner {passive!r}")
+
+    def lib_lines(self, mismatch=False):
+        suffix = "_mismatch" if mismatch else ""
+        return [
+            f".lib cornerMOSlv.lib mos_{self.process}{suffix}",
+            f".lib cornerCAP.lib cap_{self.cap}",
+            f".lib cornerRES.lib res_{self.res}",
+        ]
+
+
+def corners(spec=SPEC):
+    """The corners of the specification, in its order."""
+    path = Path(spec)
+    if not path.is_file():
+        raise KitError(f"no specification at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: {error}") from None
+    if data.get("kit") != KIT:
+        raise KitError(f"{path} is for kit {data.get('kit')!r}, not {KIT}")
+    found = {}
+    for entry in data.get("corner", []):
+        corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                        entry.get("res", "typ"), entry.get("cap", "typ"))
+        found[corner.name] = corner
+    if not found:
+        raise KitError(f"{path} names no corner")
+    return found
+
+
+def corner(name, spec=SPEC):
+    table = corners(spec)
+    if name not in table:
+        raise KitError(f"unknown corner {name!r}; the specification has {', '.join(table)}")
+    return table[name]

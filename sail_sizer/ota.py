@@ -1,0 +1,1018 @@
+import dataclasses
+import math
+import re
+import tomllib
+from pathlib import Path
+
+from . import gmid, kit
+
+TARGETS = kit.ROOT / "targets" / "ota.toml"
+BOLTZMANN = 1.380649e-23
+
+# the plan's fixed choices
+# booster devices carry under a microampere, so both kinds sit near weak inversion to stay wide
+BOOSTER_INPUT_GM_ID = {"pmos": 18.0, "nmos": 20.0}
+BOOSTER_LOAD_GM_ID = {"pmos": 14.0, "nmos": 20.0}
+SATURATION_MARGIN = 0.03
+# predicted margin kept above the 60 deg of the specification, for the layout's parasitics
+PHASE_MARGIN = 61.5
+# the current is held a little under its budget, since the prediction has run up to 3 % low
+CURRENT_SHARE = 0.97
+FINGER_LIMIT = 2.5
+BOOSTER_TAIL = 1.25e-6
+BOOSTER_UNITY = 25e6
+COMP_LENGTH = 2.0
+# a gate capacitor has no drain voltage; the tables start just above it
+COMP_VDS = 0.025
+
+# the sizer's search space; the first of each list is the starting point
+TAIL_FACTORS = (1.3, 1.2, 1.25, 1.35, 1.4)
+OPTIONS = {
+    "branch_share": (0.175, 0.15, 0.2, 0.225, 0.25),
+    "input_length": (0.5, 0.6, 0.7, 1.0),
+    "nmos_length": (2.0, 1.0, 3.0),
+    "pmos_length": (1.0, 2.0, 3.0),
+    "ncascode_length": (0.3, 0.5, 0.7),
+    "pcascode_length": (0.3, 0.5, 0.7),
+    "sink_gm_id": (14.0, 11.0, 17.0),
+    "source_gm_id": (11.0, 9.0, 14.0),
+    "ncascode_gm_id": (21.0, 18.0, 14.0),
+    "pcascode_gm_id": (14.0, 12.0, 18.0),
+    "booster_length": (2.0, 1.0, 3.0),
+}
+PASSES = 4
+
+ROLES = ("bias_p", "bias_n", "tail", "input", "sink", "ncascode", "pcascode", "source",
+         "nbooster_tail", "nbooster_input", "nbooster_load", "nbooster_mirror",
+         "nbooster_comp", "pbooster_tail", "pbooster_input", "pbooster_load", "pbooster_mirror", "pbooster_comp")
+KINDS = {"bias_p": "pmos", "bias_n": "nmos", "tail": "pmos", "input": "pmos", "sink": "nmos", "ncascode": "nmos",
+         "pcascode": "pmos", "source": "pmos", "nbooster_tail": "pmos", "nbooster_input": "pmos",
+         "nbooster_load": "nmos", "nbooster_mirror": "pmos", "nbooster_comp": "nmos", "pbooster_comp": "pmos", "pbooster_tail": "nmos", "pbooster_input": "nmos",
+         "pbooster_load": "pmos", "pbooster_mirror": "nmos"}
+FIGURES = ("gain_db", "gbw_mhz", "pm_deg", "swing_v", "noise_uv", "flicker_uv", "current_ua")
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Targets:
+    cell: str
+    load_pf: float
+    gbw_mhz: float
+    tail_ua: float
+    gain_db: float
+    current_ua: float
+    flicker_uv: float
+    swing_v: float
+    vcmi: float
+    band_hz: tuple
+    bias_ua: float
+    design_corner: str
+    swing_corner: str
+
+
+def targets(path=TARGETS, corners=None):
+    """The targets of each OTA cell, checked against the corners of the specification."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no OTA targets at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    corners = corners if corners is not None else kit.corners()
+    common = dict(data.pop("common", {}))
+    keys = {field.name for field in dataclasses.fields(Targets)} - {"cell"}
+    found = {}
+    for cell, own in data.items():
+        merged = common | own
+        unknown = sorted(set(merged) - keys)
+        missing = sorted(keys - set(merged))
+        if unknown or missing:
+            raise SizingError(f"{path} [{cell}]: " + "; ".join(
+                part for part in (f"unknown keys {', '.join(unknown)}" * bool(unknown),
+                                  f"missing keys {', '.join(missing)}" * bool(missing)) if part))
+        for key in ("design_corner", "swing_corner"):
+            if merged[key] not in corners:
+                raise SizingError(f"{path} [{cell}]: {key} {merged[key]!r} is not a corner of the specification "
+                                  f"({', '.join(corners)})")
+        band = tuple(float(value) for value in merged["band_hz"])
+        if len(band) != 2 or not 0 < band[0] < band[1]:
+            raise SizingError(f"{path} [{cell}]: band_hz must be two rising frequencies")
+        numbers = {key: float(merged[key]) for key in keys - {"design_corner", "swing_corner", "band_hz"}}
+        if any(value <= 0 for value in numbers.values()):
+            raise SizingError(f"{path} [{cell}]: every target must be above 0")
+        found[cell] = Targets(cell=cell, band_hz=band, design_corner=merged["design_corner"],
+                              swing_corner=merged["swing_corner"], **numbers)
+    if not found:
+        raise SizingError(f"{path} names no OTA cell")
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Part:
+    """One transistor role of the OTA; both halves use the same part. Sizes in um, current in A."""
+    kind: str
+    w: float
+    l: float
+    ng: int
+    current: float
+    instances: int = 1
+
+
+@dataclasses.dataclass(frozen=True)
+class Choice:
+    tail_ua: float
+    branch_share: float
+    input_length: float
+    nmos_length: float
+    pmos_length: float
+    ncascode_length: float
+    pcascode_length: float
+    sink_gm_id: float
+    source_gm_id: float
+    ncascode_gm_id: float
+    pcascode_gm_id: float
+    booster_length: float
+    pmos_boost: bool
+
+
+@dataclasses.dataclass
+class Design:
+    targets: Targets
+    choice: Choice
+    parts: dict
+    tail_current: float
+    cascode_current: float
+    booster_current: float
+    fold: float
+    headroom: float
+    vcmo: float
+    cascode_gate_drop: float = 0.0
+
+    @property
+    def cell(self):
+        return self.targets.cell
+
+
+class Tables:
+    """The gm/ID tables of both kinds at every corner, loaded on first use."""
+
+    def __init__(self, folder=gmid.FOLDER, corners=None):
+        self.folder = folder
+        self.corners = corners if corners is not None else kit.corners()
+        self.loaded = {}
+
+    def __call__(self, kind, corner):
+        key = (kind, corner)
+        if key not in self.loaded:
+            if corner not in self.corners:
+                raise SizingError(f"unknown corner {corner!r}; the specification has {', '.join(self.corners)}")
+            try:
+                self.loaded[key] = gmid.load(kind, corner, self.folder)
+            except gmid.GmidError as error:
+                raise SizingError(str(error)) from None
+        return self.loaded[key]
+
+
+def part(kind, width, length, current):
+    """A part split into fingers of at most FINGER_LIMIT and into instances that each fit a row of the cell."""
+    from . import layout
+
+    count = max(1, math.ceil(width / FINGER_LIMIT - 1e-9))
+    room = layout.max_fingers(length, width / count)
+    if room < 1:
+        raise SizingError(f"a {kind} of l={length} um does not fit a row of the cell")
+    instances = math.ceil(count / room)
+    count = math.ceil(count / instances) * instances
+    finger = max(0.15, round(width / count / 0.01) * 0.01)
+    return Part(kind, round(finger * count, 2), length, count, current, instances)
+
+
+# operating point
+
+@dataclasses.dataclass
+class Point:
+    """Small-signal values of one part at one corner, summed over its instances. cgg, cgs and cgd include the
+    overlaps; intrinsic holds PSP's charge derivatives cXY (d, g, s rows and columns) without them."""
+    current: float
+    vgs: float
+    vds: float
+    vsb: float
+    gm: float
+    gds: float
+    gmb: float
+    vdsat: float
+    cgg: float
+    cgs: float
+    cgd: float
+    cdd: float
+    cjd: float
+    cjs: float
+    sid: float
+    sfl: float
+    intrinsic: dict
+    overlap: tuple
+
+
+CHARGES = ("dd", "dg", "ds", "gd", "gg", "gs", "sd", "sg", "ss")
+
+
+def point(table, device, vgs, vds, vsb, current=None):
+    """A device at known VGS, or at a known current when vgs is None."""
+    if vgs is None:
+        vgs = table.vgs(current / device.w, device.l, vds, vsb)
+    names = ("id_w", "gm_w", "gds_w", "gmb_w", "vdsat", "cgsol_w", "cgdol_w", "cjd_w", "cjs_w", "sid_w", "sfl_w")
+    names += tuple(f"c{pair}_w" for pair in CHARGES)
+    value = table.lookup_many(names, device.l, vgs, vds, vsb)
+    width = device.w
+    charge = {pair: value[f"c{pair}_w"] * width for pair in CHARGES}
+    overlap = (value["cgsol_w"] * width, value["cgdol_w"] * width)
+    return Point(current=value["id_w"] * width, vgs=vgs, vds=vds, vsb=vsb, gm=value["gm_w"] * width,
+                 gds=value["gds_w"] * width, gmb=value["gmb_w"] * width, vdsat=value["vdsat"],
+                 cgg=charge["gg"] + sum(overlap), cgs=charge["gs"] + overlap[0], cgd=charge["gd"] + overlap[1],
+                 cdd=charge["dd"], cjd=value["cjd_w"] * width, cjs=value["cjs_w"] * width,
+                 sid=value["sid_w"] * width, sfl=value["sfl_w"] * width, intrinsic=charge, overlap=overlap)
+
+
+DIODES = {}
+
+
+def diode_vgs(table, device, current):
+    """VGS of a diode-connected device, where VDS equals VGS, from its I-V curve sampled once."""
+    import numpy as np
+
+    key = (id(table), device.l, device.w)
+    if key not in DIODES:
+        low, high = max(table.vds_axis[0], 0.05), min(table.vgs_axis[-1], table.vds_axis[-1])
+        voltages = np.linspace(low, high, int(round((high - low) / 0.001)) + 1)
+        currents = table.lookup("id_w", device.l, voltages, voltages, 0.0) * device.w
+        keep = np.concatenate(([True], np.diff(currents) > 0))
+        DIODES[key] = (np.log(currents[keep]), voltages[keep])
+        if len(DIODES) > 4096:
+            DIODES.clear()
+    logs, voltages = DIODES[key]
+    target = math.log(current)
+    if not logs[0] <= target <= logs[-1]:
+        raise SizingError(f"a diode of w={device.w} l={device.l} um can't carry {current:.3g} A "
+                          f"inside the {table.model} {table.corner.name} table")
+    return float(np.interp(target, logs, voltages))
+
+
+def floating_vgs(table, device, current, vds_of, vsb_of):
+    """VGS of a device whose source moves with its VGS, as in a differential pair."""
+    vgs = 0.5
+    for _ in range(30):
+        new = table.vgs(current / device.w, device.l, vds_of(vgs), vsb_of(vgs))
+        if abs(new - vgs) < 1e-6:
+            break
+        vgs = new
+    return vgs
+
+
+BOOSTERS = {}
+
+
+def booster_point(own, other, parts, family, tail_vgs, reference, output, vdd):
+    """One booster at its balance, kept for the next call with the same devices and nearly the same output."""
+    names = [f"{family}_{role}" for role in ("tail", "input", "load", "mirror", "comp")]
+    key = (id(own), family, tuple(parts[name] for name in names), round(tail_vgs, 5), round(reference, 5),
+           round(output, 4), vdd)
+    if key not in BOOSTERS:
+        if len(BOOSTERS) > 4096:
+            BOOSTERS.clear()
+        BOOSTERS[key] = solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd)
+    return BOOSTERS[key]
+
+
+def solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd):
+    """One booster's devices at its balance, with the voltage that it holds its sense node at.
+
+    Voltages are distances from the input devices' rail (own) or from the loads' rail (other), so that both
+    boosters are solved alike. The split of the tail current is set where pull and push carry the same current;
+    it is uneven because the loads' mirrors see different drain voltages.
+    """
+    tail_part, input_part = parts[f"{family}_tail"], parts[f"{family}_input"]
+    load_part, mirror_part = parts[f"{family}_load"], parts[f"{family}_mirror"]
+    found = {}
+
+    def drain(table, part, vgs, vds):
+        return table.lookup("id_w", part.l, vgs, vds, 0.0) * part.w
+
+    def mirror_turn(left):
+        """Current of the turn device and VGS of the mirror diode above it, solved together."""
+        current = drain(other, load_part, left, 0.5)
+        for _ in range(30):
+            mirror = diode_vgs(own, mirror_part, current)
+            settled = drain(other, load_part, left, vdd - mirror)
+            if abs(settled - current) < current * 1e-6:
+                break
+            current = settled
+        return mirror
+
+    def imbalance(share):
+        left = diode_vgs(other, load_part, share)
+        right = diode_vgs(other, load_part, total - share)
+        mirror = mirror_turn(left)
+        return drain(own, mirror_part, mirror, vdd - output) - drain(other, load_part, right, output)
+
+    import scipy.optimize
+
+    total = drain(own, tail_part, tail_vgs, 0.4)
+    for _ in range(30):
+        low, high = total * 0.02, total * 0.98
+        if imbalance(low) * imbalance(high) > 0:
+            raise SizingError(f"{family}: the pull and push currents of the booster never balance")
+        share = scipy.optimize.brentq(imbalance, low, high, xtol=total * 1e-5)
+        left = diode_vgs(other, load_part, share)
+        right = diode_vgs(other, load_part, total - share)
+        mirror = mirror_turn(left)
+        reference_vgs = floating_vgs(own, input_part, total - share, lambda vgs: vdd - (reference - vgs) - right,
+                                     lambda vgs: reference - vgs)
+        common = reference - reference_vgs
+        settled = drain(own, tail_part, tail_vgs, common)
+        if abs(settled - total) < total * 1e-5:
+            break
+        total = settled
+
+    tail = point(own, tail_part, tail_vgs, common, 0.0)
+    turn = point(other, load_part, left, vdd - mirror, 0.0)
+    pull = point(own, mirror_part, mirror, vdd - output, 0.0)
+    push = point(other, load_part, right, output, 0.0)
+    sense_vgs = own.vgs(share / input_part.w, input_part.l, vdd - common - left, common)
+    found[f"{family}_tail"] = tail
+    found[f"{family}_sense"] = point(own, input_part, sense_vgs, vdd - common - left, common)
+    found[f"{family}_reference"] = point(own, input_part, reference_vgs, vdd - common - right, common)
+    found[f"{family}_left"] = point(other, load_part, left, left, 0.0)
+    found[f"{family}_right"] = point(other, load_part, right, right, 0.0)
+    found[f"{family}_turn"] = turn
+    found[f"{family}_mirror"] = point(own, mirror_part, mirror, mirror, 0.0)
+    found[f"{family}_pull"] = pull
+    found[f"{family}_push"] = push
+    found[f"{family}_comp"] = point(other, parts[f"{family}_comp"], output, COMP_VDS, 0.0)
+    return found, common + sense_vgs
+
+
+def operating_point(design, corner, tables):
+    """Every device's small-signal values at one corner, with the node voltages."""
+    parts = design.parts
+    target = design.targets
+    corners = kit.corners()
+    if corner not in corners:
+        raise SizingError(f"unknown corner {corner!r}")
+    vdd = corners[corner].vdd
+    nmos, pmos = tables("nmos", corner), tables("pmos", corner)
+    nodes = {"vdd": vdd, "fold": design.fold, "top": vdd - design.headroom, "out": design.vcmo}
+    found = {}
+
+    # bias diodes and mirror gates
+    vsg_bias = diode_vgs(pmos, parts["bias_p"], target.bias_ua * 1e-6)
+    vgs_bias = diode_vgs(nmos, parts["bias_n"], target.bias_ua * 1e-6)
+    nodes["vbp"], nodes["vbn"] = vdd - vsg_bias, vgs_bias
+
+    # the boosters set the fold and top nodes, and the cascodes set the boosters' outputs
+    for _ in range(3):
+        fold, top = nodes["fold"], nodes["top"]
+
+        # input pair and tail, solved together because the tail current depends on the tail node
+        current = design.tail_current
+        for _ in range(30):
+            vsg_in = floating_vgs(pmos, parts["input"], current / 2, lambda vsg: target.vcmi + vsg - fold,
+                                  lambda vsg: vdd - target.vcmi - vsg)
+            tail_node = target.vcmi + vsg_in
+            tail = point(pmos, parts["tail"], vsg_bias, vdd - tail_node, 0.0)
+            if abs(tail.current - current) < 1e-10:
+                break
+            current = tail.current
+        found["tail"] = tail
+        nodes["tail"] = tail_node
+        found["input"] = point(pmos, parts["input"], vsg_in, tail_node - fold, vdd - tail_node)
+
+        # an unboosted pmos cascode has its gate at vdd less a fixed drop, so the top node follows its VSG
+        unboosted = not design.choice.pmos_boost and design.cascode_gate_drop
+        for _ in range(30 if unboosted else 1):
+            found["source"] = point(pmos, parts["source"], vsg_bias, vdd - top, 0.0)
+            branch = found["source"].current
+            found["pcascode"] = point(pmos, parts["pcascode"], None, top - design.vcmo, vdd - top, branch)
+            if not unboosted:
+                break
+            settled = min(vdd - design.cascode_gate_drop + found["pcascode"].vgs, vdd - gmid.GRID.vds[0])
+            if abs(settled - top) < 1e-6:
+                break
+            top = settled
+        nodes["top"] = top
+        found["sink"] = point(nmos, parts["sink"], None, fold, 0.0, found["input"].current + branch)
+        found["ncascode"] = point(nmos, parts["ncascode"], None, design.vcmo - fold, fold, branch)
+        nodes["ngate"] = fold + found["ncascode"].vgs
+        nodes["pgate"] = top - found["pcascode"].vgs
+
+        booster, distance = booster_point(pmos, nmos, parts, "nbooster", vsg_bias, vdd - design.fold,
+                                          nodes["ngate"], vdd)
+        found |= booster
+        nodes["fold"] = vdd - distance
+        if design.choice.pmos_boost:
+            booster, distance = booster_point(nmos, pmos, parts, "pbooster", vgs_bias, vdd - design.headroom,
+                                              vdd - nodes["pgate"], vdd)
+            found |= booster
+            nodes["top"] = distance
+        if abs(nodes["fold"] - fold) < 2e-4 and abs(nodes["top"] - top) < 2e-4:
+            break
+    return found, nodes
+
+
+def booster_gain(found, family):
+    """DC gain of one booster from its sense input to its output, or 0 where there is no such booster."""
+    if f"{family}_sense" not in found:
+        return 0.0
+    sense, reference = found[f"{family}_sense"], found[f"{family}_reference"]
+    left, right, turn = found[f"{family}_left"], found[f"{family}_right"], found[f"{family}_turn"]
+    mirror, pull, push = found[f"{family}_mirror"], found[f"{family}_pull"], found[f"{family}_push"]
+    pair = sense.gm * reference.gm / (sense.gm + reference.gm)
+    transconductance = pair * (turn.gm / left.gm * pull.gm / mirror.gm + push.gm / right.gm)
+    return transconductance / (pull.gds + push.gds)
+
+
+HALF = re.compile(r"(?:(input|sink|ncascode|pcascode|source)_p|([np])boost_p_([a-z]+))(?:_\d+)?")
+
+
+def half_circuit(design):
+    """The devices of the p half of the cell, one for each part, keyed by their operating-point names."""
+    from . import cells
+
+    cell = cells.ota(design.cell, design.parts, design.choice.pmos_boost)
+    found = {}
+    for device in cell.devices:
+        match = HALF.fullmatch(device.name)
+        if match:
+            found.setdefault(match[1] or f"{match[2]}booster_{match[3]}", device)
+    return found
+
+
+def assemble(design, found, frequencies):
+    """Nodal matrices of the half circuit at each frequency, with the tables' small-signal values.
+
+    Every device of the p half is stamped with its gm, gmb, gds and capacitances; the nets that the other half
+    mirrors, the bias nets and the rails are small-signal ground, and the n input's row is left for the caller.
+    """
+    import numpy as np
+
+    devices = half_circuit(design)
+    ground = {"vdd", "vss", "tail", "cmc", "vbp", "vbn", "vrn", "vrp", "inp"}
+    nets = sorted({net for device in devices.values() for net in (device.d, device.g, device.s)} - ground)
+    index = {net: number for number, net in enumerate(nets)}
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    matrix = np.zeros((s.size, len(nets), len(nets)), dtype=complex)
+
+    def admittance(a, b, value):
+        for one, two in ((a, b), (b, a)):
+            if one in index:
+                matrix[:, index[one], index[one]] += value
+                if two in index:
+                    matrix[:, index[one], index[two]] -= value
+
+    def controlled(out, into, control, value):
+        """A current value * v(control) leaving net out and entering net into."""
+        if control not in index:
+            return
+        for net, sign in ((out, 1), (into, -1)):
+            if net in index:
+                matrix[:, index[net], index[control]] += sign * value
+
+    for role, device in devices.items():
+        value = found[role]
+        terminals = {"d": device.d, "g": device.g, "s": device.s}
+        admittance(device.d, device.s, value.gds)
+        controlled(device.d, device.s, device.g, value.gm)
+        controlled(device.d, device.s, device.s, -(value.gm + value.gmb))
+
+        # PSP's charge derivatives are not reciprocal, cXY = -dQX/dVY off the diagonal
+        for pair, capacitance in value.intrinsic.items():
+            row, column = terminals[pair[0]], terminals[pair[1]]
+            if row in index and column in index:
+                matrix[:, index[row], index[column]] += s * capacitance * (1 if pair[0] == pair[1] else -1)
+        admittance(device.g, device.s, s * value.overlap[0])
+        admittance(device.g, device.d, s * value.overlap[1])
+        admittance(device.d, "vss", s * value.cjd)
+        admittance(device.s, "vss", s * value.cjs)
+    admittance("outp", "vss", s * design.targets.load_pf * 1e-12)
+
+    # the driven input replaces its own node equation
+    drive = index["inn"]
+    matrix[:, drive, :] = 0
+    matrix[:, drive, drive] = 1
+    return matrix, index, devices
+
+
+def response(design, found, frequencies):
+    """Differential gain at each frequency, from nodal analysis of the half circuit."""
+    import numpy as np
+
+    matrix, index, _ = assemble(design, found, frequencies)
+    drive = np.zeros(matrix.shape[:2], dtype=complex)
+    drive[:, index["inn"]] = 1
+    solved = np.linalg.solve(matrix, drive[..., None])[..., 0]
+    return -solved[:, index["outp"]]
+
+
+def noise(design, found, band, points=60):
+    """Input-referred thermal and flicker noise in the band, from every device's drain current noise.
+
+    Each device's noise current is carried to the output through the half circuit, both halves add in power,
+    and the sum is divided by the gain at each frequency.
+    """
+    import numpy as np
+
+    frequencies = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+    matrix, index, devices = assemble(design, found, frequencies)
+    gain = np.abs(response(design, found, frequencies)) ** 2
+    thermal = np.zeros(frequencies.size)
+    flicker = np.zeros(frequencies.size)
+    with_input = matrix.copy()
+    for role, device in devices.items():
+        injected = np.zeros(matrix.shape[:2], dtype=complex)
+        for net, sign in ((device.d, 1), (device.s, -1)):
+            if net in index and net != "inn":
+                injected[:, index[net]] = sign
+        if not injected.any():
+            continue
+        transfer = np.abs(np.linalg.solve(with_input, injected[..., None])[..., 0][:, index["outp"]]) ** 2
+        thermal += 2 * transfer * found[role].sid / gain
+        flicker += 2 * transfer * found[role].sfl / frequencies / gain
+    integral = lambda values: float(np.trapezoid(values, frequencies))  # noqa: E731
+    return integral(thermal), integral(flicker)
+
+
+def unity(frequencies, gain):
+    """Unity-gain frequency and phase margin from a sampled response."""
+    import numpy as np
+
+    level = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.flatnonzero(level < 0)
+    if below.size == 0 or below[0] == 0:
+        raise SizingError("the predicted response never crosses unity gain inside the sweep")
+    index = below[0]
+    fraction = level[index - 1] / (level[index - 1] - level[index])
+    logs = np.log10(frequencies)
+    crossing = 10 ** (logs[index - 1] + fraction * (logs[index] - logs[index - 1]))
+    lag = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return crossing, 180 + lag
+
+
+def predict(design, corner, tables):
+    """Gain, GBW, phase margin, output swing, noise and current of the OTA at one corner."""
+    import numpy as np
+
+    found, nodes = operating_point(design, corner, tables)
+    target = design.targets
+    temperature = kit.corners()[corner].temp + 273.15
+
+    # booster gains
+    boost_n, boost_p = booster_gain(found, "nbooster"), booster_gain(found, "pbooster")
+
+    # output resistance of each side
+    below = 1 / (found["sink"].gds + found["input"].gds)
+    cascode = found["ncascode"]
+    down = 1 / cascode.gds + below + (cascode.gm * (1 + boost_n) + cascode.gmb) / cascode.gds * below
+    above = 1 / found["source"].gds
+    cascode = found["pcascode"]
+    up = 1 / cascode.gds + above + (cascode.gm * (1 + boost_p) + cascode.gmb) / cascode.gds * above
+    gm = found["input"].gm
+    gain = gm * down * up / (down + up)
+
+    # unity-gain frequency and phase margin from the small-signal model
+    frequencies = np.logspace(0, 10, 801)
+    crossing, margin = unity(frequencies, response(design, found, frequencies))
+
+    # output swing per side about vcmo
+    low = nodes["fold"] + found["ncascode"].vdsat
+    high = nodes["top"] - found["pcascode"].vdsat
+    swing = min(design.vcmo - low, high - design.vcmo)
+
+    # input-referred noise in the band, both halves
+    thermal, flicker = noise(design, found, target.band_hz)
+
+    # supply current, bias diodes left to the bias network
+    current = found["tail"].current + 2 * found["source"].current
+    for family in ("nbooster", "pbooster") if design.choice.pmos_boost else ("nbooster",):
+        current += 2 * sum(found[f"{family}_{name}"].current for name in ("tail", "turn", "pull"))
+
+    return {
+        "gain_db": 20 * math.log10(gain),
+        "gbw_mhz": crossing / 1e6,
+        "pm_deg": margin,
+        "swing_v": swing,
+        "noise_uv": math.sqrt(thermal + flicker) * 1e6,
+        "flicker_uv": math.sqrt(flicker) * 1e6,
+        "current_ua": current * 1e6,
+        "boost_n_db": 20 * math.log10(boost_n),
+        "boost_p_db": 20 * math.log10(boost_p) if boost_p else 0.0,
+        "tail_ua": found["tail"].current * 1e6,
+        "source_margin_v": found["source"].vds - found["source"].vdsat,
+        "input_pf": found["input"].cgg * 1e12,
+        "temperature_k": temperature,
+    }
+
+
+# sizing
+
+def size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, input_width):
+    """Widths of every part at the design corner for one choice."""
+    design_corner = target.design_corner
+    nmos, pmos = tables("nmos", design_corner), tables("pmos", design_corner)
+    vdd = kit.corners()[design_corner].vdd
+    branch = tail_current * choice.branch_share
+    sink_current = tail_current / 2 + branch
+    booster = BOOSTER_TAIL
+    parts = {}
+    try:
+        sink_width, _ = nmos.size(sink_current, choice.sink_gm_id, choice.nmos_length, fold)
+        source_width, _ = pmos.size(branch, choice.source_gm_id, choice.pmos_length, headroom)
+        ncascode_width, _ = nmos.size(branch, choice.ncascode_gm_id, choice.ncascode_length, vcmo - fold, fold)
+        pcascode_width, _ = pmos.size(branch, choice.pcascode_gm_id, choice.pcascode_length, vdd - headroom - vcmo,
+                                      headroom)
+        booster_input, _ = pmos.size(booster / 2, BOOSTER_INPUT_GM_ID["pmos"], choice.booster_length, 0.3, 0.4)
+        booster_load, _ = nmos.size(booster / 2, BOOSTER_LOAD_GM_ID["nmos"], choice.booster_length, 0.4)
+        booster_mirror, _ = pmos.size(booster / 2, BOOSTER_LOAD_GM_ID["pmos"], choice.booster_length, 0.4)
+        pbooster_input, _ = nmos.size(booster / 2, BOOSTER_INPUT_GM_ID["nmos"], choice.booster_length, 0.3, 0.4)
+        pbooster_load, _ = pmos.size(booster / 2, BOOSTER_LOAD_GM_ID["pmos"], choice.booster_length, 0.4)
+        pbooster_mirror, _ = nmos.size(booster / 2, BOOSTER_LOAD_GM_ID["nmos"], choice.booster_length, 0.4)
+
+        # booster outputs get a gate capacitor that sets their unity-gain frequency
+        gm_n = booster / 2 * BOOSTER_INPUT_GM_ID["pmos"]
+        gm_p = booster / 2 * BOOSTER_INPUT_GM_ID["nmos"]
+        omega = 2 * math.pi * BOOSTER_UNITY
+        ncomp = gm_n / omega / nmos.lookup("cgg_w", COMP_LENGTH, 0.7, COMP_VDS)
+        pcomp = gm_p / omega / pmos.lookup("cgg_w", COMP_LENGTH, 0.7, COMP_VDS)
+    except gmid.GmidError as error:
+        raise SizingError(f"{target.cell}: {error}") from None
+
+    # mirrors share the length and current density of their family
+    per_p = source_width / branch
+    per_n = sink_width / sink_current
+    parts["source"] = part("pmos", source_width, choice.pmos_length, branch)
+    parts["tail"] = part("pmos", per_p * tail_current, choice.pmos_length, tail_current)
+    parts["bias_p"] = part("pmos", per_p * target.bias_ua * 1e-6, choice.pmos_length, target.bias_ua * 1e-6)
+    parts["nbooster_tail"] = part("pmos", per_p * booster, choice.pmos_length, booster)
+    parts["sink"] = part("nmos", sink_width, choice.nmos_length, sink_current)
+    parts["bias_n"] = part("nmos", per_n * target.bias_ua * 1e-6, choice.nmos_length, target.bias_ua * 1e-6)
+    parts["pbooster_tail"] = part("nmos", per_n * booster, choice.nmos_length, booster)
+    parts["input"] = part("pmos", input_width, choice.input_length, tail_current / 2)
+    parts["ncascode"] = part("nmos", ncascode_width, choice.ncascode_length, branch)
+    parts["pcascode"] = part("pmos", pcascode_width, choice.pcascode_length, branch)
+    parts["nbooster_input"] = part("pmos", booster_input, choice.booster_length, booster / 2)
+    parts["nbooster_load"] = part("nmos", booster_load, choice.booster_length, booster / 2)
+    parts["nbooster_mirror"] = part("pmos", booster_mirror, choice.booster_length, booster / 2)
+    parts["pbooster_input"] = part("nmos", pbooster_input, choice.booster_length, booster / 2)
+    parts["pbooster_load"] = part("pmos", pbooster_load, choice.booster_length, booster / 2)
+    parts["pbooster_mirror"] = part("nmos", pbooster_mirror, choice.booster_length, booster / 2)
+    parts["nbooster_comp"] = part("nmos", ncomp, COMP_LENGTH, 0.0)
+    parts["pbooster_comp"] = part("pmos", pcomp, COMP_LENGTH, 0.0)
+    if not choice.pmos_boost:
+        parts = {role: value for role, value in parts.items() if not role.startswith("pbooster")}
+    return parts
+
+
+def headrooms(target, choice, tables):
+    """Fold node and top headroom that keep the sinks and sources saturated at every corner."""
+    fold = headroom = 0.0
+    for corner in tables.corners:
+        nmos, pmos = tables("nmos", corner), tables("pmos", corner)
+        try:
+            vgs = nmos.at_gm_id("vgs", choice.sink_gm_id, choice.nmos_length, 0.25)
+            fold = max(fold, nmos.lookup("vdsat", choice.nmos_length, vgs, 0.25, 0.0))
+            vsg = pmos.at_gm_id("vgs", choice.source_gm_id, choice.pmos_length, 0.25)
+            headroom = max(headroom, pmos.lookup("vdsat", choice.pmos_length, vsg, 0.25, 0.0))
+        except gmid.GmidError as error:
+            raise SizingError(f"{target.cell}: {error}") from None
+    return round(fold + SATURATION_MARGIN, 3), round(headroom + SATURATION_MARGIN, 3)
+
+
+def centre(target, choice, tables, fold, headroom):
+    """vcmo in the middle of the range that the cascodes leave at the swing corner."""
+    corner = target.swing_corner
+    vdd = kit.corners()[corner].vdd
+    nmos, pmos = tables("nmos", corner), tables("pmos", corner)
+    try:
+        vgs = nmos.at_gm_id("vgs", choice.ncascode_gm_id, choice.ncascode_length, 0.3, fold)
+        low = fold + nmos.lookup("vdsat", choice.ncascode_length, vgs, 0.3, fold)
+        vsg = pmos.at_gm_id("vgs", choice.pcascode_gm_id, choice.pcascode_length, 0.3, headroom)
+        high = vdd - headroom - pmos.lookup("vdsat", choice.pcascode_length, vsg, 0.3, headroom)
+    except gmid.GmidError as error:
+        raise SizingError(f"{target.cell}: {error}") from None
+    return round((low + high) / 2, 3)
+
+
+def output_capacitance(found):
+    return sum(found[name].cdd + found[name].cjd + found[name].cgd for name in ("ncascode", "pcascode"))
+
+
+def input_width(design, tables, factor=1.0):
+    """The narrowest input pair whose gm meets the GBW estimate gm / 2 pi C at every corner, or None."""
+    target = design.targets
+    needs = []
+    for corner in tables.corners:
+        found, nodes = operating_point(design, corner, tables)
+        load = target.load_pf * 1e-12 + output_capacitance(found)
+        needs.append((corner, found["tail"].current / 2, 2 * math.pi * target.gbw_mhz * 1e6 * factor * load, nodes))
+
+    def enough(width):
+        device = part("pmos", width, design.choice.input_length, 0)
+        for corner, current, gm, nodes in needs:
+            pmos = tables("pmos", corner)
+            try:
+                vsg = floating_vgs(pmos, device, current, lambda vsg: target.vcmi + vsg - design.fold,
+                                   lambda vsg: nodes["vdd"] - target.vcmi - vsg)
+                tail = target.vcmi + vsg
+                reached = point(pmos, device, vsg, tail - design.fold, nodes["vdd"] - tail).gm
+            except gmid.GmidError:
+                return False
+            if reached < gm:
+                return False
+        return True
+
+    low, high = 1.0, 400.0
+    if not enough(high):
+        return None
+    while high / low > 1.01:
+        middle = math.sqrt(low * high)
+        if enough(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def design_for(target, choice, tables, bias=None):
+    """The design of one choice, with the input pair just wide enough for the GBW at every corner.
+
+    bias is the first OTA's design when this one shares its bias voltages.
+    """
+    tail_current = choice.tail_ua * 1e-6
+    if bias is None:
+        fold, headroom = headrooms(target, choice, tables)
+        vcmo = centre(target, choice, tables, fold, headroom)
+    else:
+        fold, headroom, vcmo = bias.fold, bias.headroom, bias.vcmo
+
+    def build(width):
+        parts = size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, width)
+        design = Design(target, choice, parts, tail_current, tail_current * choice.branch_share, BOOSTER_TAIL,
+                        fold, headroom, vcmo)
+        if not choice.pmos_boost and bias is not None:
+            design.cascode_gate_drop = bias.cascode_gate_drop
+        elif not choice.pmos_boost:
+            # the gate drop that puts the top node at its headroom at the design corner
+            found, nodes = operating_point(design, target.design_corner, tables)
+            design.cascode_gate_drop = round(headroom + found["pcascode"].vgs, 3)
+        return design
+
+    # the gm / 2 pi C estimate ignores the poles, so it is raised until the full response meets the target
+    factor = 1.02
+    design = build(20.0)
+    for _ in range(4):
+        width = input_width(design, tables, factor)
+        if width is None:
+            return None
+        design = build(width)
+        slowest = min(gbw(design, corner, tables) for corner in tables.corners)
+        if slowest >= target.gbw_mhz:
+            return design
+        factor *= target.gbw_mhz / slowest * 1.01
+    return None
+
+
+def gbw(design, corner, tables):
+    import numpy as np
+
+    found, _ = operating_point(design, corner, tables)
+    frequencies = np.logspace(6, 10, 201)
+    return unity(frequencies, response(design, found, frequencies))[0] / 1e6
+
+
+def area(design):
+    return sum(part.w * part.l for part in design.parts.values())
+
+
+def candidate(target, choice, bias=None, folder=gmid.FOLDER):
+    """One point of the search: its design, predictions and shortfalls, or None where it can't be sized."""
+    tables = worker_tables(folder)
+    try:
+        design = design_for(target, choice, tables, bias)
+        if design is None:
+            return None
+        figures = {corner: predict(design, corner, tables) for corner in tables.corners}
+    except (SizingError, gmid.GmidError):
+        return None
+    return design, figures, misses(target, figures)
+
+
+WORKER_TABLES = {}
+
+
+def worker_tables(folder):
+    if folder not in WORKER_TABLES:
+        WORKER_TABLES[folder] = Tables(folder)
+    return WORKER_TABLES[folder]
+
+
+def cost(target, result):
+    """Rank of a candidate: unmet first by how far they miss, then the least gate area."""
+    if result is None:
+        return (2, math.inf, math.inf)
+    design, figures, _ = result
+    shortfall = sum(deficit for _, deficit in shortfalls(target, figures))
+    return (int(shortfall > 0), shortfall, area(design))
+
+
+def size(target, tables, bias=None, workers=None):
+    """The design that meets every target at every corner with the least gate area, found by a coordinate search.
+
+    Each pass tries every option of one parameter at a time, keeping the others, and keeps the best. The PMOS
+    cascodes are boosted only when the unboosted search ends with a target unmet.
+    """
+    import concurrent.futures
+    import os
+
+    # a missing or unreadable table stops the search here, before the workers start
+    for kind in ("nmos", "pmos"):
+        for corner in tables.corners:
+            tables(kind, corner)
+    workers = workers or os.cpu_count() or 1
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        for pmos_boost in (False, True):
+            options = {"tail_ua": tuple(round(target.tail_ua * factor, 1) for factor in TAIL_FACTORS), **OPTIONS}
+            if bias is not None:
+                # a second OTA on the same bias voltages keeps the first one's cascode gate drop
+                if pmos_boost != bias.choice.pmos_boost:
+                    continue
+                options["pcascode_length"] = (bias.choice.pcascode_length,)
+                options["pcascode_gm_id"] = (bias.choice.pcascode_gm_id,)
+            current = Choice(**{name: values[0] for name, values in options.items()}, pmos_boost=pmos_boost)
+            best = candidate(target, current, bias, tables.folder)
+            seen = {current: best}
+            for _ in range(PASSES):
+                moved = False
+                for name, values in options.items():
+                    trials = [dataclasses.replace(current, **{name: value}) for value in values]
+                    fresh = [trial for trial in trials if trial not in seen]
+                    for trial, result in zip(fresh, pool.map(candidate, [target] * len(fresh), fresh,
+                                                             [bias] * len(fresh), [tables.folder] * len(fresh))):
+                        seen[trial] = result
+                    for option in trials:
+                        result = seen[option]
+                        if cost(target, result) < cost(target, best):
+                            current, best, moved = option, result, True
+                if not moved:
+                    break
+            if best is not None and not best[2]:
+                return best[0], best[1]
+    detail = "; ".join(best[2][:6]) if best and best[2] else "no choice could be sized from the tables"
+    raise SizingError(f"{target.cell}: no size meets the targets ({detail})")
+
+
+def shortfalls(target, figures):
+    """Each unmet target with its relative shortfall."""
+    found = []
+
+    def below(value, limit, text):
+        if value < limit:
+            found.append((text, (limit - value) / (abs(limit) or 1.0)))
+
+    def above(value, limit, text):
+        if value > limit:
+            found.append((text, (value - limit) / abs(limit)))
+
+    for corner, values in figures.items():
+        below(values["gain_db"], target.gain_db, f"gain {values['gain_db']:.1f} dB at {corner}")
+        below(values["gbw_mhz"], target.gbw_mhz, f"GBW {values['gbw_mhz']:.1f} MHz at {corner}")
+        below(values["pm_deg"], PHASE_MARGIN, f"phase margin {values['pm_deg']:.1f} deg at {corner}")
+        above(values["current_ua"], target.current_ua * CURRENT_SHARE, f"current {values['current_ua']:.1f} uA at {corner}")
+        if corner == target.design_corner:
+            above(values["flicker_uv"], target.flicker_uv, f"flicker noise {values['flicker_uv']:.1f} uV at {corner}")
+        below(values["tail_ua"], target.tail_ua, f"tail {values['tail_ua']:.1f} uA at {corner}")
+        below(values["source_margin_v"], 0.0, f"pmos source {-values['source_margin_v']:.3f} V into triode at {corner}")
+    swing = figures[target.swing_corner]["swing_v"]
+    below(swing, target.swing_v, f"swing {swing:.3f} V at {target.swing_corner}")
+    return found
+
+
+def misses(target, figures):
+    return [text for text, _ in shortfalls(target, figures)]
+
+
+# files
+
+def number(value, digits=4):
+    """A fixed, short form of a float, so that a rebuilt file equals the committed one."""
+    text = f"{value:.{digits}f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+PREDICTED = ("gain_db", "gbw_mhz", "pm_deg", "swing_v", "noise_uv", "flicker_uv", "current_ua", "tail_ua",
+             "boost_n_db", "boost_p_db", "input_pf")
+
+
+def vrp_drop(design):
+    """vdd less vrp: the booster reference's headroom, or the unboosted cascode gate's drop."""
+    return design.headroom if design.choice.pmos_boost else design.cascode_gate_drop
+
+
+def design_toml(designs, predictions, first_line):
+    """The sizing of every OTA cell and its predictions at every corner, as TOML."""
+    lines = [f"# {first_line}", ""]
+    for design in designs:
+        cell = design.cell
+        lines += [f"[{cell}]",
+                  f"pmos_boost = {str(design.choice.pmos_boost).lower()}",
+                  f"tail_ua = {number(design.tail_current * 1e6)}",
+                  f"branch_ua = {number(design.cascode_current * 1e6)}",
+                  f"booster_tail_ua = {number(design.booster_current * 1e6)}",
+                  f"bias_ua = {number(design.targets.bias_ua)}",
+                  f"vcmi = {number(design.targets.vcmi)}",
+                  f"vcmo = {number(design.vcmo)}",
+                  f"vrn = {number(design.fold)}",
+                  f"vrp_drop = {number(vrp_drop(design))}",
+                  f"load_pf = {number(design.targets.load_pf)}",
+                  "", f"[{cell}.choice]"]
+        lines += [f"{field.name} = {number(getattr(design.choice, field.name))}"
+                  for field in dataclasses.fields(Choice) if field.name != "pmos_boost"]
+        lines.append("")
+        for role in ROLES:
+            if role not in design.parts:
+                continue
+            part = design.parts[role]
+            lines += [f"[{cell}.parts.{role}]", f'kind = "{part.kind}"', f"w = {number(part.w, 2)}",
+                      f"l = {number(part.l, 2)}", f"ng = {part.ng}", f"instances = {part.instances}",
+                      f"current_ua = {number(part.current * 1e6, 3)}", ""]
+        for corner, figures in predictions[cell].items():
+            lines.append(f"[{cell}.predicted.{corner}]")
+            lines += [f"{name} = {number(figures[name], 3)}" for name in PREDICTED]
+            lines.append("")
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def bias_spice(designs, first_line):
+    """The bench parameters that follow the sizing, one set per OTA cell."""
+    lines = [f"* {first_line}"]
+    for design in designs:
+        target = design.targets
+        values = {"bias": f"{number(target.bias_ua)}u", "vcmi": number(target.vcmi), "vcmo": number(design.vcmo),
+                  "vrn": number(design.fold), "vrp_drop": number(vrp_drop(design)),
+                  "load": f"{number(target.load_pf)}p"}
+        lines.append(".param " + " ".join(f"{design.cell}_{name}={value}" for name, value in values.items()))
+    return "\n".join(lines) + "\n"
+
+
+@dataclasses.dataclass
+class Sized:
+    """A cell as read back from the sizing file."""
+    cell: str
+    parts: dict
+    pmos_boost: bool
+    values: dict
+    predicted: dict
+
+
+def read_design(path):
+    """Every OTA cell of a sizing file, checked for the fields the views need."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"no sizing at {path}; `sail-sizer size` writes it")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    found = {}
+    for cell, entry in data.items():
+        try:
+            parts = {role: Part(kind=item["kind"], w=float(item["w"]), l=float(item["l"]), ng=int(item["ng"]),
+                                current=float(item["current_ua"]) * 1e-6, instances=int(item["instances"]))
+                     for role, item in entry["parts"].items()}
+            found[cell] = Sized(cell, parts, bool(entry["pmos_boost"]),
+                                {key: value for key, value in entry.items() if not isinstance(value, dict)},
+                                entry.get("predicted", {}))
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise SizingError(f"{path} [{cell}]: missing or bad field {error}") from None
+        unknown = sorted(set(parts) - set(ROLES))
+        if unknown:
+            raise SizingError(f"{path} [{cell}]: unknown parts {', '.join(unknown)}")
+    if not found:
+        raise SizingError(f"{path} holds no OTA cell")
+    return found
+
+
+def size_all(targets_path=TARGETS, folder=gmid.FOLDER, workers=None):
+    """Every OTA of the targets file; the cells after the first share its bias voltages."""
+    every = targets(targets_path)
+    tables = Tables(folder)
+    designs, predictions = [], {}
+    first = None
+    for cell, target in every.items():
+        design, figures = size(target, tables, first, workers)
+        first = first or design
+        designs.append(design)
+        predictions[cell] = figures
+    return designs, predictions

@@ -1,0 +1,179 @@
+import concurrent.futures
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+ERRORS = re.compile(r"^(?:.*\berror\b.*|.*Timestep too small.*|.*singular matrix.*|.*simulation\(s\) aborted.*"
+                    r"|.*no such vector.*|.*could not find a valid modelname.*|.*failed!.*)$",
+                    re.IGNORECASE | re.MULTILINE)
+
+# a hang guard only: every deck is bounded by its own sweep counts
+HANG_SECONDS = 1800
+
+
+class SimulationError(Exception):
+    pass
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SimulationError("ngspice is not on PATH")
+    return path
+
+
+def prepare(folder):
+    """A run folder with the kit's start-up file, limited to one thread."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = kit.spiceinit().read_text()
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    return folder
+
+
+def run(deck, folder, name="deck"):
+    """Runs one deck in batch mode in its own folder and returns its log."""
+    folder = prepare(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([ngspice(), "-b", path.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=HANG_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice did not finish in {HANG_SECONDS} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {done.returncode}\n{tail(log)}")
+    found = ERRORS.search(log)
+    if found:
+        raise SimulationError(f"{path}: {found.group(0).strip()}\n{tail(log)}")
+    return log
+
+
+def tail(text, lines=15):
+    return "\n".join(text.strip().split("\n")[-lines:])
+
+
+def run_many(jobs, workers=None):
+    """Runs (deck, folder) pairs over the cores, one ngspice thread each, and returns their logs in order."""
+    workers = workers or os.cpu_count() or 1
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, deck, folder) for deck, folder in jobs]
+        return [future.result() for future in futures]
+
+
+def measures(log):
+    """Values printed as 'name = number' by meas, print or echo."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.\[\]@#()]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b",
+                             log, re.MULTILINE):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_raw(path):
+    """Vectors of an ngspice raw file, binary or ASCII, real or complex."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no raw file at {path}")
+    data = path.read_bytes()
+    header = {}
+    names = []
+    offset = 0
+    while True:
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise SimulationError(f"{path}: the header has no data section")
+        line = data[offset:end].decode("latin-1")
+        offset = end + 1
+        if line.startswith("Variables:"):
+            count = int(header.get("no. variables", "0"))
+            for _ in range(count):
+                end = data.find(b"\n", offset)
+                fields = data[offset:end].decode("latin-1").split()
+                offset = end + 1
+                if len(fields) < 3:
+                    raise SimulationError(f"{path}: a variable line is garbled")
+                names.append(fields[1].lower())
+            continue
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            binary = line.startswith("Binary:")
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip().lower()] = value.strip()
+    try:
+        count, points = int(header["no. variables"]), int(header["no. points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: the header lacks the variable or point count") from None
+    complex_values = "complex" in header.get("flags", "")
+    width = 2 if complex_values else 1
+    if binary:
+        values = np.frombuffer(data, dtype="<f8", count=count * points * width, offset=offset)
+        if values.size != count * points * width:
+            raise SimulationError(f"{path}: the data section is short")
+    else:
+        numbers = re.findall(rb"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", data[offset:])
+        values = np.array([float(number) for number in numbers])
+        # each point starts with its index
+        per_point = 1 + count * width
+        if values.size != per_point * points:
+            raise SimulationError(f"{path}: the data section is short")
+        values = values.reshape(points, per_point)[:, 1:].reshape(-1)
+    values = values.reshape(points, count, width)
+    if complex_values:
+        table = values[:, :, 0] + 1j * values[:, :, 1]
+    else:
+        table = values[:, :, 0]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def um(value):
+    """A length in um as the kit's parameters take it, on a 5 nm grid."""
+    text = f"{round(value * 200) / 200:.3f}".rstrip("0").rstrip(".")
+    return f"{text}u"
+
+
+def module(cell):
+    """The typed netlist of a cell: an hdl21 module of kit transistors."""
+    import hdl21
+
+    @hdl21.paramclass
+    class MosParams:
+        w = hdl21.Param(dtype=str, desc="total width")
+        l = hdl21.Param(dtype=str, desc="length")
+        ng = hdl21.Param(dtype=int, desc="fingers", default=1)
+
+    externals = {kind: hdl21.ExternalModule(name=model, port_list=[hdl21.Inout(name=pin) for pin in "dgsb"],
+                                            paramtype=MosParams)
+                 for kind, model in kit.DEVICES.items()}
+    top = hdl21.Module(name=cell.name)
+    signals = {}
+    for net in cell.ports + [net for net in cell.nets if net not in cell.ports]:
+        signals[net] = hdl21.Port(name=net) if net in cell.ports else hdl21.Signal(name=net)
+        top.add(signals[net])
+    for device in cell.devices:
+        params = MosParams(w=um(device.w), l=um(device.l), ng=device.ng)
+        instance = externals[device.kind](params)(**{pin: signals[net] for pin, net in device.nets.items()})
+        top.add(instance, name=device.name)
+    return top
+
+
+def netlist(cell, first_line):
+    """SPICE text of a cell, written by hdl21, under a first line that names its generator."""
+    import io
+
+    import hdl21
+
+    stream = io.StringIO()
+    hdl21.netlist(module(cell), stream, fmt="spice")
+    body = [line for line in stream.getvalue().split("\n") if not line.startswith("*")]
+    return f"* {first_line}\n" + "\n".join(body).strip() + "\n"
