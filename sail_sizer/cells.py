@@ -119,6 +119,8 @@ def ota(name, parts, pmos_boost=True):
         part = parts[role]
         bulk = "vdd" if part.kind == "pmos" else "vss"
         count = part.instances
+        if count < 1 or part.ng % count:
+            raise CellError(f"{name}: part {role} has {part.ng} fingers, which do not split over {count} instances")
         for index in range(count):
             label = device if count == 1 else f"{device}_{index + 1}"
             devices.append(Device(label, part.kind, drain, gate, source, bulk, part.w / count, part.l,

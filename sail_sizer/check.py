@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -17,8 +18,10 @@ class CheckError(Exception):
 
 def deck(corner, cell_files, bias_file, bench=BENCH):
     """The bench at one corner, with the kit's models and the given netlists in place of signoff's."""
+    if not Path(bench).is_file():
+        raise CheckError(f"no bench at {bench}")
     text = Path(bench).read_text()
-    title, body = text.split("\n", 1)
+    title, body = text.split("\n", 1) if "\n" in text else (text, "")
     if "$ROOT/build/design/ota_bias.spice" not in body or not re.search(r"(?m)^\.param vdd=", body):
         raise CheckError(f"{bench} no longer includes the sizing's bias file or sets a default vdd")
     body = body.replace("$ROOT/build/design/ota_bias.spice", str(Path(bias_file).resolve()))
@@ -32,7 +35,15 @@ def values(log, cells):
     """Each figure of each cell, in the order the bench prints them."""
     found = {cell: {} for cell in cells}
     for name in FIGURES:
-        printed = [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)]
+        printed = []
+        for text in re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log):
+            try:
+                value = float(text)
+            except ValueError:
+                raise CheckError(f"the bench printed {name} = {text}, which is not a number") from None
+            if not math.isfinite(value):
+                raise CheckError(f"the bench printed {name} = {text}")
+            printed.append(value)
         if len(printed) != len(cells):
             raise CheckError(f"the bench printed {name} {len(printed)} times for {len(cells)} cells")
         for cell, value in zip(cells, printed):
@@ -69,7 +80,7 @@ def misses(rows):
         for figure, (key, limit, unit) in LIMITS.items():
             guess, value = predicted[key], simulated[figure]
             difference = guess - value if unit != "relative" else (guess - value) / value
-            if abs(difference) > limit:
+            if not abs(difference) <= limit:
                 shown = f"{difference:+.1%}" if unit == "relative" else f"{difference:+.2f} {unit}"
                 found.append((cell, corner, figure, shown))
     return found

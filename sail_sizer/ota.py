@@ -41,6 +41,7 @@ OPTIONS = {
     "booster_length": (2.0, 1.0, 3.0),
 }
 PASSES = 4
+MAX_INPUT_WIDTH = 400.0
 
 ROLES = ("bias_p", "bias_n", "tail", "input", "sink", "ncascode", "pcascode", "source",
          "nbooster_tail", "nbooster_input", "nbooster_load", "nbooster_mirror",
@@ -95,20 +96,28 @@ def targets(path=TARGETS, corners=None):
                 part for part in (f"unknown keys {', '.join(unknown)}" * bool(unknown),
                                   f"missing keys {', '.join(missing)}" * bool(missing)) if part))
         for key in ("design_corner", "swing_corner"):
-            if merged[key] not in corners:
+            if not isinstance(merged[key], str) or merged[key] not in corners:
                 raise SizingError(f"{path} [{cell}]: {key} {merged[key]!r} is not a corner of the specification "
                                   f"({', '.join(corners)})")
-        band = tuple(float(value) for value in merged["band_hz"])
-        if len(band) != 2 or not 0 < band[0] < band[1]:
-            raise SizingError(f"{path} [{cell}]: band_hz must be two rising frequencies")
-        numbers = {key: float(merged[key]) for key in keys - {"design_corner", "swing_corner", "band_hz"}}
-        if any(value <= 0 for value in numbers.values()):
-            raise SizingError(f"{path} [{cell}]: every target must be above 0")
+        band = merged["band_hz"]
+        if not isinstance(band, list) or len(band) != 2 or not all(is_number(value) for value in band) \
+                or not 0 < band[0] < band[1]:
+            raise SizingError(f"{path} [{cell}]: band_hz must be two rising frequencies, not {band!r}")
+        numbers = {}
+        for key in sorted(keys - {"design_corner", "swing_corner", "band_hz"}):
+            if not is_number(merged[key]) or not merged[key] > 0:
+                raise SizingError(f"{path} [{cell}]: {key} must be a number above 0, not {merged[key]!r}")
+            numbers[key] = float(merged[key])
+        band = tuple(float(value) for value in band)
         found[cell] = Targets(cell=cell, band_hz=band, design_corner=merged["design_corner"],
                               swing_corner=merged["swing_corner"], **numbers)
     if not found:
         raise SizingError(f"{path} names no OTA cell")
     return found
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -733,7 +742,7 @@ def input_width(design, tables, factor=1.0):
                 return False
         return True
 
-    low, high = 1.0, 400.0
+    low, high = 1.0, MAX_INPUT_WIDTH
     if not enough(high):
         return None
     while high / low > 1.01:
@@ -746,7 +755,7 @@ def input_width(design, tables, factor=1.0):
 
 
 def design_for(target, choice, tables, bias=None):
-    """The design of one choice, with the input pair just wide enough for the GBW at every corner.
+    """The design of one choice, with the input pair just wide enough for the GBW at every corner, or SizingError.
 
     bias is the first OTA's design when this one shares its bias voltages.
     """
@@ -775,13 +784,14 @@ def design_for(target, choice, tables, bias=None):
     for _ in range(4):
         width = input_width(design, tables, factor)
         if width is None:
-            return None
+            break
         design = build(width)
         slowest = min(gbw(design, corner, tables) for corner in tables.corners)
         if slowest >= target.gbw_mhz:
             return design
         factor *= target.gbw_mhz / slowest * 1.01
-    return None
+    raise SizingError(f"GBW {target.gbw_mhz:g} MHz is out of reach of an input pair of l={choice.input_length} um "
+                      f"up to {MAX_INPUT_WIDTH:g} um wide at every corner")
 
 
 def gbw(design, corner, tables):
@@ -801,11 +811,9 @@ def candidate(target, choice, bias=None, folder=gmid.FOLDER):
     tables = worker_tables(folder)
     try:
         design = design_for(target, choice, tables, bias)
-        if design is None:
-            return None
         figures = {corner: predict(design, corner, tables) for corner in tables.corners}
-    except (SizingError, gmid.GmidError):
-        return None
+    except (SizingError, gmid.GmidError) as error:
+        return None, None, [str(error)]
     return design, figures, misses(target, figures)
 
 
@@ -820,18 +828,23 @@ def worker_tables(folder):
 
 def cost(target, result):
     """Rank of a candidate: unmet first by how far they miss, then the least gate area."""
-    if result is None:
-        return (2, math.inf, math.inf)
     design, figures, _ = result
+    if design is None:
+        return (2, math.inf, math.inf)
     shortfall = sum(deficit for _, deficit in shortfalls(target, figures))
     return (int(shortfall > 0), shortfall, area(design))
 
 
-def size(target, tables, bias=None, workers=None):
+def search_space(target):
+    return {"tail_ua": tuple(round(target.tail_ua * factor, 1) for factor in TAIL_FACTORS), **OPTIONS}
+
+
+def size(target, tables, bias=None, workers=None, space=None):
     """The design that meets every target at every corner with the least gate area, found by a coordinate search.
 
     Each pass tries every option of one parameter at a time, keeping the others, and keeps the best. The PMOS
-    cascodes are boosted only when the unboosted search ends with a target unmet.
+    cascodes are boosted only when the unboosted search ends with a target unmet. space replaces the search
+    space, a list of options for each field of Choice but pmos_boost.
     """
     import concurrent.futures
     import os
@@ -843,7 +856,7 @@ def size(target, tables, bias=None, workers=None):
     workers = workers or os.cpu_count() or 1
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         for pmos_boost in (False, True):
-            options = {"tail_ua": tuple(round(target.tail_ua * factor, 1) for factor in TAIL_FACTORS), **OPTIONS}
+            options = dict(space or search_space(target))
             if bias is not None:
                 # a second OTA on the same bias voltages keeps the first one's cascode gate drop
                 if pmos_boost != bias.choice.pmos_boost:
@@ -867,10 +880,9 @@ def size(target, tables, bias=None, workers=None):
                             current, best, moved = option, result, True
                 if not moved:
                     break
-            if best is not None and not best[2]:
+            if best[0] is not None and not best[2]:
                 return best[0], best[1]
-    detail = "; ".join(best[2][:6]) if best and best[2] else "no choice could be sized from the tables"
-    raise SizingError(f"{target.cell}: no size meets the targets ({detail})")
+    raise SizingError(f"{target.cell}: no size meets the targets ({'; '.join(best[2][:6])})")
 
 
 def shortfalls(target, figures):
@@ -1004,14 +1016,14 @@ def read_design(path):
     return found
 
 
-def size_all(targets_path=TARGETS, folder=gmid.FOLDER, workers=None):
+def size_all(targets_path=TARGETS, folder=gmid.FOLDER, workers=None, space=None):
     """Every OTA of the targets file; the cells after the first share its bias voltages."""
     every = targets(targets_path)
     tables = Tables(folder)
     designs, predictions = [], {}
     first = None
     for cell, target in every.items():
-        design, figures = size(target, tables, first, workers)
+        design, figures = size(target, tables, first, workers, space and space(target))
         first = first or design
         designs.append(design)
         predictions[cell] = figures

@@ -10,7 +10,7 @@ import numpy as np
 from . import kit
 
 ERRORS = re.compile(r"^(?:.*\berror\b.*|.*Timestep too small.*|.*singular matrix.*|.*simulation\(s\) aborted.*"
-                    r"|.*no such vector.*|.*could not find a valid modelname.*|.*failed!.*)$",
+                    r"|.*no such vector.*|.*could not find a valid modelname.*|.*failed!.*|.*ignored!.*)$",
                     re.IGNORECASE | re.MULTILINE)
 
 # a hang guard only: every deck is bounded by its own sweep counts
@@ -85,21 +85,22 @@ def read_raw(path):
     if not path.is_file():
         raise SimulationError(f"no raw file at {path}")
     data = path.read_bytes()
+
+    def line_at(offset):
+        end = data.find(b"\n", offset)
+        if end < 0:
+            raise SimulationError(f"{path}: the header has no data section")
+        return data[offset:end].decode("latin-1"), end + 1
+
     header = {}
     names = []
     offset = 0
     while True:
-        end = data.find(b"\n", offset)
-        if end < 0:
-            raise SimulationError(f"{path}: the header has no data section")
-        line = data[offset:end].decode("latin-1")
-        offset = end + 1
+        line, offset = line_at(offset)
         if line.startswith("Variables:"):
-            count = int(header.get("no. variables", "0"))
-            for _ in range(count):
-                end = data.find(b"\n", offset)
-                fields = data[offset:end].decode("latin-1").split()
-                offset = end + 1
+            for _ in range(count_of(header, "no. variables", path)):
+                line, offset = line_at(offset)
+                fields = line.split()
                 if len(fields) < 3:
                     raise SimulationError(f"{path}: a variable line is garbled")
                 names.append(fields[1].lower())
@@ -110,16 +111,16 @@ def read_raw(path):
         if ":" in line:
             key, value = line.split(":", 1)
             header[key.strip().lower()] = value.strip()
-    try:
-        count, points = int(header["no. variables"]), int(header["no. points"])
-    except (KeyError, ValueError):
-        raise SimulationError(f"{path}: the header lacks the variable or point count") from None
+    count, points = count_of(header, "no. variables", path), count_of(header, "no. points", path)
+    if len(names) != count:
+        raise SimulationError(f"{path}: the header names {len(names)} of its {count} variables")
     complex_values = "complex" in header.get("flags", "")
     width = 2 if complex_values else 1
+    wanted = count * points * width
     if binary:
-        values = np.frombuffer(data, dtype="<f8", count=count * points * width, offset=offset)
-        if values.size != count * points * width:
+        if len(data) - offset < wanted * 8:
             raise SimulationError(f"{path}: the data section is short")
+        values = np.frombuffer(data, dtype="<f8", count=wanted, offset=offset)
     else:
         numbers = re.findall(rb"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", data[offset:])
         values = np.array([float(number) for number in numbers])
@@ -129,11 +130,18 @@ def read_raw(path):
             raise SimulationError(f"{path}: the data section is short")
         values = values.reshape(points, per_point)[:, 1:].reshape(-1)
     values = values.reshape(points, count, width)
-    if complex_values:
-        table = values[:, :, 0] + 1j * values[:, :, 1]
-    else:
-        table = values[:, :, 0]
+    table = values[:, :, 0] + 1j * values[:, :, 1] if complex_values else values[:, :, 0]
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def count_of(header, key, path):
+    try:
+        value = int(header[key])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: the header lacks the variable or point count") from None
+    if value < 0:
+        raise SimulationError(f"{path}: the header gives a negative variable or point count")
+    return value
 
 
 def um(value):

@@ -1,0 +1,434 @@
+import concurrent.futures
+import dataclasses
+import json
+import math
+import re
+import tomllib
+import types
+from pathlib import Path
+
+import pytest
+
+from sail_sizer import check, kit, ota, spice
+
+CASES = Path(__file__).parent / "cases"
+TARGETS = CASES / "ota_targets.toml"
+DESIGN = kit.ROOT / "design" / "ota.toml"
+# the sizing tests read the gm/ID tables that CI builds first with `make views`
+TABLES = kit.ROOT / "build" / "gmid"
+needs_tables = pytest.mark.skipif(not TABLES.is_dir(), reason=f"no gm/ID tables in {TABLES}; `make views` builds them")
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return str(value).lower()
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value)
+
+
+def write_targets(folder, **changes):
+    """The case targets with some keys changed. A value of None drops a key, and a table given as None goes whole."""
+    data = tomllib.loads(TARGETS.read_text())
+    for table, keys in changes.items():
+        if keys is None:
+            del data[table]
+            continue
+        for key, value in keys.items():
+            if value is None:
+                del data[table][key]
+            else:
+                data.setdefault(table, {})[key] = value
+    lines = []
+    for table, keys in data.items():
+        lines += [f"[{table}]", *(f"{key} = {toml_value(value)}" for key, value in keys.items()), ""]
+    path = Path(folder) / "targets.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def made_up_target(**changes):
+    values = dict(cell="ota1", load_pf=0.9, gbw_mhz=60.0, tail_ua=36.0, gain_db=66.0, current_ua=75.0,
+                  flicker_uv=12.0, swing_v=0.15, vcmi=0.35, band_hz=(150.0, 12000.0), bias_ua=2.5,
+                  design_corner="tt", swing_corner="ss_hot")
+    return ota.Targets(**(values | changes))
+
+
+# targets
+
+def test_targets_reads_both_cells():
+    found = ota.targets(TARGETS)
+    assert list(found) == ["ota1", "ota2"]
+    assert found["ota1"].gbw_mhz == 60 and found["ota1"].band_hz == (150, 12000)
+    assert found["ota1"].vcmi == 0.35 and found["ota2"].vcmi == 0.4
+    assert found["ota2"].design_corner == "tt" and found["ota2"].swing_corner == "ss_hot"
+
+
+def test_targets_missing_file(tmp_path):
+    with pytest.raises(ota.SizingError, match="no OTA targets at .*nokit.toml"):
+        ota.targets(tmp_path / "nokit.toml")
+
+
+def test_targets_garbled_toml(tmp_path):
+    path = tmp_path / "targets.toml"
+    path.write_text("[ota1]\ngbw_mhz = = 60\n")
+    with pytest.raises(ota.SizingError, match="targets.toml: .*line 2"):
+        ota.targets(path)
+
+
+def test_targets_without_cells(tmp_path):
+    path = write_targets(tmp_path, ota1=None, ota2=None)
+    with pytest.raises(ota.SizingError, match="names no OTA cell"):
+        ota.targets(path)
+
+
+def test_targets_unknown_key(tmp_path):
+    path = write_targets(tmp_path, ota2={"colour": 1})
+    with pytest.raises(ota.SizingError, match=r"\[ota2\]: unknown keys colour$"):
+        ota.targets(path)
+
+
+def test_targets_missing_key(tmp_path):
+    path = write_targets(tmp_path, ota1={"gbw_mhz": None})
+    with pytest.raises(ota.SizingError, match=r"\[ota1\]: missing keys gbw_mhz$"):
+        ota.targets(path)
+
+
+@pytest.mark.parametrize("key", ["design_corner", "swing_corner"])
+def test_targets_unknown_corner(tmp_path, key):
+    path = write_targets(tmp_path, ota1={key: "nokit_corner"})
+    with pytest.raises(ota.SizingError, match=rf"\[ota1\]: {key} 'nokit_corner' is not a corner of the specification"):
+        ota.targets(path)
+
+
+NUMBERS = ["load_pf", "gbw_mhz", "tail_ua", "gain_db", "current_ua", "flicker_uv", "swing_v", "vcmi", "bias_ua"]
+
+
+@pytest.mark.parametrize("key", NUMBERS)
+def test_target_at_zero_fails(tmp_path, key):
+    path = write_targets(tmp_path, ota1={key: 0})
+    with pytest.raises(ota.SizingError, match=rf"\[ota1\]: {key} must be a number above 0"):
+        ota.targets(path)
+
+
+@pytest.mark.parametrize("key", NUMBERS)
+def test_target_just_above_zero_passes(tmp_path, key):
+    path = write_targets(tmp_path, ota1={key: 1e-9})
+    assert getattr(ota.targets(path)["ota1"], key) == 1e-9
+
+
+@pytest.mark.parametrize("band", [[0, 150], [150, 150], [12000, 150], [150], [150, 1000, 12000]])
+def test_bad_band_fails(tmp_path, band):
+    path = write_targets(tmp_path, ota1={"band_hz": band})
+    with pytest.raises(ota.SizingError, match=r"\[ota1\]: band_hz must be two rising frequencies"):
+        ota.targets(path)
+
+
+@pytest.mark.parametrize("band", [[1e-9, 150], [150, 150.001]])
+def test_band_just_inside_passes(tmp_path, band):
+    path = write_targets(tmp_path, ota1={"band_hz": band})
+    assert ota.targets(path)["ota1"].band_hz == tuple(band)
+
+
+GARBLED = "garbled target values raise a bare ValueError or TypeError, or pass as nan, instead of a SizingError"
+
+
+@pytest.mark.parametrize("key, value", [("gbw_mhz", "fast"), ("band_hz", 150), ("band_hz", ["low", "high"]),
+                                        ("design_corner", ["tt"]), ("gbw_mhz", math.nan)],
+                         ids=["gbw word", "band number", "band words", "corner list", "gbw nan"])
+def test_garbled_target_value_fails(tmp_path, key, value):
+    path = write_targets(tmp_path, ota1={key: value})
+    with pytest.raises(ota.SizingError, match=rf"\[ota1\]"):
+        ota.targets(path)
+
+
+# shortfalls of made-up figures
+
+def met_figures():
+    values = {"gain_db": 70.0, "gbw_mhz": 70.0, "pm_deg": 65.0, "current_ua": 70.0, "flicker_uv": 10.0,
+              "tail_ua": 40.0, "source_margin_v": 0.05, "swing_v": 0.2}
+    return {"tt": dict(values), "ss_hot": dict(values)}
+
+
+LIMIT_CASES = [
+    ("tt", "gain_db", 65.99, "gain 66.0 dB at tt"),
+    ("tt", "gain_db", 66.0, None),
+    ("ss_hot", "gain_db", 65.99, "gain 66.0 dB at ss_hot"),
+    ("tt", "gbw_mhz", 59.99, "GBW 60.0 MHz at tt"),
+    ("tt", "gbw_mhz", 60.0, None),
+    ("tt", "pm_deg", ota.PHASE_MARGIN - 0.01, "phase margin 61.5 deg at tt"),
+    ("tt", "pm_deg", ota.PHASE_MARGIN, None),
+    ("tt", "current_ua", 75 * ota.CURRENT_SHARE * 1.0001, "current 72.8 uA at tt"),
+    ("tt", "current_ua", 75 * ota.CURRENT_SHARE, None),
+    ("ss_hot", "current_ua", 74.0, "current 74.0 uA at ss_hot"),
+    ("tt", "flicker_uv", 12.001, "flicker noise 12.0 uV at tt"),
+    ("tt", "flicker_uv", 12.0, None),
+    ("ss_hot", "flicker_uv", 20.0, None),
+    ("tt", "tail_ua", 35.99, "tail 36.0 uA at tt"),
+    ("tt", "tail_ua", 36.0, None),
+    ("ss_hot", "swing_v", 0.1499, "swing 0.150 V at ss_hot"),
+    ("ss_hot", "swing_v", 0.15, None),
+    ("tt", "swing_v", 0.01, None),
+    ("tt", "source_margin_v", -0.001, "pmos source 0.001 V into triode at tt"),
+    ("tt", "source_margin_v", 0.0, None),
+]
+
+
+@pytest.mark.parametrize("corner, key, value, text", LIMIT_CASES)
+def test_misses_at_each_limit(corner, key, value, text):
+    figures = met_figures()
+    figures[corner][key] = value
+    assert ota.misses(made_up_target(), figures) == ([text] if text else [])
+
+
+def test_shortfalls_are_relative_to_the_target():
+    figures = met_figures()
+    figures["tt"]["gain_db"] = 60.0
+    figures["tt"]["current_ua"] = 80.0
+    found = dict(ota.shortfalls(made_up_target(), figures))
+    budget = 75 * ota.CURRENT_SHARE
+    assert found == {"gain 60.0 dB at tt": pytest.approx(6 / 66), "current 80.0 uA at tt": pytest.approx(
+        (80 - budget) / budget)}
+
+
+def made_up_result(area, shortfall):
+    """A search result whose design has the given gate area and whose gain falls short by the given fraction."""
+    design = types.SimpleNamespace(parts={"input": ota.Part("pmos", area, 1.0, 1, 0.0)})
+    figures = met_figures()
+    figures["tt"]["gain_db"] = 66.0 * (1 - shortfall)
+    return design, figures, ota.misses(made_up_target(), figures)
+
+
+@pytest.mark.parametrize("better, worse", [
+    (made_up_result(200, 0.0), made_up_result(100, 0.01)),
+    (made_up_result(100, 0.0), made_up_result(200, 0.0)),
+    (made_up_result(300, 0.01), made_up_result(100, 0.02)),
+    (made_up_result(300, 0.02), (None, None, ["GBW 60 MHz is out of reach"])),
+])
+def test_cost_ranks_in_either_order(better, worse):
+    target = made_up_target()
+    rank = lambda result: ota.cost(target, result)  # noqa: E731
+    assert min([better, worse], key=rank) is better
+    assert min([worse, better], key=rank) is better
+
+
+def test_tables_unknown_corner(tmp_path):
+    tables = ota.Tables(tmp_path)
+    with pytest.raises(ota.SizingError, match="unknown corner 'nokit_corner'; the specification has tt, "):
+        tables("nmos", "nokit_corner")
+
+
+# sizing with one-point spaces
+
+def committed_choice():
+    entry = tomllib.loads(DESIGN.read_text())["ota1"]
+    return {name: (value,) for name, value in entry["choice"].items()}, entry["pmos_boost"]
+
+
+@pytest.fixture(scope="module")
+def sized():
+    space, _ = committed_choice()
+    target = ota.targets()["ota1"]
+    tables = ota.Tables(str(TABLES))
+    design, figures = ota.size(target, tables, None, 1, space)
+    return target, tables, design, figures
+
+
+@needs_tables
+def test_committed_choice_meets_the_targets(sized):
+    target, tables, design, figures = sized
+    space, pmos_boost = committed_choice()
+    assert design.choice == ota.Choice(**{name: values[0] for name, values in space.items()},
+                                       pmos_boost=pmos_boost)
+    assert list(figures) == list(tables.corners)
+    assert ota.misses(target, figures) == []
+
+
+@needs_tables
+def test_impossible_gain_names_the_shortfall(sized):
+    target, tables, _, _ = sized
+    space, _ = committed_choice()
+    with pytest.raises(ota.SizingError, match=r"ota1: no size meets the targets \(gain [\d.]+ dB at tt"):
+        ota.size(dataclasses.replace(target, gain_db=120.0), tables, None, 1, space)
+
+
+@needs_tables
+def test_impossible_gbw_names_the_shortfall(sized):
+    target, tables, _, _ = sized
+    space, _ = committed_choice()
+    with pytest.raises(ota.SizingError, match="GBW"):
+        ota.size(dataclasses.replace(target, gbw_mhz=2000.0), tables, None, 1, space)
+
+
+@needs_tables
+@pytest.mark.parametrize("options", [(48.6, 54.0), (54.0, 48.6)])
+def test_search_keeps_the_met_choice_over_the_smaller_one(sized, options):
+    # 54 uA of tail current makes a smaller design that overruns the current budget
+    target, tables, _, _ = sized
+    space, _ = committed_choice()
+    design, figures = ota.size(target, tables, None, 2, dict(space, tail_ua=options))
+    assert design.choice.tail_ua == 48.6 and ota.misses(target, figures) == []
+
+
+def test_missing_tables_fail_before_the_workers(tmp_path, monkeypatch):
+    def no_pool(*args, **kwargs):
+        raise AssertionError("a worker pool was started")
+
+    monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", no_pool)
+    monkeypatch.setattr(ota, "candidate", no_pool)
+    space, _ = committed_choice()
+    tables = ota.Tables(tmp_path / "nokit_tables")
+    with pytest.raises(ota.SizingError, match=r"no gm/ID table at .*nokit_tables/sg13_lv_nmos_tt\.npz"):
+        ota.size(made_up_target(), tables, None, 1, space)
+
+
+# predicted current against ngspice
+
+@pytest.mark.simulation
+def test_predicted_current_matches_an_op(tmp_path):
+    corner = kit.corner("tt")
+    cells = ["ota1", "ota2"]
+    files = [kit.ROOT / "netlists" / f"{cell}.spice" for cell in cells]
+    deck = check.deck(corner, files, kit.ROOT / "design" / "ota_bias.spice")
+    simulated = check.values(spice.run(deck, tmp_path), cells)["ota1"]["current_ua"]
+    predicted = ota.read_design(DESIGN)["ota1"].predicted["tt"]["current_ua"]
+    assert simulated > 0
+    assert predicted == pytest.approx(simulated, rel=0.05)
+
+
+# sizing files
+
+def made_up_design(cell, pmos_boost):
+    choice = ota.Choice(tail_ua=48.6, branch_share=0.175, input_length=0.5, nmos_length=2.0, pmos_length=1.0,
+                        ncascode_length=0.3, pcascode_length=0.3, sink_gm_id=14.0, source_gm_id=11.0,
+                        ncascode_gm_id=21.0, pcascode_gm_id=12.0, booster_length=2.0, pmos_boost=pmos_boost)
+    roles = [role for role in ota.ROLES if pmos_boost or not role.startswith("pbooster")]
+    parts = {role: ota.Part(ota.KINDS[role], 2 + index / 4, 0.5, 2, (index + 0.125) * 1e-6, 1 + index % 2)
+             for index, role in enumerate(roles)}
+    return ota.Design(made_up_target(cell=cell), choice, parts, 48.6e-6, 8.505e-6, 1.25e-6, 0.197, 0.3, 0.51,
+                      cascode_gate_drop=0.756)
+
+
+def made_up_predictions(offset):
+    names = ota.PREDICTED
+    return {corner: {name: offset + index / 8 for index, name in enumerate(names)} for corner in ("tt", "ss_hot")}
+
+
+def test_design_toml_is_deterministic():
+    designs = [made_up_design("ota1", False), made_up_design("ota2", True)]
+    predictions = {"ota1": made_up_predictions(1.0), "ota2": made_up_predictions(2.0)}
+    text = ota.design_toml(designs, predictions, "made by tests/test_ota.py")
+    shuffled = [dataclasses.replace(design, parts=dict(reversed(design.parts.items()))) for design in designs]
+    assert ota.design_toml(shuffled, predictions, "made by tests/test_ota.py") == text
+    assert text.startswith("# made by tests/test_ota.py\n\n[ota1]\npmos_boost = false\n")
+
+
+def test_design_toml_round_trips(tmp_path):
+    designs = [made_up_design("ota1", False), made_up_design("ota2", True)]
+    predictions = {"ota1": made_up_predictions(1.0), "ota2": made_up_predictions(-2.0)}
+    path = tmp_path / "ota.toml"
+    path.write_text(ota.design_toml(designs, predictions, "made by tests/test_ota.py"))
+    read = ota.read_design(path)
+    assert list(read) == ["ota1", "ota2"]
+    for design in designs:
+        sized = read[design.cell]
+        assert sized.pmos_boost == design.choice.pmos_boost
+        assert list(sized.parts) == [role for role in ota.ROLES if role in design.parts]
+        for role, part in design.parts.items():
+            assert dataclasses.replace(sized.parts[role], current=part.current) == part
+            assert sized.parts[role].current == pytest.approx(part.current, rel=1e-9)
+        assert sized.values["tail_ua"] == 48.6 and sized.values["vcmo"] == 0.51 and sized.values["vrn"] == 0.197
+        assert sized.values["vrp_drop"] == (0.3 if design.choice.pmos_boost else 0.756)
+        assert list(sized.predicted) == ["tt", "ss_hot"]
+        for corner, figures in predictions[design.cell].items():
+            assert sized.predicted[corner] == pytest.approx(figures)
+
+
+def test_read_design_of_the_committed_file():
+    read = ota.read_design(DESIGN)
+    assert "ota1" in read and set(read["ota1"].parts) <= set(ota.ROLES)
+    assert set(read["ota1"].predicted) == set(kit.corners())
+
+
+def test_read_design_missing_file(tmp_path):
+    with pytest.raises(ota.SizingError, match="no sizing at .*nokit.toml; `sail-sizer size` writes it"):
+        ota.read_design(tmp_path / "nokit.toml")
+
+
+def test_read_design_garbled_toml(tmp_path):
+    path = tmp_path / "ota.toml"
+    path.write_text("[ota1\npmos_boost = false\n")
+    with pytest.raises(ota.SizingError, match="ota.toml: .*line 1"):
+        ota.read_design(path)
+
+
+def test_read_design_empty_file(tmp_path):
+    path = tmp_path / "ota.toml"
+    path.write_text("# nothing sized\n")
+    with pytest.raises(ota.SizingError, match="holds no OTA cell"):
+        ota.read_design(path)
+
+
+def design_file(folder, edit):
+    text = ota.design_toml([made_up_design("ota1", False)], {"ota1": made_up_predictions(1.0)}, "test")
+    path = Path(folder) / "ota.toml"
+    path.write_text(edit(text))
+    return path
+
+
+def test_read_design_cell_without_parts(tmp_path):
+    path = design_file(tmp_path, lambda text: re.sub(r"(?m)^\[ota1\.parts\.", "[ota1.other.", text))
+    with pytest.raises(ota.SizingError, match=r"\[ota1\]: missing or bad field 'parts'"):
+        ota.read_design(path)
+
+
+@pytest.mark.parametrize("field", ["kind", "w", "l", "ng", "instances", "current_ua"])
+def test_read_design_part_missing_a_field(tmp_path, field):
+    def drop(text):
+        head, tail = text.split("[ota1.parts.tail]\n", 1)
+        return head + "[ota1.parts.tail]\n" + re.sub(rf"(?m)^{field} = .*\n", "", tail, count=1)
+
+    with pytest.raises(ota.SizingError, match=rf"\[ota1\]: missing or bad field '{field}'"):
+        ota.read_design(design_file(tmp_path, drop))
+
+
+def test_read_design_part_with_a_garbled_width(tmp_path):
+    path = design_file(tmp_path, lambda text: text.replace("w = 2.5\n", 'w = "wide"\n', 1))
+    with pytest.raises(ota.SizingError, match=r"\[ota1\]: missing or bad field"):
+        ota.read_design(path)
+
+
+def test_read_design_unknown_part_role(tmp_path):
+    path = design_file(tmp_path, lambda text: text.replace("[ota1.parts.sink]", "[ota1.parts.nokit_role]"))
+    with pytest.raises(ota.SizingError, match=r"\[ota1\]: unknown parts nokit_role"):
+        ota.read_design(path)
+
+
+@pytest.mark.parametrize("value, digits, text", [
+    (0.0, 4, "0"), (-0.0, 4, "0"), (-0.00001, 4, "0"), (-0.004, 2, "0"), (3.0, 4, "3"), (100.0, 4, "100"),
+    (2.5, 4, "2.5"), (48.6, 4, "48.6"), (0.197, 4, "0.197"), (-0.5, 4, "-0.5"), (-1.23456, 4, "-1.2346"),
+    (1.23456, 2, "1.23"), (8.505, 3, "8.505"),
+])
+def test_number(value, digits, text):
+    assert ota.number(value, digits) == text
+
+
+# bench parameters
+
+def test_bias_spice_holds_the_bench_names():
+    bench = check.BENCH.read_text()
+    wanted = {cell: set(re.findall(rf"\b{cell}_(\w+)", bench)) for cell in ("ota1", "ota2")}
+    assert wanted["ota1"] == {"bias", "vcmi", "vcmo", "vrn", "vrp_drop", "load"} == wanted["ota2"]
+    designs = [made_up_design("ota1", False), made_up_design("ota2", True)]
+    lines = ota.bias_spice(designs, "made by tests/test_ota.py").splitlines()
+    assert lines[0] == "* made by tests/test_ota.py" and len(lines) == 3
+    for line, design in zip(lines[1:], designs):
+        assert line.startswith(".param ")
+        values = dict(item.split("=") for item in line.split()[1:])
+        assert set(values) == {f"{design.cell}_{name}" for name in wanted[design.cell]}
+        drop = "0.3" if design.choice.pmos_boost else "0.756"
+        assert values == {f"{design.cell}_bias": "2.5u", f"{design.cell}_vcmi": "0.35",
+                          f"{design.cell}_vcmo": "0.51", f"{design.cell}_vrn": "0.197",
+                          f"{design.cell}_vrp_drop": drop, f"{design.cell}_load": "0.9p"}
