@@ -1,7 +1,7 @@
-* ota_range: output swing of each OTA from a closed-loop DC sweep, where the incremental gain stays above half its peak
+* ota_range: output swing of each OTA from closed-loop DC sweeps, where the incremental gain stays above half its peak
 .include $ROOT/build/design/ota_bias.spice
 .param vdd=1.2
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -27,19 +27,30 @@ bota2fp outp2 inn2 v = ota2_vcmo - ota2_vcmi + v(sweep) / 2
 bota2fn outn2 inp2 v = ota2_vcmo - ota2_vcmi - v(sweep) / 2
 
 .control
-dc vsweep -0.8 0.8 0.002
+* each half of the sweep starts from the balanced point, where the operating point converges as in ota_ac
+dc vsweep 0 0.8 0.002
 let output1 = v(outp1) - v(outn1)
 let output2 = v(outp2) - v(outn2)
-let gain1 = deriv(output1) / deriv(v(inp1) - v(inn1))
-let gain2 = deriv(output2) / deriv(v(inp2) - v(inn2))
-let level1 = gain1 / vecmax(gain1)
-let level2 = gain2 / vecmax(gain2)
+let level1 = deriv(output1) / deriv(v(inp1) - v(inn1))
+let level2 = deriv(output2) / deriv(v(inp2) - v(inn2))
+let level1 = level1 / vecmax(level1)
+let level2 = level2 / vecmax(level2)
+meas dc high1 find output1 when level1=0.5 cross=1
+meas dc high2 find output2 when level2=0.5 cross=1
+
+dc vsweep 0 -0.8 -0.002
+let output1 = v(outp1) - v(outn1)
+let output2 = v(outp2) - v(outn2)
+let level1 = deriv(output1) / deriv(v(inp1) - v(inn1))
+let level2 = deriv(output2) / deriv(v(inp2) - v(inn2))
+let level1 = level1 / vecmax(level1)
+let level2 = level2 / vecmax(level2)
 meas dc low1 find output1 when level1=0.5 cross=1
-meas dc high1 find output1 when level1=0.5 cross=last
 meas dc low2 find output2 when level2=0.5 cross=1
-meas dc high2 find output2 when level2=0.5 cross=last
 
 * half the differential output is the swing of one side; the narrower side counts
+let high1 = dc1.high1
+let high2 = dc1.high2
 let swing_mv = 500 * high1
 if -low1 < high1
   let swing_mv = -500 * low1

@@ -15,7 +15,7 @@ vota1rn vrn1 vss {ota1_vrn}
 vota1rp vrp1 vss {vdd - ota1_vrp_drop}
 x1 vdd vss inp1 inn1 outp1 outn1 cmc1 vbp1 vbn1 vrn1 vrp1 ota1
 * a low loop gain keeps the ideal common-mode loop stable in a transient run
-bota1cm cmc1 vss v = max(0, min(vdd, v(vbn1) + 5 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
+bota1cm cmc1 vss v = max(0, min(vdd, v(vbn1) + 1 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
 
 * integrator; the 1 GH paths only set the DC operating point, as in ota_ac
 cip outp1 inn1 {integrating}

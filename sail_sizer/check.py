@@ -7,6 +7,19 @@ from . import kit, ota, spice
 BENCH = kit.ROOT / "benches" / "ota_ac.sp"
 FIGURES = ("vin_cm", "gain_db", "pm_deg", "ugf_mhz", "noise_uv", "current_ua")
 
+# the crossings of the operating range, run outside CI; the last one is the fast and hot corner at the high supply
+CROSSINGS = {
+    "slow_cold": kit.Corner("slow_cold", "ss", 1.08, -40.0),
+    "fast_hot_low": kit.Corner("fast_hot_low", "ff", 1.08, 125.0),
+    "slow_bcs": kit.Corner("slow_bcs", "ss", 1.08, 125.0, "bcs", "bcs"),
+    "fast_wcs": kit.Corner("fast_wcs", "ff", 1.32, -40.0, "wcs", "wcs"),
+    "fast_hot_high": kit.Corner("fast_hot_high", "ff", 1.32, 125.0),
+}
+CHARACTERISATION = {
+    "ota_range": (kit.ROOT / "benches" / "ota_range.sp", ("swing_mv",), ("ota1", "ota2")),
+    "ota_settle": (kit.ROOT / "benches" / "ota_settle.sp", ("settle_ns", "step_mv"), ("ota1",)),
+}
+
 # the tool's promise: how far a prediction may lie from ngspice on the schematic
 LIMITS = {"gain_db": ("gain_db", 2.0, "dB"), "ugf_mhz": ("gbw_mhz", 0.10, "relative"),
           "pm_deg": ("pm_deg", 5.0, "deg"), "current_ua": ("current_ua", 0.05, "relative")}
@@ -31,10 +44,10 @@ def deck(corner, cell_files, bias_file, bench=BENCH):
     return "\n".join(head) + "\n" + body
 
 
-def values(log, cells):
+def values(log, cells, figures=FIGURES):
     """Each figure of each cell, in the order the bench prints them."""
     found = {cell: {} for cell in cells}
-    for name in FIGURES:
+    for name in figures:
         printed = []
         for text in re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log):
             try:
@@ -98,4 +111,31 @@ def report(rows, found):
     lines.append("")
     lines += [f"miss: {cell} {corner} {figure} off by {shown}" for cell, corner, figure, shown in found]
     lines.append(f"{len(found)} prediction(s) outside the tool's limits")
+    return "\n".join(lines) + "\n"
+
+
+def characterise(netlists, bias_file, folder, corners):
+    """The characterisation benches and ota_ac at the given corners, as rows of (bench, corner, cell, figures)."""
+    benches = {"ota_ac": (BENCH, FIGURES, ("ota1", "ota2")), **CHARACTERISATION}
+    jobs, keys = [], []
+    for bench, (path, _, cells) in benches.items():
+        files = [Path(netlists) / f"{cell}.spice" for cell in cells]
+        for path_of in files + [Path(bias_file)]:
+            if not path_of.is_file():
+                raise CheckError(f"no {path_of}")
+        for name, corner in corners.items():
+            jobs.append((deck(corner, files, bias_file, path), Path(folder) / bench / name))
+            keys.append((bench, name))
+    rows = []
+    for (bench, name), log in zip(keys, spice.run_many(jobs)):
+        _, figures, cells = benches[bench]
+        for cell, found in values(log, cells, figures).items():
+            rows.append((bench, name, cell, found))
+    return rows
+
+
+def characterisation_report(rows):
+    lines = []
+    for bench, corner, cell, found in rows:
+        lines.append(f"{bench:10} {corner:14} {cell:5} " + "  ".join(f"{name} {value:.4g}" for name, value in found.items()))
     return "\n".join(lines) + "\n"

@@ -58,6 +58,17 @@ def command_check(args):
     print(f"wrote {report}")
 
 
+def command_characterise(args):
+    corners = kit.corners() if args.corners == "specification" else check.CROSSINGS
+    rows = check.characterise(args.netlists, args.bias, Path(args.out) / args.corners, corners)
+    text = check.characterisation_report(rows)
+    report = Path(args.out) / f"{args.corners}.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(f"netlists from {args.netlists}\n" + text)
+    print(text, end="")
+    print(f"wrote {report}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="sail-sizer", description="Sizing of column-parallel delta-sigma ADCs on "
                                                                  f"{kit.KIT}.")
@@ -92,6 +103,13 @@ def parser():
     one.add_argument("--netlists", default=str(BUILD / "netlists"))
     one.add_argument("--out", default=str(BUILD / "check"))
     one.set_defaults(run=command_check)
+
+    one = commands.add_parser("characterise", help="run ota_ac, ota_range and ota_settle at the corners or the crossings")
+    one.add_argument("--netlists", default=str(BUILD / "netlists"))
+    one.add_argument("--bias", default=str(BUILD / "design" / "ota_bias.spice"))
+    one.add_argument("--corners", choices=("specification", "crossings"), default="specification")
+    one.add_argument("--out", default=str(BUILD / "characterisation"))
+    one.set_defaults(run=command_characterise)
     return top
 
 
