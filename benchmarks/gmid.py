@@ -1,5 +1,4 @@
 import argparse
-import os
 import time
 from pathlib import Path
 
@@ -90,13 +89,13 @@ def accuracy(folder, per_table, workers):
 def main():
     parser = argparse.ArgumentParser(description="gm/ID sweep time, look-up rate and look-up error")
     parser.add_argument("--folder", default=gmid.FOLDER)
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    parser.add_argument("--workers", type=int, default=spice.cores())
     parser.add_argument("--scalars", type=int, default=2000)
     parser.add_argument("--vector", type=int, default=100000)
     parser.add_argument("--checks", type=int, default=16, help="random points per table for the error check")
     arguments = parser.parse_args()
 
-    print(f"ngspice workers {arguments.workers}, cores {os.cpu_count()}")
+    print(f"ngspice workers {arguments.workers}, cores {spice.cores()}")
     sweep_times(arguments.folder, arguments.workers)
     lookup_rates(arguments.folder, arguments.scalars, arguments.vector)
     accuracy(arguments.folder, arguments.checks, arguments.workers)

@@ -1,6 +1,26 @@
 Tool
 ====
 
+sail-sizer is a Python package, run as ``sail-sizer`` or ``python3 -m sail_sizer``. ``make`` runs its commands in order and ``make test`` its tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Writes
+   * - ``gmid``
+     - the gm/ID tables in ``build/gmid``
+   * - ``size``
+     - the sizing ``build/design/ota.toml`` and the bench parameters ``build/design/ota_bias.spice``
+   * - ``netlists``
+     - ``build/netlists/CELL.spice``
+   * - ``layouts``
+     - ``build/gds/CELL.gds`` and ``build/lef/CELL.lef``
+   * - ``check``
+     - ``build/check/ota_check.txt``, the predictions against ngspice on the schematics
+   * - ``characterise``
+     - ``build/characterisation``, the benches at the corners or at the crossings, on given netlists
+
 gm/ID tables
 ------------
 
@@ -63,6 +83,9 @@ Quantities
    * - ``cdd_w``, ``cjd_w``, ``cjs_w``
      - F/um
      - drain capacitance and the drain and source junction capacitances
+   * - ``cdg_w``, ``cds_w``, ``csd_w``, ``csg_w``, ``css_w``
+     - F/um
+     - the other intrinsic charge derivatives that the sizer's nodal analysis stamps
    * - ``vth``, ``vdsat``
      - V
      - threshold voltage and saturation voltage (PSP ``vdss``)
@@ -78,7 +101,7 @@ The PSP model reports PMOS currents, conductances and voltages as positive magni
 Table files
 ~~~~~~~~~~~
 
-Each kind and corner has one compressed file, ``build/gmid/sg13_lv_nmos_tt.npz`` and so on, ten files of 159 MB in all. A file holds the axes ``lengths``, ``vgs``, ``vds`` and ``vsb``, one float32 array of shape (L, VGS, VDS, VSB) for each stored quantity, the corner (``corner``, ``process``, ``vdd``, ``temp``, ``res``, ``cap``), the reference device (``model``, ``width``, ``fingers``), the ngspice version and a layout number. The four ratios ``gm_id``, ``gm_gds``, ``ft`` and ``gmb_gm`` are computed on loading. A file that is missing, unreadable or truncated, or that lacks an array or has one of the wrong shape, raises ``GmidError`` with the path of the file. So does a table that holds another kind or corner than the one asked for.
+Each kind and corner has one compressed file, ``build/gmid/sg13_lv_nmos_tt.npz`` and so on, ten files of 230 MB in all. A file holds the axes ``lengths``, ``vgs``, ``vds`` and ``vsb``, one float32 array of shape (L, VGS, VDS, VSB) for each stored quantity, the corner (``corner``, ``process``, ``vdd``, ``temp``, ``res``, ``cap``), the reference device (``model``, ``width``, ``fingers``), the ngspice version and a layout number. The four ratios ``gm_id``, ``gm_gds``, ``ft`` and ``gmb_gm`` are computed on loading. A file that is missing, unreadable or truncated, or that lacks an array or has one of the wrong shape, raises ``GmidError`` with the path of the file. So does a table that holds another kind or corner than the one asked for.
 
 Look-up
 ~~~~~~~
@@ -120,16 +143,61 @@ The figures below were measured with ``.venv/bin/python benchmarks/gmid.py`` on 
    * - Figure
      - Value
    * - Sweep of one corner, 18 runs
-     - 4.4 to 5.4 s
+     - 5.6 s
    * - Sweep of all five corners
-     - 23.4 s
+     - 28.1 s
    * - ``lookup``, scalar
-     - 7,300 per second
+     - 7,053 per second
    * - ``lookup``, vectorised
-     - 1,210,000 per second
+     - 1,309,966 per second
    * - ``size``, scalar
-     - 2,900 per second
+     - 2,811 per second
    * - ``size``, vectorised
-     - 330,000 per second
+     - 314,446 per second
    * - Largest error of ``id_w``, ``gm_id`` and ``gm_gds`` at 160 points
-     - 1.5 %, 1.0 % and 4.4 %
+     - 1.46 %, 0.96 % and 4.41 %
+
+Netlists
+--------
+
+The typed netlist is an hdl21 module, built from a cell's description by ``spice.module`` and written by hdl21's SPICE netlister. Its form has each instance on continuation lines and quoted parameters (``w='6.24u'``). ngspice reads it as it is, in the tool's own checks and in every bench that signoff runs, and signoff's LVS matches it against the layouts, so hdl21 is kept and no writer of the project's own is needed. The first line of each file names the command that wrote it, and hdl21's own comment lines are dropped so that a rebuilt file equals the committed one.
+
+hdl21 7.0.0 pins a pydantic release whose compiled part has no wheels for Python 3.12 or later, so the project's environment is built on Python 3.11.
+
+Layout
+------
+
+``layout.build`` draws a cell from the same description as its netlist, with one ``SG13_dev`` PCell for each device, and ``layout.write_lef`` writes its LEF from the drawn GDS. Rows are placed from the bottom up in the description's order, each run of rows of one kind is a well region with full-width taps, and the devices are centred in their rows with a Metal1 gate strap on the left. Each net gets one horizontal Metal2 bar in every row it touches, packed into lanes by the left-edge algorithm, and a net that leaves its row or is a port gets a vertical Metal3 track, shared between nets by the left-edge algorithm over the rows they span. Metal4 and above are not used. Every port is labelled once on Metal3.text, on its track. The GDS is flat and has no time stamps, so two runs give equal files.
+
+``layout.max_fingers`` and ``layout.row_width`` tell the sizer how many fingers of a length fit one row, and the sizer splits a wide part into instances that fit. The drawn width is 9.5 um.
+
+Checks of the predictions
+-------------------------
+
+``sail-sizer check`` simulates ``benches/ota_ac.sp`` on the schematics at every corner, with the kit's models included by the tool, and compares each OTA figure with its prediction; the limits are in the OTA datasheet. ``sail-sizer characterise`` runs ``ota_ac``, ``ota_range`` and ``ota_settle`` on any netlists, at the corners of the specification or at the crossings. Both give every bench a folder of its own and run one ngspice thread each, in parallel over the cores.
+
+ngspice traps
+-------------
+
+ngspice's ``inoise_total`` after a ``noise`` analysis is wrong for the kit's OSDI devices, by several orders of magnitude, while the spectrum ``inoise_spectrum`` agrees with the devices' noise. Benches integrate the spectrum with ``integ``.
+
+An ideal common-mode loop of high gain holds the output common mode well in AC and DC analyses, but in a transient run it oscillates between its clamps. The transient bench ``ota_settle`` uses a gain of 1.
+
+The kit's cascoded OTAs have more than one DC solution. A bench whose ideal common-mode loop is not clamped to the supply can settle with the sinks' gate tens of volts below ground; clamped, every corner converges without node sets.
+
+Bench run times
+---------------
+
+One ngspice run of each bench on the extracted cells at tt, on this machine with one thread each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Seconds
+   * - ota_ac (both OTAs, AC and two noise runs)
+     - 5.2
+   * - ota_range (both OTAs, two DC sweeps)
+     - 4.9
+   * - ota_settle (ota1, 200 ns transient)
+     - 16.7

@@ -228,7 +228,7 @@ def sweep(corners=None, folder=FOLDER, workers=None, grid=GRID, kinds=("nmos", "
     for kind in kinds:
         if kind not in kit.DEVICES:
             raise GmidError(f"unknown device kind {kind!r}; the tables hold {', '.join(kit.DEVICES)}")
-    workers = workers or os.cpu_count() or 1
+    workers = workers or spice.cores()
     folder = Path(folder)
     written = []
 

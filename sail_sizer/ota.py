@@ -4,7 +4,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import gmid, kit
+from . import gmid, kit, spice
 
 TARGETS = kit.ROOT / "targets" / "ota.toml"
 BOLTZMANN = 1.380649e-23
@@ -847,13 +847,12 @@ def size(target, tables, bias=None, workers=None, space=None):
     space, a list of options for each field of Choice but pmos_boost.
     """
     import concurrent.futures
-    import os
 
     # a missing or unreadable table stops the search here, before the workers start
     for kind in ("nmos", "pmos"):
         for corner in tables.corners:
             tables(kind, corner)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or spice.cores()
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         for pmos_boost in (False, True):
             options = dict(space or search_space(target))

@@ -62,9 +62,14 @@ def tail(text, lines=15):
     return "\n".join(text.strip().split("\n")[-lines:])
 
 
+def cores():
+    """The cores this process may run on, which a CI runner may set below the machine's count."""
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def run_many(jobs, workers=None):
     """Runs (deck, folder) pairs over the cores, one ngspice thread each, and returns their logs in order."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, deck, folder) for deck, folder in jobs]
         return [future.result() for future in futures]

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan of the column slice was reviewed before the design started, and a second set of cases was raised against the plan later. This table keeps each failing case, its severity, what was done about it, and the test or run that covers it. Cases whose test belongs to a part that is not built yet say so, and their rule stands in the named document or pending row until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1
+     - A transistor-level record long enough for SNDR takes hours a corner, far past the CI time.
+     - serious
+     - slice_tran fits the integrator laws on a short transistor-level run and runs the numpy loop for 2^16 samples.
+     - Comes with the slice: the seconds a period of the extracted slice and the long-form comparison at tt.
+   * - 2
+     - SNDR from 2^13 or 2^14 samples spreads by 1.6 to 2.2 dB, too much to hold a 78 dB limit.
+     - serious
+     - SNDR comes from 2^16 samples of the fitted model.
+     - Comes with the spectrum measurement: a synthetic record of known SNDR.
+   * - 3
+     - A tone on a bin near 4 kHz puts HD3 outside the 12 kHz band and hides a switch error.
+     - serious
+     - The tone sits on the bin nearest 3.5 kHz.
+     - Comes with the spectrum measurement: a record with a known -70 dBc third harmonic.
+   * - 4
+     - The transient has no device noise, and OTA flicker noise alone can cost several dB of SNDR.
+     - serious
+     - Flicker has its own line in the noise budget; the input pair and sinks are sized for it; OTA1's noise from a .noise run enters the model.
+     - ota_ac prints noise_uv at every corner; the sizer predicts it from the same devices (OTA datasheet, Noise). The noise term of the model comes with the loop model.
+   * - 5
+     - Inductor feedback alone puts the OTA inputs at the output common mode, so the bench measures the OTA at a bias that the integrator never uses.
+     - serious
+     - A DC source of vcmo less vcmi sits in series with each feedback inductor of ota_ac.
+     - ota_ac prints vin_cm; the row ota_vin_cm holds it within 5 mV of vcmi at every corner after extraction.
+   * - 6
+     - A plain folded cascode gives 47.5 to 54.5 dB at ss_hot, and its small swing makes the integrators clip.
+     - serious
+     - Gain-boosted NMOS cascodes with PMOS-input boosters. The sizer predicts 66 dB or more at every corner without boosting the PMOS cascodes, so they are not boosted. vcmo is set by the sizing.
+     - ota_gain at every corner and ota_gain_mismatch in 20 samples after extraction; the predicted swing against the DC sweep of ota_range, and the row ota_swing.
+   * - 7
+     - With 40 MHz of GBW and a 24 uA tail the largest step is not settled at the end of the phase.
+     - serious
+     - GBW of at least 60 MHz and a tail of at least 36 uA are targets of the sizer. The settling run shows that these do not reach the 44 ns of the budget; see case 19.
+     - The settling run of ota_settle at every corner (OTA datasheet, Settling); sndr at every corner comes with the slice.
+   * - 8
+     - A minimum-length transmission gate has a bit-dependent sampling memory at the slow and cold crossing.
+     - serious
+     - Switches at L = 0.3 um, sized at that crossing for a memory error below 0.05 mV.
+     - Comes with the integrators: a sampling run of the extracted switch and capacitor at that crossing.
+   * - 9
+     - Shorting the integration capacitors in power-down wakes each OTA with its inputs at the output common mode.
+     - serious
+     - The reset ties the inputs to vcmi and the outputs to vcmo, and precharges the CMFB capacitors.
+     - Comes with the power-down input: slice_tran probes each OTA's input common mode in settle_us.
+   * - 10
+     - A slice held in power-down by a broken enable reads as settled.
+     - serious
+     - settle_us prints no figure unless every final value is near its operating point and has moved from its power-down value.
+     - Comes with the power-down input: a flat record that must fail, and the blocked_enable fault.
+   * - 11
+     - 5 pF of capacitance cannot hold the integrator swing; about 8 pF are needed.
+     - minor
+     - The capacitor total is taken from the loop's sizing and the height budget from it.
+     - Comes with the loop model: the height stretch row.
+   * - 12
+     - A 0.1 % band on a bias gate voltage is 0.7 to 1.1 % of the bias current.
+     - minor
+     - A bias net's band is 0.1 % of its branch current through the mirror's gm/ID.
+     - Comes with the slice: a settling test with a known gm/ID.
+   * - 13
+     - pd released on a clock edge can hide runt phases.
+     - minor
+     - pd is released between edges in slice_tran and at the other phase in characterisation.
+     - Comes with the slice: the characterisation run.
+   * - 14
+     - idd_pd_ua leaves out the reference current, and long NMOS devices leak at fast and hot corners.
+     - minor
+     - The reference current is counted in power-down; leakage is a known risk of the stretch row.
+     - Comes with the slice: powerdown_current at every corner and the fast and hot crossing.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 15
+     - Fitting the integrator laws on 300 periods of a 3.5 kHz input covers a tenth of a cycle, so neither peak reaches the transistors.
+     - serious
+     - The transistor-level run of slice_tran drives the input at about 100 kHz, so that 300 periods hold three whole cycles with both peaks; the 2^16-sample model keeps 3.5 kHz. The rule stands in the pending row of sndr.
+     - Comes with the slice.
+   * - 16
+     - The crossings run only each block's shortest bench, which measures neither SNDR nor wake-up nor leakage, and no crossing is fast and hot at the high supply.
+     - serious
+     - slice_tran runs on the extracted slice at every crossing, and a crossing at ff, 125 C and 1.32 V is added. The OTAs' crossings include that corner already.
+     - The OTA crossings (crossings document); the slice's come with the slice, as the pending row of crossings says.
+   * - 17
+     - The long-form check of the SNDR method compares a noiseless transient with a noisy model, which can pass a slice that misses 78 dB.
+     - serious
+     - The model's noise is added to the long run's record before its SNDR is taken, and the long run is held to 78 dB as well.
+     - Comes with the long form of slice_tran.
+   * - 18
+     - OTA1's thermal noise enters the model unfolded, which undercounts it several times.
+     - serious
+     - OTA1's noise is filtered by the closed-loop integration-phase response and folded at 10 MHz, and the folded in-band value is checked once by hand. The rule stands in the pending row of sndr.
+     - Comes with the loop model.
+   * - 19
+     - In the integration phase the largest step first jumps the output the wrong way through Cs1 and Ci1, the input pair steers the whole tail into one fold node, that side's cascode turns off and its booster saturates. OTA1 then takes 144 to 174 ns to settle to 0.1 %, against 44 ns in the budget. With the branch current at half the tail it still takes 77 to 96 ns, at 102 uA.
+     - serious
+     - None in the OTA: settling within 44 ns needs about twice the slewing current of the 75 uA budget. It is left to the integrators, whose sampling and load capacitances set both the step and the jump.
+     - The settling run of ota_settle (OTA datasheet, Settling); sndr comes with the slice.
