@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the column slice was reviewed before the design started, and a second set of cases was raised against the plan later. This table keeps each failing case, its severity, what was done about it, and the test or run that covers it. Cases whose test belongs to a part that is not built yet say so, and their rule stands in the named document or pending row until then.
+A review of the column slice's plan came before the design, and a second set of cases against the plan came later. This table keeps each failing case, its severity, what was done about it, and the test or run that covers it. Cases whose test belongs to a part that is not built yet say so, and their rule stands in the named document or pending row until then.
 
 First review
 ------------

@@ -7,23 +7,21 @@ from pathlib import Path
 from . import gmid, kit, spice
 
 TARGETS = kit.ROOT / "targets" / "ota.toml"
-BOLTZMANN = 1.380649e-23
 
-# the plan's fixed choices
+# fixed choices of the design
 # booster devices carry under a microampere, so both kinds sit near weak inversion to stay wide
 BOOSTER_INPUT_GM_ID = {"pmos": 18.0, "nmos": 20.0}
 BOOSTER_LOAD_GM_ID = {"pmos": 14.0, "nmos": 20.0}
-SATURATION_MARGIN = 0.03
-# predicted margin kept above the 60 deg of the specification, for the layout's parasitics
-PHASE_MARGIN = 61.5
-# the current is held a little under its budget, since the prediction has run up to 3 % low
-CURRENT_SHARE = 0.97
-FINGER_LIMIT = 2.5
 BOOSTER_TAIL = 1.25e-6
 BOOSTER_UNITY = 25e6
 COMP_LENGTH = 2.0
 # a gate capacitor has no drain voltage; the tables start just above it
 COMP_VDS = 0.025
+SATURATION_MARGIN = 0.03
+FINGER_LIMIT = 2.5
+# margins for the layout's parasitics and the prediction's error, which has run a few per cent low on current
+PHASE_MARGIN = 61.5
+CURRENT_SHARE = 0.97
 
 # the sizer's search space; the first of each list is the starting point
 TAIL_FACTORS = (1.3, 1.2, 1.25, 1.35, 1.4)
@@ -48,9 +46,8 @@ ROLES = ("bias_p", "bias_n", "tail", "input", "sink", "ncascode", "pcascode", "s
          "nbooster_comp", "pbooster_tail", "pbooster_input", "pbooster_load", "pbooster_mirror", "pbooster_comp")
 KINDS = {"bias_p": "pmos", "bias_n": "nmos", "tail": "pmos", "input": "pmos", "sink": "nmos", "ncascode": "nmos",
          "pcascode": "pmos", "source": "pmos", "nbooster_tail": "pmos", "nbooster_input": "pmos",
-         "nbooster_load": "nmos", "nbooster_mirror": "pmos", "nbooster_comp": "nmos", "pbooster_comp": "pmos", "pbooster_tail": "nmos", "pbooster_input": "nmos",
-         "pbooster_load": "pmos", "pbooster_mirror": "nmos"}
-FIGURES = ("gain_db", "gbw_mhz", "pm_deg", "swing_v", "noise_uv", "flicker_uv", "current_ua")
+         "nbooster_load": "nmos", "nbooster_mirror": "pmos", "nbooster_comp": "nmos", "pbooster_tail": "nmos",
+         "pbooster_input": "nmos", "pbooster_load": "pmos", "pbooster_mirror": "nmos", "pbooster_comp": "pmos"}
 
 
 class SizingError(Exception):
@@ -285,10 +282,12 @@ BOOSTERS = {}
 
 
 def booster_point(own, other, parts, family, tail_vgs, reference, output, vdd):
-    """One booster at its balance, kept for the next call with the same devices and nearly the same output."""
+    """One booster at its balance, kept for the next call with the same devices and voltages.
+
+    The key holds the exact voltages, so that a result never depends on what the same worker solved before.
+    """
     names = [f"{family}_{role}" for role in ("tail", "input", "load", "mirror", "comp")]
-    key = (id(own), family, tuple(parts[name] for name in names), round(tail_vgs, 5), round(reference, 5),
-           round(output, 4), vdd)
+    key = (id(own), family, tuple(parts[name] for name in names), tail_vgs, reference, output, vdd)
     if key not in BOOSTERS:
         if len(BOOSTERS) > 4096:
             BOOSTERS.clear()
@@ -576,7 +575,6 @@ def predict(design, corner, tables):
 
     found, nodes = operating_point(design, corner, tables)
     target = design.targets
-    temperature = kit.corners()[corner].temp + 273.15
 
     # booster gains
     boost_n, boost_p = booster_gain(found, "nbooster"), booster_gain(found, "pbooster")
@@ -621,7 +619,6 @@ def predict(design, corner, tables):
         "tail_ua": found["tail"].current * 1e6,
         "source_margin_v": found["source"].vds - found["source"].vdsat,
         "input_pf": found["input"].cgg * 1e12,
-        "temperature_k": temperature,
     }
 
 
