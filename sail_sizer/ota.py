@@ -1,10 +1,14 @@
+import concurrent.futures
 import dataclasses
 import math
 import re
 import tomllib
 from pathlib import Path
 
-from . import gmid, kit, spice
+import numpy as np
+import scipy.optimize
+
+from . import cells, gmid, kit, layout, spice
 
 TARGETS = kit.ROOT / "targets" / "ota.toml"
 
@@ -185,8 +189,6 @@ class Tables:
 
 def part(kind, width, length, current):
     """A part split into fingers of at most FINGER_LIMIT and into instances that each fit a row of the cell."""
-    from . import layout
-
     count = max(1, math.ceil(width / FINGER_LIMIT - 1e-9))
     room = layout.max_fingers(length, width / count)
     if room < 1:
@@ -248,8 +250,6 @@ DIODES = {}
 
 def diode_vgs(table, device, current):
     """VGS of a diode-connected device, where VDS equals VGS, from its I-V curve sampled once."""
-    import numpy as np
-
     key = (id(table), device.l, device.w)
     if key not in DIODES:
         low, high = max(table.vds_axis[0], 0.05), min(table.vgs_axis[-1], table.vds_axis[-1])
@@ -325,8 +325,6 @@ def solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd):
         right = diode_vgs(other, load_part, total - share)
         mirror = mirror_turn(left)
         return drain(own, mirror_part, mirror, vdd - output) - drain(other, load_part, right, output)
-
-    import scipy.optimize
 
     total = drain(own, tail_part, tail_vgs, 0.4)
     for _ in range(30):
@@ -447,8 +445,6 @@ HALF = re.compile(r"(?:(input|sink|ncascode|pcascode|source)_p|([np])boost_p_([a
 
 def half_circuit(design):
     """The devices of the p half of the cell, one for each part, keyed by their operating-point names."""
-    from . import cells
-
     cell = cells.ota(design.cell, design.parts, design.choice.pmos_boost)
     found = {}
     for device in cell.devices:
@@ -464,8 +460,6 @@ def assemble(design, found, frequencies):
     Every device of the p half is stamped with its gm, gmb, gds and capacitances; the nets that the other half
     mirrors, the bias nets and the rails are small-signal ground, and the n input's row is left for the caller.
     """
-    import numpy as np
-
     devices = half_circuit(design)
     ground = {"vdd", "vss", "tail", "cmc", "vbp", "vbn", "vrn", "vrp", "inp"}
     nets = sorted({net for device in devices.values() for net in (device.d, device.g, device.s)} - ground)
@@ -515,8 +509,6 @@ def assemble(design, found, frequencies):
 
 def response(design, found, frequencies):
     """Differential gain at each frequency, from nodal analysis of the half circuit."""
-    import numpy as np
-
     matrix, index, _ = assemble(design, found, frequencies)
     drive = np.zeros(matrix.shape[:2], dtype=complex)
     drive[:, index["inn"]] = 1
@@ -530,8 +522,6 @@ def noise(design, found, band, points=60):
     Each device's noise current is carried to the output through the half circuit, both halves add in power,
     and the sum is divided by the gain at each frequency.
     """
-    import numpy as np
-
     frequencies = np.logspace(math.log10(band[0]), math.log10(band[1]), points)
     matrix, index, devices = assemble(design, found, frequencies)
     gain = np.abs(response(design, found, frequencies)) ** 2
@@ -554,8 +544,6 @@ def noise(design, found, band, points=60):
 
 def unity(frequencies, gain):
     """Unity-gain frequency and phase margin from a sampled response."""
-    import numpy as np
-
     level = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
     below = np.flatnonzero(level < 0)
@@ -571,8 +559,6 @@ def unity(frequencies, gain):
 
 def predict(design, corner, tables):
     """Gain, GBW, phase margin, output swing, noise and current of the OTA at one corner."""
-    import numpy as np
-
     found, nodes = operating_point(design, corner, tables)
     target = design.targets
 
@@ -792,8 +778,6 @@ def design_for(target, choice, tables, bias=None):
 
 
 def gbw(design, corner, tables):
-    import numpy as np
-
     found, _ = operating_point(design, corner, tables)
     frequencies = np.logspace(6, 10, 201)
     return unity(frequencies, response(design, found, frequencies))[0] / 1e6
@@ -843,8 +827,6 @@ def size(target, tables, bias=None, workers=None, space=None):
     cascodes are boosted only when the unboosted search ends with a target unmet. space replaces the search
     space, a list of options for each field of Choice but pmos_boost.
     """
-    import concurrent.futures
-
     # a missing or unreadable table stops the search here, before the workers start
     for kind in ("nmos", "pmos"):
         for corner in tables.corners:
