@@ -7,13 +7,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vsweep sweep 0 0
 
-* the sweep adds half of its voltage to one feedback path and takes half from the other
 iota1p vbp1 vss {ota1_bias}
 iota1n vdd vbn1 {ota1_bias}
 vota1rn vrn1 vss {ota1_vrn}
 vota1rp vrp1 vss {vdd - ota1_vrp_drop}
 x1 vdd vss inp1 inn1 outp1 outn1 cmc1 vbp1 vbn1 vrn1 vrp1 ota1
 bota1cm cmc1 vss v = max(0, min(vdd, v(vbn1) + 100 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
+* the sweep adds half of its voltage to one feedback path and takes half from the other
 bota1fp outp1 inn1 v = ota1_vcmo - ota1_vcmi + v(sweep) / 2
 bota1fn outn1 inp1 v = ota1_vcmo - ota1_vcmi - v(sweep) / 2
 

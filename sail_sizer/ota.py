@@ -994,14 +994,14 @@ def read_design(path):
     return found
 
 
-def size_all(targets_path=TARGETS, folder=gmid.FOLDER, workers=None, space=None):
+def size_all(targets_path=TARGETS, folder=gmid.FOLDER, workers=None):
     """Every OTA of the targets file; the cells after the first share its bias voltages."""
     every = targets(targets_path)
     tables = Tables(folder)
     designs, predictions = [], {}
     first = None
     for cell, target in every.items():
-        design, figures = size(target, tables, first, workers, space and space(target))
+        design, figures = size(target, tables, first, workers)
         first = first or design
         designs.append(design)
         predictions[cell] = figures
