@@ -6,7 +6,7 @@ CORNERS = tt ss_hot ff_cold sf fs
 TABLES = $(foreach kind,nmos pmos,$(foreach corner,$(CORNERS),build/gmid/sg13_lv_$(kind)_$(corner).npz))
 SOURCES = $(wildcard sail_sizer/*.py)
 
-.PHONY: all views tables design netlists layouts check test signoff accept clean
+.PHONY: all views tables design netlists layouts check test signoff accept studies fixtures clean
 
 all: views check
 
@@ -24,10 +24,13 @@ tables: $(TABLES)
 $(TABLES) &: $(PYTHON) sail_sizer/gmid.py sail_sizer/kit.py signoff/slice.limits.toml
 	$(SAIL) gmid
 
-design: build/design/ota.toml
+design: build/design/ota.toml build/design/loop.toml
 
 build/design/ota.toml build/design/ota_bias.spice &: $(TABLES) targets/ota.toml sail_sizer/ota.py sail_sizer/gmid.py
 	$(SAIL) size
+
+build/design/loop.toml: build/design/ota.toml targets/loop.toml sail_sizer/loop.py sail_sizer/measure.py
+	$(SAIL) loop
 
 netlists: $(CELLS:%=build/netlists/%.spice)
 
@@ -50,9 +53,20 @@ signoff: views
 
 # copies the views just built over the committed ones
 accept: views
-	cp build/design/ota.toml build/design/ota_bias.spice design/
+	cp build/design/ota.toml build/design/ota_bias.spice build/design/loop.toml design/
 	cp $(CELLS:%=build/netlists/%.spice) netlists/
 	cp $(CELLS:%=build/lef/%.lef) lef/
+
+# the studies of doc/studies.rst, from the committed sizing and loop; not part of the build
+studies: $(PYTHON)
+	.venv/bin/pip install --quiet -e '.[plot]'
+	$(SAIL) studies
+
+# copies the reference paper that the studies read, unchanged; REFERENCES is the folder of the reference documents
+fixtures:
+	test -n "$(REFERENCES)" || { echo "usage: make fixtures REFERENCES=folder" >&2; exit 2; }
+	mkdir -p tests/fixtures
+	cp $(REFERENCES)/column-pitch-delta-sigma-modulator-paper.txt tests/fixtures/
 
 clean:
 	rm -rf build

@@ -24,17 +24,17 @@ First review
      - SNDR from 2^13 or 2^14 samples spreads by 1.6 to 2.2 dB, too much to hold a 78 dB limit.
      - serious
      - SNDR comes from 2^16 samples of the fitted model.
-     - Comes with the spectrum measurement: a synthetic record of known SNDR.
+     - The spectrum measurement reads an ideal modulator with known white noise added within 0.5 dB of the SNDR computed by hand, as a power average over eight records of 2^16 (``tests/test_measure.py``).
    * - 3
      - A tone on a bin near 4 kHz puts HD3 outside the 12 kHz band and hides a switch error.
      - serious
-     - The tone sits on the bin nearest 3.5 kHz.
-     - Comes with the spectrum measurement: a record with a known -70 dBc third harmonic.
+     - The tone sits on the bin nearest 3.5 kHz, bin 23 of 2^16, so that HD3 lies on bin 69 inside the band's 78 bins.
+     - A bitstream with a -70 dBc third harmonic reads an SFDR and an SNDR within 1 dB of 70 dB, and the measurement places HD2 and HD3 in the band (``tests/test_measure.py``).
    * - 4
      - The transient has no device noise, and OTA flicker noise alone can cost several dB of SNDR.
      - serious
      - Flicker has its own line in the noise budget; the input pair and sinks are sized for it; OTA1's noise from a .noise run enters the model.
-     - ota_ac prints noise_uv at every corner; the sizer predicts it from the same devices (OTA datasheet, Noise). The noise term of the model comes with the loop model.
+     - ota_ac prints noise_uv at every corner; the sizer predicts it from the same devices (OTA datasheet, Noise). The model's kT/C agrees with an ngspice noise run of one switch and capacitor within 10 %, and its in-band sampled noise, folded OTA noise and 1/f noise each agree with a hand calculation within 0.5 dB (``tests/test_loop.py``).
    * - 5
      - Inductor feedback alone puts the OTA inputs at the output common mode, so the bench measures the OTA at a bias that the integrator never uses.
      - serious
@@ -69,7 +69,7 @@ First review
      - 5 pF of capacitance cannot hold the integrator swing; about 8 pF are needed.
      - minor
      - The capacitor total is taken from the loop's sizing and the height budget from it.
-     - Comes with the loop model: the height stretch row.
+     - The loop's sizing gives 10.27 pF and 1200 um for one column of 8 um plates, above the 970 um of the stretch row (loop document). The row ``height`` itself comes with the slice's layout.
    * - 12
      - A 0.1 % band on a bias gate voltage is 0.7 to 1.1 % of the bias current.
      - minor
@@ -116,8 +116,8 @@ Second review
    * - 18
      - OTA1's thermal noise enters the model unfolded, which undercounts it several times.
      - serious
-     - OTA1's noise is filtered by the closed-loop integration-phase response and folded at 10 MHz, and the folded in-band value is checked once by hand. The rule stands in the pending row of sndr.
-     - Comes with the loop model.
+     - OTA1's noise is filtered by the closed-loop integration-phase response and folded at 10 MHz, and the folded in-band value is checked once by hand. The rule stands in the pending row of sndr until slice_tran feeds the model.
+     - The model draws OTA1's white noise as a sampled single-pole process at the closed-loop bandwidth; its folded density agrees with the hand value, 3.54 times the white density at 40 MHz, and the model's in-band noise with that density within 0.5 dB (``tests/test_loop.py``).
    * - 19
      - In the integration phase the largest step first jumps the output the wrong way through Cs1 and Ci1, the input pair steers the whole tail into one fold node, that side's cascode turns off and its booster saturates. OTA1 then takes 144 to 174 ns to settle to 0.1 %, against 44 ns in the budget. With the branch current at half the tail it still takes 77 to 96 ns, at 102 uA.
      - serious

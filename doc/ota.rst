@@ -257,7 +257,7 @@ Output swing
      - 150 mV
      - 183.6 mV
 
-The loop's coefficients are to be fitted to the predicted swing, which leaves the integrators about 30 mV per side in hand at ss_hot.
+The loop's coefficients are fitted to the predicted swing with a margin of 10 % (loop document), which leaves each integrator at least 45 mV a side below the swing of the DC sweep at ss_hot.
 
 Noise
 -----

@@ -16,10 +16,16 @@ sail-sizer is a Python package, run as ``sail-sizer`` or ``python3 -m sail_sizer
      - ``build/netlists/CELL.spice``
    * - ``layouts``
      - ``build/gds/CELL.gds`` and ``build/lef/CELL.lef``
+   * - ``loop``
+     - ``build/design/loop.toml``, the loop's coefficients and capacitors (loop document)
    * - ``check``
      - ``build/check/ota_check.txt``, the predictions against ngspice on the schematics
    * - ``characterise``
      - ``build/characterisation``, the benches at the corners or at the crossings, on given netlists
+   * - ``studies``
+     - ``doc/studies``, the plots of the studies document, from the committed sizing and loop
+
+``make studies`` installs Matplotlib, which only the plots need, and runs ``studies``. ``make fixtures REFERENCES=folder`` copies the reference paper that the studies read from the folder of the reference documents into ``tests/fixtures``.
 
 gm/ID tables
 ------------

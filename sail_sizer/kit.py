@@ -1,5 +1,7 @@
 import dataclasses
+import math
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -107,3 +109,39 @@ def corner(name, spec=SPEC):
     if name not in table:
         raise KitError(f"unknown corner {name!r}; the specification has {', '.join(table)}")
     return table[name]
+
+
+@dataclasses.dataclass(frozen=True)
+class Cmim:
+    area: float
+    perimeter: float
+
+    def farad(self, width_um, length_um):
+        return self.area * width_um * length_um + self.perimeter * 2 * (width_um + length_um)
+
+    def length_for(self, farad, width_um):
+        """The plate length that gives a capacitance at a given plate width."""
+        return (farad - 2 * self.perimeter * width_um) / (self.area * width_um + 2 * self.perimeter)
+
+
+def cmim(passive="typ"):
+    """cap_cmim's area capacitance in F/um2 and perimeter capacitance in F/um at a passive corner, from the kit."""
+    if passive not in PASSIVES:
+        raise KitError(f"unknown passive corner {passive!r}")
+    corners_path = models_dir() / "cornerCAP.lib"
+    model_path = models_dir() / "capacitors_mod.lib"
+    for path in (corners_path, model_path):
+        if not path.is_file():
+            raise KitError(f"the kit has no {path}")
+    section = re.search(rf"(?ims)^\.lib\s+cap_{passive}\s*$(.*?)^\.endl", corners_path.read_text())
+    area = section and re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([0-9.eE+*-]+)\s*$", section.group(1))
+    perimeter = re.search(r"(?im)^\.model\s+cmim_core\s+C\s*\(.*\bCJSW\s*=\s*([0-9.eE+-]+)", model_path.read_text())
+    if not area or not perimeter:
+        raise KitError(f"cap_cmim's area or perimeter capacitance is not where sail-sizer reads it "
+                       f"({corners_path.name} cap_{passive}, {model_path.name} cmim_core)")
+    try:
+        product = math.prod(float(factor) for factor in area.group(1).split("*"))
+        return Cmim(area=product, perimeter=float(perimeter.group(1)))
+    except ValueError:
+        raise KitError(f"{corners_path.name} cap_{passive}: cap_carea = {area.group(1)} is not a product of "
+                       f"numbers") from None

@@ -1,0 +1,582 @@
+import dataclasses
+import fractions
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import scipy.signal
+
+from . import kit, measure, ota
+
+TARGETS = kit.ROOT / "targets" / "loop.toml"
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+# kT/C samplings in a period: the end of sampling and the end of integration, on each of the two sides
+SWITCH_SAMPLES = 4
+# a state beyond this many references, each scaled by the coefficients before it, has run away
+STATE_BOUND = 20.0
+# MIM.a of the kit's rules
+MIM_WIDTH = 1.14
+FIT_SEED = 1
+STUDY_SEED = 2
+
+
+class LoopError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Coefficients:
+    c1: float
+    c2: float
+    a1: float
+    a2: float
+    b0: float = 1.0
+
+    @classmethod
+    def ciff(cls, c1, c2):
+        """The feedforward gains that give the noise transfer function (1 - z^-1)^2."""
+        return cls(c1=c1, c2=c2, a1=2 / c1, a2=1 / (c1 * c2))
+
+    def with_errors(self, **errors):
+        """The same coefficients, each scaled by one plus its relative error."""
+        unknown = sorted(set(errors) - {"c1", "c2", "a1", "a2", "b0"})
+        if unknown:
+            raise LoopError(f"no coefficient named {', '.join(unknown)}")
+        return dataclasses.replace(self, **{name: getattr(self, name) * (1 + error) for name, error in errors.items()})
+
+
+@dataclasses.dataclass(frozen=True)
+class Integrator:
+    """The non-idealities of one switched-capacitor integrator; None leaves each one out."""
+    gain_db: float | None = None
+    range_v: float | None = None
+    slew_v_us: float | None = None
+    bandwidth_hz: float | None = None
+    sampling_f: float | None = None
+
+    def leak(self, coefficient):
+        """Pole and gain of the integrator with an OTA of finite gain."""
+        if self.gain_db is None:
+            return 1.0, 1.0
+        gain = 10 ** (self.gain_db / 20)
+        denominator = 1 + (1 + coefficient) / gain
+        return (1 + 1 / gain) / denominator, 1 / denominator
+
+
+@dataclasses.dataclass(frozen=True)
+class OtaNoise:
+    """OTA noise referred to the modulator's input, differential: a white density and its 1/f corner."""
+    white_v: float
+    corner_hz: float = 0.0
+    bandwidth_hz: float | None = None
+
+
+@dataclasses.dataclass(frozen=True)
+class Conditions:
+    vref: float = 0.6
+    sample_rate: float = measure.SAMPLE_RATE
+    integration_s: float = 42e-9
+    temperature_c: float = 27.0
+    first: Integrator = Integrator()
+    second: Integrator = Integrator()
+    ota_noise: OtaNoise | None = None
+    offset_v: float = 0.0
+    hysteresis_v: float = 0.0
+
+
+@dataclasses.dataclass
+class Run:
+    bits: np.ndarray
+    v1: np.ndarray
+    v2: np.ndarray
+    stable: np.ndarray
+
+
+def kt_over_c(farad, temperature_c):
+    """Noise power sampled on a capacitor, in V^2."""
+    if farad <= 0:
+        raise LoopError(f"a sampling capacitor of {farad} F")
+    return BOLTZMANN * (temperature_c + KELVIN) / farad
+
+
+def folded_density(white_v, bandwidth_hz, sample_rate):
+    """In-band density of white noise through a single pole, sampled: every alias of the pole's response adds."""
+    ratio = math.pi * bandwidth_hz / sample_rate
+    return white_v * math.sqrt(ratio / math.tanh(ratio))
+
+
+def settle(step, integrator, integration_s):
+    """The part of each step that an integrator reaches by the end of its phase: slewing, then one pole."""
+    if integrator.bandwidth_hz is None:
+        if integrator.slew_v_us is None:
+            return step
+        limit = integrator.slew_v_us * 1e6 * integration_s
+        return np.clip(step, -limit, limit)
+    tau = 1 / (2 * math.pi * integrator.bandwidth_hz)
+    linear = step * (1 - math.exp(-integration_s / tau))
+    if integrator.slew_v_us is None:
+        return linear
+    rate = integrator.slew_v_us * 1e6
+    size = np.abs(step)
+    slewing = size / rate - tau
+    # the exponent is held at zero where the step slews through the whole phase, whose tail is not used
+    remaining = np.maximum(integration_s - np.maximum(slewing, 0), 0)
+    tail = np.where(slewing < integration_s, rate * tau * np.exp(-remaining / tau), 0)
+    slewed = np.sign(step) * np.where(slewing < integration_s, size - tail, rate * integration_s)
+    return np.where(size <= rate * tau, linear, slewed)
+
+
+def flicker(white_v, corner_hz, shape, sample_rate, rng):
+    """1/f noise of density white^2 * corner / f, shaped in frequency over each record."""
+    length = shape[-1]
+    frequencies = np.fft.rfftfreq(length, 1 / sample_rate)
+    density = np.zeros_like(frequencies)
+    density[1:] = white_v ** 2 * corner_hz / frequencies[1:]
+    spectrum = np.fft.rfft(rng.standard_normal(shape), axis=-1) * np.sqrt(density * sample_rate / 2)
+    return np.fft.irfft(spectrum, n=length, axis=-1)
+
+
+def ota_sequence(noise, shape, sample_rate, rng):
+    """The OTA's input noise as the first integrator samples it, referred to the modulator's input."""
+    if noise.bandwidth_hz is None:
+        white = rng.standard_normal(shape) * noise.white_v * math.sqrt(sample_rate / 2)
+    else:
+        # a sampled single-pole process: the exact folding of its aliases
+        pole = math.exp(-2 * math.pi * noise.bandwidth_hz / sample_rate)
+        variance = noise.white_v ** 2 * math.pi * noise.bandwidth_hz / 2
+        drive = rng.standard_normal(shape) * math.sqrt(variance * (1 - pole ** 2))
+        start = rng.standard_normal(shape[:-1]) * math.sqrt(variance)
+        white, _ = scipy.signal.lfilter([1.0], [1.0, -pole], drive, axis=-1, zi=(pole * start)[..., None])
+    if noise.corner_hz > 0:
+        white = white + flicker(noise.white_v, noise.corner_hz, shape, sample_rate, rng)
+    return white
+
+
+def simulate(x, coefficients, conditions=Conditions(), seed=0):
+    """The CIFF loop over one record or a batch of records of the differential input in volts."""
+    inputs = np.asarray(x, dtype=float)
+    single = inputs.ndim == 1
+    inputs = np.atleast_2d(inputs)
+    batch, length = inputs.shape
+    rng = np.random.default_rng(seed)
+    c = coefficients
+    first, second = conditions.first, conditions.second
+
+    # noise referred to each integrator's input
+    noise1 = np.zeros((batch, length))
+    noise2 = np.zeros((batch, length))
+    if first.sampling_f is not None:
+        noise1 += rng.standard_normal((batch, length)) * math.sqrt(
+            SWITCH_SAMPLES * kt_over_c(first.sampling_f, conditions.temperature_c))
+    if second.sampling_f is not None:
+        noise2 += rng.standard_normal((batch, length)) * math.sqrt(
+            SWITCH_SAMPLES * kt_over_c(second.sampling_f, conditions.temperature_c))
+    if conditions.ota_noise is not None:
+        noise1 += ota_sequence(conditions.ota_noise, (batch, length), conditions.sample_rate, rng)
+
+    pole1, gain1 = first.leak(c.c1)
+    pole2, gain2 = second.leak(c.c2)
+    settles1 = first.bandwidth_hz is not None or first.slew_v_us is not None
+    settles2 = second.bandwidth_hz is not None or second.slew_v_us is not None
+    threshold = conditions.offset_v
+    half = conditions.hysteresis_v / 2
+    vref = conditions.vref
+
+    columns = np.ascontiguousarray(inputs.T)
+    noise1 = np.ascontiguousarray(noise1.T)
+    noise2 = np.ascontiguousarray(noise2.T)
+    bits = np.empty((length, batch))
+    states1 = np.empty((length, batch))
+    states2 = np.empty((length, batch))
+    v1 = np.zeros(batch)
+    v2 = np.zeros(batch)
+    bit = np.ones(batch)
+    for n in range(length):
+        sample = columns[n]
+        decision = c.b0 * sample + c.a1 * v1 + c.a2 * v2 - threshold
+        if half > 0:
+            bit = np.where(decision > half, 1.0, np.where(decision < -half, -1.0, bit))
+        else:
+            bit = np.where(decision >= 0, 1.0, -1.0)
+        bits[n] = bit
+        states1[n] = v1
+        states2[n] = v2
+
+        # both integrate in the same phase, the second on the first's previous output
+        next1 = pole1 * v1 + gain1 * c.c1 * (sample - vref * bit + noise1[n])
+        next2 = pole2 * v2 + gain2 * c.c2 * (v1 + noise2[n])
+        if settles1:
+            next1 = v1 + settle(next1 - v1, first, conditions.integration_s)
+        if settles2:
+            next2 = v2 + settle(next2 - v2, second, conditions.integration_s)
+        if first.range_v is not None:
+            next1 = np.clip(next1, -first.range_v, first.range_v)
+        if second.range_v is not None:
+            next2 = np.clip(next2, -second.range_v, second.range_v)
+        v1, v2 = next1, next2
+
+    bits, states1, states2 = bits.T, states1.T, states2.T
+    bound1 = STATE_BOUND * vref * abs(c.c1)
+    bound2 = bound1 * abs(c.c2)
+    stable = (np.abs(states1).max(axis=1) <= bound1) & (np.abs(states2).max(axis=1) <= bound2)
+    if single:
+        return Run(bits[0], states1[0], states2[0], stable[:1])
+    return Run(bits, states1, states2, stable)
+
+
+def sine(amplitude_dbfs, vref=0.6, length=measure.RECORD, tone=None, harmonics=()):
+    """A differential input on the coherent bin, with (order, dBc) harmonics if given; full scale is vref."""
+    tone = measure.tone_bin(length) if tone is None else tone
+    amplitude = vref * 10 ** (amplitude_dbfs / 20)
+    # the phase index is reduced before the sine so that every record is exact to the last bit
+    index = np.arange(length)
+    wave = amplitude * np.sin(2 * np.pi * ((tone * index) % length) / length)
+    for order, level_dbc in harmonics:
+        wave = wave + amplitude * 10 ** (level_dbc / 20) * np.sin(2 * np.pi * ((order * tone * index) % length) / length)
+    return wave
+
+
+def spectrum(run, **options):
+    return measure.bitstream(run.bits, **options)
+
+
+def stable_amplitude(coefficients, conditions=Conditions(), amplitudes=None, length=measure.RECORD, seed=0):
+    """The largest amplitude of a sweep, in dBFS, below which every run keeps its states bounded."""
+    amplitudes = np.arange(-6.0, 1.01, 0.25) if amplitudes is None else np.asarray(amplitudes, dtype=float)
+    records = np.stack([sine(level, conditions.vref, length) for level in amplitudes])
+    run = simulate(records, coefficients, conditions, seed)
+    if not run.stable[0]:
+        raise LoopError(f"the loop runs away at {amplitudes[0]:g} dBFS, the smallest amplitude of the sweep")
+    last = 0
+    while last + 1 < len(amplitudes) and run.stable[last + 1]:
+        last += 1
+    return float(amplitudes[last])
+
+
+@dataclasses.dataclass(frozen=True)
+class LoopTargets:
+    vref: float
+    sample_rate: float
+    band: float
+    integration_s: float
+    fit_dbfs: float
+    study_dbfs: float
+    margin: float
+    sampled_noise_v: float
+    sampled_noise_count: float
+    plate_width_um: float
+    plate_gap_um: float
+    max_sampling_units: int
+    max_units: int
+
+    @property
+    def osr(self):
+        return self.sample_rate / (2 * self.band)
+
+
+KEYS = {"vref": "vref", "sample_rate_hz": "sample_rate", "band_hz": "band", "integration_ns": "integration_s",
+        "fit_amplitude_dbfs": "fit_dbfs", "study_amplitude_dbfs": "study_dbfs", "range_margin": "margin",
+        "sampled_noise_uv": "sampled_noise_v", "sampled_noise_count": "sampled_noise_count",
+        "plate_width_um": "plate_width_um", "plate_gap_um": "plate_gap_um",
+        "max_sampling_units": "max_sampling_units", "max_units": "max_units"}
+SCALE = {"integration_ns": 1e-9, "sampled_noise_uv": 1e-6}
+
+
+def targets(path=TARGETS):
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no loop targets at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LoopError(f"{path}: {error}") from None
+    unknown = sorted(set(data) - set(KEYS))
+    missing = sorted(set(KEYS) - set(data))
+    if unknown or missing:
+        raise LoopError(f"{path}: " + "; ".join(part for part in (
+            f"unknown keys {', '.join(unknown)}" * bool(unknown), f"missing keys {', '.join(missing)}" * bool(missing))
+            if part))
+    values = {}
+    for key, field in KEYS.items():
+        value = data[key]
+        if not ota.is_number(value):
+            raise LoopError(f"{path}: {key} must be a number, not {value!r}")
+        if key.endswith("dbfs"):
+            if not value < 0:
+                raise LoopError(f"{path}: {key} must lie below full scale, not {value!r}")
+        elif key == "range_margin":
+            if not 0 <= value < 1:
+                raise LoopError(f"{path}: range_margin must lie from 0 to below 1, not {value!r}")
+        elif not value > 0:
+            raise LoopError(f"{path}: {key} must be a number above 0, not {value!r}")
+        values[field] = float(value) * SCALE.get(key, 1.0)
+    for key in ("max_sampling_units", "max_units"):
+        if data[key] != int(data[key]):
+            raise LoopError(f"{path}: {key} must be a whole number, not {data[key]!r}")
+        values[KEYS[key]] = int(data[key])
+    return LoopTargets(**values)
+
+
+@dataclasses.dataclass(frozen=True)
+class OtaFigures:
+    """What the loop takes from one OTA's predictions at one corner."""
+    range_v: float
+    gain_db: float
+    gbw_hz: float
+    white_v: float
+    corner_hz: float
+    input_f: float
+
+
+def ota_figures(design_path, ota_targets=ota.TARGETS):
+    """Each OTA's differential output range, gain, GBW and noise at each corner, from the sizing."""
+    sized = ota.read_design(design_path)
+    goals = ota.targets(ota_targets)
+    found = {}
+    for cell in ("ota1", "ota2"):
+        if cell not in sized or cell not in goals:
+            raise LoopError(f"{design_path} or {ota_targets} has no {cell}")
+        # the band of the sizer's noise predictions
+        band = goals[cell].band_hz
+        found[cell] = {}
+        for corner, figures in sized[cell].predicted.items():
+            try:
+                total, flicker_v = float(figures["noise_uv"]) * 1e-6, float(figures["flicker_uv"]) * 1e-6
+                white = math.sqrt(max(total ** 2 - flicker_v ** 2, 0.0) / (band[1] - band[0]))
+                corner_hz = flicker_v ** 2 / (white ** 2 * math.log(band[1] / band[0])) if white > 0 else 0.0
+                found[cell][corner] = OtaFigures(range_v=2 * float(figures["swing_v"]),
+                                                 gain_db=float(figures["gain_db"]),
+                                                 gbw_hz=float(figures["gbw_mhz"]) * 1e6, white_v=white,
+                                                 corner_hz=corner_hz,
+                                                 input_f=float(figures["input_pf"]) * 1e-12)
+            except (KeyError, TypeError, ValueError) as error:
+                raise LoopError(f"{design_path} [{cell}.predicted.{corner}]: missing or bad field {error}") from None
+        if not found[cell]:
+            raise LoopError(f"{design_path} [{cell}] holds no predicted corner")
+    return found
+
+
+@dataclasses.dataclass(frozen=True)
+class Capacitors:
+    """Unit counts of each capacitor on one side."""
+    cs1: int
+    ci1: int
+    cs2: int
+    ci2: int
+    cf0: int
+    cf1: int
+    cf2: int
+
+    @property
+    def units(self):
+        return sum(dataclasses.astuple(self))
+
+    def coefficients(self):
+        return Coefficients(c1=self.cs1 / self.ci1, c2=self.cs2 / self.ci2, a1=self.cf1 / self.cf0,
+                            a2=self.cf2 / self.cf0)
+
+
+@dataclasses.dataclass(frozen=True)
+class LoopDesign:
+    targets: LoopTargets
+    capacitors: Capacitors
+    unit_length_um: float
+    unit_f: float
+    range1_v: float
+    range2_v: float
+    range_corner: str
+    peak1_v: float
+    peak2_v: float
+    stable_dbfs: float
+    noise_temperature_c: float
+    sampled_noise_v: float
+    corners: dict
+
+    @property
+    def coefficients(self):
+        return self.capacitors.coefficients()
+
+    @property
+    def height_um(self):
+        return 2 * self.capacitors.units * (self.unit_length_um + self.targets.plate_gap_um)
+
+    @property
+    def plate_height_um(self):
+        return 2 * self.capacitors.units * self.unit_length_um
+
+
+def scaled_peaks(amplitude_dbfs, length=measure.RECORD):
+    """Peaks of both states of the loop with c1 = c2 = 1, in references; a coefficient scales its state alone."""
+    run = simulate(sine(amplitude_dbfs, 1.0, length), Coefficients.ciff(1.0, 1.0), Conditions(vref=1.0))
+    if not run.stable[0]:
+        raise LoopError(f"the loop runs away at the fit amplitude of {amplitude_dbfs:g} dBFS")
+    return float(np.abs(run.v1).max()), float(np.abs(run.v2).max())
+
+
+def summing(ci1, cs1, ci2, cs2):
+    """The smallest whole summing network Cf0, Cf1, Cf2 with a1 c1 = 2 and a2 c1 c2 = 1."""
+    a1 = fractions.Fraction(2 * ci1, cs1)
+    a2 = fractions.Fraction(ci1 * ci2, cs1 * cs2)
+    cf0 = math.lcm(a1.denominator, a2.denominator)
+    return cf0, int(a1 * cf0), int(a2 * cf0)
+
+
+def candidates(targets, c1_max, product_max, sampling_min):
+    """Whole unit counts whose coefficients fit the ranges, ordered by the height of the capacitors."""
+    cmim = kit.cmim()
+    found = []
+    for cs1 in range(1, targets.max_sampling_units + 1):
+        unit = sampling_min / cs1
+        length = math.ceil(cmim.length_for(unit, targets.plate_width_um) * 200) / 200
+        if length < MIM_WIDTH:
+            break
+        least1 = math.ceil(cs1 / c1_max - 1e-9)
+        for ci1 in range(least1, least1 + 4):
+            c1 = cs1 / ci1
+            for cs2 in range(1, 5):
+                least2 = math.ceil(cs2 * c1 / product_max - 1e-9)
+                for ci2 in range(max(least2, 1), max(least2, 1) + 4):
+                    cf0, cf1, cf2 = summing(ci1, cs1, ci2, cs2)
+                    counts = Capacitors(cs1, ci1, cs2, ci2, cf0, cf1, cf2)
+                    if counts.units > targets.max_units:
+                        continue
+                    height = counts.units * (length + targets.plate_gap_um)
+                    found.append((round(height, 6), counts.units, counts, length))
+    found.sort(key=lambda item: item[:2])
+    return [(counts, length) for _, _, counts, length in found]
+
+
+def corner_conditions(targets, figures1, figures2, capacitors, unit_f, corner, clip=True):
+    """The model's conditions at one corner of the specification, from the OTAs' predictions."""
+    cs1, ci1 = capacitors.cs1 * unit_f, capacitors.ci1 * unit_f
+    cs2, ci2 = capacitors.cs2 * unit_f, capacitors.ci2 * unit_f
+    # closed-loop bandwidth of the integration phase, each side's input capacitance counted
+    bandwidth = ci1 / (ci1 + cs1 + figures1.input_f) * figures1.gbw_hz
+    first = Integrator(gain_db=figures1.gain_db, range_v=figures1.range_v if clip else None, bandwidth_hz=bandwidth,
+                       sampling_f=cs1)
+    second = Integrator(gain_db=figures2.gain_db, range_v=figures2.range_v if clip else None,
+                        bandwidth_hz=ci2 / (ci2 + cs2 + figures2.input_f) * figures2.gbw_hz, sampling_f=cs2)
+    noise = OtaNoise(white_v=figures1.white_v, corner_hz=figures1.corner_hz, bandwidth_hz=bandwidth)
+    return Conditions(vref=targets.vref, sample_rate=targets.sample_rate, integration_s=targets.integration_s,
+                      temperature_c=corner.temp, first=first, second=second, ota_noise=noise)
+
+
+def choose(targets_path=TARGETS, design_path=None):
+    """Coefficients, capacitors and model figures of the loop, fitted to the OTAs' predicted output ranges."""
+    goal = targets(targets_path)
+    design_path = Path(design_path or kit.ROOT / "design" / "ota.toml")
+    if not design_path.is_file():
+        raise LoopError(f"no OTA sizing at {design_path}; `sail-sizer size` writes it")
+    try:
+        figures = ota_figures(design_path)
+    except ota.SizingError as error:
+        raise LoopError(str(error)) from None
+    corners = kit.corners()
+    missing = sorted(set(corners) - set(figures["ota1"]) | set(corners) - set(figures["ota2"]))
+    if missing:
+        raise LoopError(f"{design_path} predicts no figures at {', '.join(missing)}")
+
+    # ranges at the worst corner
+    range_corner = min(corners, key=lambda name: min(figures["ota1"][name].range_v, figures["ota2"][name].range_v))
+    range1 = min(figures["ota1"][name].range_v for name in corners)
+    range2 = min(figures["ota2"][name].range_v for name in corners)
+    allowed1, allowed2 = (1 - goal.margin) * range1, (1 - goal.margin) * range2
+    peak1, peak2 = scaled_peaks(goal.fit_dbfs)
+    c1_max = allowed1 / (goal.vref * peak1)
+    product_max = allowed2 / (goal.vref * peak2)
+
+    # sampling capacitor from the noise budget, at the hottest corner
+    hottest = max(corner.temp for corner in corners.values())
+    sampling_min = goal.sampled_noise_count * BOLTZMANN * (hottest + KELVIN) / (goal.osr * goal.sampled_noise_v ** 2)
+
+    cmim = kit.cmim()
+    tried = 0
+    for counts, length in candidates(goal, c1_max, product_max, sampling_min):
+        tried += 1
+        unit = cmim.farad(goal.plate_width_um, length)
+        worst = corner_conditions(goal, figures["ota1"][range_corner], figures["ota2"][range_corner], counts, unit,
+                                  corners[range_corner], clip=False)
+        run = simulate(sine(goal.fit_dbfs, goal.vref), counts.coefficients(), worst, FIT_SEED)
+        found1, found2 = float(np.abs(run.v1).max()), float(np.abs(run.v2).max())
+        if run.stable[0] and found1 <= allowed1 and found2 <= allowed2:
+            break
+    else:
+        raise LoopError(f"no coefficient set fits the OTAs' ranges of {range1 * 1e3:.0f} and {range2 * 1e3:.0f} mV "
+                        f"(differential, at {range_corner}) with a margin of {goal.margin:.0%} within "
+                        f"{goal.max_units} units a side: c1 must stay below {c1_max:.4g} and c1 c2 below "
+                        f"{product_max:.4g}" + (f"; {tried} sets were simulated" if tried else ""))
+
+    stable = stable_amplitude(counts.coefficients(), worst)
+    if stable < goal.fit_dbfs:
+        raise LoopError(f"the chosen loop runs away above {stable:g} dBFS, below the fit amplitude of "
+                        f"{goal.fit_dbfs:g} dBFS")
+
+    # the model at each corner, at the study amplitude
+    results = {}
+    for name, corner in corners.items():
+        conditions = corner_conditions(goal, figures["ota1"][name], figures["ota2"][name], counts, unit, corner)
+        run = simulate(sine(goal.study_dbfs, goal.vref), counts.coefficients(), conditions, STUDY_SEED)
+        found = spectrum(run)
+        results[name] = {"sndr_db": found.sndr_db, "sfdr_db": found.sfdr_db}
+    return LoopDesign(targets=goal, capacitors=counts, unit_length_um=length, unit_f=unit, range1_v=range1,
+                      range2_v=range2, range_corner=range_corner, peak1_v=found1, peak2_v=found2,
+                      stable_dbfs=stable, noise_temperature_c=hottest,
+                      sampled_noise_v=sampled_noise(counts.cs1 * unit, hottest, goal.osr), corners=results)
+
+
+def sampled_noise(sampling_f, temperature_c, osr):
+    """In-band, input-referred noise of the switches that sample onto Cs1, in V."""
+    return math.sqrt(SWITCH_SAMPLES * kt_over_c(sampling_f, temperature_c) / osr)
+
+
+def loop_toml(design, first_line):
+    goal = design.targets
+    c = design.coefficients
+    counts = design.capacitors
+    lines = [f"# {first_line}", "", "[loop]"]
+    lines += [f"c1 = {number(c.c1)}", f"c2 = {number(c.c2)}", f"a1 = {number(c.a1)}", f"a2 = {number(c.a2)}",
+              f"b0 = {number(c.b0)}", f"vref = {number(goal.vref)}", f"sample_rate_hz = {number(goal.sample_rate)}",
+              f"band_hz = {number(goal.band)}", f"osr = {number(goal.osr)}",
+              f"stable_amplitude_dbfs = {number(design.stable_dbfs)}"]
+    lines += ["", "[range]", f'corner = "{design.range_corner}"', f"ota1_v = {number(design.range1_v)}",
+              f"ota2_v = {number(design.range2_v)}", f"margin = {number(goal.margin)}",
+              f"fit_amplitude_dbfs = {number(goal.fit_dbfs)}", f"v1_peak_v = {number(design.peak1_v, 4)}",
+              f"v2_peak_v = {number(design.peak2_v, 4)}"]
+    lines += ["", "[unit]", f"width_um = {number(goal.plate_width_um)}",
+              f"length_um = {number(design.unit_length_um)}", f"capacitance_ff = {number(design.unit_f * 1e15, 4)}"]
+    lines += ["", "[capacitors]"]
+    lines += [f"{name} = {value}" for name, value in dataclasses.asdict(counts).items()]
+    lines += ["", "[totals]", f"units = {2 * counts.units}",
+              f"capacitance_pf = {number(2 * counts.units * design.unit_f * 1e12, 4)}",
+              f"plate_height_um = {number(design.plate_height_um, 1)}", f"height_um = {number(design.height_um, 1)}"]
+    lines += ["", "[noise]", f"temperature_c = {number(design.noise_temperature_c)}",
+              f"budget_uv = {number(goal.sampled_noise_v * 1e6)}",
+              f"budget_count = {number(goal.sampled_noise_count)}",
+              f"switches_uv = {number(design.sampled_noise_v * 1e6, 2)}"]
+    for name, figures in design.corners.items():
+        lines += ["", f"[model.{name}]", f"sndr_db = {number(figures['sndr_db'], 1)}",
+                  f"sfdr_db = {number(figures['sfdr_db'], 1)}"]
+    return "\n".join(lines) + "\n"
+
+
+def number(value, digits=None):
+    return f"{round(value, digits) if digits is not None else value:.6g}"
+
+
+def read_loop(path):
+    """The coefficients and unit counts of a loop file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no loop design at {path}; `sail-sizer loop` writes it")
+    try:
+        data = tomllib.loads(path.read_text())
+        counts = Capacitors(**{name: int(data["capacitors"][name]) for name in
+                               (field.name for field in dataclasses.fields(Capacitors))})
+        coefficients = Coefficients(**{name: float(data["loop"][name]) for name in ("c1", "c2", "a1", "a2", "b0")})
+    except tomllib.TOMLDecodeError as error:
+        raise LoopError(f"{path}: {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"{path}: missing or bad field {error}") from None
+    return data, counts, coefficients

@@ -1,6 +1,6 @@
 # sail-sizer
 
-sail-sizer sizes column-parallel delta-sigma ADCs on IHP SG13G2 with the 1.2 V sg13_lv devices. It sweeps its own gm/ID tables in ngspice, sizes the OTAs from them, writes their SPICE netlists, draws their layouts through the kit's PCells and writes their LEF. Its first product is one column slice of a single-bit second-order CIFF modulator in a 10 um pitch; this release holds the slice's two OTA cells.
+sail-sizer sizes column-parallel delta-sigma ADCs on IHP SG13G2 with the 1.2 V sg13_lv devices. It sweeps its own gm/ID tables in ngspice, sizes the OTAs from them, writes their SPICE netlists, draws their layouts through the kit's PCells and writes their LEF. Its first product is one column slice of a single-bit second-order CIFF modulator in a 10 um pitch; this release holds the slice's two OTA cells and the loop's coefficients and capacitors, chosen with a behavioural model of the modulator.
 
 ## Use
 
@@ -10,13 +10,19 @@ On a fresh machine of the project's kind, from the repository's root:
 make
 ```
 
-builds the project's Python environment, the gm/ID tables, the sizing, the netlists, the layouts and the LEF, and prints the OTAs' predicted figures against ngspice on their schematics at every corner.
+builds the project's Python environment, the gm/ID tables, the OTA sizing, the loop, the netlists, the layouts and the LEF, and prints the OTAs' predicted figures against ngspice on their schematics at every corner.
 
 ```
 make test
 ```
 
 runs the tests.
+
+```
+make studies
+```
+
+compares the loop model with the reference paper and redraws the plots of `doc/studies.rst`.
 
 ## Sign-off
 
@@ -32,6 +38,6 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `design/`, `netlists/`, `lef/` | generated views, committed so that the build can be compared with them |
 | `doc/` | the reference manual |
-| `tests/` | pytest, with own inputs in `tests/cases` and planted faults in `tests/faults` |
+| `tests/` | pytest, with own inputs in `tests/cases`, copied documents in `tests/fixtures` and planted faults in `tests/faults` |
 
 `make accept` copies the views just built over the committed ones.
