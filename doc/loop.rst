@@ -64,7 +64,7 @@ The sampling capacitor comes from the noise budget of the plan, whose line of 12
 Noise
 -----
 
-The model counts the noise of the switches and of the OTA apart. Each side samples kT/Cs1 at the end of sampling and again at the end of integration, so the switches give 4 kT/Cs1 of differential noise power a period, 8.48 uV in the band at 125 C. The plan's budget counts twice that, and the difference is held for OTA1's thermal noise, which the model adds on its own. An ngspice noise run of one sampling switch and a cap_cmim of 8 x 10 um at 125 C, integrated to 100 GHz, gives 1.4 % more than kT/C; ``tests/test_loop.py`` holds it within 10 %.
+The model counts the noise of the switches and of the OTA apart. Each side samples kT/Cs1 at the end of sampling and again at the end of integration, so the switches give 4 kT/Cs1 of differential noise power a period, 8.48 uV in the band at 125 C. The plan's budget counts twice that, and the difference is held for OTA1's thermal noise, which the model adds on its own. An ngspice noise run of one sampling switch and a cap_cmim of 8 x 10 um at 125 C, integrated to 100 GHz, gives 1.4 % more than kT/C. ``tests/test_loop.py`` holds it within 10 %.
 
 OTA1's input-referred noise enters the first integrator's input. Its white part is sampled through the closed-loop bandwidth of the integration phase, beta times GBW with beta = Ci1 / (Ci1 + Cs1 + Cin), so every alias of that response folds into the band. The model draws it as a sampled single-pole process, whose in-band density is the white density times the square root of (pi f / fs) coth(pi f / fs), where f is the closed-loop bandwidth. Its 1/f part has the corner frequency at which it equals the white density, and is drawn by shaping white noise in frequency over each record. Both parts come from the sizer's predictions of ``noise_uv`` and ``flicker_uv`` from 150 Hz to 12 kHz at each corner. Cs2 samples 4 kT/Cs2 in the same way, which the first integrator's gain shapes out of the band.
 
