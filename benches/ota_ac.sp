@@ -13,7 +13,7 @@ iota1n vdd vbn1 {ota1_bias}
 vota1rn vrn1 vss {ota1_vrn}
 vota1rp vrp1 vss {vdd - ota1_vrp_drop}
 x1 supply1 vss inp1 inn1 outp1 outn1 cmc1 vbp1 vbn1 vrn1 vrp1 ota1
-bota1cm cmc1 vss v = max(0, min(vdd, v(vbn1) + 100 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
+bota1cm cmc1 vss v = max(0, min(vdd, v(vbp1) + 100 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
 lota1p outp1 fp1 1g
 vota1fp fp1 inn1 {ota1_vcmo - ota1_vcmi}
 lota1n outn1 fn1 1g
@@ -32,7 +32,7 @@ iota2n vdd vbn2 {ota2_bias}
 vota2rn vrn2 vss {ota2_vrn}
 vota2rp vrp2 vss {vdd - ota2_vrp_drop}
 x2 supply2 vss inp2 inn2 outp2 outn2 cmc2 vbp2 vbn2 vrn2 vrp2 ota2
-bota2cm cmc2 vss v = max(0, min(vdd, v(vbn2) + 100 * ((v(outp2) + v(outn2)) / 2 - ota2_vcmo)))
+bota2cm cmc2 vss v = max(0, min(vdd, v(vbp2) + 100 * ((v(outp2) + v(outn2)) / 2 - ota2_vcmo)))
 lota2p outp2 fp2 1g
 vota2fp fp2 inn2 {ota2_vcmo - ota2_vcmi}
 lota2n outn2 fn2 1g

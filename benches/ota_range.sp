@@ -1,7 +1,9 @@
 * ota_range: output swing of each OTA from closed-loop DC sweeps, where the incremental gain stays above half its peak
 .include $ROOT/build/design/ota_bias.spice
 .param vdd=1.2
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* the recycling mirrors lose the operating point between sweep points unless every node has a path to ground;
+* 1 Gohm draws at most a nanoampere
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 rshunt=1e9
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,7 +14,7 @@ iota1n vdd vbn1 {ota1_bias}
 vota1rn vrn1 vss {ota1_vrn}
 vota1rp vrp1 vss {vdd - ota1_vrp_drop}
 x1 vdd vss inp1 inn1 outp1 outn1 cmc1 vbp1 vbn1 vrn1 vrp1 ota1
-bota1cm cmc1 vss v = max(0, min(vdd, v(vbn1) + 100 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
+bota1cm cmc1 vss v = max(0, min(vdd, v(vbp1) + 100 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
 * the sweep adds half of its voltage to one feedback path and takes half from the other
 bota1fp outp1 inn1 v = ota1_vcmo - ota1_vcmi + v(sweep) / 2
 bota1fn outn1 inp1 v = ota1_vcmo - ota1_vcmi - v(sweep) / 2
@@ -22,7 +24,7 @@ iota2n vdd vbn2 {ota2_bias}
 vota2rn vrn2 vss {ota2_vrn}
 vota2rp vrp2 vss {vdd - ota2_vrp_drop}
 x2 vdd vss inp2 inn2 outp2 outn2 cmc2 vbp2 vbn2 vrn2 vrp2 ota2
-bota2cm cmc2 vss v = max(0, min(vdd, v(vbn2) + 100 * ((v(outp2) + v(outn2)) / 2 - ota2_vcmo)))
+bota2cm cmc2 vss v = max(0, min(vdd, v(vbp2) + 100 * ((v(outp2) + v(outn2)) / 2 - ota2_vcmo)))
 bota2fp outp2 inn2 v = ota2_vcmo - ota2_vcmi + v(sweep) / 2
 bota2fn outn2 inp2 v = ota2_vcmo - ota2_vcmi - v(sweep) / 2
 

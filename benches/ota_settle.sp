@@ -1,46 +1,76 @@
-* ota_settle: first OTA in the integration phase, time to settle to 0.1 % after the largest integration step
+* ota_settle: each OTA in its integration-phase circuit, driven through 200 periods of the loop at -6 dBFS
 .include $ROOT/build/design/ota_bias.spice
+.include $ROOT/tests/cases/ota_settle_steps.spice
 .param vdd=1.2
-* Cs1 and Ci1 of the plan (c1 = 0.3) and the next stage's sampling and CMFB load, per side
-.param sampling=0.75p integrating=2.5p loading=0.3p
-* the largest step at -6 dBFS: a 0.3 V input peak against the 0.6 V reference, differential
-.param step=0.9
+.param vcm=0.6
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+vcm cm vss {vcm}
 
+* ideal switches on the two phases
+vp1 p1 vss pulse(0 1 0 {edge} {edge} {p1_width} {period})
+vp2 p2 vss pulse(0 1 {p2_start} {edge} {edge} {p2_width} {period})
+.model phase sw vt=0.5 vh=0.2 ron=10 roff=1e12
+* a breakpoint at each sample instant, so that the record holds a point there
+vsample sample vss pulse(0 1 {p2_start + sample} {edge} {edge} {edge} {period})
+
+* first integrator
 iota1p vbp1 vss {ota1_bias}
 iota1n vdd vbn1 {ota1_bias}
 vota1rn vrn1 vss {ota1_vrn}
 vota1rp vrp1 vss {vdd - ota1_vrp_drop}
+vota1cmi cmi1 vss {ota1_vcmi}
 x1 vdd vss inp1 inn1 outp1 outn1 cmc1 vbp1 vbn1 vrn1 vrp1 ota1
 * a low loop gain keeps the ideal common-mode loop stable in a transient run
-bota1cm cmc1 vss v = max(0, min(vdd, v(vbn1) + 1 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
+bota1cm cmc1 vss v = max(0, min(vdd, v(vbp1) + 1 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
+ebottom1p bottomp1 cm bottom1 0 0.5
+ebottom1n bottomn1 cm bottom1 0 -0.5
+cs1p bottomp1 topp1 {cs1}
+cs1n bottomn1 topn1 {cs1}
+ssample1p topp1 cmi1 p1 vss phase
+ssample1n topn1 cmi1 p1 vss phase
+sintegrate1p topp1 inn1 p2 vss phase
+sintegrate1n topn1 inp1 p2 vss phase
+ci1p inn1 outp1 {ci1}
+ci1n inp1 outn1 {ci1}
+cload1p outp1 vss {load1}
+cload1n outn1 vss {load1}
 
-* integrator; the 1 GH paths only set the DC operating point, as in ota_ac
-cip outp1 inn1 {integrating}
-cin outn1 inp1 {integrating}
-lfp outp1 fp1 1g
-vfp fp1 inn1 {ota1_vcmo - ota1_vcmi}
-lfn outn1 fn1 1g
-vfn fn1 inp1 {ota1_vcmo - ota1_vcmi}
-csp bottomp inn1 {sampling}
-csn bottomn inp1 {sampling}
-vbottomp bottomp vss pwl(0 0.6 10n 0.6 10.5n {0.6 + step / 2})
-vbottomn bottomn vss pwl(0 0.6 10n 0.6 10.5n {0.6 - step / 2})
-clp outp1 vss {loading}
-cln outn1 vss {loading}
+* second integrator
+iota2p vbp2 vss {ota2_bias}
+iota2n vdd vbn2 {ota2_bias}
+vota2rn vrn2 vss {ota2_vrn}
+vota2rp vrp2 vss {vdd - ota2_vrp_drop}
+vota2cmi cmi2 vss {ota2_vcmi}
+x2 vdd vss inp2 inn2 outp2 outn2 cmc2 vbp2 vbn2 vrn2 vrp2 ota2
+bota2cm cmc2 vss v = max(0, min(vdd, v(vbp2) + 1 * ((v(outp2) + v(outn2)) / 2 - ota2_vcmo)))
+ebottom2p bottomp2 cm bottom2 0 0.5
+ebottom2n bottomn2 cm bottom2 0 -0.5
+cs2p bottomp2 topp2 {cs2}
+cs2n bottomn2 topn2 {cs2}
+ssample2p topp2 cmi2 p1 vss phase
+ssample2n topn2 cmi2 p1 vss phase
+sintegrate2p topp2 inn2 p2 vss phase
+sintegrate2n topn2 inp2 p2 vss phase
+ci2p inn2 outp2 {ci2}
+ci2n inp2 outn2 {ci2}
+cload2p outp2 vss {load2}
+cload2n outn2 vss {load2}
+
+* reset: inputs at vcmi and outputs at vcmo, so that each Ci starts with the operating point's charge
+.ic v(inp1)={ota1_vcmi} v(inn1)={ota1_vcmi} v(outp1)={ota1_vcmo} v(outn1)={ota1_vcmo}
+.ic v(inp2)={ota2_vcmi} v(inn2)={ota2_vcmi} v(outp2)={ota2_vcmo} v(outn2)={ota2_vcmo}
+
+* trapezoidal integration rings at the ideal switches' edges and leaves about 10 uV rms on ota2's table
+.options method=gear
+.tran 0.1n {stop} 0 0.2n
 
 .control
-tran 0.02n 200n 0 0.02n
-let output = v(outp1) - v(outn1)
-meas tran start find output at=9n
-meas tran final avg output from=190n to=200n
-let error = abs(output - final) - 0.001 * abs(final - start)
-meas tran settled when error=0 cross=last
-let settle_ns = (settled - 10n) * 1e9
-print settle_ns
-let step_mv = (final - start) * 1e3
-print step_mv
+run
+let output1 = v(outp1) - v(outn1)
+let output2 = v(outp2) - v(outn2)
+wrdata ota1_output.txt output1
+wrdata ota2_output.txt output2
 .endc
 .end

@@ -119,7 +119,57 @@ Second review
      - OTA1's noise is filtered by the closed-loop integration-phase response and folded at 10 MHz, and the folded in-band value is checked once by hand. The rule stands in the pending row of sndr until slice_tran feeds the model.
      - The model draws OTA1's white noise as a sampled single-pole process at the closed-loop bandwidth; its folded density agrees with the hand value, 3.54 times the white density at 40 MHz, and the model's in-band noise with that density within 0.5 dB (``tests/test_loop.py``).
    * - 19
-     - In the integration phase the largest step first jumps the output the wrong way through Cs1 and Ci1, the input pair steers the whole tail into one fold node, that side's cascode turns off and its booster saturates. OTA1 then takes 144 to 174 ns to settle to 0.1 %, against 44 ns in the budget. With the branch current at half the tail it still takes 77 to 96 ns, at 102 uA.
+     - In the integration phase the largest step first jumps the output the wrong way through Cs1 and Ci1, the input pair steers the whole tail into one fold node, that side's cascode turns off and its booster saturates. The first ota1 took 144 to 174 ns to settle to 0.1 %, against 44 ns in the budget.
      - serious
-     - None in the OTA: settling within 44 ns needs about twice the slewing current of the 75 uA budget. It is left to the integrators, whose sampling and load capacitances set both the step and the jump.
-     - The settling run of ota_settle (OTA datasheet, Settling); sndr comes with the slice.
+     - Mended in the OTA, not left to the integrators: cases 20 to 26 below.
+     - ota_settle at every corner after extraction (OTA datasheet, Settling).
+
+Review of the OTA's large-signal settling
+-----------------------------------------
+
+The plan's review of the first OTA's settling found the cases below. They are kept here in the project's words with the runs that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 20
+     - The extracted first ota1 was still 3.6 to 54 % of its step away 42 ns into the phase, with an error that changed sign with the step, which through the loop gives a third harmonic near -35 dBc.
+     - serious
+     - ota1 and ota2 are recycling folded cascodes with fast boosters; the sizer predicts the settling of the largest step and holds it to 30 ns (40 ns for ota2) at every corner; ota_settle is a signed-off row of its own at -91 dBc.
+     - ota_settle at every corner after extraction: ota2 reads -110 dBc or lower, ota1 -89.15 to -97.40 dBc, short at ff_cold and sf and pending with those figures; the sizer's settling prediction against the bench (OTA datasheet, Settling).
+   * - 21
+     - A class-A branch of exactly half the tail leaves the steered cascode near zero current, with 1.46 % of error at 42 ns.
+     - serious
+     - For a class-A candidate the sizer takes the sink less the whole tail, with both mirrors 3 sigma apart under the kit's mismatch parameters, and refuses one whose steered cascode keeps less than a quarter of its current. The recycling topology cuts that cascode off by design and shows its booster's recovery instead (case 26).
+     - The sizer's tests of a steered cascode at 0.2499 and 0.25 of its current (``tests/test_ota.py``).
+   * - 22
+     - Boosters of 0.625 uA at L = 2 um reach only 13 MHz at ss_hot, under the closed loop's 39 to 62 MHz.
+     - serious
+     - Boosters of 4 uA at L = 0.3 um in ota1 and 2 uA at L = 0.5 um in ota2, with their loads at a higher gm/ID than their inputs. The sizer holds each booster's unity gain above the closed loop's bandwidth and below the fold node's pole, its inner poles at least twice above it, its loop's phase margin at 60 deg, and its recovery from the rail at 6 ns.
+     - The predictions of ``design/ota.toml``; the ideal-booster run of ota_settle, which shows the main amplifier's limit apart from the boosters' (OTA datasheet, Settling).
+   * - 23
+     - A class-A ota1 that settles draws about 111 uA, and the bias diodes had no budget line.
+     - serious
+     - The recycling topology slews on more than its quiescent branch current. After extraction ota1 draws 78.2 to 80.4 uA and ota2 24.7 to 25.4 uA, boosters included, against 85 and 28 uA; the bias diodes are left to the bias line.
+     - ota_ac prints each cell's current at every corner (OTA datasheet); supply_current comes with the slice.
+   * - 24
+     - A limit in per cent on the end-of-phase error passes harmful kinks and one-sided errors and fails a harmless linear error.
+     - serious
+     - ota_settle drives 200 loop steps from the previous state, keeps the charge less its best straight line as a piecewise-linear table, plays it through the loop model and holds the larger of HD2 and HD3 at -91 dBc.
+     - The post script's tests with an exactly linear error, a kink above 0.6 V, an error on positive steps only, both orders of unequal harmonics, a cubic law against the hand value of HD3, and garbled records (``tests/test_settle.py``).
+   * - 25
+     - At the class-A currents ota1's flicker noise rises to 18.7 uV at ss_hot.
+     - serious
+     - The sizer ranks candidates by their flicker noise at every corner, after the hard targets. Not met: the recycling mirrors must stay short for the phase margin, and the extracted ota1 gives 19.4 uV at tt and 25.7 uV at ss_hot against 12 uV. Listed in the pending row of sndr.
+     - ota_ac noise_uv at every corner (OTA datasheet, Noise).
+   * - 26
+     - A recycling trial with mirror ratio 3 had 54 deg of phase margin, and its steered cascode's booster went to the rail.
+     - serious
+     - The mirror ratio, length and gm/ID are searched with the phase margin as a target; ota1 uses a ratio of 2 and 0.7 um mirrors, ota2 a ratio of 4. The booster's output still reaches the rail on the largest steps. The sizer predicts its swing back in 2.2 to 2.5 ns, but the extracted ota1 takes 11.2 to 13.5 ns to settle its gate after leaving the rail, because its booster loop rings; this part is not met and is listed with ota_settle.
+     - ota_pm at every corner after extraction, 61.32 deg at worst; ota_recovery on the extracted netlists (OTA datasheet, Settling); ota_settle.

@@ -18,16 +18,16 @@ The first integrator samples the input on Cs1 in P1 and integrates Cs1 (x - vref
      - Value
    * - c1
      - Cs1 / Ci1
-     - 15 / 60 = 0.25
+     - 13 / 52 = 0.25
    * - c2
      - Cs2 / Ci2
-     - 1 / 4 = 0.25
+     - 1 / 3 = 0.333
    * - a1
      - Cf1 / Cf0
      - 8 / 1 = 8
    * - a2
      - Cf2 / Cf0
-     - 16 / 1 = 16
+     - 12 / 1 = 12
    * - b0
      - the input's share of the summing node, the reference of the others
      - 1
@@ -38,28 +38,28 @@ The first integrator samples the input on Cs1 in P1 and integrates Cs1 (x - vref
    * - Item
      - Value
    * - Unit capacitor
-     - cap_cmim plate of 8 x 3.995 um, 48.90 fF at cap_typ
+     - cap_cmim plate of 8 x 4.615 um, 56.39 fF at cap_typ
    * - Units on each side
-     - Cs1 15, Ci1 60, Cs2 1, Ci2 4, Cf0 1, Cf1 8, Cf2 16
+     - Cs1 13, Ci1 52, Cs2 1, Ci2 3, Cf0 1, Cf1 8, Cf2 12
    * - Cs1 and Ci1
-     - 0.733 pF and 2.934 pF
+     - 0.733 pF and 2.932 pF
    * - Both sides
-     - 210 units, 10.27 pF
+     - 180 units, 10.15 pF
    * - Height of one column of 8 um plates
-     - 1200.1 um with 1.72 um between plates, 839 um of plate alone
+     - 1140.3 um with 1.72 um between plates, 831 um of plate alone
    * - Largest stable amplitude
      - -0.5 dBFS
 
-All figures are those of the committed ``design/loop.toml``. The capacitors exceed the plan's 8.5 pF because c1 and c1 c2 had to be smaller than the plan expected. The summing network needs Cf2 = 16 Cf0, so it alone takes 25 units a side. One column of these plates is taller than the 970 um of the stretch row ``height``; the plates must sit over the transistors, and the unit arrays may share their Metal5 and TopMetal1 between units of one capacitor, which the layout of the slice decides. The 1.72 um between plates keeps the TopMetal1 of two neighbouring PCells 1.64 um apart (TM1.b); it is an estimate that no DRC run has checked yet.
+All figures are those of the committed ``design/loop.toml``. The capacitors exceed the plan's 8.5 pF because c1 and c1 c2 had to be smaller than the plan expected. The summing network needs Cf2 = 12 Cf0, so it alone takes 21 units a side. One column of these plates is taller than the 970 um of the stretch row ``height``; the plates must sit over the transistors, and the unit arrays may share their Metal5 and TopMetal1 between units of one capacitor, which the layout of the slice decides. The 1.72 um between plates keeps the TopMetal1 of two neighbouring PCells 1.64 um apart (TM1.b); it is an estimate that no DRC run has checked yet.
 
 Choice of the coefficients
 --------------------------
 
-The integrators must stay inside the OTA's linear output range at the worst corner. The range is read from the predicted ``swing_v`` of each OTA in ``design/ota.toml``, which is the swing per side before a cascode leaves saturation. Both OTAs predict 150 mV a side at ss_hot, so each integrator has 300 mV of differential range. The targets in ``targets/loop.toml`` keep a margin of 10 % below that range, at an input of -2 dBFS over 2^16 samples.
+The integrators must stay inside the OTA's linear output range at the worst corner. The range is read from the predicted ``swing_v`` of each OTA in ``design/ota.toml``, which is the swing per side before a cascode leaves saturation. The recycling OTAs predict 160 and 162 mV a side at ss_hot, so the integrators have 320 and 324 mV of differential range. The targets in ``targets/loop.toml`` keep a margin of 10 % below that range, at an input of -2 dBFS over 2^16 samples.
 
-A coefficient scales its own state and nothing else: with the gains of the CIFF form, v1 is c1 times the first state of the loop with c1 = c2 = 1, and v2 is c1 c2 times its second state, while the bits stay the same. One run of that loop at -2 dBFS gives peaks of 1.78 and 5.64 references, so c1 must stay below 0.253 and c1 c2 below 0.0798.
+A coefficient scales its own state and nothing else: with the gains of the CIFF form, v1 is c1 times the first state of the loop with c1 = c2 = 1, and v2 is c1 c2 times its second state, while the bits stay the same. One run of that loop at -2 dBFS gives peaks of 1.78 and 5.64 references, so c1 must stay below 0.270 and c1 c2 below 0.0862.
 
-The sampling capacitor comes from the noise budget of the plan, whose line of 12 uV in 12 kHz at 125 C counts 8 kT/Cs1 of noise power a period. This gives Cs1 of at least 0.733 pF. The sizer then tries every count of units for Cs1 up to 24, with the unit that gives that Cs1, and every count of Ci1, Cs2 and Ci2 near the largest coefficients allowed. Cf0, Cf1 and Cf2 are the smallest whole numbers with a1 c1 = 2 and a2 c1 c2 = 1 exactly. The sets are taken in the order of the height of their capacitors, and the first whose model, with the noise, finite gain and settling of the worst corner and without clipping, keeps both peaks inside the margin is chosen. The chosen loop reaches 267.1 mV on v1 and 220.2 mV on v2 against 270 mV allowed. A sweep of the input from -6 to +1 dBFS in steps of 0.25 dB then finds the largest amplitude at which no state runs past 20 references, scaled by the coefficients before it. The choice stops with an error, and writes nothing, when the OTA sizing is missing, when the loop runs away at the fit amplitude, when no set within 120 units a side fits the ranges, or when the chosen loop runs away below the fit amplitude.
+The sampling capacitor comes from the noise budget of the plan, whose line of 12 uV in 12 kHz at 125 C counts 8 kT/Cs1 of noise power a period. This gives Cs1 of at least 0.733 pF. The sizer then tries every count of units for Cs1 up to 24, with the unit that gives that Cs1, and every count of Ci1, Cs2 and Ci2 near the largest coefficients allowed. Cf0, Cf1 and Cf2 are the smallest whole numbers with a1 c1 = 2 and a2 c1 c2 = 1 exactly. The sets are taken in the order of the height of their capacitors, and the first whose model, with the noise, finite gain and settling of the worst corner and without clipping, keeps both peaks inside the margin is chosen. The chosen loop reaches 261.3 mV on v1 and 288.4 mV on v2 against 288 and 291.6 mV allowed. A sweep of the input from -6 to +1 dBFS in steps of 0.25 dB then finds the largest amplitude at which no state runs past 20 references, scaled by the coefficients before it. The choice stops with an error, and writes nothing, when the OTA sizing is missing, when the loop runs away at the fit amplitude, when no set within 120 units a side fits the ranges, or when the chosen loop runs away below the fit amplitude.
 
 Noise
 -----
@@ -130,7 +130,7 @@ Model
      - ``Conditions.offset_v``, ``Conditions.hysteresis_v``
      - referred to the input; the bit changes only when the summing node passes the offset by half the hysteresis
 
-The model leaves out the OTA's wrong-way jump at the start of the integration phase and any settling error that is not linear in the step, which the integrator laws fitted on the slice's transistor-level run are to bring in. It also leaves out charge injection and clock feedthrough of the switches, their signal-dependent resistance, the capacitors' voltage dependence and random mismatch other than given coefficient errors, the parasitic capacitance at the summing node and the comparator's input, the summing network's own kT/C, the noise of OTA2, of the references and of the comparator, and the settling of the references.
+The model leaves out the OTA's wrong-way jump at the start of the integration phase and any settling error that is not linear in the step. The OTA's bench ota_settle plays a table of that error through the model (``Integrator.law``), and the integrator laws fitted on the slice's transistor-level run are to bring it in for the slice. It also leaves out charge injection and clock feedthrough of the switches, their signal-dependent resistance, the capacitors' voltage dependence and random mismatch other than given coefficient errors, the parasitic capacitance at the summing node and the comparator's input, the summing network's own kT/C, the noise of OTA2, of the references and of the comparator, and the settling of the references.
 
 At each corner of the specification, with the predicted gain, range, bandwidth and noise of both OTAs and a sine at -6 dBFS, the model gives the figures below (``design/loop.toml``). They are predictions from the sizer's figures and the loop, not sign-off figures.
 
@@ -144,19 +144,19 @@ At each corner of the specification, with the predicted gain, range, bandwidth a
      - sf
      - fs
    * - SNDR, dB
-     - 82.6
-     - 80.7
-     - 84.1
-     - 82.6
-     - 82.5
+     - 79.3
+     - 77.0
+     - 81.0
+     - 79.3
+     - 79.3
    * - SFDR, dB
-     - 89.3
-     - 87.4
-     - 90.9
-     - 89.3
-     - 89.2
+     - 85.6
+     - 82.6
+     - 87.0
+     - 85.6
+     - 85.3
 
-The SFDR here is the greatest line of the noise floor, since the model has no distortion of its own at these settings.
+The SFDR here is the greatest line of the noise floor, since the model has no distortion of its own at these settings. At ss_hot the model falls under the 78 dB of the row sndr, because the recycling OTA1's flicker noise, 25.9 uV predicted there, is twice its budget (OTA datasheet, Noise); the pending row of sndr says so.
 
 Spectrum measurement
 --------------------

@@ -6,7 +6,9 @@ The two integrators of the slice each have a fully differential folded-cascode O
 Design
 ------
 
-The input pair feeds the two fold nodes, where NMOS current sinks and NMOS cascodes meet. The NMOS cascodes are gain-boosted. Each booster is a single-ended current-mirror amplifier with a PMOS input pair, since the fold nodes sit near 0.2 V, below an NMOS threshold. It senses its fold node against ``vrn`` and drives its cascode gate, which carries an NMOS gate capacitor that sets the booster's unity-gain frequency to 25 MHz. The PMOS cascodes are not boosted, because the sizing predicts more than 66 dB at every corner without it; their gates are on ``vrp``. The sinks take their gate from ``cmc``, so the CMFB of the integrator, or the ideal loop of a bench, sets the output common mode through them. The PMOS current sources, the tail and the boosters' tails mirror the diode on ``vbp``, and the diode on ``vbn`` gives the CMFB its reference.
+Each OTA is a current-recycling folded cascode. Every input is split into two equal PMOS devices. One feeds its own side's fold node directly. The other, the cross device, feeds an NMOS diode, and the sink that mirrors this diode with a ratio K pulls the opposite fold node. A differential input therefore moves each fold node's current by (1 + K) times one device's transconductance, and when the largest step steers the whole tail to one side, that side's sink draws K times half the tail while the other side's sink stops. The slewing current each way then exceeds the quiescent branch current, which a class-A folded cascode cannot do within the budget. The cut-off side's NMOS cascode turns off by design.
+
+The NMOS cascodes are gain-boosted. Each booster is a single-ended current-mirror amplifier with a PMOS input pair, since the fold nodes sit near 0.2 V, below an NMOS threshold. It senses its fold node against ``vrn`` and drives its cascode gate directly; the gate's own capacitance sets its unity-gain frequency. Its short devices keep its inner poles well above that frequency. The PMOS cascodes are not boosted, because the sizing predicts more than 66 dB at every corner without it; their gates are on ``vrp``. The PMOS current sources take their gate from ``cmc``, so the CMFB of the integrator, or the ideal loop of a bench, sets the output common mode through them. The tail and the boosters' tails mirror the diode on ``vbp``. The diode on ``vbn`` serves the bias network and the CMFB as a reference.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +22,7 @@ The input pair feeds the two fold nodes, where NMOS current sinks and NMOS casco
    * - ``outp``, ``outn``
      - outputs, at vcmo
    * - ``cmc``
-     - gate of the NMOS sinks, the control input of the output common mode
+     - gate of the PMOS current sources, the control input of the output common mode
    * - ``vbp``
      - PMOS bias diode, fed by a current of ``bias_ua`` drawn out of the cell
    * - ``vbn``
@@ -35,7 +37,13 @@ The bias voltages, currents and loads that the benches use are those of ``design
 Sizing
 ------
 
-``sail-sizer size`` reads the targets of ``targets/ota.toml`` and the gm/ID tables, and searches over the currents, lengths and gm/ID of the parts. For each candidate it sizes every part at the design corner, solves the operating point at each corner from the tables (including each booster's balance and the uneven current split that its mirrors cause), and predicts the figures at each corner. Gain, GBW and phase margin come from a nodal analysis of the half circuit in which every device is stamped with its gm, gmb, gds, PSP's charge derivatives, overlap and junction capacitances. Noise comes from the same analysis, as every device's thermal and flicker drain noise carried to the output and referred to the input. The search is a coordinate search from a designer's starting point, and it keeps the candidate of least gate area that meets every target. A target that no candidate meets, a missing table or an unknown corner stops the sizer with an error, and it then writes nothing.
+``sail-sizer size`` reads the targets of ``targets/ota.toml`` and the gm/ID tables, and searches over the currents, lengths, gm/ID and mirror ratio of the parts. For each candidate it sizes every part at the design corner, solves the operating point at each corner from the tables (including each booster's balance and the uneven current split that its mirrors cause), and predicts the figures at each corner. Gain, GBW and phase margin come from a nodal analysis of the half circuit driven in differential mode, in which every device is stamped with its gm, gmb, gds, PSP's charge derivatives, overlap and junction capacitances; the recycling mirror's pole is part of it. Noise comes from the same analysis, as every device's thermal and flicker drain noise carried to the output and referred to the input.
+
+The large-signal figures follow the plan's rules. For each candidate the sizer takes the currents at a fully steered DC point, the booster's unity gain, phase margin and inner poles with the cascode gate as its load, the booster's excursion to the rail and the time its whole tail takes to bring the gate back, and the settling time of the largest step. The settling starts from the final output step plus the wrong-way jump through Ci, slews at the current that both sides deliver over the integration-phase load, adds the booster's recovery, and ends with linear settling at the slower of the closed loop and the booster. The booster's phase margin is that of its loop, broken at the cascode gate, through the booster, the cascode as a follower and the fold node with the whole half circuit in place. A class-A candidate is refused when its steered cascode, with the sink and the tail each 3 sigma from their mirrors under the kit's mismatch parameters, keeps less than a quarter of its current.
+
+The boosters' small devices and the recycling mirror's diode carry less capacitance than the wiring that reaches them, so the nodal analysis adds allowances taken from an extraction of these layouts: 6 fF on each booster output, 7 fF on each booster's inner nets, and on each mirror's diode net the ``mirror_wiring_ff`` of the cell's targets, 40 fF for the taller ota1 and 21 fF for ota2. Without them a first recycling layout lost 25 deg of phase margin on extraction (Variants tried).
+
+The search is a coordinate search from a starting point given for each cell in ``targets/ota.toml``, which tries the recycling topology first, then boosted PMOS cascodes, then the class-A folded cascode. It keeps the candidate that meets every hard target, with the least flicker noise and then the least gate area. Flicker noise ranks the candidates but does not stop the sizer, and its misses are written into ``design/ota.toml`` as ``unmet``. A hard target that no candidate meets, a missing table or an unknown corner stops the sizer with an error, and it then writes nothing.
 
 .. list-table::
    :header-rows: 1
@@ -43,12 +51,12 @@ Sizing
    * - Target
      - ota1
      - ota2
-   * - GBW into the effective load, every corner
-     - 60 MHz into 0.9 pF
-     - 45 MHz into 0.4 pF
+   * - GBW into the integration phase's load, every corner
+     - 60 MHz
+     - 45 MHz
    * - Tail current
-     - at least 36 uA
-     - at least 14 uA
+     - at least 30 uA
+     - at least 6.5 uA
    * - Gain, every corner
      - at least 66 dB
      - at least 66 dB
@@ -56,16 +64,28 @@ Sizing
      - at least 61.5 deg
      - at least 61.5 deg
    * - Supply current, boosters included, bias diodes not
-     - at most 97 % of 75 uA
-     - at most 97 % of 30 uA
-   * - Flicker noise from 150 Hz to 12 kHz at tt
-     - at most 12 uV
-     - at most 40 uV
+     - at most 97 % of 85 uA
+     - at most 97 % of 28 uA
+   * - Settling of the largest step to 0.1 %, every corner
+     - at most 30 ns for 0.9 V
+     - at most 40 ns for 0.27 V
+   * - Booster unity gain, every corner
+     - above the closed loop's bandwidth, below the fold node's pole
+     - the same
+   * - Booster phase margin and inner poles, every corner
+     - at least 60 deg, at least twice its unity gain
+     - the same
+   * - Booster recovery from the rail, every corner
+     - at most 6 ns
+     - at most 6 ns
    * - Swing per side at ss_hot
      - at least 0.15 V
      - at least 0.15 V
+   * - Flicker noise from 150 Hz to 12 kHz, every corner, ranking only
+     - at most 12 uV
+     - at most 40 uV
 
-The load of ``ota2`` is an estimate of the second integrator's summing network, comparator and CMFB, to be replaced by the loop's capacitors. The phase-margin target lies 1.5 deg above the specification's 60 deg, and the current target 3 % under the budget, for the layout and for the prediction's error.
+Each OTA's integration-phase circuit is written in the targets: Cs and Ci of ``design/loop.toml`` and the summing network's load with 0.1 pF for the CMFB capacitors. ota1 sees Cs1 0.7335 pF, Ci1 2.934 pF and 0.366 pF, ota2 Cs2 0.0489 pF, Ci2 0.1956 pF and 0.382 pF. The load of ``ota_ac`` is the next stage's load plus Ci in series with Cs and the OTA's input, 1.124 pF for ota1 and 0.446 pF for ota2. The phase-margin target lies 1.5 deg above the specification's 60 deg, and the current target 3 % under the budget, for the layout and for the prediction's error. The booster's phase margin was added after a first recycling sizing, with boosters of L = 0.7 um and 50 deg, rang at 250 MHz in ota_settle (Variants tried).
 
 The main parts of the two cells, from ``design/ota.toml``, are below. Widths are totals over all instances.
 
@@ -75,34 +95,43 @@ The main parts of the two cells, from ``design/ota.toml``, are below. Widths are
    * - Part
      - ota1 W/L (um), current
      - ota2 W/L (um), current
-   * - input pair, each side
-     - 99.2/0.5, 24.3 uA
-     - 22.7/0.5, 8.4 uA
+   * - mirror ratio K
+     - 2
+     - 4
+   * - input and cross devices, each of four
+     - 47.67/0.5, 11.25 uA
+     - 7.41/0.5, 1.95 uA
    * - tail
-     - 46.2/1, 48.6 uA
-     - 15.92/1, 16.8 uA
-   * - NMOS sink, each side
-     - 29.88/2, 32.8 uA
-     - 5.43/1, 11.3 uA
+     - 80.19/2, 45 uA
+     - 8.68/2, 7.8 uA
+   * - recycling diode, each side
+     - 3.86/0.7, 11.25 uA
+     - 0.5/0.5, 1.95 uA
+   * - sink, each side
+     - 7.72/0.7, 22.5 uA
+     - 2/0.5, 7.8 uA
    * - NMOS cascode, each side
-     - 6.24/0.3, 8.5 uA
-     - 2.15/0.3, 2.9 uA
+     - 4.58/0.3, 11.25 uA
+     - 3.34/0.5, 5.85 uA
    * - PMOS cascode, each side
-     - 3.24/0.3, 8.5 uA
-     - 1.12/0.3, 2.9 uA
+     - 66.3/1, 11.25 uA
+     - 34.5/1, 5.85 uA
    * - PMOS source, each side
-     - 8.08/1, 8.5 uA
-     - 2.8/1, 2.9 uA
+     - 20.61/2, 11.25 uA
+     - 6.9/2, 5.85 uA
+   * - booster tail, each
+     - 7.14/2, 4 uA
+     - 2.23/2, 2 uA
    * - booster input, each
-     - 4.42/2, 0.63 uA
-     - 2.26/1, 0.63 uA
+     - 0.52/0.3, 2 uA
+     - 0.4/0.5, 1 uA
 
-vcmo is 0.51 V, ``vrn`` 0.197 V and ``vrp_drop`` 0.756 V.
+The currents are those the sizing aims at. At the operating point the sinks, whose drains sit at the fold node, carry less than their diodes, so the branch comes to about 8.6 uA in ota1 and 4.7 uA in ota2. vcmo is 0.534 V, ``vrn`` 0.196 V and ``vrp_drop`` 0.622 V.
 
 Predictions against the schematic
 ---------------------------------
 
-``sail-sizer check`` (run by ``make``) simulates ``benches/ota_ac.sp`` on the two schematics at every corner and compares each figure with the prediction in ``design/ota.toml``. The tool promises a gain within 2 dB, a GBW within 10 %, a phase margin within 5 deg and a current within 5 %; a figure outside these is a miss, printed by the check and listed in ``tests/cases/prediction_misses.toml``, where ``tests/test_predictions.py`` keeps it as an expected failure. The run on the committed sizing gave no miss.
+``sail-sizer check`` (run by ``make``) simulates ``benches/ota_ac.sp`` on the two schematics at every corner and compares each figure with the prediction in ``design/ota.toml``. The tool promises a gain within 2 dB, a GBW within 10 %, a phase margin within 5 deg and a current within 5 %; a figure outside these is a miss, printed by the check and listed in ``tests/cases/prediction_misses.toml``, where ``tests/test_predictions.py`` keeps it as an expected failure.
 
 .. list-table::
    :header-rows: 1
@@ -114,72 +143,72 @@ Predictions against the schematic
      - Current uA
      - Noise uV
    * - ota1 tt
-     - 75.94 / 75.68
-     - 80.04 / 80.69
-     - 68.20 / 68.88
-     - 70.22 / 70.82
-     - 11.99 / 11.98
-   * - ota1 ss_hot
-     - 68.72 / 68.43
-     - 60.14 / 60.55
-     - 70.15 / 70.77
-     - 69.59 / 70.07
-     - 15.05 / 15.04
-   * - ota1 ff_cold
-     - 79.88 / 79.54
-     - 97.96 / 98.84
-     - 66.72 / 67.39
-     - 71.31 / 72.17
-     - 9.91 / 9.90
-   * - ota1 sf
-     - 76.72 / 76.42
-     - 80.31 / 80.91
-     - 68.16 / 68.84
-     - 70.62 / 71.32
-     - 11.90 / 11.89
-   * - ota1 fs
-     - 74.93 / 74.69
-     - 79.92 / 80.62
-     - 68.25 / 68.93
-     - 69.83 / 70.36
-     - 12.08 / 12.05
+     - 76.24 / 77.31
+     - 91.79 / 94.86
+     - 63.05 / 68.57
+     - 79.55 / 78.90
+     - 19.55 / 19.36
    * - ota2 tt
-     - 73.09 / 72.91
-     - 59.42 / 59.95
-     - 74.76 / 74.93
-     - 27.98 / 28.73
-     - 29.19 / 29.27
+     - 76.00 / 78.32
+     - 58.92 / 62.26
+     - 62.59 / 73.18
+     - 25.99 / 25.06
+     - 56.73 / 55.24
+   * - ota1 ss_hot
+     - 70.79 / 71.44
+     - 70.63 / 73.22
+     - 63.47 / 69.11
+     - 78.74 / 78.27
+     - 25.97 / 25.67
    * - ota2 ss_hot
-     - 66.37 / 66.08
-     - 45.28 / 45.41
-     - 75.37 / 75.49
-     - 27.61 / 28.18
-     - 35.82 / 35.97
+     - 70.36 / 71.56
+     - 45.59 / 48.39
+     - 62.59 / 73.48
+     - 25.61 / 24.86
+     - 69.90 / 68.26
+   * - ota1 ff_cold
+     - 79.74 / 80.77
+     - 113.45 / 117.07
+     - 61.66 / 67.17
+     - 81.26 / 80.39
+     - 15.90 / 15.73
    * - ota2 ff_cold
-     - 76.96 / 76.72
-     - 72.14 / 73.18
-     - 73.83 / 74.07
-     - 28.53 / 29.62
-     - 24.39 / 24.49
+     - 79.86 / 82.36
+     - 72.28 / 76.11
+     - 61.66 / 72.06
+     - 26.65 / 25.39
+     - 46.73 / 45.24
+   * - ota1 sf
+     - 76.44 / 77.49
+     - 91.22 / 94.29
+     - 63.09 / 68.61
+     - 78.93 / 78.23
+     - 19.56 / 19.37
    * - ota2 sf
-     - 73.72 / 73.50
-     - 59.64 / 60.32
-     - 74.67 / 74.85
-     - 28.12 / 29.00
-     - 29.14 / 29.23
+     - 76.49 / 78.91
+     - 58.38 / 61.36
+     - 62.77 / 73.35
+     - 25.75 / 24.68
+     - 56.95 / 55.48
+   * - ota1 fs
+     - 76.14 / 77.19
+     - 92.43 / 95.50
+     - 63.03 / 68.54
+     - 80.13 / 79.52
+     - 19.55 / 19.36
    * - ota2 fs
-     - 72.31 / 72.11
-     - 59.33 / 59.74
-     - 74.87 / 75.03
-     - 27.82 / 28.50
-     - 29.22 / 29.30
+     - 75.23 / 77.31
+     - 59.46 / 63.11
+     - 62.46 / 73.03
+     - 26.23 / 25.40
+     - 56.60 / 55.05
 
-The largest differences are 0.34 dB of gain, 1.4 % of GBW, 0.68 deg of phase margin and 3.8 % of current, the last at ota2 ff_cold. The output swing is compared with its DC sweep below.
+The phase margin is predicted with the layout's wiring allowances, so it lies 5.5 deg under the schematic for ota1 and 10.4 to 10.9 deg under it for ota2, whose small mirror diode the wiring slows most. These ten rows and ota2's gain, 2.1 to 2.5 dB under the schematic's, are the fourteen listed misses. The prediction is meant for the extracted cell, where it holds within 2 deg (below). GBW lies within 7 % and the current within 5 %.
 
 After extraction
 ----------------
 
-``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the run of this release its verdict was SIGNOFF OPEN, with drc, lvs, pex, lef, rebuilt and faults passed and only the locked rows of the parts not built yet open.
+``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the run of this release drc, lvs, pex, lef, rebuilt and faults passed, every OTA row but ota_settle was met, and the verdict was SIGNOFF FAIL only until ota_settle's pending row was written; with it the verdict is SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -191,101 +220,163 @@ After extraction
      - Margin
    * - ota_gain
      - at least 60 dB
-     - 66.08 dB
-     - ss_hot, ota2
-     - 6.08 dB
+     - 71.44 dB
+     - ss_hot, ota1
+     - 11.44 dB
    * - ota_pm
      - at least 60 deg
-     - 63.44 deg
+     - 61.32 deg
      - ff_cold, ota1
-     - 3.44 deg
+     - 1.32 deg
    * - ota_gain_mismatch
      - at least 60 dB in each of 20 samples
-     - 72.69 dB
-     - tt sample 8
-     - 12.69 dB
+     - 72.77 dB
+     - tt sample 1
+     - 12.77 dB
    * - ota_vin_cm
      - 0.345 to 0.355 V
-     - 0.35005 V
-     - ff_cold
-     - 4.95 mV
+     - 0.35028 V
+     - ss_hot
+     - 4.72 mV
    * - ota_swing
      - at least 150 mV
-     - 179.3 mV
-     - ss_hot, ota1
-     - 29.3 mV
-
-``sail-sizer characterise --netlists build/signoff/slice/netlists`` runs the same benches on those extracted netlists and gives the figures of each cell. Against the schematic, extraction costs about 4 deg of phase margin in both cells and leaves the gain within 0.1 dB.
+     - 179.6 mV
+     - ss_hot, ota2
+     - 29.6 mV
+   * - ota_settle
+     - at most -91 dBc
+     - -89.15 dBc
+     - ff_cold, ota1
+     - 1.85 dB short, pending
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ota1 gain dB, PM deg, UGF MHz
-     - ota2 gain dB, PM deg, UGF MHz
+     - ota1 gain dB, PM deg, UGF MHz, current uA
+     - ota2 gain dB, PM deg, UGF MHz, current uA
+     - Swing ota1, ota2
    * - tt
-     - 75.68, 64.89, 79.92
-     - 72.91, 71.31, 58.16
+     - 77.31, 62.38, 91.76, 78.90
+     - 78.32, 64.36, 58.11, 25.06
+     - 242.7, 239.4 mV
    * - ss_hot
-     - 68.44, 66.87, 60.49
-     - 66.08, 72.63, 44.06
+     - 71.44, 62.55, 70.34, 78.27
+     - 71.56, 64.33, 45.04, 24.86
+     - 207.1, 179.6 mV
    * - ff_cold
-     - 79.54, 63.44, 97.81
-     - 76.72, 70.37, 70.96
+     - 80.78, 61.32, 113.7, 80.39
+     - 82.36, 63.39, 70.98, 25.39
+     - 242.3, 245.1 mV
    * - sf
-     - 76.42, 64.92, 80.24
-     - 73.50, 71.32, 58.51
+     - 77.49, 62.39, 91.35, 78.23
+     - 78.91, 64.59, 57.34, 24.68
+     - 243.6, 239.2 mV
    * - fs
-     - 74.69, 64.89, 79.78
-     - 72.11, 71.32, 57.97
+     - 77.19, 62.41, 92.23, 79.52
+     - 77.31, 64.18, 58.83, 25.40
+     - 242.1, 240.6 mV
+
+The currents include the boosters and leave out the bias diodes. ota1 draws 78.2 to 80.4 uA against its 85 uA, and ota2 24.7 to 25.4 uA against its 28 uA. The extracted phase margins lie within 1.3 deg under the prediction for ota1 and 1.8 deg over it for ota2.
 
 Output swing
 ------------
 
-``benches/ota_range.sp`` closes each OTA's loop at DC and sweeps a differential offset in the feedback from the balanced point outwards, in each direction. The swing is half the differential output at which the incremental gain has fallen to half its peak, on the narrower side. The sizing predicts the swing as the distance from vcmo to where a cascode reaches its saturation voltage, which is the more cautious measure.
-
-.. list-table::
-   :header-rows: 1
-
-   * - ss_hot
-     - Predicted
-     - DC sweep, extracted
-   * - ota1
-     - 150 mV
-     - 179.3 mV
-   * - ota2
-     - 150 mV
-     - 183.6 mV
-
-The loop's coefficients are fitted to the predicted swing with a margin of 10 % (loop document), which leaves each integrator at least 45 mV a side below the swing of the DC sweep at ss_hot.
+``benches/ota_range.sp`` closes each OTA's loop at DC and sweeps a differential offset in the feedback from the balanced point outwards, in each direction. The swing is half the differential output at which the incremental gain has fallen to half its peak, on the narrower side. The sizing predicts the swing as the distance from vcmo to where a cascode reaches its saturation voltage, which is the more cautious measure: 160 mV for ota1 and 162 mV for ota2 at ss_hot, against 207.1 and 179.6 mV after extraction.
 
 Noise
 -----
 
-The input-referred noise from 150 Hz to 12 kHz is taken from the .noise run of ``ota_ac``. ngspice's ``inoise_total`` is wrong for the kit's OSDI devices, by several orders of magnitude, so the bench integrates the input noise spectrum itself. Flicker noise dominates. ota1 gives 11.98 uV at tt, within the 12 uV of the budget, and 15.04 uV at ss_hot, where the input pair, the sinks and the boosters' small devices all add more. The sizer holds the flicker target at the design corner only, since no candidate within the current budget meets it at ss_hot; the loop model takes OTA1's noise from its .noise run at each corner.
+The input-referred noise from 150 Hz to 12 kHz is taken from the .noise run of ``ota_ac``. ngspice's ``inoise_total`` is wrong for the kit's OSDI devices, by several orders of magnitude, so the bench integrates the input noise spectrum itself. Flicker noise dominates. After extraction ota1 gives 19.36 uV at tt and 25.67 uV at ss_hot, against 12 uV in the budget, and ota2 55.2 and 68.3 uV against its 40 uV. The recycling topology adds the noise of its mirrors, multiplied by their ratio, and the mirrors must stay short for the phase margin; the boosters' short devices add the rest. The first, class-A ota1 gave 11.98 and 15.04 uV. The sizer ranks candidates by their flicker noise after the hard targets, and no candidate within the current budget and the phase margin met 12 uV (Variants tried). This is listed in the pending row of sndr, and the loop model takes OTA1's noise from its .noise run at each corner.
 
 Settling
 --------
 
-``benches/ota_settle.sp`` puts ota1 in the integration phase of the first integrator, with the plan's Cs1 of 0.75 pF, Ci1 of 2.5 pF and 0.3 pF of next-stage load per side, and steps the bottom plates of Cs1 by the largest step at -6 dBFS, 0.9 V differential. The settling time is measured from the step to the last time the differential output lies outside 0.1 % of its step about its final value.
+``benches/ota_settle.sp`` puts each OTA in its integrator's integration-phase circuit with ideal switches and drives it through 200 periods of the loop at -6 dBFS, each from the state the last one left; the bench, its fixture and its post script are described in the tool document. ota_settle holds the larger of HD2 and HD3 of the end-of-phase error, played through the loop model, at -91 dBc. The sizer's settling time is the time to 0.1 % of the largest step, and the bench gives the same for the period with the largest step.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - tt
-     - ss_hot
-     - ff_cold
-     - sf
-     - fs
-   * - Settling time, extracted ota1
-     - 161.1 ns
-     - 158.1 ns
-     - 144.0 ns
-     - 160.4 ns
-     - 161.3 ns
+     - ota1 distortion dBc, extracted
+     - ota1 settling ns, predicted / extracted
+     - ota2 distortion dBc, extracted
+     - ota2 settling ns, predicted / extracted
+   * - tt
+     - -96.49
+     - 24.6 / 34.9
+     - -111.21
+     - 28.5 / 24.5
+   * - ss_hot
+     - -94.00
+     - 28.6 / 38.0
+     - -110.15
+     - 36.4 / 25.7
+   * - ff_cold
+     - -89.15
+     - 22.2 / 35.7
+     - -112.30
+     - 23.5 / 21.5
+   * - sf
+     - -90.71
+     - 25.0 / 35.4
+     - -110.33
+     - 28.8 / 25.1
+   * - fs
+     - -97.40
+     - 24.3 / 36.7
+     - -112.12
+     - 28.2 / 19.6
 
-The budget of 44 ns is not met at any corner. The step first moves the output about 0.4 V the wrong way through Cs1 and Ci1, and the input pair then steers the whole tail into one fold node. That side's NMOS cascode turns off, its booster saturates, and the output slews on the 8.5 uA of the branch until the booster recovers. A sizing with the branch at half the tail, which keeps the cascodes on, still took 77 to 96 ns at tt and ss_hot and draws 102 uA. The settling therefore rests on the integrators, whose capacitors set both the step and the jump; the design review lists it.
+ota2 meets the row at every corner with 19 dB or more to spare; its steps are small and its errors are shaped by the first integrator. ota1 misses it at ff_cold by 1.85 dB and at sf by 0.29 dB, and the row stays in the pending list with these figures. After the largest steps the extracted ota1 overshoots by about 12 mV of its 225 mV step when the cut-off side's booster comes back from the rail, and then rings near 250 MHz for about 15 ns: its booster loops have less phase margin after extraction than the sizer's 60.8 to 66.2 deg, because the couplings of the booster nets to each other are not in its model, only their capacitance to ground. The same ringing, stronger, ended the fourth and the last of the variants tried.
+
+The sizer's prediction of the settling time lies 33 to 61 % under the extracted ota1 and 8 to 31 % over the extracted ota2. Every ota1 corner and ota2 at ss_hot and fs differ by more than 25 %, and these are listed misses of the tool. Before extraction the prediction held within 8 % for the sizing of the fifth variant (21.1 to 26.7 ns predicted against 22.0 to 24.8 ns simulated).
+
+``sail-sizer characterise --ideal-boosters`` ran ota_settle on the schematics with every booster replaced by an ideal amplifier clamped to the rails, which shows the main amplifier's own limit: ota1 settles in 16.8 to 22.8 ns with -101.6 to -108.8 dBc, ota2 in 21.6 to 32.9 ns with -111.3 to -112.9 dBc. The main amplifier alone therefore meets the row with 10 dB to spare at every corner, and the boosters, after extraction, take that margin.
+
+``benches/ota_recovery.sp`` (run by ``sail-sizer characterise``) steps ota1 by the largest step in both signs and follows both booster outputs. On the extracted netlists the cut-off side's gate sits at the rail for 13.6 to 16.0 ns of the step, moves by 0.57 to 0.61 V, and then takes 11.2 to 13.5 ns from leaving the rail to stay within 10 mV of its final value. The sizer predicts 2.2 to 2.5 ns for the swing back alone; the rest is the ringing of the booster loop, so the recovery of a few nanoseconds that the plan asks for is not shown, and it is a listed miss with ota_settle.
+
+
+Variants tried
+--------------
+
+Each variant below was run through ``ota_settle`` on its schematic netlists outside signoff unless the row says otherwise. The figure is ota1's step_distortion_dbc, worst over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - ota1 current at tt
+     - Distortion
+     - Why it was dropped
+   * - First sizing: class-A folded cascode, 8.5 uA branches on a 48.6 uA tail, boosters of 0.625 uA at L = 2 um
+     - 70.2 uA
+     - -33.2 dBc (ss_hot)
+     - the steered cascode turns off and the slow booster starves it; 144 to 174 ns to settle after extraction
+   * - Class A with the branch at half and at 0.65 of the tail (the plan's review, not run again)
+     - 98.5 and 111 uA
+     - 97 and 76 ns to settle
+     - over the budget, and still slow
+   * - Recycling, ratio 3, 32 uA tail, ideal boosters clamped to the rails, in single steps of 0.1 to 1.2 V
+     - 69 uA with the real boosters
+     - 30.4 ns to settle 1.2 V at ss_hot
+     - a hand-sized trial of the main amplifier; with real boosters of 2.5 uA at L = 0.3 um it took 34.3 ns
+   * - Sizer, ratio 3, 0.5 um mirrors, boosters of 2.5 uA at L = 0.7 um
+     - 79.2 uA
+     - -68.2 dBc (ff_cold)
+     - the boosters, at 50 deg of phase margin, rang at 250 MHz; the booster's phase margin became a target
+   * - Sizer, ratio 3, 0.5 um mirrors, boosters at L = 0.5 um
+     - 74.1 uA
+     - -100.9 dBc (ss_hot)
+     - flicker noise of 30.1 uV at ss_hot from the short recycling mirrors
+   * - Sizer, ratio 2, 1 um mirrors, boosters of 1.5 uA at L = 0.5 um
+     - 68.7 uA
+     - -107.9 dBc, -49.2 dBc after extraction
+     - after extraction 33 to 39 deg of phase margin: 12 to 20 fF of wiring on each booster output and inner net, against about 5 fF of device capacitance, slowed the boosters
+   * - The same with boosters of 4 uA and compact booster blocks in the layout, extracted
+     - 78.9 uA
+     - -40.3 dBc
+     - 64.6 deg of phase margin in AC, but the booster loops, at 27 deg, oscillated; the sizer now carries the wiring and the loop's phase margin
 
 Crossings
 ---------
@@ -295,7 +386,7 @@ The crossings of the operating range are in the crossings document.
 Layout
 ------
 
-The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the boosters' NMOS, the boosters' PMOS, the input pair, the sinks and NMOS cascodes, and the PMOS cascodes, sources, tail and bias diode. This keeps the fold nodes and the boosters' inner nets short; the boosters' outputs run the furthest and carry their gate capacitors anyway. Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free.
+The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the p side's booster as a block of its PMOS and NMOS rows, the NMOS cascodes, sinks and mirrors with the p side's cascode at the bottom and the n side's at the top, the n side's booster, then the input and cross devices, the PMOS cascodes, sources, tail and bias diode. Each booster's output devices face its cascode. A first order, with the boosters of both sides together at the bottom, left 12 to 20 fF of wiring on each booster output and inner net and cost 25 deg of phase margin on extraction; the blocks bring that to 3 to 8 fF. Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free.
 
 .. list-table::
    :header-rows: 1
@@ -306,14 +397,14 @@ The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCe
      - Height
      - Wiring after extraction
    * - ota1
-     - 50
+     - 236
      - 9.5 um
-     - 159.2 um
-     - 397 fF
+     - 190.4 um
+     - 449 fF
    * - ota2
-     - 36
+     - 87
      - 9.5 um
-     - 94.6 um
-     - 184 fF
+     - 98.8 um
+     - 210 fF
 
-Together the two cells take 254 um of the slice's height.
+Together the two cells take 289 um of the slice's height.

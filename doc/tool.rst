@@ -180,14 +180,111 @@ Layout
 Checks of the predictions
 -------------------------
 
-``sail-sizer check`` simulates ``benches/ota_ac.sp`` on the schematics at every corner, with the kit's models included by the tool, and compares each OTA figure with its prediction; the limits are in the OTA datasheet. ``sail-sizer characterise`` runs ``ota_ac``, ``ota_range`` and ``ota_settle`` on any netlists, at the corners of the specification or at the crossings. Both give every bench a folder of its own and run one ngspice thread each, in parallel over the cores.
+``sail-sizer check`` simulates ``benches/ota_ac.sp`` on the schematics at every corner, with the kit's models included by the tool, and compares each OTA figure with its prediction; the limits are in the OTA datasheet. ``sail-sizer characterise`` runs ``ota_ac``, ``ota_range``, ``ota_settle`` and ``ota_recovery`` on any netlists, at the corners of the specification or at the crossings. Both give every bench a folder of its own and run one ngspice thread each, in parallel over the cores.
+
+With ``--ideal-boosters``, ``characterise`` first writes copies of the OTA netlists in which every booster device is gone and a behavioural source of gain 1000, clamped to the rails, drives each cascode gate from its sense node. The settling run then shows the main amplifier's limit apart from the boosters'. The copies are made from schematic netlists, whose booster devices keep their names.
+
+``benches/ota_recovery.sp`` steps the bottom plates of ota1's Cs1 by the largest step at -6 dBFS, up and back, in the integration-phase circuit of ``ota_settle`` with ideal phases, and records both booster outputs. ``check.recovery`` reads the record. A gate within 50 mV of a rail has railed, and it has recovered at the last moment it lies more than 10 mV from its value 95 ns after the step. The bench prints the longest recovery, the longest time at a rail and the largest excursion of a gate.
+
+Settling bench
+--------------
+
+``benches/ota_settle.sp`` puts both OTAs in the integration-phase circuits of their integrators, with ideal switches, and drives them through 200 clock periods of the loop model at -6 dBFS. Each period starts from the state that the previous one left, so the bench applies the loop's own steps, in both signs and in their order. The deck writes each OTA's differential output, and the post script ``benches/ota_settle.py`` (``sail_sizer.settle``) turns the records into the figures.
+
+Steps
+~~~~~
+
+``.venv/bin/python benches/settle_steps.py`` runs the ideal loop with the coefficients of ``design/loop.toml`` from the zero state, on a sine of one period in the 200 samples, and writes two files into ``tests/cases``. ``ota_settle_steps.spice`` holds the capacitors per side, the phase timing and one piecewise-linear source for each integrator, the differential voltage of its Cs bottom plates. ``ota_settle_steps.csv`` holds each period's input, bit, both states and the step of each OTA. A test writes both again and compares them byte for byte, so the fixture follows any change of the loop file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - Bottom plates in P1
+     - Bottom plates in P2
+     - Step
+   * - ota1
+     - the input x
+     - vref d
+     - x - vref d, 0.30 to 0.90 V in either sign, at most 22 mV apart
+   * - ota2
+     - the first integrator's output v1
+     - zero
+     - v1, up to 0.23 V in either sign
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor per side
+     - Units of 48.9 fF
+     - Value
+   * - Cs1, Ci1
+     - 15, 60
+     - 0.733 pF, 2.934 pF
+   * - Cs2, Ci2
+     - 1, 4
+     - 0.049 pF, 0.196 pF
+   * - load of ota1
+     - Cf1 in series with Cf0 and Cf2
+     - 0.266 pF and 0.1 pF for the CMFB
+   * - load of ota2
+     - Cf2 in series with Cf0 and Cf1
+     - 0.282 pF and 0.1 pF for the CMFB
+
+The 0.1 pF stands for the dynamic CMFB's capacitors on each output until the integrator is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time in the 100 ns period
+   * - P1 closes, bottom plates move to the P1 level
+     - 0 to 0.5 ns
+   * - P1 opens
+     - 52 to 52.5 ns
+   * - P2 closes, bottom plates move to the P2 level
+     - 54.5 to 55 ns
+   * - output sampled
+     - 96.5 ns, 42 ns after P2 starts
+   * - P2 opens
+     - 97.5 to 98 ns
+
+Each gap between the phases is 2 ns.
+
+Circuit and run
+~~~~~~~~~~~~~~~
+
+The bottom plates of each Cs follow the fixture's source about a common mode of 0.6 V. The top plates go to vcmi in P1 and to the OTA inputs in P2 through ngspice ``sw`` switches of 10 ohm and 1 Tohm, and Ci joins each input to the opposite output. The OTA inputs have no other DC path, so an ``.ic`` starts the run from the reset state, with the inputs at vcmi and the outputs at vcmo. The ideal common-mode loop drives cmc from the OTA's vbp, for OTAs whose cmc sets the PMOS sources; an OTA whose cmc sets the NMOS sinks needs vbn in its place. A pulse source puts a breakpoint on each sample instant.
+
+The run uses Gear integration with a 0.2 ns largest step and writes ``ota1_output.txt`` and ``ota2_output.txt`` with ``wrdata`` into its folder. With the schematic OTAs of the first sizing at tt, one run takes 141 s of one thread, for 113 000 time points. A run with a reltol of 1e-5 moves ota2's table by 0.05 uV rms. A 0.5 ns largest step halves the time, but Gear's damping then shortens a time constant of 1.3 ns by 5 %, which makes both figures optimistic.
+
+Figures
+~~~~~~~
+
+The change of each OTA's output from one sample to the next, divided by its c, is the charge of that period in volts of step. The least-squares line in the step is removed, because a linear error only scales the coefficient and coefficient_error holds it. The residual becomes a piecewise-linear table in the step, with equal steps averaged and the ends held flat. The ideal loop model adds the table's error to that integrator's step for 2^16 samples of the coherent tone at -6 dBFS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - step_distortion_dbc
+     - the larger of HD2 and HD3 of the model's bitstream relative to the tone, each with its window lobe
+   * - settle_ns
+     - for the period with the largest step, the time from the start of P2 until the output stays within 0.1 % of its step about its value just before the next P2
+
+The ideal loop alone reads -127 dBc of HD2 and -112 dBc of HD3, so step_distortion_dbc cannot read much below -112 dBc. The script prints each OTA's two figures in turn. A missing, short or garbled record, a value that is not a finite number or a missing table of steps makes it exit with 1 and one line on stderr, and it prints no figure.
 
 ngspice traps
 -------------
 
 ngspice's ``inoise_total`` after a ``noise`` analysis is wrong for the kit's OSDI devices, by several orders of magnitude, while the spectrum ``inoise_spectrum`` agrees with the devices' noise. Benches integrate the spectrum with ``integ``.
 
-An ideal common-mode loop of high gain holds the output common mode well in AC and DC analyses, but in a transient run it oscillates between its clamps. The transient bench ``ota_settle`` uses a gain of 1.
+An ideal common-mode loop of high gain holds the output common mode well in AC and DC analyses, but in a transient run it oscillates between its clamps. The transient benches ``ota_settle`` and ``ota_recovery`` use a gain of 1.
+
+The DC sweeps of ``ota_range`` lose the recycling OTAs' operating point within a few sweep points, with "trouble with node vbp1", even with more iterations, a lower common-mode gain or a smaller gmin. A shunt of 1 Gohm from every node to ground (``rshunt``) lets every corner converge, and draws at most 1.2 nA from any node.
+
+Trapezoidal integration rings at the edges of ideal switches. With a linear stand-in for the OTAs it left 9 uV rms on ota2's table in ``ota_settle``, against 0.0001 uV with Gear, so switched-capacitor benches set ``method=gear``.
 
 The kit's cascoded OTAs have more than one DC solution. A bench whose ideal common-mode loop is not clamped to the supply can settle with the sinks' gate tens of volts below ground; clamped, every corner converges without node sets.
 
@@ -205,5 +302,5 @@ One ngspice run of each bench on the extracted cells at tt, on this machine with
      - 5.2
    * - ota_range (both OTAs, two DC sweeps)
      - 4.9
-   * - ota_settle (ota1, 200 ns transient)
-     - 16.7
+   * - ota_settle (both OTAs, 200 periods, on the schematics of the first sizing)
+     - 141

@@ -74,6 +74,7 @@ class Cell:
 # the gain-boosted folded-cascode OTA
 
 OTA_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "cmc", "vbp", "vbn", "vrn", "vrp"]
+TOPOLOGIES = ("recycling", "folded")
 
 
 def booster_devices(prefix, kind, sense, reference, output):
@@ -92,23 +93,35 @@ def booster_devices(prefix, kind, sense, reference, output):
         (f"{prefix}_mirror", f"{family}_mirror", mirror, mirror, rail),
         (f"{prefix}_pull", f"{family}_mirror", output, mirror, rail),
         (f"{prefix}_push", f"{family}_load", output, right, other),
-        (f"{prefix}_comp", f"{family}_comp", other, output, other),
     ]
 
 
-def ota(name, parts, pmos_boost=True):
-    """The OTA cell of one sizing: parts maps each role to its kind, w, l, ng and instances."""
+def ota(name, parts, pmos_boost=True, topology="recycling"):
+    """The OTA cell of one sizing: parts maps each role to its kind, w, l, ng and instances.
+
+    In the recycling topology each input is split in two: one half feeds its own fold node, the other feeds the
+    diode of the opposite side's mirror, whose sink recycles that current into the fold node. The common-mode
+    control drives the PMOS sources in both topologies.
+    """
+    if topology not in TOPOLOGIES:
+        raise CellError(f"{name}: unknown topology {topology!r}")
     entries = [("bias_p", "bias_p", "vbp", "vbp", "vdd"), ("bias_n", "bias_n", "vbn", "vbn", "vss"),
                ("tail", "tail", "tail", "vbp", "vdd")]
     for side, other in (("p", "n"), ("n", "p")):
         fold, top, output = f"fold_{side}", f"top_{side}", f"out{side}"
         ngate, pgate = f"ngate_{side}", (f"pgate_{side}" if pmos_boost else "vrp")
+        entries.append((f"input_{side}", "input", fold, f"in{other}", "tail"))
+        if topology == "recycling":
+            mirror = f"mirror_{side}"
+            entries += [(f"cross_{side}", "input", mirror, f"in{side}", "tail"),
+                        (f"recycling_{side}", "recycling", mirror, mirror, "vss"),
+                        (f"sink_{side}", "sink", fold, mirror, "vss")]
+        else:
+            entries.append((f"sink_{side}", "sink", fold, "vbn", "vss"))
         entries += [
-            (f"input_{side}", "input", fold, f"in{other}", "tail"),
-            (f"sink_{side}", "sink", fold, "cmc", "vss"),
             (f"ncascode_{side}", "ncascode", output, ngate, fold),
             (f"pcascode_{side}", "pcascode", output, pgate, top),
-            (f"source_{side}", "source", top, "vbp", "vdd"),
+            (f"source_{side}", "source", top, "cmc", "vdd"),
         ]
         entries += booster_devices(f"nboost_{side}", "pmos", fold, "vrn", ngate)
         if pmos_boost:
@@ -116,6 +129,8 @@ def ota(name, parts, pmos_boost=True):
 
     devices = []
     for device, role, drain, gate, source in entries:
+        if role not in parts:
+            raise CellError(f"{name}: no part {role}")
         part = parts[role]
         bulk = "vdd" if part.kind == "pmos" else "vss"
         count = part.instances
@@ -129,36 +144,45 @@ def ota(name, parts, pmos_boost=True):
 
 
 def ota_rows(devices):
-    """One device a row, in well regions ordered so that the fold nodes and the boosters' inner nets stay short.
+    """One device a row, in well regions ordered so that each booster's nets and output stay short.
 
-    From the bottom: the boosters' NMOS, the boosters' PMOS with their sense devices on top, the input pair,
-    the sinks and NMOS cascodes, then the PMOS cascodes, sources, tail and bias diode. The boosters' outputs
-    run the furthest, and they carry the compensation capacitors anyway.
+    From the bottom: the p side's booster as a block of its PMOS and NMOS rows, the NMOS cascodes, sinks and
+    mirrors with the p side's cascode at the bottom and the n side's at the top, the n side's booster, then the
+    input and cross devices, the PMOS cascodes, sources, tail and bias diode. A booster's inner nets and output
+    carry only its devices' small capacitances, so their wiring would set its speed.
     """
     groups = [
-        ("nmos", "nboost_p_"), ("nmos", "nboost_n_"), ("nmos", "pboost_p_"), ("nmos", "pboost_n_"),
-        ("pmos", "pboost_p_"), ("pmos", "pboost_n_"), ("pmos", "nboost_p_"), ("pmos", "nboost_n_"),
-        ("pmos", "input_"),
-        ("nmos", "sink_"), ("nmos", "ncascode_"), ("nmos", "bias_n"),
+        ("pmos", "pboost_p_"), ("nmos", "pboost_p_"), ("pmos", "nboost_p_"), ("nmos", "nboost_p_"),
+        ("nmos", "ncascode_p"), ("nmos", "sink_"), ("nmos", "recycling_"), ("nmos", "bias_n"),
+        ("nmos", "ncascode_n"),
+        ("nmos", "nboost_n_"), ("pmos", "nboost_n_"), ("nmos", "pboost_n_"), ("pmos", "pboost_n_"),
+        ("pmos", "input_"), ("pmos", "cross_"),
         ("pmos", "pcascode_"), ("pmos", "source_"), ("pmos", "tail"), ("pmos", "bias_p"),
     ]
-    # inside a booster, the rows nearest the next region come last
-    within = ("comp", "push", "turn", "right", "left", "tail", "pull", "mirror", "reference", "sense")
+    # inside a booster, the output devices sit at the boundary next to the cascodes
+    within = {"nmos": ("left", "turn", "right", "push"), "pmos": ("pull", "mirror", "sense", "reference", "tail")}
 
     def rank(device):
         group = next(index for index, (kind, prefix) in enumerate(groups)
                      if device.kind == kind and device.name.startswith(prefix))
         role = device.name.split("_")[2] if "boost_" in device.name else ""
-        return (group, within.index(role) if role in within else 0, device.name)
+        order = within[device.kind]
+        place = order.index(role) if role in order else 0
+        # below the cascodes the order turns round, so that the outputs still face them
+        if device.name.startswith(("nboost_p_", "pboost_p_")):
+            place = -place
+        return (group, place, device.name)
 
     ordered = sorted(devices, key=rank)
-    inputs = [device for device in ordered if device.name.startswith("input_")]
-    if inputs:
-        first = ordered.index(inputs[0])
-        halves = ([device for device in inputs if device.name.startswith("input_p")],
-                  [device for device in inputs if device.name.startswith("input_n")])
+    for prefix in ("input_", "cross_"):
+        pair = [device for device in ordered if device.name.startswith(prefix)]
+        if not pair:
+            continue
+        first = ordered.index(pair[0])
+        halves = ([device for device in pair if device.name.startswith(f"{prefix}p")],
+                  [device for device in pair if device.name.startswith(f"{prefix}n")])
         mixed = []
         for index, (left, right) in enumerate(zip(*halves)):
             mixed += [left, right] if index % 2 == 0 else [right, left]
-        ordered[first:first + len(inputs)] = mixed
+        ordered[first:first + len(pair)] = mixed
     return [[device.name] for device in ordered]

@@ -2,7 +2,9 @@ import math
 import re
 from pathlib import Path
 
-from . import kit, ota, spice
+import numpy as np
+
+from . import kit, loop, measure, ota, settle, spice
 
 BENCH = kit.ROOT / "benches" / "ota_ac.sp"
 FIGURES = ("vin_cm", "gain_db", "pm_deg", "ugf_mhz", "noise_uv", "current_ua")
@@ -17,8 +19,17 @@ CROSSINGS = {
 }
 CHARACTERISATION = {
     "ota_range": (kit.ROOT / "benches" / "ota_range.sp", ("swing_mv",), ("ota1", "ota2")),
-    "ota_settle": (kit.ROOT / "benches" / "ota_settle.sp", ("settle_ns", "step_mv"), ("ota1",)),
+    "ota_settle": (kit.ROOT / "benches" / "ota_settle.sp", ("step_distortion_dbc", "settle_ns"), ("ota1", "ota2")),
+    "ota_recovery": (kit.ROOT / "benches" / "ota_recovery.sp", ("recovery_ns", "railed_ns", "excursion_v"), ("ota1",)),
 }
+# benches whose figures come from the post script's reading of the run folder
+POST = {"ota_settle": lambda folder: settle.report(settle.figures(folder)),
+        "ota_recovery": lambda folder: recovery_report(recovery(Path(folder) / "ota_recovery.txt"))}
+# the recovery bench's steps, their window, and the bands of the rail and of the final value, in s and V
+EVENTS = (10e-9, 110e-9)
+WINDOW = 95e-9
+RAIL_BAND = 0.05
+FINAL_BAND = 0.01
 
 # the tool's promise: how far a prediction may lie from ngspice on the schematic
 LIMITS = {"gain_db": ("gain_db", 2.0, "dB"), "ugf_mhz": ("gbw_mhz", 0.10, "relative"),
@@ -38,6 +49,7 @@ def deck(corner, cell_files, bias_file, bench=BENCH):
     if "$ROOT/build/design/ota_bias.spice" not in body or not re.search(r"(?m)^\.param vdd=", body):
         raise CheckError(f"{bench} no longer includes the sizing's bias file or sets a default vdd")
     body = body.replace("$ROOT/build/design/ota_bias.spice", str(Path(bias_file).resolve()))
+    body = body.replace("$ROOT/", f"{kit.ROOT}/")
     body = re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={corner.vdd}", body)
     head = [title, *corner.lib_lines(), f".temp {corner.temp}"]
     head += [f".include {Path(path).resolve()}" for path in cell_files]
@@ -127,11 +139,84 @@ def characterise(netlists, bias_file, folder, corners):
             jobs.append((deck(corner, files, bias_file, path), Path(folder) / bench / name))
             keys.append((bench, name))
     rows = []
-    for (bench, name), log in zip(keys, spice.run_many(jobs)):
+    for (bench, name), log, (_, run_folder) in zip(keys, spice.run_many(jobs), jobs):
+        if bench in POST:
+            try:
+                log += POST[bench](run_folder)
+            except (settle.SettleError, loop.LoopError, measure.MeasureError) as error:
+                raise CheckError(f"{bench} at {name}: {error}") from None
         _, figures, cells = benches[bench]
         for cell, found in values(log, cells, figures).items():
             rows.append((bench, name, cell, found))
     return rows
+
+
+def recovery(path):
+    """How long the booster outputs of the recovery bench take to come back after each step, from its record.
+
+    A gate that comes within RAIL_BAND of a rail has railed; it has recovered at the last time it lies more than
+    FINAL_BAND from its value at the end of the window. Returns the longest recovery, the longest time at a rail
+    and the largest excursion from the final value, in s, s and V.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no record {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CheckError(f"{path}: {error}") from None
+    if data.shape[1] != 6 or data.shape[0] < 100 or not np.isfinite(data).all():
+        raise CheckError(f"{path}: expected columns of time, vdd and two gates over the run")
+    time, vdd = data[:, 0], data[:, 1]
+    longest = railed_for = excursion = 0.0
+    for start in EVENTS:
+        inside = (time > start) & (time <= start + WINDOW)
+        if inside.sum() < 10 or time[-1] < start + WINDOW:
+            raise CheckError(f"{path}: the record ends before {(start + WINDOW) * 1e9:.0f} ns")
+        for column in (3, 5):
+            moment, gate, supply = time[inside], data[inside, column], vdd[inside]
+            final = gate[-1]
+            away = np.abs(gate - final)
+            excursion = max(excursion, float(away.max()))
+            rail = (gate < RAIL_BAND) | (gate > supply - RAIL_BAND)
+            if not rail.any():
+                continue
+            railed_for = max(railed_for, float(np.diff(moment)[rail[1:]].sum()))
+            left = moment[np.flatnonzero(rail)[-1]]
+            outside = np.flatnonzero(away > FINAL_BAND)
+            settled = moment[outside[-1]] if outside.size else left
+            longest = max(longest, float(settled - left))
+    return longest, railed_for, excursion
+
+
+def recovery_report(found):
+    longest, railed_for, excursion = found
+    return f"recovery_ns = {longest * 1e9:.3f}\nrailed_ns = {railed_for * 1e9:.3f}\nexcursion_v = {excursion:.4f}\n"
+
+
+BOOSTER = re.compile(r"(?m)^x([np])boost_([pn])_\w+\n(?:\+.*\n)+")
+
+
+def ideal_boosters(text):
+    """An OTA netlist whose boosters are ideal: each cascode gate follows its sense node at once.
+
+    Every booster device goes, and a behavioural source of gain 1000, clamped to the rails, drives the gate in
+    its place, so that a settling run shows the main amplifier's limit apart from the boosters'.
+    """
+    found = sorted({(family, side) for family, side in BOOSTER.findall(text)})
+    if not found:
+        raise CheckError("the netlist has no booster devices")
+    end = re.search(r"(?im)^\.ends\b", text)
+    if not end:
+        raise CheckError("the netlist has no .ends")
+    sources = []
+    for family, side in found:
+        sense, reference, gate = (f"fold_{side}", "vrn", f"ngate_{side}") if family == "n" else \
+            (f"top_{side}", "vrp", f"pgate_{side}")
+        sources.append(f"b{family}boost_{side} {gate} vss v = max(v(vss), min(v(vdd), "
+                       f"0.6 + 1000 * (v({reference}) - v({sense}))))\n")
+    body = re.sub(r"\n{3,}", "\n\n", BOOSTER.sub("", text[:end.start()]))
+    return body + "".join(sources) + text[end.start():]
 
 
 def characterisation_report(rows):

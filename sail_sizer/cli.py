@@ -25,6 +25,9 @@ def command_size(args):
     out = Path(args.out)
     write_all([(out / "ota.toml", ota.design_toml(designs, predictions, first)),
                (out / "ota_bias.spice", ota.bias_spice(designs, first))])
+    for design in designs:
+        for text in ota.misses(design.targets, predictions[design.cell], design.choice.topology):
+            print(f"{design.cell}: unmet {text}")
 
 
 def command_loop(args):
@@ -48,7 +51,8 @@ def command_studies(args):
 
 
 def ota_cells(design_path):
-    return [cells.ota(name, sized.parts, sized.pmos_boost) for name, sized in ota.read_design(design_path).items()]
+    return [cells.ota(name, sized.parts, sized.pmos_boost, sized.topology)
+            for name, sized in ota.read_design(design_path).items()]
 
 
 def command_netlists(args):
@@ -80,11 +84,19 @@ def command_check(args):
 
 def command_characterise(args):
     corners = kit.corners() if args.corners == "specification" else check.CROSSINGS
-    rows = check.characterise(args.netlists, args.bias, Path(args.out) / args.corners, corners)
+    netlists, out = Path(args.netlists), Path(args.out) / args.corners
+    if args.ideal_boosters:
+        out = Path(args.out) / f"{args.corners}_ideal_boosters"
+        folder = out / "netlists"
+        folder.mkdir(parents=True, exist_ok=True)
+        for path in sorted(netlists.glob("ota*.spice")):
+            (folder / path.name).write_text(check.ideal_boosters(path.read_text()))
+        netlists = folder
+    rows = check.characterise(netlists, args.bias, out, corners)
     text = check.characterisation_report(rows)
-    report = Path(args.out) / f"{args.corners}.txt"
+    report = out.with_suffix(".txt")
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(f"netlists from {args.netlists}\n" + text)
+    report.write_text(f"netlists from {netlists}\n" + text)
     print(text, end="")
     print(f"wrote {report}")
 
@@ -141,6 +153,8 @@ def parser():
     one.add_argument("--netlists", default=str(BUILD / "netlists"))
     one.add_argument("--bias", default=str(BUILD / "design" / "ota_bias.spice"))
     one.add_argument("--corners", choices=("specification", "crossings"), default="specification")
+    one.add_argument("--ideal-boosters", action="store_true",
+                     help="replace each booster by an ideal amplifier, to see the main amplifier's settling alone")
     one.add_argument("--out", default=str(BUILD / "characterisation"))
     one.set_defaults(run=command_characterise)
     return top

@@ -145,3 +145,23 @@ def cmim(passive="typ"):
     except ValueError:
         raise KitError(f"{corners_path.name} cap_{passive}: cap_carea = {area.group(1)} is not a product of "
                        f"numbers") from None
+
+
+def mismatch(kind):
+    """One device's threshold sigma in V um and relative mobility sigma in um, of sg13_lv_nmos or sg13_lv_pmos.
+
+    Both are divided by the square root of the gate area in um2, as the kit's mismatch models do.
+    """
+    if kind not in DEVICES:
+        raise KitError(f"unknown device kind {kind!r}")
+    path = models_dir() / "sg13g2_moslv_mismatch.lib"
+    if not path.is_file():
+        raise KitError(f"the kit has no {path}")
+    text = path.read_text()
+    found = []
+    for name in ("delvto", "factuo"):
+        match = re.search(rf"(?im)^\.param\s+sg13g2_lv_{kind}_{name}_mm\s*=\s*([0-9.eE+-]+)\s*$", text)
+        if not match:
+            raise KitError(f"{path.name} has no sg13g2_lv_{kind}_{name}_mm")
+        found.append(float(match.group(1)))
+    return tuple(found)

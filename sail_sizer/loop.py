@@ -55,6 +55,25 @@ class Integrator:
     slew_v_us: float | None = None
     bandwidth_hz: float | None = None
     sampling_f: float | None = None
+    # (steps, errors): an error in volts of step added to each step, linear between the points and flat beyond them
+    law: tuple | None = None
+
+    def __post_init__(self):
+        if self.law is None:
+            return
+        try:
+            steps, errors = (tuple(float(value) for value in part) for part in self.law)
+        except (TypeError, ValueError):
+            raise LoopError("an integrator's law is a pair of number sequences, steps and errors") from None
+        if len(steps) != len(errors) or len(steps) < 2:
+            raise LoopError(f"an integrator's law needs at least two steps and one error each, not {len(steps)} "
+                            f"and {len(errors)}")
+        if not all(math.isfinite(value) for value in steps + errors):
+            raise LoopError("an integrator's law holds values that are not finite")
+        if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+            raise LoopError("an integrator's law needs steps in rising order, each once")
+        # tuples keep the frozen integrator comparable
+        object.__setattr__(self, "law", (steps, errors))
 
     def leak(self, coefficient):
         """Pole and gain of the integrator with an OTA of finite gain."""
@@ -180,6 +199,8 @@ def simulate(x, coefficients, conditions=Conditions(), seed=0):
     pole2, gain2 = second.leak(c.c2)
     settles1 = first.bandwidth_hz is not None or first.slew_v_us is not None
     settles2 = second.bandwidth_hz is not None or second.slew_v_us is not None
+    law1 = None if first.law is None else tuple(np.array(part) for part in first.law)
+    law2 = None if second.law is None else tuple(np.array(part) for part in second.law)
     threshold = conditions.offset_v
     half = conditions.hysteresis_v / 2
     vref = conditions.vref
@@ -205,8 +226,14 @@ def simulate(x, coefficients, conditions=Conditions(), seed=0):
         states2[n] = v2
 
         # both integrate in the same phase, the second on the first's previous output
-        next1 = pole1 * v1 + gain1 * c.c1 * (sample - vref * bit + noise1[n])
-        next2 = pole2 * v2 + gain2 * c.c2 * (v1 + noise2[n])
+        step1 = sample - vref * bit
+        step2 = v1
+        if law1 is not None:
+            step1 = step1 + np.interp(step1, *law1)
+        if law2 is not None:
+            step2 = step2 + np.interp(step2, *law2)
+        next1 = pole1 * v1 + gain1 * c.c1 * (step1 + noise1[n])
+        next2 = pole2 * v2 + gain2 * c.c2 * (step2 + noise2[n])
         if settles1:
             next1 = v1 + settle(next1 - v1, first, conditions.integration_s)
         if settles2:

@@ -67,17 +67,28 @@ def bits(record, min_length=RECORD):
     raise MeasureError(f"the record is not a bitstream: it holds {shown}")
 
 
-def analyse(record, sample_rate=SAMPLE_RATE, band=BAND, tone=None, full_scale=1.0, min_length=RECORD):
-    """SNDR, SNR, SFDR and ENOB of one tone in a band, from a Hann-windowed record."""
-    values = samples(record, min_length)
+def hann_power(values):
     length = values.size
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
-    power = np.abs(np.fft.rfft(values * window)) ** 2
+    return np.abs(np.fft.rfft(values * window)) ** 2
+
+
+def band_and_tone(length, sample_rate, band, tone):
+    """The band's last bin and the tone's bin, refused unless the tone's lobe lies inside the band."""
     last = math.floor(band * length / sample_rate)
     tone = tone_bin(length, sample_rate) if tone is None else int(tone)
     if tone - LOBE <= LOBE or tone + LOBE > last:
         raise MeasureError(f"the tone's bin {tone} and its window lobe do not lie inside the band of bins "
                            f"{2 * LOBE + 1} to {last}")
+    return last, tone
+
+
+def analyse(record, sample_rate=SAMPLE_RATE, band=BAND, tone=None, full_scale=1.0, min_length=RECORD):
+    """SNDR, SNR, SFDR and ENOB of one tone in a band, from a Hann-windowed record."""
+    values = samples(record, min_length)
+    length = values.size
+    power = hann_power(values)
+    last, tone = band_and_tone(length, sample_rate, band, tone)
 
     # bins set aside and harmonics
     direct = set(range(0, LOBE + 1))
@@ -131,3 +142,21 @@ def analyse(record, sample_rate=SAMPLE_RATE, band=BAND, tone=None, full_scale=1.
 def bitstream(record, **options):
     """The spectrum figures of a modulator's bitstream, whose full scale is one."""
     return analyse(bits(record, options.get("min_length", RECORD)), **options)
+
+
+def harmonics(record, orders=(2, 3), sample_rate=SAMPLE_RATE, band=BAND, tone=None, min_length=RECORD):
+    """Each harmonic's power, with its lobe and the noise in it, relative to the tone's, in dBc."""
+    values = samples(record, min_length)
+    power = hann_power(values)
+    last, tone = band_and_tone(values.size, sample_rate, band, tone)
+    signal = power[tone - LOBE:tone + LOBE + 1].sum()
+    if signal <= 0:
+        raise MeasureError("the record has no tone")
+    found = {}
+    for order in orders:
+        centre = order * tone
+        if centre + LOBE > last:
+            raise MeasureError(f"harmonic {order} of bin {tone} lies past the band's last bin {last}")
+        # a clean synthetic record reads -300 dBc rather than failing on the logarithm of zero
+        found[order] = 10 * math.log10(max(power[centre - LOBE:centre + LOBE + 1].sum(), signal * 1e-30) / signal)
+    return found

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 import numpy as np
+import scipy.linalg
 import scipy.optimize
 
 from . import cells, gmid, kit, layout, spice
@@ -13,45 +14,61 @@ from . import cells, gmid, kit, layout, spice
 TARGETS = kit.ROOT / "targets" / "ota.toml"
 
 # fixed choices of the design
-# booster devices carry under a microampere, so both kinds sit near weak inversion to stay wide
-BOOSTER_INPUT_GM_ID = {"pmos": 18.0, "nmos": 20.0}
-BOOSTER_LOAD_GM_ID = {"pmos": 14.0, "nmos": 20.0}
-BOOSTER_TAIL = 1.25e-6
-BOOSTER_UNITY = 25e6
-COMP_LENGTH = 2.0
-# a gate capacitor has no drain voltage; the tables start just above it
-COMP_VDS = 0.025
+# booster devices are short and carry a few microamperes; the loads run at a higher gm/ID than the inputs, so that
+# the inner poles, which their wiring loads, sit well above the unity gain that the input pair sets
+BOOSTER_INPUT_GM_ID = {"pmos": 10.0, "nmos": 10.0}
+BOOSTER_LOAD_GM_ID = {"pmos": 16.0, "nmos": 16.0}
 SATURATION_MARGIN = 0.03
 FINGER_LIMIT = 2.5
 # margins for the layout's parasitics and the prediction's error, which has run a few per cent low on current
 PHASE_MARGIN = 61.5
 CURRENT_SHARE = 0.97
+# targets that rank candidates but do not stop the sizing; a miss of one is written into the sizing file
+SOFT = ("flicker noise",)
+# the large-signal rules of the plan
+STEERED_SHARE = 0.25
+MISMATCH_SIGMAS = 3.0
+RECOVERY_NS = 6.0
+BOOSTER_POLE_RATIO = 2.0
+BOOSTER_PHASE_MARGIN = 60.0
+# wiring on each booster's output and inner nets, from the extraction of the recycling layout with compact
+# booster blocks (3.4 to 5.9 fF on the outputs, 4.9 to 7.3 fF on the inner nets); it is several times the devices'
+# own capacitance there and sets the booster's speed, so the sizing carries it
+GATE_WIRING = 6e-15
+INNER_WIRING = 7e-15
+INNER_NETS = ("common", "left", "right", "mirror")
+SETTLE_ERROR = 1e-3
 
 # the sizer's search space; the first of each list is the starting point
-TAIL_FACTORS = (1.3, 1.2, 1.25, 1.35, 1.4)
+TAIL_FACTORS = (1.4, 1.3, 1.5, 1.2)
 OPTIONS = {
-    "branch_share": (0.175, 0.15, 0.2, 0.225, 0.25),
-    "input_length": (0.5, 0.6, 0.7, 1.0),
-    "nmos_length": (2.0, 1.0, 3.0),
-    "pmos_length": (1.0, 2.0, 3.0),
-    "ncascode_length": (0.3, 0.5, 0.7),
-    "pcascode_length": (0.3, 0.5, 0.7),
-    "sink_gm_id": (14.0, 11.0, 17.0),
+    "ratio": (2.0, 3.0, 4.0),
+    "branch_share": (0.7, 0.6, 0.8),
+    "input_length": (0.5, 0.6, 0.7),
+    "nmos_length": (1.0, 0.7, 0.5),
+    "pmos_length": (2.0, 1.0, 3.0),
+    "ncascode_length": (0.3, 0.5),
+    "pcascode_length": (1.0, 0.7, 0.5),
+    "sink_gm_id": (12.0, 10.0, 14.0, 8.0),
     "source_gm_id": (11.0, 9.0, 14.0),
-    "ncascode_gm_id": (21.0, 18.0, 14.0),
-    "pcascode_gm_id": (14.0, 12.0, 18.0),
-    "booster_length": (2.0, 1.0, 3.0),
+    "ncascode_gm_id": (18.0, 21.0, 14.0),
+    "pcascode_gm_id": (21.0, 18.0, 14.0),
+    "booster_length": (0.3, 0.4, 0.5),
+    "booster_ua": (4.0, 3.0, 2.0, 5.0, 1.5),
+    "input_scale": (2.5, 2.0, 3.0, 4.0),
 }
+# a field that one topology does not use keeps its first option there
+UNUSED = {"recycling": ("branch_share",), "folded": ("ratio",)}
 PASSES = 4
 MAX_INPUT_WIDTH = 400.0
 
-ROLES = ("bias_p", "bias_n", "tail", "input", "sink", "ncascode", "pcascode", "source",
+ROLES = ("bias_p", "bias_n", "tail", "input", "recycling", "sink", "ncascode", "pcascode", "source",
          "nbooster_tail", "nbooster_input", "nbooster_load", "nbooster_mirror",
-         "nbooster_comp", "pbooster_tail", "pbooster_input", "pbooster_load", "pbooster_mirror", "pbooster_comp")
-KINDS = {"bias_p": "pmos", "bias_n": "nmos", "tail": "pmos", "input": "pmos", "sink": "nmos", "ncascode": "nmos",
-         "pcascode": "pmos", "source": "pmos", "nbooster_tail": "pmos", "nbooster_input": "pmos",
-         "nbooster_load": "nmos", "nbooster_mirror": "pmos", "nbooster_comp": "nmos", "pbooster_tail": "nmos",
-         "pbooster_input": "nmos", "pbooster_load": "pmos", "pbooster_mirror": "nmos", "pbooster_comp": "pmos"}
+         "pbooster_tail", "pbooster_input", "pbooster_load", "pbooster_mirror")
+KINDS = {"bias_p": "pmos", "bias_n": "nmos", "tail": "pmos", "input": "pmos", "recycling": "nmos", "sink": "nmos",
+         "ncascode": "nmos", "pcascode": "pmos", "source": "pmos", "nbooster_tail": "pmos", "nbooster_input": "pmos",
+         "nbooster_load": "nmos", "nbooster_mirror": "pmos", "pbooster_tail": "nmos", "pbooster_input": "nmos",
+         "pbooster_load": "pmos", "pbooster_mirror": "nmos"}
 
 
 class SizingError(Exception):
@@ -60,8 +77,14 @@ class SizingError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Targets:
+    """What one OTA must do, with its integration-phase circuit: capacitors per side and the largest step."""
     cell: str
-    load_pf: float
+    sampling_pf: float
+    integrating_pf: float
+    output_pf: float
+    step_v: float
+    settle_ns: float
+    mirror_wiring_ff: float
     gbw_mhz: float
     tail_ua: float
     gain_db: float
@@ -73,6 +96,7 @@ class Targets:
     bias_ua: float
     design_corner: str
     swing_corner: str
+    start: tuple = ()
 
 
 def targets(path=TARGETS, corners=None):
@@ -86,9 +110,16 @@ def targets(path=TARGETS, corners=None):
         raise SizingError(f"{path}: {error}") from None
     corners = corners if corners is not None else kit.corners()
     common = dict(data.pop("common", {}))
-    keys = {field.name for field in dataclasses.fields(Targets)} - {"cell"}
+    keys = {field.name for field in dataclasses.fields(Targets)} - {"cell", "start"}
+    choices = {field.name for field in dataclasses.fields(Choice)} - {"pmos_boost", "topology"}
     found = {}
     for cell, own in data.items():
+        own = dict(own)
+        start = own.pop("start", {})
+        if not isinstance(start, dict) or sorted(set(start) - choices) or not all(
+                is_number(value) and value > 0 for value in start.values()):
+            raise SizingError(f"{path} [{cell}.start]: a starting point gives numbers above 0 for fields of the "
+                              f"search ({', '.join(sorted(choices))})")
         merged = common | own
         unknown = sorted(set(merged) - keys)
         missing = sorted(keys - set(merged))
@@ -111,7 +142,8 @@ def targets(path=TARGETS, corners=None):
             numbers[key] = float(merged[key])
         band = tuple(float(value) for value in band)
         found[cell] = Targets(cell=cell, band_hz=band, design_corner=merged["design_corner"],
-                              swing_corner=merged["swing_corner"], **numbers)
+                              swing_corner=merged["swing_corner"],
+                              start=tuple(sorted((key, float(value)) for key, value in start.items())), **numbers)
     if not found:
         raise SizingError(f"{path} names no OTA cell")
     return found
@@ -135,6 +167,7 @@ class Part:
 @dataclasses.dataclass(frozen=True)
 class Choice:
     tail_ua: float
+    ratio: float
     branch_share: float
     input_length: float
     nmos_length: float
@@ -146,7 +179,10 @@ class Choice:
     ncascode_gm_id: float
     pcascode_gm_id: float
     booster_length: float
+    booster_ua: float
+    input_scale: float
     pmos_boost: bool
+    topology: str = "recycling"
 
 
 @dataclasses.dataclass
@@ -161,10 +197,15 @@ class Design:
     headroom: float
     vcmo: float
     cascode_gate_drop: float = 0.0
+    load: float = 0.0
 
     @property
     def cell(self):
         return self.targets.cell
+
+    @property
+    def recycling(self):
+        return self.choice.topology == "recycling"
 
 
 class Tables:
@@ -197,6 +238,17 @@ def part(kind, width, length, current):
     count = math.ceil(count / instances) * instances
     finger = max(0.15, round(width / count / 0.01) * 0.01)
     return Part(kind, round(finger * count, 2), length, count, current, instances)
+
+
+def scaled(reference, count, current):
+    """A part of count times the reference's fingers, at the same finger width, so that a mirror's ratio holds."""
+    fingers = reference.ng * count
+    finger = reference.w / reference.ng
+    room = layout.max_fingers(reference.l, finger)
+    if room < 1:
+        raise SizingError(f"a {reference.kind} of l={reference.l} um does not fit a row of the cell")
+    instances = next(number for number in range(1, fingers + 1) if fingers % number == 0 and fingers / number <= room)
+    return Part(reference.kind, round(finger * fingers, 2), reference.l, fingers, current, instances)
 
 
 # operating point
@@ -286,7 +338,7 @@ def booster_point(own, other, parts, family, tail_vgs, reference, output, vdd):
 
     The key holds the exact voltages, so that a result never depends on what the same worker solved before.
     """
-    names = [f"{family}_{role}" for role in ("tail", "input", "load", "mirror", "comp")]
+    names = [f"{family}_{role}" for role in ("tail", "input", "load", "mirror")]
     key = (id(own), family, tuple(parts[name] for name in names), tail_vgs, reference, output, vdd)
     if key not in BOOSTERS:
         if len(BOOSTERS) > 4096:
@@ -357,12 +409,15 @@ def solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd):
     found[f"{family}_mirror"] = point(own, mirror_part, mirror, mirror, 0.0)
     found[f"{family}_pull"] = pull
     found[f"{family}_push"] = push
-    found[f"{family}_comp"] = point(other, parts[f"{family}_comp"], output, COMP_VDS, 0.0)
     return found, common + sense_vgs
 
 
 def operating_point(design, corner, tables):
-    """Every device's small-signal values at one corner, with the node voltages."""
+    """Every device's small-signal values at one corner, with the node voltages.
+
+    The sinks are fixed mirrors, so the branch current follows from them and the input; the common-mode control
+    sets the PMOS sources to carry it.
+    """
     parts = design.parts
     target = design.targets
     corners = kit.corners()
@@ -372,6 +427,7 @@ def operating_point(design, corner, tables):
     nmos, pmos = tables("nmos", corner), tables("pmos", corner)
     nodes = {"vdd": vdd, "fold": design.fold, "top": vdd - design.headroom, "out": design.vcmo}
     found = {}
+    shares = 4 if design.recycling else 2
 
     # bias diodes and mirror gates
     vsg_bias = diode_vgs(pmos, parts["bias_p"], target.bias_ua * 1e-6)
@@ -382,10 +438,10 @@ def operating_point(design, corner, tables):
     for _ in range(3):
         fold, top = nodes["fold"], nodes["top"]
 
-        # input pair and tail, solved together because the tail current depends on the tail node
+        # input devices and tail, solved together because the tail current depends on the tail node
         current = design.tail_current
         for _ in range(30):
-            vsg_in = floating_vgs(pmos, parts["input"], current / 2, lambda vsg: target.vcmi + vsg - fold,
+            vsg_in = floating_vgs(pmos, parts["input"], current / shares, lambda vsg: target.vcmi + vsg - fold,
                                   lambda vsg: vdd - target.vcmi - vsg)
             tail_node = target.vcmi + vsg_in
             tail = point(pmos, parts["tail"], vsg_bias, vdd - tail_node, 0.0)
@@ -396,11 +452,29 @@ def operating_point(design, corner, tables):
         nodes["tail"] = tail_node
         found["input"] = point(pmos, parts["input"], vsg_in, tail_node - fold, vdd - tail_node)
 
+        # sinks: the recycling mirror's diode carries the cross device's current
+        if design.recycling:
+            mirror = diode_vgs(nmos, parts["recycling"], current / shares)
+            for _ in range(30):
+                cross = point(pmos, parts["input"], vsg_in, tail_node - mirror, vdd - tail_node)
+                settled = diode_vgs(nmos, parts["recycling"], cross.current)
+                if abs(settled - mirror) < 1e-6:
+                    break
+                mirror = settled
+            found["cross"] = cross
+            found["recycling"] = point(nmos, parts["recycling"], mirror, mirror, 0.0)
+            nodes["mirror"] = mirror
+            found["sink"] = point(nmos, parts["sink"], mirror, fold, 0.0)
+        else:
+            found["sink"] = point(nmos, parts["sink"], vgs_bias, fold, 0.0)
+        branch = found["sink"].current - found["input"].current
+        if not branch > 0:
+            raise SizingError(f"{design.cell}: the sinks carry no more than the input at {corner}")
+
         # an unboosted pmos cascode has its gate at vdd less a fixed drop, so the top node follows its VSG
         unboosted = not design.choice.pmos_boost and design.cascode_gate_drop
         for _ in range(30 if unboosted else 1):
-            found["source"] = point(pmos, parts["source"], vsg_bias, vdd - top, 0.0)
-            branch = found["source"].current
+            found["source"] = point(pmos, parts["source"], None, vdd - top, 0.0, branch)
             found["pcascode"] = point(pmos, parts["pcascode"], None, top - design.vcmo, vdd - top, branch)
             if not unboosted:
                 break
@@ -409,7 +483,7 @@ def operating_point(design, corner, tables):
                 break
             top = settled
         nodes["top"] = top
-        found["sink"] = point(nmos, parts["sink"], None, fold, 0.0, found["input"].current + branch)
+        nodes["cmc"] = vdd - found["source"].vgs
         found["ncascode"] = point(nmos, parts["ncascode"], None, design.vcmo - fold, fold, branch)
         nodes["ngate"] = fold + found["ncascode"].vgs
         nodes["pgate"] = top - found["pcascode"].vgs
@@ -440,12 +514,14 @@ def booster_gain(found, family):
     return transconductance / (pull.gds + push.gds)
 
 
-HALF = re.compile(r"(?:(input|sink|ncascode|pcascode|source)_p|([np])boost_p_([a-z]+))(?:_\d+)?")
+HALF = re.compile(r"(?:(input|cross|recycling|sink|ncascode|pcascode|source)_p|([np])boost_p_([a-z]+))(?:_\d+)?")
+GROUND = {"vdd", "vss", "tail", "cmc", "vbp", "vbn", "vrn", "vrp"}
+DRIVEN = {"inn": 1.0, "inp": -1.0}
 
 
 def half_circuit(design):
     """The devices of the p half of the cell, one for each part, keyed by their operating-point names."""
-    cell = cells.ota(design.cell, design.parts, design.choice.pmos_boost)
+    cell = cells.ota(design.cell, design.parts, design.choice.pmos_boost, design.choice.topology)
     found = {}
     for device in cell.devices:
         match = HALF.fullmatch(device.name)
@@ -454,25 +530,23 @@ def half_circuit(design):
     return found
 
 
-def assemble(design, found, frequencies):
-    """Nodal matrices of the half circuit at each frequency, with the tables' small-signal values.
+def stamp(devices, found, ground, loads=()):
+    """Conductance and capacitance matrices of some devices, with their small-signal values from found.
 
-    Every device of the p half is stamped with its gm, gmb, gds and capacitances; the nets that the other half
-    mirrors, the bias nets and the rails are small-signal ground, and the n input's row is left for the caller.
+    devices maps an operating-point name to a cell device; nets in ground are small-signal ground, and loads
+    holds (net, farad) pairs to ground.
     """
-    devices = half_circuit(design)
-    ground = {"vdd", "vss", "tail", "cmc", "vbp", "vbn", "vrn", "vrp", "inp"}
-    nets = sorted({net for device in devices.values() for net in (device.d, device.g, device.s)} - ground)
+    nets = sorted({net for device in devices.values() for net in (device.d, device.g, device.s)} - set(ground))
     index = {net: number for number, net in enumerate(nets)}
-    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    matrix = np.zeros((s.size, len(nets), len(nets)), dtype=complex)
+    conductance = np.zeros((len(nets), len(nets)))
+    capacitance = np.zeros((len(nets), len(nets)))
 
-    def admittance(a, b, value):
+    def admittance(matrix, a, b, value):
         for one, two in ((a, b), (b, a)):
             if one in index:
-                matrix[:, index[one], index[one]] += value
+                matrix[index[one], index[one]] += value
                 if two in index:
-                    matrix[:, index[one], index[two]] -= value
+                    matrix[index[one], index[two]] -= value
 
     def controlled(out, into, control, value):
         """A current value * v(control) leaving net out and entering net into."""
@@ -480,38 +554,61 @@ def assemble(design, found, frequencies):
             return
         for net, sign in ((out, 1), (into, -1)):
             if net in index:
-                matrix[:, index[net], index[control]] += sign * value
+                conductance[index[net], index[control]] += sign * value
 
     for role, device in devices.items():
         value = found[role]
         terminals = {"d": device.d, "g": device.g, "s": device.s}
-        admittance(device.d, device.s, value.gds)
+        admittance(conductance, device.d, device.s, value.gds)
         controlled(device.d, device.s, device.g, value.gm)
         controlled(device.d, device.s, device.s, -(value.gm + value.gmb))
 
         # PSP's charge derivatives are not reciprocal, cXY = -dQX/dVY off the diagonal
-        for pair, capacitance in value.intrinsic.items():
+        for pair, farad in value.intrinsic.items():
             row, column = terminals[pair[0]], terminals[pair[1]]
             if row in index and column in index:
-                matrix[:, index[row], index[column]] += s * capacitance * (1 if pair[0] == pair[1] else -1)
-        admittance(device.g, device.s, s * value.overlap[0])
-        admittance(device.g, device.d, s * value.overlap[1])
-        admittance(device.d, "vss", s * value.cjd)
-        admittance(device.s, "vss", s * value.cjs)
-    admittance("outp", "vss", s * design.targets.load_pf * 1e-12)
+                capacitance[index[row], index[column]] += farad * (1 if pair[0] == pair[1] else -1)
+        admittance(capacitance, device.g, device.s, value.overlap[0])
+        admittance(capacitance, device.g, device.d, value.overlap[1])
+        admittance(capacitance, device.d, "vss", value.cjd)
+        admittance(capacitance, device.s, "vss", value.cjs)
+    for net, farad in loads:
+        admittance(capacitance, net, "vss", farad)
+    return conductance, capacitance, index
 
-    # the driven input replaces its own node equation
-    drive = index["inn"]
-    matrix[:, drive, :] = 0
-    matrix[:, drive, drive] = 1
+
+def assemble(design, found, frequencies):
+    """Nodal matrices of the half circuit at each frequency, with the tables' small-signal values.
+
+    Every device of the p half is stamped with its gm, gmb, gds and capacitances; the nets that the other half
+    mirrors, the bias nets and the rails are small-signal ground, and the driven inputs' rows are left for the caller.
+    """
+    devices = half_circuit(design)
+    loads = [("outp", design.load), ("ngate_p", GATE_WIRING),
+             ("mirror_p", design.targets.mirror_wiring_ff * 1e-15)]
+    loads += [(f"nboost_p_{net}", INNER_WIRING) for net in INNER_NETS]
+    if design.choice.pmos_boost:
+        loads.append(("pgate_p", GATE_WIRING))
+        loads += [(f"pboost_p_{net}", INNER_WIRING) for net in INNER_NETS]
+    conductance, capacitance, index = stamp(devices, found, GROUND, loads)
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    matrix = conductance[None] + s[:, None, None] * capacitance[None]
+
+    # each driven input replaces its own node equation
+    for net in DRIVEN:
+        if net in index:
+            matrix[:, index[net], :] = 0
+            matrix[:, index[net], index[net]] = 1
     return matrix, index, devices
 
 
 def response(design, found, frequencies):
-    """Differential gain at each frequency, from nodal analysis of the half circuit."""
+    """Differential gain at each frequency, from nodal analysis of the half circuit driven in differential mode."""
     matrix, index, _ = assemble(design, found, frequencies)
     drive = np.zeros(matrix.shape[:2], dtype=complex)
-    drive[:, index["inn"]] = 1
+    for net, value in DRIVEN.items():
+        if net in index:
+            drive[:, index[net]] = value
     solved = np.linalg.solve(matrix, drive[..., None])[..., 0]
     return -solved[:, index["outp"]]
 
@@ -527,15 +624,14 @@ def noise(design, found, band, points=60):
     gain = np.abs(response(design, found, frequencies)) ** 2
     thermal = np.zeros(frequencies.size)
     flicker = np.zeros(frequencies.size)
-    with_input = matrix.copy()
     for role, device in devices.items():
         injected = np.zeros(matrix.shape[:2], dtype=complex)
         for net, sign in ((device.d, 1), (device.s, -1)):
-            if net in index and net != "inn":
+            if net in index and net not in DRIVEN:
                 injected[:, index[net]] = sign
         if not injected.any():
             continue
-        transfer = np.abs(np.linalg.solve(with_input, injected[..., None])[..., 0][:, index["outp"]]) ** 2
+        transfer = np.abs(np.linalg.solve(matrix, injected[..., None])[..., 0][:, index["outp"]]) ** 2
         thermal += 2 * transfer * found[role].sid / gain
         flicker += 2 * transfer * found[role].sfl / frequencies / gain
     integral = lambda values: float(np.trapezoid(values, frequencies))  # noqa: E731
@@ -557,27 +653,193 @@ def unity(frequencies, gain):
     return crossing, 180 + lag
 
 
+def gate_load(found, family):
+    """Capacitance on a booster's output: the cascode gate and the booster's own output devices."""
+    cascode = found["ncascode" if family == "nbooster" else "pcascode"]
+    own = sum(found[f"{family}_{name}"].cdd + found[f"{family}_{name}"].cjd for name in ("pull", "push"))
+    return cascode.cgg + own + GATE_WIRING
+
+
+def booster_dynamics(design, found, family="nbooster"):
+    """Unity-gain frequency, phase margin and lowest inner pole of one booster driving its cascode gate.
+
+    The cascode follows its gate onto the fold node, so the booster's loop closes with a gain near one and its
+    phase margin is the booster's own.
+    """
+    devices = {name: device for name, device in half_circuit(design).items() if name.startswith(family)}
+    if not devices:
+        return 0.0, 0.0, 0.0
+    sense = devices[f"{family}_sense"]
+    output = devices[f"{family}_pull"].d
+    extra = gate_load(found, family) - sum(found[f"{family}_{name}"].cdd + found[f"{family}_{name}"].cjd
+                                           for name in ("pull", "push"))
+    prefix = "nboost_p" if family == "nbooster" else "pboost_p"
+    inner = [(f"{prefix}_{net}", INNER_WIRING) for net in INNER_NETS]
+    conductance, capacitance, index = stamp(devices, found, GROUND | {"vss"}, [(output, extra)] + inner)
+    drive = index[sense.g]
+    conductance[drive, :] = 0
+    conductance[drive, drive] = 1
+    capacitance[drive, :] = 0
+    frequencies = np.logspace(5, 11, 601)
+    s = 2j * np.pi * frequencies
+    matrix = conductance[None] + s[:, None, None] * capacitance[None]
+    source = np.zeros((frequencies.size, len(index)), dtype=complex)
+    source[:, drive] = 1
+    gain = np.linalg.solve(matrix, source[..., None])[..., 0][:, index[output]]
+    crossing, margin = unity(frequencies, -gain)
+
+    # poles: finite roots of det(G + sC); the smallest is the output's, the rest are inner
+    roots = scipy.linalg.eigvals(-conductance, capacitance)
+    roots = np.abs(roots[np.isfinite(roots)]) / (2 * np.pi)
+    roots = np.sort(roots[roots > 0])
+    inner = float(roots[1]) if roots.size > 1 else math.inf
+    return crossing, margin, inner
+
+
+def booster_loop(design, found):
+    """Unity-gain frequency and phase margin of the NMOS cascode's booster loop, broken at the cascode gate.
+
+    The loop runs through the booster, the cascode as a follower and the fold node with the whole half circuit
+    in place; the booster's output devices drive a copy of the gate's load while the cascode gate is driven.
+    """
+    devices = dict(half_circuit(design))
+    gate = devices["ncascode"].g
+    for name in ("nbooster_pull", "nbooster_push"):
+        devices[name] = dataclasses.replace(devices[name], d="loop_break")
+    loads = [("outp", design.load), ("loop_break", found["ncascode"].cgg + GATE_WIRING), (gate, GATE_WIRING),
+             ("mirror_p", design.targets.mirror_wiring_ff * 1e-15)]
+    loads += [(f"nboost_p_{net}", INNER_WIRING) for net in INNER_NETS]
+    conductance, capacitance, index = stamp(devices, found, GROUND | set(DRIVEN), loads)
+    drive = index[gate]
+    conductance[drive, :] = 0
+    conductance[drive, drive] = 1
+    capacitance[drive, :] = 0
+    frequencies = np.logspace(5, 11, 601)
+    matrix = conductance[None] + 2j * np.pi * frequencies[:, None, None] * capacitance[None]
+    source = np.zeros((frequencies.size, len(index)), dtype=complex)
+    source[:, drive] = 1
+    returned = np.linalg.solve(matrix, source[..., None])[..., 0][:, index["loop_break"]]
+    return unity(frequencies, -returned)
+
+
+def mismatch_sigma(kind, value, part):
+    """Relative sigma of one device's current under the kit's mismatch model."""
+    threshold, mobility = kit.mismatch(kind)
+    area = part.w * part.l
+    return math.hypot(value.gm / value.current * threshold, mobility) / math.sqrt(area)
+
+
+def steered(design, found):
+    """The cascode current of the fully steered side at a DC point, and the slewing currents of both sides.
+
+    In the recycling topology the steered side's mirror loses its diode current, so its cascode turns off by
+    design. In the folded topology it keeps the sink less the whole tail, taken with the mirrors 3 sigma apart.
+    """
+    parts = design.parts
+    tail, sink, branch = found["tail"].current, found["sink"].current, found["source"].current
+    if design.recycling:
+        rises = branch
+        falls = 2 * sink - branch
+        return 0.0, rises, falls
+    spread = math.hypot(mismatch_sigma("nmos", found["sink"], parts["sink"]),
+                        mismatch_sigma("nmos", found["sink"], parts["bias_n"]))
+    tail_spread = math.hypot(mismatch_sigma("pmos", found["tail"], parts["tail"]),
+                             mismatch_sigma("pmos", found["tail"], parts["bias_p"]))
+    cascode = sink * (1 - MISMATCH_SIGMAS * spread) - tail * (1 + MISMATCH_SIGMAS * tail_spread)
+    return max(cascode, 0.0), tail / 2, tail / 2
+
+
+def input_capacitance(design, found):
+    """Capacitance of one OTA input: in the recycling topology each input drives two input devices."""
+    devices = 2 if design.recycling else 1
+    return devices * found["input"].cgg
+
+
+def recovery(design, found, nodes, corner):
+    """The booster's gate excursion on the largest step and the time its output takes to come back, in V and s.
+
+    A cut-off cascode lets its booster drive the gate to the rail; the booster's whole tail then pulls it back.
+    """
+    vdd = kit.corners()[corner].vdd
+    booster = found["nbooster_tail"].current
+    load = gate_load(found, "nbooster")
+    if design.recycling:
+        down = nodes["ngate"]
+        up = vdd - found["nbooster_pull"].vdsat - nodes["ngate"]
+        excursion = max(down, up)
+    else:
+        cascode, _, _ = steered(design, found)
+        excursion = abs(found["ncascode"].vgs - found["ncascode"].vgs * math.sqrt(max(cascode, 1e-12) / found["ncascode"].current))
+    return excursion, excursion * load / booster
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    """The integration-phase circuit of one side, in F, and the largest differential step on Cs, in V."""
+    step: float
+    sampling: float
+    integrating: float
+    output: float
+    input: float
+    own: float
+
+    @property
+    def feedback(self):
+        return self.integrating / (self.integrating + self.sampling + self.input)
+
+    @property
+    def load(self):
+        total = self.integrating + self.sampling + self.input
+        return self.output + self.own + self.integrating * (self.sampling + self.input) / total
+
+    @property
+    def final(self):
+        return self.step * self.sampling / self.integrating
+
+    @property
+    def jump(self):
+        """The wrong-way jump of the output through Ci as the virtual ground takes its share of the step."""
+        total = self.integrating + self.sampling + self.input
+        return self.step * self.sampling / total * self.integrating / (self.integrating + self.output + self.own)
+
+
+def settle_time(circuit, gbw_hz, slewing_a, booster_hz=0.0, recovery_s=0.0, error=SETTLE_ERROR):
+    """Time for the differential output to come within error of its final step, in s.
+
+    The output starts the jump away from its final value, slews at the differential current over the load until
+    the remaining error is what the linear loop can take, waits recovery_s for a booster whose cascode was cut
+    off, and settles with the slower of the closed loop and the boosters' doublet.
+    """
+    tau = 1 / (2 * math.pi * circuit.feedback * gbw_hz)
+    if booster_hz:
+        tau = max(tau, 1 / (2 * math.pi * booster_hz))
+    rate = slewing_a / circuit.load
+    start = circuit.final + circuit.jump
+    edge = rate * tau
+    slewing = (start - edge) / rate + recovery_s if start > edge else 0.0
+    linear = tau * math.log(max(min(start, edge) / (error * circuit.final), 1.0))
+    return slewing + linear
+
+
+def integration_circuit(design, found):
+    target = design.targets
+    return Step(step=target.step_v, sampling=target.sampling_pf * 1e-12, integrating=target.integrating_pf * 1e-12,
+                output=target.output_pf * 1e-12, input=input_capacitance(design, found),
+                own=output_capacitance(found))
+
+
 def predict(design, corner, tables):
-    """Gain, GBW, phase margin, output swing, noise and current of the OTA at one corner."""
+    """Gain, GBW, phase margin, output swing, noise, current and large-signal figures of the OTA at one corner."""
     found, nodes = operating_point(design, corner, tables)
     target = design.targets
 
     # booster gains
     boost_n, boost_p = booster_gain(found, "nbooster"), booster_gain(found, "pbooster")
 
-    # output resistance of each side
-    below = 1 / (found["sink"].gds + found["input"].gds)
-    cascode = found["ncascode"]
-    down = 1 / cascode.gds + below + (cascode.gm * (1 + boost_n) + cascode.gmb) / cascode.gds * below
-    above = 1 / found["source"].gds
-    cascode = found["pcascode"]
-    up = 1 / cascode.gds + above + (cascode.gm * (1 + boost_p) + cascode.gmb) / cascode.gds * above
-    gm = found["input"].gm
-    gain = gm * down * up / (down + up)
-
-    # unity-gain frequency and phase margin from the small-signal model
+    # gain, unity-gain frequency and phase margin from the small-signal model
     frequencies = np.logspace(0, 10, 801)
-    crossing, margin = unity(frequencies, response(design, found, frequencies))
+    gains = response(design, found, frequencies)
+    crossing, margin = unity(frequencies, gains)
 
     # output swing per side about vcmo
     low = nodes["fold"] + found["ncascode"].vdsat
@@ -592,8 +854,20 @@ def predict(design, corner, tables):
     for family in ("nbooster", "pbooster") if design.choice.pmos_boost else ("nbooster",):
         current += 2 * sum(found[f"{family}_{name}"].current for name in ("tail", "turn", "pull"))
 
+    # large signal: steered currents, the boosters and the settling of the largest step
+    cascode, rises, falls = steered(design, found)
+    booster_hz, _, inner_hz = booster_dynamics(design, found)
+    _, booster_margin = booster_loop(design, found)
+    fold_hz = (found["ncascode"].gm + found["ncascode"].gmb) / (2 * math.pi * (
+        found["ncascode"].cgs + found["ncascode"].cjs + found["sink"].cdd + found["sink"].cjd
+        + found["input"].cdd + found["input"].cjd + found["nbooster_sense"].cgg))
+    excursion, recovered = recovery(design, found, nodes, corner)
+    circuit = integration_circuit(design, found)
+    settled = settle_time(circuit, crossing, rises + falls, booster_hz, recovered if design.recycling else 0.0)
+    beta = circuit.feedback
+
     return {
-        "gain_db": 20 * math.log10(gain),
+        "gain_db": 20 * math.log10(abs(gains[0])),
         "gbw_mhz": crossing / 1e6,
         "pm_deg": margin,
         "swing_v": swing,
@@ -604,7 +878,19 @@ def predict(design, corner, tables):
         "boost_p_db": 20 * math.log10(boost_p) if boost_p else 0.0,
         "tail_ua": found["tail"].current * 1e6,
         "source_margin_v": found["source"].vds - found["source"].vdsat,
-        "input_pf": found["input"].cgg * 1e12,
+        "input_pf": input_capacitance(design, found) * 1e12,
+        "cmc_v": nodes["cmc"],
+        "branch_ua": found["source"].current * 1e6,
+        "steered_ua": cascode * 1e6,
+        "slew_ua": (rises + falls) * 1e6,
+        "closed_mhz": beta * crossing / 1e6,
+        "booster_mhz": booster_hz / 1e6,
+        "booster_pm_deg": booster_margin,
+        "booster_pole_mhz": inner_hz / 1e6,
+        "fold_pole_mhz": fold_hz / 1e6,
+        "excursion_v": excursion,
+        "recovery_ns": recovered * 1e9,
+        "settle_ns": settled * 1e9,
     }
 
 
@@ -615,43 +901,47 @@ def size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, input
     design_corner = target.design_corner
     nmos, pmos = tables("nmos", design_corner), tables("pmos", design_corner)
     vdd = kit.corners()[design_corner].vdd
-    branch = tail_current * choice.branch_share
-    sink_current = tail_current / 2 + branch
-    booster = BOOSTER_TAIL
+    recycling = choice.topology == "recycling"
+    quarter = tail_current / 4
+    branch = (choice.ratio - 1) * quarter if recycling else tail_current * choice.branch_share
+    sink_current = choice.ratio * quarter if recycling else tail_current / 2 + branch
+    booster = choice.booster_ua * 1e-6
     parts = {}
     try:
-        sink_width, _ = nmos.size(sink_current, choice.sink_gm_id, choice.nmos_length, fold)
+        tail_width, _ = pmos.size(tail_current, choice.source_gm_id, choice.pmos_length, 0.3)
         source_width, _ = pmos.size(branch, choice.source_gm_id, choice.pmos_length, headroom)
+        if recycling:
+            mirror_width, _ = nmos.size(quarter, choice.sink_gm_id, choice.nmos_length, 0.3)
+            per_n = mirror_width / quarter
+        else:
+            sink_width, _ = nmos.size(sink_current, choice.sink_gm_id, choice.nmos_length, fold)
+            per_n = sink_width / sink_current
         ncascode_width, _ = nmos.size(branch, choice.ncascode_gm_id, choice.ncascode_length, vcmo - fold, fold)
         pcascode_width, _ = pmos.size(branch, choice.pcascode_gm_id, choice.pcascode_length, vdd - headroom - vcmo,
                                       headroom)
-        booster_input, _ = pmos.size(booster / 2, BOOSTER_INPUT_GM_ID["pmos"], choice.booster_length, 0.3, 0.4)
+        booster_input, _ = pmos.size(booster / 2, BOOSTER_INPUT_GM_ID["pmos"], choice.booster_length, 0.3, 0.3)
         booster_load, _ = nmos.size(booster / 2, BOOSTER_LOAD_GM_ID["nmos"], choice.booster_length, 0.4)
         booster_mirror, _ = pmos.size(booster / 2, BOOSTER_LOAD_GM_ID["pmos"], choice.booster_length, 0.4)
-        pbooster_input, _ = nmos.size(booster / 2, BOOSTER_INPUT_GM_ID["nmos"], choice.booster_length, 0.3, 0.4)
+        pbooster_input, _ = nmos.size(booster / 2, BOOSTER_INPUT_GM_ID["nmos"], choice.booster_length, 0.3, 0.3)
         pbooster_load, _ = pmos.size(booster / 2, BOOSTER_LOAD_GM_ID["pmos"], choice.booster_length, 0.4)
         pbooster_mirror, _ = nmos.size(booster / 2, BOOSTER_LOAD_GM_ID["nmos"], choice.booster_length, 0.4)
-
-        # booster outputs get a gate capacitor that sets their unity-gain frequency
-        gm_n = booster / 2 * BOOSTER_INPUT_GM_ID["pmos"]
-        gm_p = booster / 2 * BOOSTER_INPUT_GM_ID["nmos"]
-        omega = 2 * math.pi * BOOSTER_UNITY
-        ncomp = gm_n / omega / nmos.lookup("cgg_w", COMP_LENGTH, 0.7, COMP_VDS)
-        pcomp = gm_p / omega / pmos.lookup("cgg_w", COMP_LENGTH, 0.7, COMP_VDS)
     except gmid.GmidError as error:
         raise SizingError(f"{target.cell}: {error}") from None
 
     # mirrors share the length and current density of their family
-    per_p = source_width / branch
-    per_n = sink_width / sink_current
-    parts["source"] = part("pmos", source_width, choice.pmos_length, branch)
-    parts["tail"] = part("pmos", per_p * tail_current, choice.pmos_length, tail_current)
+    per_p = tail_width / tail_current
+    parts["tail"] = part("pmos", tail_width, choice.pmos_length, tail_current)
     parts["bias_p"] = part("pmos", per_p * target.bias_ua * 1e-6, choice.pmos_length, target.bias_ua * 1e-6)
     parts["nbooster_tail"] = part("pmos", per_p * booster, choice.pmos_length, booster)
-    parts["sink"] = part("nmos", sink_width, choice.nmos_length, sink_current)
+    parts["source"] = part("pmos", source_width, choice.pmos_length, branch)
+    if recycling:
+        parts["recycling"] = part("nmos", mirror_width, choice.nmos_length, quarter)
+        parts["sink"] = scaled(parts["recycling"], int(choice.ratio), sink_current)
+    else:
+        parts["sink"] = part("nmos", sink_width, choice.nmos_length, sink_current)
     parts["bias_n"] = part("nmos", per_n * target.bias_ua * 1e-6, choice.nmos_length, target.bias_ua * 1e-6)
     parts["pbooster_tail"] = part("nmos", per_n * booster, choice.nmos_length, booster)
-    parts["input"] = part("pmos", input_width, choice.input_length, tail_current / 2)
+    parts["input"] = part("pmos", input_width, choice.input_length, quarter if recycling else tail_current / 2)
     parts["ncascode"] = part("nmos", ncascode_width, choice.ncascode_length, branch)
     parts["pcascode"] = part("pmos", pcascode_width, choice.pcascode_length, branch)
     parts["nbooster_input"] = part("pmos", booster_input, choice.booster_length, booster / 2)
@@ -660,8 +950,6 @@ def size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, input
     parts["pbooster_input"] = part("nmos", pbooster_input, choice.booster_length, booster / 2)
     parts["pbooster_load"] = part("pmos", pbooster_load, choice.booster_length, booster / 2)
     parts["pbooster_mirror"] = part("nmos", pbooster_mirror, choice.booster_length, booster / 2)
-    parts["nbooster_comp"] = part("nmos", ncomp, COMP_LENGTH, 0.0)
-    parts["pbooster_comp"] = part("pmos", pcomp, COMP_LENGTH, 0.0)
     if not choice.pmos_boost:
         parts = {role: value for role, value in parts.items() if not role.startswith("pbooster")}
     return parts
@@ -701,14 +989,27 @@ def output_capacitance(found):
     return sum(found[name].cdd + found[name].cjd + found[name].cgd for name in ("ncascode", "pcascode"))
 
 
+def effective_load(target, input_f):
+    """The integration phase's load on each output: the next stage and Ci in series with Cs and the input."""
+    cs, ci = target.sampling_pf * 1e-12, target.integrating_pf * 1e-12
+    return target.output_pf * 1e-12 + ci * (cs + input_f) / (ci + cs + input_f)
+
+
 def input_width(design, tables, factor=1.0):
-    """The narrowest input pair whose gm meets the GBW estimate gm / 2 pi C at every corner, or None."""
+    """The narrowest input device whose transconductance meets the GBW estimate gm / 2 pi C at every corner.
+
+    In the recycling topology each of the four input devices carries a quarter of the tail, and the mirror
+    adds ratio times the cross device's gm to the fold node. None where no width up to MAX_INPUT_WIDTH does.
+    """
     target = design.targets
+    shares = 4 if design.recycling else 2
+    gain = 1 + design.choice.ratio if design.recycling else 1
     needs = []
     for corner in tables.corners:
         found, nodes = operating_point(design, corner, tables)
-        load = target.load_pf * 1e-12 + output_capacitance(found)
-        needs.append((corner, found["tail"].current / 2, 2 * math.pi * target.gbw_mhz * 1e6 * factor * load, nodes))
+        load = design.load + output_capacitance(found)
+        needs.append((corner, found["tail"].current / shares, 2 * math.pi * target.gbw_mhz * 1e6 * factor * load,
+                      nodes))
 
     def enough(width):
         device = part("pmos", width, design.choice.input_length, 0)
@@ -718,7 +1019,7 @@ def input_width(design, tables, factor=1.0):
                 vsg = floating_vgs(pmos, device, current, lambda vsg: target.vcmi + vsg - design.fold,
                                    lambda vsg: nodes["vdd"] - target.vcmi - vsg)
                 tail = target.vcmi + vsg
-                reached = point(pmos, device, vsg, tail - design.fold, nodes["vdd"] - tail).gm
+                reached = gain * point(pmos, device, vsg, tail - design.fold, nodes["vdd"] - tail).gm
             except gmid.GmidError:
                 return False
             if reached < gm:
@@ -738,9 +1039,10 @@ def input_width(design, tables, factor=1.0):
 
 
 def design_for(target, choice, tables, bias=None):
-    """The design of one choice, with the input pair just wide enough for the GBW at every corner, or SizingError.
+    """The design of one choice, with the input devices input_scale times as wide as the GBW needs.
 
-    bias is the first OTA's design when this one shares its bias voltages.
+    The GBW sets the narrowest input devices; the flicker noise may need more gate area. bias is the first OTA's
+    design when this one shares its bias voltages. SizingError where no width serves.
     """
     tail_current = choice.tail_ua * 1e-6
     if bias is None:
@@ -748,17 +1050,21 @@ def design_for(target, choice, tables, bias=None):
         vcmo = centre(target, choice, tables, fold, headroom)
     else:
         fold, headroom, vcmo = bias.fold, bias.headroom, bias.vcmo
+    quarter = tail_current / 4
+    branch = (choice.ratio - 1) * quarter if choice.topology == "recycling" else tail_current * choice.branch_share
 
     def build(width):
         parts = size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, width)
-        design = Design(target, choice, parts, tail_current, tail_current * choice.branch_share, BOOSTER_TAIL,
-                        fold, headroom, vcmo)
+        design = Design(target, choice, parts, tail_current, branch, choice.booster_ua * 1e-6, fold, headroom, vcmo)
+        design.load = effective_load(target, 0.0)
         if not choice.pmos_boost and bias is not None:
             design.cascode_gate_drop = bias.cascode_gate_drop
-        elif not choice.pmos_boost:
+        found, nodes = operating_point(design, target.design_corner, tables)
+        if not choice.pmos_boost and bias is None:
             # the gate drop that puts the top node at its headroom at the design corner
-            found, nodes = operating_point(design, target.design_corner, tables)
             design.cascode_gate_drop = round(headroom + found["pcascode"].vgs, 3)
+            found, nodes = operating_point(design, target.design_corner, tables)
+        design.load = effective_load(target, input_capacitance(design, found))
         return design
 
     # the gm / 2 pi C estimate ignores the poles, so it is raised until the full response meets the target
@@ -771,9 +1077,9 @@ def design_for(target, choice, tables, bias=None):
         design = build(width)
         slowest = min(gbw(design, corner, tables) for corner in tables.corners)
         if slowest >= target.gbw_mhz:
-            return design
+            return build(width * choice.input_scale) if choice.input_scale != 1 else design
         factor *= target.gbw_mhz / slowest * 1.01
-    raise SizingError(f"GBW {target.gbw_mhz:g} MHz is out of reach of an input pair of l={choice.input_length} um "
+    raise SizingError(f"GBW {target.gbw_mhz:g} MHz is out of reach of input devices of l={choice.input_length} um "
                       f"up to {MAX_INPUT_WIDTH:g} um wide at every corner")
 
 
@@ -795,7 +1101,7 @@ def candidate(target, choice, bias=None, folder=gmid.FOLDER):
         figures = {corner: predict(design, corner, tables) for corner in tables.corners}
     except (SizingError, gmid.GmidError) as error:
         return None, None, [str(error)]
-    return design, figures, misses(target, figures)
+    return design, figures, misses(target, figures, choice.topology)
 
 
 WORKER_TABLES = {}
@@ -808,62 +1114,76 @@ def worker_tables(folder):
 
 
 def cost(target, result):
-    """Rank of a candidate: unmet first by how far they miss, then the least gate area."""
+    """Rank of a candidate: unmet hard targets first by how far they miss, then soft ones, then the least gate area."""
     design, figures, _ = result
     if design is None:
-        return (2, math.inf, math.inf)
-    shortfall = sum(deficit for _, deficit in shortfalls(target, figures))
-    return (int(shortfall > 0), shortfall, area(design))
+        return (2, math.inf, math.inf, math.inf)
+    found = shortfalls(target, figures, design.choice.topology)
+    soft = sum(deficit for text, deficit in found if text.startswith(SOFT))
+    strict = sum(deficit for text, deficit in found if not text.startswith(SOFT))
+    return (int(strict > 0), strict, soft, area(design))
 
 
-def search_space(target):
-    return {"tail_ua": tuple(round(target.tail_ua * factor, 1) for factor in TAIL_FACTORS), **OPTIONS}
+def search_space(target, topology):
+    """The options of each field, the cell's own starting point first where its targets give one."""
+    options = {"tail_ua": tuple(round(target.tail_ua * factor, 1) for factor in TAIL_FACTORS), **OPTIONS}
+    for name, value in target.start:
+        options[name] = (value, *(option for option in options[name] if option != value))
+    for name in UNUSED[topology]:
+        options[name] = options[name][:1]
+    return options
 
 
 def size(target, tables, bias=None, workers=None, space=None):
     """The design that meets every target at every corner with the least gate area, found by a coordinate search.
 
-    Each pass tries every option of one parameter at a time, keeping the others, and keeps the best. The PMOS
-    cascodes are boosted only when the unboosted search ends with a target unmet. space replaces the search
-    space, a list of options for each field of Choice but pmos_boost.
+    Each pass tries every option of one parameter at a time, keeping the others, and keeps the best. The recycling
+    topology is searched first; the PMOS cascodes are boosted, and then the class-A folded topology tried, only
+    when a search ends with a target unmet. space replaces the search space, a list of options for each field of
+    Choice but pmos_boost and topology.
     """
     # a missing or unreadable table stops the search here, before the workers start
     for kind in ("nmos", "pmos"):
         for corner in tables.corners:
             tables(kind, corner)
     workers = workers or spice.cores()
+    overall = None
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
-        for pmos_boost in (False, True):
-            options = dict(space or search_space(target))
-            if bias is not None:
-                # a second OTA on the same bias voltages keeps the first one's cascode gate drop
-                if pmos_boost != bias.choice.pmos_boost:
-                    continue
-                options["pcascode_length"] = (bias.choice.pcascode_length,)
-                options["pcascode_gm_id"] = (bias.choice.pcascode_gm_id,)
-            current = Choice(**{name: values[0] for name, values in options.items()}, pmos_boost=pmos_boost)
-            best = candidate(target, current, bias, tables.folder)
-            seen = {current: best}
-            for _ in range(PASSES):
-                moved = False
-                for name, values in options.items():
-                    trials = [dataclasses.replace(current, **{name: value}) for value in values]
-                    fresh = [trial for trial in trials if trial not in seen]
-                    for trial, result in zip(fresh, pool.map(candidate, [target] * len(fresh), fresh,
-                                                             [bias] * len(fresh), [tables.folder] * len(fresh))):
-                        seen[trial] = result
-                    for option in trials:
-                        result = seen[option]
-                        if cost(target, result) < cost(target, best):
-                            current, best, moved = option, result, True
-                if not moved:
-                    break
-            if best[0] is not None and not best[2]:
-                return best[0], best[1]
-    raise SizingError(f"{target.cell}: no size meets the targets ({'; '.join(best[2][:6])})")
+        for topology in cells.TOPOLOGIES:
+            for pmos_boost in (False, True):
+                options = dict(space or search_space(target, topology))
+                if bias is not None:
+                    # a second OTA on the same bias voltages keeps the first one's cascode gate drop
+                    if pmos_boost != bias.choice.pmos_boost:
+                        continue
+                    options["pcascode_length"] = (bias.choice.pcascode_length,)
+                    options["pcascode_gm_id"] = (bias.choice.pcascode_gm_id,)
+                current = Choice(**{name: values[0] for name, values in options.items()}, pmos_boost=pmos_boost,
+                                 topology=topology)
+                best = candidate(target, current, bias, tables.folder)
+                seen = {current: best}
+                for _ in range(PASSES):
+                    moved = False
+                    for name, values in options.items():
+                        trials = [dataclasses.replace(current, **{name: value}) for value in values]
+                        fresh = [trial for trial in trials if trial not in seen]
+                        for trial, result in zip(fresh, pool.map(candidate, [target] * len(fresh), fresh,
+                                                                 [bias] * len(fresh), [tables.folder] * len(fresh))):
+                            seen[trial] = result
+                        for option in trials:
+                            result = seen[option]
+                            if cost(target, result) < cost(target, best):
+                                current, best, moved = option, result, True
+                    if not moved:
+                        break
+                if best[0] is not None and not hard(best[2]):
+                    return best[0], best[1]
+                if overall is None or cost(target, best) < cost(target, overall):
+                    overall = best
+    raise SizingError(f"{target.cell}: no size meets the targets ({'; '.join(hard(overall[2])[:6])})")
 
 
-def shortfalls(target, figures):
+def shortfalls(target, figures, topology="recycling"):
     """Each unmet target with its relative shortfall."""
     found = []
 
@@ -880,17 +1200,36 @@ def shortfalls(target, figures):
         below(values["gbw_mhz"], target.gbw_mhz, f"GBW {values['gbw_mhz']:.1f} MHz at {corner}")
         below(values["pm_deg"], PHASE_MARGIN, f"phase margin {values['pm_deg']:.1f} deg at {corner}")
         above(values["current_ua"], target.current_ua * CURRENT_SHARE, f"current {values['current_ua']:.1f} uA at {corner}")
-        if corner == target.design_corner:
-            above(values["flicker_uv"], target.flicker_uv, f"flicker noise {values['flicker_uv']:.1f} uV at {corner}")
+        above(values["flicker_uv"], target.flicker_uv, f"flicker noise {values['flicker_uv']:.1f} uV at {corner}")
         below(values["tail_ua"], target.tail_ua, f"tail {values['tail_ua']:.1f} uA at {corner}")
         below(values["source_margin_v"], 0.0, f"pmos source {-values['source_margin_v']:.3f} V into triode at {corner}")
+        above(values["settle_ns"], target.settle_ns, f"settling {values['settle_ns']:.1f} ns at {corner}")
+        below(values["booster_mhz"], values["closed_mhz"],
+              f"booster {values['booster_mhz']:.0f} MHz below the closed loop's {values['closed_mhz']:.0f} MHz at {corner}")
+        above(values["booster_mhz"], values["fold_pole_mhz"],
+              f"booster {values['booster_mhz']:.0f} MHz above the fold pole's {values['fold_pole_mhz']:.0f} MHz at {corner}")
+        below(values["booster_pm_deg"], BOOSTER_PHASE_MARGIN,
+              f"booster phase margin {values['booster_pm_deg']:.1f} deg at {corner}")
+        below(values["booster_pole_mhz"], BOOSTER_POLE_RATIO * values["booster_mhz"],
+              f"booster inner pole {values['booster_pole_mhz']:.0f} MHz under twice its "
+              f"{values['booster_mhz']:.0f} MHz at {corner}")
+        if topology == "recycling":
+            above(values["recovery_ns"], RECOVERY_NS, f"booster recovery {values['recovery_ns']:.1f} ns at {corner}")
+        else:
+            below(values["steered_ua"], STEERED_SHARE * values["branch_ua"],
+                  f"steered cascode {values['steered_ua']:.1f} uA under a quarter of {values['branch_ua']:.1f} uA "
+                  f"at {corner}")
     swing = figures[target.swing_corner]["swing_v"]
     below(swing, target.swing_v, f"swing {swing:.3f} V at {target.swing_corner}")
     return found
 
 
-def misses(target, figures):
-    return [text for text, _ in shortfalls(target, figures)]
+def hard(found):
+    return [text for text in found if not text.startswith(SOFT)]
+
+
+def misses(target, figures, topology="recycling"):
+    return [text for text, _ in shortfalls(target, figures, topology)]
 
 
 # files
@@ -902,7 +1241,8 @@ def number(value, digits=4):
 
 
 PREDICTED = ("gain_db", "gbw_mhz", "pm_deg", "swing_v", "noise_uv", "flicker_uv", "current_ua", "tail_ua",
-             "boost_n_db", "boost_p_db", "input_pf")
+             "boost_n_db", "boost_p_db", "source_margin_v", "input_pf", "cmc_v", "branch_ua", "steered_ua", "slew_ua", "closed_mhz",
+             "booster_mhz", "booster_pm_deg", "booster_pole_mhz", "fold_pole_mhz", "excursion_v", "recovery_ns", "settle_ns")
 
 
 def vrp_drop(design):
@@ -916,6 +1256,7 @@ def design_toml(designs, predictions, first_line):
     for design in designs:
         cell = design.cell
         lines += [f"[{cell}]",
+                  f'topology = "{design.choice.topology}"',
                   f"pmos_boost = {str(design.choice.pmos_boost).lower()}",
                   f"tail_ua = {number(design.tail_current * 1e6)}",
                   f"branch_ua = {number(design.cascode_current * 1e6)}",
@@ -925,10 +1266,12 @@ def design_toml(designs, predictions, first_line):
                   f"vcmo = {number(design.vcmo)}",
                   f"vrn = {number(design.fold)}",
                   f"vrp_drop = {number(vrp_drop(design))}",
-                  f"load_pf = {number(design.targets.load_pf)}",
+                  f"load_pf = {number(design.load * 1e12)}",
+                  "unmet = [" + ", ".join(f'"{text}"' for text in misses(design.targets, predictions[cell],
+                                                                        design.choice.topology)) + "]",
                   "", f"[{cell}.choice]"]
         lines += [f"{field.name} = {number(getattr(design.choice, field.name))}"
-                  for field in dataclasses.fields(Choice) if field.name != "pmos_boost"]
+                  for field in dataclasses.fields(Choice) if field.name not in ("pmos_boost", "topology")]
         lines.append("")
         for role in ROLES:
             if role not in design.parts:
@@ -951,7 +1294,7 @@ def bias_spice(designs, first_line):
         target = design.targets
         values = {"bias": f"{number(target.bias_ua)}u", "vcmi": number(target.vcmi), "vcmo": number(design.vcmo),
                   "vrn": number(design.fold), "vrp_drop": number(vrp_drop(design)),
-                  "load": f"{number(target.load_pf)}p"}
+                  "load": f"{number(design.load * 1e12)}p"}
         lines.append(".param " + " ".join(f"{design.cell}_{name}={value}" for name, value in values.items()))
     return "\n".join(lines) + "\n"
 
@@ -964,6 +1307,7 @@ class Sized:
     pmos_boost: bool
     values: dict
     predicted: dict
+    topology: str = "recycling"
 
 
 def read_design(path):
@@ -983,9 +1327,11 @@ def read_design(path):
                      for role, item in entry["parts"].items()}
             found[cell] = Sized(cell, parts, bool(entry["pmos_boost"]),
                                 {key: value for key, value in entry.items() if not isinstance(value, dict)},
-                                entry.get("predicted", {}))
+                                entry.get("predicted", {}), entry["topology"])
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise SizingError(f"{path} [{cell}]: missing or bad field {error}") from None
+        if found[cell].topology not in cells.TOPOLOGIES:
+            raise SizingError(f"{path} [{cell}]: unknown topology {found[cell].topology!r}")
         unknown = sorted(set(parts) - set(ROLES))
         if unknown:
             raise SizingError(f"{path} [{cell}]: unknown parts {', '.join(unknown)}")

@@ -1,13 +1,14 @@
 import math
 import re
 
+import numpy as np
 import pytest
 
-from sail_sizer import check, kit, spice
+from sail_sizer import check, kit, settle, spice
 
 # a linear transconductor with the OTA's ports, so that the settling of the integration phase is known by hand
 IDEAL = """* linear single-pole stand-in for the OTA
-.subckt ota1 vdd vss inp inn outp outn cmc vbp vbn vrn vrp
+.subckt {cell} vdd vss inp inn outp outn cmc vbp vbn vrn vrp
 gp vss outp inp inn {gm}
 gn vss outn inn inp {gm}
 rbp vbp vdd 1meg
@@ -24,7 +25,17 @@ BIAS = (".param ota1_bias=2.5u ota1_vcmi=0.35 ota1_vcmo=0.55 ota1_vrn=0.2 ota1_v
         ".param ota2_bias=2.5u ota2_vcmi=0.35 ota2_vcmo=0.55 ota2_vrn=0.2 ota2_vrp_drop=0.75 ota2_load=0.4p\n")
 
 
-def settling_by_hand(gm, sampling=0.75e-12, integrating=2.5e-12, loading=0.3e-12, step=0.9):
+def capacitors():
+    found = {}
+    for line in (settle.CASES / settle.INCLUDE_NAME).read_text().splitlines():
+        if line.startswith(".param cs"):
+            for pair in line.split()[1:]:
+                name, value = pair.split("=")
+                found[name] = float(value.rstrip("f")) * 1e-15
+    return found
+
+
+def settling_by_hand(gm, sampling, integrating, loading, step):
     """Settling time of the half circuit: the jump through the capacitors, then one time constant."""
     feedback = integrating / (integrating + sampling)
     load = loading + integrating * sampling / (integrating + sampling)
@@ -34,20 +45,29 @@ def settling_by_hand(gm, sampling=0.75e-12, integrating=2.5e-12, loading=0.3e-12
     input_jump = sampling * step / 2 / (sampling + integrating * loading / (integrating + loading))
     output_jump = input_jump * integrating / (integrating + loading)
     final = -sampling / integrating * step / 2
-    return tau * math.log(abs(output_jump - final) / (0.001 * abs(final))), 2 * final
+    # the bottom plates move over one edge, and the step is taken at its middle
+    edge = settle.EDGE_PS * settle.PICO
+    return edge / 2 + tau * math.log(abs(output_jump - final) / (settle.BAND * abs(final)))
 
 
 @pytest.mark.simulation
-@pytest.mark.parametrize("gm", [100e-6, 300e-6])
-def test_settle_measure_against_a_hand_calculation(tmp_path, gm):
-    (tmp_path / "ota1.spice").write_text(IDEAL.replace("{gm}", f"{gm:g}"))
+@pytest.mark.parametrize("gm", [200e-6, 400e-6])
+def test_the_settling_bench_against_a_hand_calculation(tmp_path, gm):
+    cells = []
+    for cell in settle.CELLS:
+        cells.append(tmp_path / f"{cell}.spice")
+        cells[-1].write_text(IDEAL.replace("{cell}", cell).replace("{gm}", f"{gm:g}"))
     (tmp_path / "bias.spice").write_text(BIAS)
-    deck = check.deck(kit.corner("tt"), [tmp_path / "ota1.spice"], tmp_path / "bias.spice",
-                      kit.ROOT / "benches" / "ota_settle.sp")
+    deck = check.deck(kit.corner("tt"), cells, tmp_path / "bias.spice", kit.ROOT / "benches" / "ota_settle.sp")
     # the stand-in has no models to load
     deck = re.sub(r"(?m)^\.lib .*$", "", deck)
-    log = spice.run(deck, tmp_path / "run")
-    found = check.values(log, ["ota1"], ("settle_ns", "step_mv"))["ota1"]
-    settling, step = settling_by_hand(gm)
-    assert found["step_mv"] == pytest.approx(step * 1e3, rel=0.01)
-    assert found["settle_ns"] == pytest.approx(settling * 1e9, rel=0.05)
+    spice.run(deck, tmp_path / "run")
+    found = settle.figures(tmp_path / "run")
+    steps = settle.read_steps()
+    values = capacitors()
+    for cell, index in zip(settle.CELLS, "12"):
+        largest = np.abs(steps[settle.STEP_COLUMNS[cell]]).max()
+        hand = settling_by_hand(gm, values[f"cs{index}"], values[f"ci{index}"], values[f"load{index}"], largest)
+        assert found[cell]["settle_ns"] == pytest.approx(hand * 1e9, rel=0.03)
+        # a linear stand-in leaves only the loop's own spurs
+        assert found[cell]["step_distortion_dbc"] < -105

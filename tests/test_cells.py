@@ -10,9 +10,10 @@ def made_up_parts(**instances):
     return {role: ota.Part(ota.KINDS[role], 6.0, 0.5, 6, 1e-6, instances.get(role, 1)) for role in ota.ROLES}
 
 
-@pytest.fixture(params=[False, True], ids=["unboosted", "boosted"])
+@pytest.fixture(params=[(False, "recycling"), (True, "recycling"), (False, "folded")],
+                ids=["unboosted", "boosted", "folded"])
 def cell(request):
-    return cells.ota("ota1", made_up_parts(), request.param)
+    return cells.ota("ota1", made_up_parts(), *request.param)
 
 
 def nmos(name, d, g, s, w=1.0, l=0.5, ng=1):
@@ -34,31 +35,62 @@ def test_bulks_on_the_rails(cell):
 def test_each_device_takes_its_part_kind(cell):
     kinds = {device.name: device.kind for device in cell.devices}
     assert kinds["input_p"] == kinds["tail"] == kinds["source_n"] == kinds["nboost_p_sense"] == "pmos"
-    assert kinds["sink_p"] == kinds["ncascode_n"] == kinds["nboost_n_comp"] == "nmos"
+    assert kinds["sink_p"] == kinds["ncascode_n"] == kinds["nboost_n_push"] == "nmos"
+
+
+def test_sources_take_the_common_mode_control(cell):
+    assert cell.device("source_p").g == cell.device("source_n").g == "cmc"
+    assert [device.name for device in cell.devices if device.g == "cmc"] == ["source_p", "source_n"]
 
 
 def test_unboosted_pmos_cascodes_sit_on_vrp():
     cell = cells.ota("ota1", made_up_parts(), pmos_boost=False)
     assert not [device.name for device in cell.devices if device.name.startswith("pboost")]
     assert cell.device("pcascode_p").g == cell.device("pcascode_n").g == "vrp"
-    assert len(cell.devices) == 3 + 2 * 5 + 2 * 10
+    assert len(cell.devices) == 3 + 2 * 7 + 2 * 9
 
 
 def test_boosted_cell_has_both_boosters():
     cell = cells.ota("ota1", made_up_parts(), pmos_boost=True)
-    assert len(cell.devices) == 3 + 2 * 5 + 4 * 10
+    assert len(cell.devices) == 3 + 2 * 7 + 4 * 9
     assert cell.device("pcascode_p").g == "pgate_p" and cell.device("pcascode_n").g == "pgate_n"
 
 
+@pytest.mark.parametrize("side, other", [("p", "n"), ("n", "p")])
+def test_recycling_mirrors_cross_over(side, other):
+    cell = cells.ota("ota1", made_up_parts(), pmos_boost=False)
+    mirror, fold = f"mirror_{side}", f"fold_{side}"
+
+    # the fold node takes one half of the other input and the mirrored half of its own input
+    assert (cell.device(f"input_{side}").g, cell.device(f"input_{side}").d) == (f"in{other}", fold)
+    assert (cell.device(f"cross_{side}").g, cell.device(f"cross_{side}").d) == (f"in{side}", mirror)
+    diode = cell.device(f"recycling_{side}")
+    assert diode.d == diode.g == mirror and diode.s == "vss"
+    sink = cell.device(f"sink_{side}")
+    assert (sink.d, sink.g, sink.s) == (fold, mirror, "vss")
+
+
+def test_folded_cell_sinks_on_the_bias():
+    cell = cells.ota("ota1", made_up_parts(), pmos_boost=False, topology="folded")
+    assert cell.device("sink_p").g == cell.device("sink_n").g == "vbn"
+    assert not [device.name for device in cell.devices if device.name.startswith(("cross", "recycling"))]
+    assert len(cell.devices) == 3 + 2 * 5 + 2 * 9
+
+
+def test_unknown_topology():
+    with pytest.raises(CellError, match="ota1: unknown topology 'nokit'"):
+        cells.ota("ota1", made_up_parts(), topology="nokit")
+
+
 def test_part_in_three_instances():
-    cell = cells.ota("ota1", made_up_parts(sink=3), pmos_boost=False)
+    cell = cells.ota("ota1", made_up_parts(sink=3), pmos_boost=False, topology="folded")
     for side in "pn":
         split = [device for device in cell.devices if device.name.startswith(f"sink_{side}")]
         assert [device.name for device in split] == [f"sink_{side}_1", f"sink_{side}_2", f"sink_{side}_3"]
         assert len({device.w for device in split}) == 1
         assert sum(device.w for device in split) == pytest.approx(6.0)
         assert all(device.ng == 2 and device.l == 0.5 for device in split)
-        assert {(device.d, device.g, device.s) for device in split} == {(f"fold_{side}", "cmc", "vss")}
+        assert {(device.d, device.g, device.s) for device in split} == {(f"fold_{side}", "vbn", "vss")}
 
 
 @pytest.mark.parametrize("ng, instances", [(4, 3), (6, 0)])
@@ -83,7 +115,6 @@ def test_boosters_close_their_loops(side, other):
     ngate = cell.device(f"ncascode_{side}").g
     assert ngate == f"ngate_{side}"
     assert cell.device(f"nboost_{side}_pull").d == cell.device(f"nboost_{side}_push").d == ngate
-    assert cell.device(f"nboost_{side}_comp").g == ngate
 
     # pmos cascode booster
     assert cell.device(f"pboost_{side}_sense").g == top
@@ -97,9 +128,9 @@ def test_boosters_close_their_loops(side, other):
                for name in names for other_net in (f"fold_{other}", f"top_{other}", f"ngate_{other}"))
 
 
-@pytest.mark.parametrize("pmos_boost", [False, True])
-def test_rows_place_every_device_once(pmos_boost):
-    cell = cells.ota("ota1", made_up_parts(input=3, tail=2), pmos_boost)
+@pytest.mark.parametrize("pmos_boost, topology", [(False, "recycling"), (True, "recycling"), (False, "folded")])
+def test_rows_place_every_device_once(pmos_boost, topology):
+    cell = cells.ota("ota1", made_up_parts(input=3, tail=2), pmos_boost, topology)
     assert all(len(row) == 1 for row in cell.rows)
     placed = [name for row in cell.rows for name in row]
     assert sorted(placed) == sorted(device.name for device in cell.devices)

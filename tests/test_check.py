@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sail_sizer import check, kit
@@ -136,3 +137,123 @@ def test_schematic_without_netlists(tmp_path):
     with pytest.raises(check.CheckError, match=r"no .*ota1\.spice; `make views` writes it"):
         check.schematic(DESIGN, bias, tmp_path / "netlists", tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
+
+
+# ideal boosters
+
+NETLIST = """* made up for tests/test_check.py
+.SUBCKT ota1
++ vdd vss inp inn outp outn cmc vbp vbn vrn vrp
+
+xncascode_p
++ outp ngate_p fold_p vss
++ sg13_lv_nmos
++ w='6u' l='0.3u' ng='3'
+
+xnboost_p_sense
++ nboost_p_left fold_p nboost_p_common vdd
++ sg13_lv_pmos
++ w='2u' l='0.3u' ng='1'
+
+xnboost_n_pull
++ ngate_n nboost_n_mirror vdd vdd
++ sg13_lv_pmos
++ w='1u' l='0.3u' ng='1'
+
+xpboost_p_push
++ pgate_p pboost_p_right vdd vdd
++ sg13_lv_pmos
++ w='1u' l='0.3u' ng='1'
+.ENDS
+"""
+
+
+def test_ideal_boosters_replace_every_booster_device():
+    text = check.ideal_boosters(NETLIST)
+    assert "xncascode_p" in text and "xnboost" not in text and "xpboost" not in text
+    sources = [line for line in text.splitlines() if line.startswith("b")]
+    assert sources == [
+        "bnboost_n ngate_n vss v = max(v(vss), min(v(vdd), 0.6 + 1000 * (v(vrn) - v(fold_n))))",
+        "bnboost_p ngate_p vss v = max(v(vss), min(v(vdd), 0.6 + 1000 * (v(vrn) - v(fold_p))))",
+        "bpboost_p pgate_p vss v = max(v(vss), min(v(vdd), 0.6 + 1000 * (v(vrp) - v(top_p))))",
+    ]
+    assert text.rstrip().endswith(".ENDS")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("boost", "keep"), "has no booster devices"),
+    (lambda text: text.replace(".ENDS", ""), "has no .ends"),
+])
+def test_ideal_boosters_of_a_wrong_netlist(edit, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.ideal_boosters(edit(NETLIST))
+
+
+# booster recovery
+
+def recovery_record(folder, first, second, points=4200, vdd=1.2):
+    """A record of the recovery bench; first and second give each gate's voltage at a time in s."""
+    time = np.linspace(0, 210e-9, points)
+    rows = np.column_stack([time, np.full(points, vdd), time, [first(t) for t in time], time,
+                            [second(t) for t in time]])
+    path = Path(folder) / "ota_recovery.txt"
+    np.savetxt(path, rows)
+    return path
+
+
+def railing(low_until, back_at, final=0.6):
+    """A gate that sits at the bottom rail from each step until low_until after it, then ramps to its final value
+    by back_at after it."""
+    def gate(time):
+        for start in check.EVENTS:
+            since = time - start
+            if 0 < since <= low_until:
+                return 0.0
+            if low_until < since <= back_at:
+                return final * (since - low_until) / (back_at - low_until)
+        return final
+    return gate
+
+
+def test_recovery_of_a_railed_gate(tmp_path):
+    path = recovery_record(tmp_path, railing(12e-9, 15e-9), lambda time: 0.6)
+    longest, railed_for, excursion = check.recovery(path)
+    # the ramp leaves the 50 mV band at 12.25 ns and enters the 10 mV band at 14.95 ns
+    assert longest == pytest.approx(2.7e-9, abs=0.15e-9)
+    assert railed_for == pytest.approx(12.25e-9, abs=0.15e-9)
+    assert excursion == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_recovery_takes_the_slower_gate(tmp_path, order):
+    gates = [railing(12e-9, 15e-9), railing(5e-9, 12e-9)]
+    path = recovery_record(tmp_path, *gates[order:], *gates[:order])
+    # the slower ramp leaves the rail band at 5.58 ns and enters the final band at 11.88 ns
+    assert check.recovery(path)[0] == pytest.approx(6.3e-9, abs=0.15e-9)
+
+
+def test_recovery_of_gates_that_never_rail(tmp_path):
+    path = recovery_record(tmp_path, lambda time: 0.6 + 0.1 * (time > 10e-9) * (time < 20e-9), lambda time: 0.62)
+    longest, railed_for, excursion = check.recovery(path)
+    assert (longest, railed_for) == (0.0, 0.0) and excursion == pytest.approx(0.1)
+
+
+def test_recovery_at_the_top_rail(tmp_path):
+    path = recovery_record(tmp_path, lambda time: 0.6, lambda time: 1.19 if 10e-9 < time < 20e-9 else 0.6)
+    assert check.recovery(path)[1] == pytest.approx(10e-9, abs=0.15e-9)
+
+
+def test_recovery_of_a_bad_record(tmp_path):
+    with pytest.raises(check.CheckError, match="no record"):
+        check.recovery(tmp_path / "nokit.txt")
+    short = recovery_record(tmp_path, lambda time: 0.6, lambda time: 0.6, points=50)
+    with pytest.raises(check.CheckError, match="expected columns"):
+        check.recovery(short)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1.2 0 0.6 0 zero\n" * 200)
+    with pytest.raises(check.CheckError, match="garbled.txt"):
+        check.recovery(garbled)
+    ended = tmp_path / "ended.txt"
+    np.savetxt(ended, np.loadtxt(recovery_record(tmp_path, lambda time: 0.6, lambda time: 0.6))[:3000])
+    with pytest.raises(check.CheckError, match="ends before 205 ns"):
+        check.recovery(ended)

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 import tomllib
@@ -183,7 +184,7 @@ def test_a_missing_sizing_writes_nothing(tmp_path):
 
 def test_a_range_that_nothing_fits_writes_nothing(tmp_path):
     design = tmp_path / "ota.toml"
-    design.write_text(OTA_FILE.read_text().replace("swing_v = 0.15\n", "swing_v = 0.001\n"))
+    design.write_text(re.sub(r"(?m)^swing_v = .*$", "swing_v = 0.001", OTA_FILE.read_text()))
     done = sail("loop", "--design", design, "--out", tmp_path / "out")
     assert done.returncode == 1 and "no coefficient set fits" in done.stderr, done.stderr
     assert not (tmp_path / "out").exists()
@@ -240,20 +241,22 @@ def test_kt_over_c_against_an_ngspice_noise_run(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (("cf2 = 16", "cf2 = \"sixteen\""), "missing or bad field"),
-    (("cf2 = 16", "cf2 = sixteen"), "loop.toml"),
-    (("[capacitors]", "[capacitor]"), "missing or bad field"),
-    (("c1 = 0.25", "c1 = 0.25\nc1 = 0.3"), "loop.toml"),
+    ((r"(?m)^cf2 = \d+$", "cf2 = \"sixteen\""), "missing or bad field"),
+    ((r"(?m)^cf2 = \d+$", "cf2 = sixteen"), "loop.toml"),
+    ((r"\[capacitors\]", "[capacitor]"), "missing or bad field"),
+    ((r"(?m)^c1 = (.*)$", "c1 = \\1\nc1 = 0.3"), "loop.toml"),
 ])
 def test_a_garbled_loop_file_fails(tmp_path, change, message):
     path = tmp_path / "loop.toml"
-    path.write_text(LOOP_FILE.read_text().replace(*change, 1))
+    path.write_text(re.sub(*change, LOOP_FILE.read_text(), count=1))
     with pytest.raises(loop.LoopError, match=message):
         loop.read_loop(path)
 
 
 def test_a_sizing_without_noise_predictions_fails(tmp_path):
     design = tmp_path / "ota.toml"
-    design.write_text(OTA_FILE.read_text().replace("flicker_uv = 14.92\n", ""))
+    text = OTA_FILE.read_text()
+    head, tail = text.split("[ota1.predicted.ss_hot]\n", 1)
+    design.write_text(head + "[ota1.predicted.ss_hot]\n" + re.sub(r"(?m)^flicker_uv = .*\n", "", tail, count=1))
     with pytest.raises(loop.LoopError, match=r"ota1.predicted.ss_hot\]: missing or bad field 'flicker_uv'"):
         loop.ota_figures(design)

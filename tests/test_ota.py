@@ -50,7 +50,9 @@ def write_targets(folder, **changes):
 
 
 def made_up_target(**changes):
-    values = dict(cell="ota1", load_pf=0.9, gbw_mhz=60.0, tail_ua=36.0, gain_db=66.0, current_ua=75.0,
+    values = dict(cell="ota1", sampling_pf=0.7335, integrating_pf=2.934, output_pf=0.35, step_v=0.9, settle_ns=30.0,
+                  mirror_wiring_ff=20.0,
+                  gbw_mhz=60.0, tail_ua=36.0, gain_db=66.0, current_ua=75.0,
                   flicker_uv=12.0, swing_v=0.15, vcmi=0.35, band_hz=(150.0, 12000.0), bias_ua=2.5,
                   design_corner="tt", swing_corner="ss_hot")
     return ota.Targets(**(values | changes))
@@ -103,7 +105,7 @@ def test_targets_unknown_corner(tmp_path, key):
         ota.targets(path)
 
 
-NUMBERS = ["load_pf", "gbw_mhz", "tail_ua", "gain_db", "current_ua", "flicker_uv", "swing_v", "vcmi", "bias_ua"]
+NUMBERS = ["mirror_wiring_ff", "sampling_pf", "integrating_pf", "output_pf", "step_v", "settle_ns", "gbw_mhz", "tail_ua", "gain_db", "current_ua", "flicker_uv", "swing_v", "vcmi", "bias_ua"]
 
 
 @pytest.mark.parametrize("key", NUMBERS)
@@ -148,7 +150,9 @@ def test_garbled_target_value_fails(tmp_path, key, value):
 
 def met_figures():
     values = {"gain_db": 70.0, "gbw_mhz": 70.0, "pm_deg": 65.0, "current_ua": 70.0, "flicker_uv": 10.0,
-              "tail_ua": 40.0, "source_margin_v": 0.05, "swing_v": 0.2}
+              "tail_ua": 40.0, "source_margin_v": 0.05, "swing_v": 0.2, "settle_ns": 25.0, "closed_mhz": 50.0,
+              "booster_mhz": 150.0, "booster_pm_deg": 70.0, "booster_pole_mhz": 600.0, "fold_pole_mhz": 2000.0, "recovery_ns": 3.0,
+              "steered_ua": 5.0, "branch_ua": 16.0}
     return {"tt": dict(values), "ss_hot": dict(values)}
 
 
@@ -165,7 +169,20 @@ LIMIT_CASES = [
     ("ss_hot", "current_ua", 74.0, "current 74.0 uA at ss_hot"),
     ("tt", "flicker_uv", 12.001, "flicker noise 12.0 uV at tt"),
     ("tt", "flicker_uv", 12.0, None),
-    ("ss_hot", "flicker_uv", 20.0, None),
+    ("ss_hot", "flicker_uv", 12.001, "flicker noise 12.0 uV at ss_hot"),
+    ("ss_hot", "settle_ns", 30.001, "settling 30.0 ns at ss_hot"),
+    ("ss_hot", "settle_ns", 30.0, None),
+    ("tt", "booster_mhz", 49.99, "booster 50 MHz below the closed loop's 50 MHz at tt"),
+    ("tt", "booster_mhz", 50.0, None),
+    ("tt", "fold_pole_mhz", 149.99, "booster 150 MHz above the fold pole's 150 MHz at tt"),
+    ("tt", "fold_pole_mhz", 150.0, None),
+    ("ss_hot", "booster_pm_deg", 59.99, "booster phase margin 60.0 deg at ss_hot"),
+    ("ss_hot", "booster_pm_deg", 60.0, None),
+    ("tt", "booster_pole_mhz", 299.99, "booster inner pole 300 MHz under twice its 150 MHz at tt"),
+    ("tt", "booster_pole_mhz", 300.0, None),
+    ("ss_hot", "recovery_ns", 6.001, "booster recovery 6.0 ns at ss_hot"),
+    ("ss_hot", "recovery_ns", 6.0, None),
+    ("tt", "steered_ua", 0.0, None),
     ("tt", "tail_ua", 35.99, "tail 36.0 uA at tt"),
     ("tt", "tail_ua", 36.0, None),
     ("ss_hot", "swing_v", 0.1499, "swing 0.150 V at ss_hot"),
@@ -183,6 +200,72 @@ def test_misses_at_each_limit(corner, key, value, text):
     assert ota.misses(made_up_target(), figures) == ([text] if text else [])
 
 
+@pytest.mark.parametrize("share, text", [
+    (0.2499, "steered cascode 4.0 uA under a quarter of 16.0 uA at tt"),
+    (0.25, None),
+    (0.0, "steered cascode 0.0 uA under a quarter of 16.0 uA at tt"),
+])
+def test_class_a_keeps_a_quarter_of_its_steered_cascode(share, text):
+    figures = met_figures()
+    figures["tt"]["steered_ua"] = share * 16.0
+    figures["tt"]["recovery_ns"] = 50.0
+    assert ota.misses(made_up_target(), figures, "folded") == ([text] if text else [])
+
+
+def test_flicker_noise_ranks_but_does_not_stop():
+    figures = met_figures()
+    figures["ss_hot"]["flicker_uv"] = 20.0
+    found = ota.misses(made_up_target(), figures)
+    assert found == ["flicker noise 20.0 uV at ss_hot"] and ota.hard(found) == []
+    figures["ss_hot"]["pm_deg"] = 50.0
+    assert ota.hard(ota.misses(made_up_target(), figures)) == ["phase margin 50.0 deg at ss_hot"]
+
+
+def made_up_step(**changes):
+    values = dict(step=0.9, sampling=0.7335e-12, integrating=2.934e-12, output=0.35e-12, input=0.2e-12, own=0.05e-12)
+    return ota.Step(**(values | changes))
+
+
+def test_settling_against_a_hand_calculation():
+    # beta 0.7586, load 1.1082 pF, final 0.225 V, jump 0.1502 V, tau 2.6225 ns at 80 MHz, 36.09 V/us at 40 uA:
+    # 7.77 ns of slewing to the 94.7 mV that the loop takes linearly, then 2.6225 ns times ln(420.7)
+    circuit = made_up_step()
+    assert circuit.feedback == pytest.approx(0.7586, rel=1e-3)
+    assert circuit.load == pytest.approx(1.1082e-12, rel=1e-3)
+    assert circuit.jump == pytest.approx(0.15021, rel=1e-3)
+    assert ota.settle_time(circuit, 80e6, 40e-6) == pytest.approx(23.62e-9, rel=0.1)
+
+
+def test_settling_against_a_stepped_integration():
+    circuit = made_up_step()
+    gbw, current = 80e6, 40e-6
+    tau = 1 / (2 * math.pi * circuit.feedback * gbw)
+    rate = current / circuit.load
+    error, step, time = circuit.final + circuit.jump, 1e-13, 0.0
+    while error > ota.SETTLE_ERROR * circuit.final:
+        error -= min(error / tau, rate) * step
+        time += step
+    assert ota.settle_time(circuit, gbw, current) == pytest.approx(time, rel=0.02)
+
+
+@pytest.mark.parametrize("current, longer", [(20e-6, True), (400e-6, False)])
+def test_settling_slews_only_when_the_step_needs_it(current, longer):
+    circuit = made_up_step()
+    tau = 1 / (2 * math.pi * circuit.feedback * 80e6)
+    linear = tau * math.log((circuit.final + circuit.jump) / (ota.SETTLE_ERROR * circuit.final))
+    found = ota.settle_time(circuit, 80e6, current)
+    assert (found > linear * 1.01) is longer
+    if not longer:
+        assert found == pytest.approx(linear)
+
+
+def test_settling_waits_for_the_booster():
+    circuit = made_up_step()
+    plain = ota.settle_time(circuit, 80e6, 40e-6)
+    assert ota.settle_time(circuit, 80e6, 40e-6, recovery_s=3e-9) == pytest.approx(plain + 3e-9)
+    assert ota.settle_time(circuit, 80e6, 40e-6, booster_hz=20e6) > plain
+
+
 def test_shortfalls_are_relative_to_the_target():
     figures = met_figures()
     figures["tt"]["gain_db"] = 60.0
@@ -193,11 +276,13 @@ def test_shortfalls_are_relative_to_the_target():
         (80 - budget) / budget)}
 
 
-def made_up_result(area, shortfall):
+def made_up_result(area, shortfall, flicker=10.0):
     """A search result whose design has the given gate area and whose gain falls short by the given fraction."""
-    design = types.SimpleNamespace(parts={"input": ota.Part("pmos", area, 1.0, 1, 0.0)})
+    design = types.SimpleNamespace(parts={"input": ota.Part("pmos", area, 1.0, 1, 0.0)},
+                                   choice=types.SimpleNamespace(topology="recycling"))
     figures = met_figures()
     figures["tt"]["gain_db"] = 66.0 * (1 - shortfall)
+    figures["ss_hot"]["flicker_uv"] = flicker
     return design, figures, ota.misses(made_up_target(), figures)
 
 
@@ -206,6 +291,8 @@ def made_up_result(area, shortfall):
     (made_up_result(100, 0.0), made_up_result(200, 0.0)),
     (made_up_result(300, 0.01), made_up_result(100, 0.02)),
     (made_up_result(300, 0.02), (None, None, ["GBW 60 MHz is out of reach"])),
+    (made_up_result(300, 0.0, flicker=30.0), made_up_result(100, 0.001)),
+    (made_up_result(300, 0.0, flicker=20.0), made_up_result(100, 0.0, flicker=30.0)),
 ])
 def test_cost_ranks_in_either_order(better, worse):
     target = made_up_target()
@@ -224,12 +311,12 @@ def test_tables_unknown_corner(tmp_path):
 
 def committed_choice():
     entry = tomllib.loads(DESIGN.read_text())["ota1"]
-    return {name: (value,) for name, value in entry["choice"].items()}, entry["pmos_boost"]
+    return {name: (value,) for name, value in entry["choice"].items()}, entry["pmos_boost"], entry["topology"]
 
 
 @pytest.fixture(scope="module")
 def sized():
-    space, _ = committed_choice()
+    space, _, _ = committed_choice()
     target = ota.targets()["ota1"]
     tables = ota.Tables(str(TABLES))
     design, figures = ota.size(target, tables, None, 1, space)
@@ -239,17 +326,17 @@ def sized():
 @needs_tables
 def test_committed_choice_meets_the_targets(sized):
     target, tables, design, figures = sized
-    space, pmos_boost = committed_choice()
+    space, pmos_boost, topology = committed_choice()
     assert design.choice == ota.Choice(**{name: values[0] for name, values in space.items()},
-                                       pmos_boost=pmos_boost)
+                                       pmos_boost=pmos_boost, topology=topology)
     assert list(figures) == list(tables.corners)
-    assert ota.misses(target, figures) == []
+    assert ota.hard(ota.misses(target, figures)) == []
 
 
 @needs_tables
 def test_impossible_gain_names_the_shortfall(sized):
     target, tables, _, _ = sized
-    space, _ = committed_choice()
+    space, _, _ = committed_choice()
     with pytest.raises(ota.SizingError, match=r"ota1: no size meets the targets \(gain [\d.]+ dB at tt"):
         ota.size(dataclasses.replace(target, gain_db=120.0), tables, None, 1, space)
 
@@ -257,19 +344,19 @@ def test_impossible_gain_names_the_shortfall(sized):
 @needs_tables
 def test_impossible_gbw_names_the_shortfall(sized):
     target, tables, _, _ = sized
-    space, _ = committed_choice()
+    space, _, _ = committed_choice()
     with pytest.raises(ota.SizingError, match="GBW"):
         ota.size(dataclasses.replace(target, gbw_mhz=2000.0), tables, None, 1, space)
 
 
 @needs_tables
-@pytest.mark.parametrize("options", [(48.6, 54.0), (54.0, 48.6)])
+@pytest.mark.parametrize("options", [(45.0, 56.0), (56.0, 45.0)])
 def test_search_keeps_the_met_choice_over_the_smaller_one(sized, options):
-    # 54 uA of tail current makes a smaller design that overruns the current budget
+    # 56 uA of tail current makes a smaller design that overruns the current budget
     target, tables, _, _ = sized
-    space, _ = committed_choice()
+    space, _, _ = committed_choice()
     design, figures = ota.size(target, tables, None, 2, dict(space, tail_ua=options))
-    assert design.choice.tail_ua == 48.6 and ota.misses(target, figures) == []
+    assert design.choice.tail_ua == 45.0 and ota.hard(ota.misses(target, figures)) == []
 
 
 def test_missing_tables_fail_before_the_workers(tmp_path, monkeypatch):
@@ -278,7 +365,7 @@ def test_missing_tables_fail_before_the_workers(tmp_path, monkeypatch):
 
     monkeypatch.setattr(concurrent.futures, "ProcessPoolExecutor", no_pool)
     monkeypatch.setattr(ota, "candidate", no_pool)
-    space, _ = committed_choice()
+    space, _, _ = committed_choice()
     tables = ota.Tables(tmp_path / "nokit_tables")
     with pytest.raises(ota.SizingError, match=r"no gm/ID table at .*nokit_tables/sg13_lv_nmos_tt\.npz"):
         ota.size(made_up_target(), tables, None, 1, space)
@@ -300,15 +387,16 @@ def test_predicted_current_matches_an_op(tmp_path):
 
 # sizing files
 
-def made_up_design(cell, pmos_boost):
-    choice = ota.Choice(tail_ua=48.6, branch_share=0.175, input_length=0.5, nmos_length=2.0, pmos_length=1.0,
-                        ncascode_length=0.3, pcascode_length=0.3, sink_gm_id=14.0, source_gm_id=11.0,
-                        ncascode_gm_id=21.0, pcascode_gm_id=12.0, booster_length=2.0, pmos_boost=pmos_boost)
+def made_up_design(cell, pmos_boost, topology="recycling"):
+    choice = ota.Choice(tail_ua=48.6, ratio=3.0, branch_share=0.175, input_length=0.5, nmos_length=2.0,
+                        pmos_length=1.0, ncascode_length=0.3, pcascode_length=0.3, sink_gm_id=14.0, source_gm_id=11.0,
+                        ncascode_gm_id=21.0, pcascode_gm_id=12.0, booster_length=2.0, booster_ua=1.25,
+                        input_scale=1.0, pmos_boost=pmos_boost, topology=topology)
     roles = [role for role in ota.ROLES if pmos_boost or not role.startswith("pbooster")]
     parts = {role: ota.Part(ota.KINDS[role], 2 + index / 4, 0.5, 2, (index + 0.125) * 1e-6, 1 + index % 2)
              for index, role in enumerate(roles)}
     return ota.Design(made_up_target(cell=cell), choice, parts, 48.6e-6, 8.505e-6, 1.25e-6, 0.197, 0.3, 0.51,
-                      cascode_gate_drop=0.756)
+                      cascode_gate_drop=0.756, load=0.9e-12)
 
 
 def made_up_predictions(offset):
@@ -317,16 +405,16 @@ def made_up_predictions(offset):
 
 
 def test_design_toml_is_deterministic():
-    designs = [made_up_design("ota1", False), made_up_design("ota2", True)]
+    designs = [made_up_design("ota1", False), made_up_design("ota2", True, "folded")]
     predictions = {"ota1": made_up_predictions(1.0), "ota2": made_up_predictions(2.0)}
     text = ota.design_toml(designs, predictions, "made by tests/test_ota.py")
     shuffled = [dataclasses.replace(design, parts=dict(reversed(design.parts.items()))) for design in designs]
     assert ota.design_toml(shuffled, predictions, "made by tests/test_ota.py") == text
-    assert text.startswith("# made by tests/test_ota.py\n\n[ota1]\npmos_boost = false\n")
+    assert text.startswith('# made by tests/test_ota.py\n\n[ota1]\ntopology = "recycling"\npmos_boost = false\n')
 
 
 def test_design_toml_round_trips(tmp_path):
-    designs = [made_up_design("ota1", False), made_up_design("ota2", True)]
+    designs = [made_up_design("ota1", False), made_up_design("ota2", True, "folded")]
     predictions = {"ota1": made_up_predictions(1.0), "ota2": made_up_predictions(-2.0)}
     path = tmp_path / "ota.toml"
     path.write_text(ota.design_toml(designs, predictions, "made by tests/test_ota.py"))
@@ -334,7 +422,8 @@ def test_design_toml_round_trips(tmp_path):
     assert list(read) == ["ota1", "ota2"]
     for design in designs:
         sized = read[design.cell]
-        assert sized.pmos_boost == design.choice.pmos_boost
+        assert sized.pmos_boost == design.choice.pmos_boost and sized.topology == design.choice.topology
+        assert sized.values["load_pf"] == 0.9
         assert list(sized.parts) == [role for role in ota.ROLES if role in design.parts]
         for role, part in design.parts.items():
             assert dataclasses.replace(sized.parts[role], current=part.current) == part
@@ -432,3 +521,38 @@ def test_bias_spice_holds_the_bench_names():
         assert values == {f"{design.cell}_bias": "2.5u", f"{design.cell}_vcmi": "0.35",
                           f"{design.cell}_vcmo": "0.51", f"{design.cell}_vrn": "0.197",
                           f"{design.cell}_vrp_drop": drop, f"{design.cell}_load": "0.9p"}
+
+
+@needs_tables
+@pytest.mark.parametrize("share, refused", [(0.5, True), (1.2, False)])
+def test_class_a_sizing_at_a_fully_steered_point(share, refused):
+    # a class-A cell needs a 70 uA tail for its GBW; a branch of half the tail leaves the steered cascode nothing,
+    # and at 1.2 times the tail it just keeps a quarter with its mirrors 3 sigma apart
+    target = ota.targets()["ota1"]
+    tables = ota.Tables(str(TABLES))
+    space, _, _ = committed_choice()
+    choice = ota.Choice(**{name: values[0] for name, values in space.items()}, pmos_boost=False, topology="folded")
+    choice = dataclasses.replace(choice, input_scale=1.0, tail_ua=70.0)
+    design = ota.design_for(target, dataclasses.replace(choice, branch_share=share), tables)
+    found, _ = ota.operating_point(design, "ss_hot", tables)
+    cascode, rises, falls = ota.steered(design, found)
+    assert rises == falls == pytest.approx(found["tail"].current / 2)
+    assert (cascode < ota.STEERED_SHARE * found["source"].current) is refused
+
+
+# starting points
+
+def test_start_comes_first_in_the_search(tmp_path):
+    path = write_targets(tmp_path, **{"ota1.start": {"ratio": 4.0, "input_scale": 1.5}})
+    target = ota.targets(path)["ota1"]
+    space = ota.search_space(target, "recycling")
+    assert space["ratio"] == (4.0, 2.0, 3.0)
+    assert space["input_scale"][0] == 1.5 and len(set(space["input_scale"])) == len(space["input_scale"])
+    assert space["branch_share"] == ota.OPTIONS["branch_share"][:1]
+
+
+@pytest.mark.parametrize("start", [{"nokit_field": 1.0}, {"ratio": "two"}, {"ratio": 0.0}])
+def test_garbled_start_fails(tmp_path, start):
+    path = write_targets(tmp_path, **{"ota1.start": start})
+    with pytest.raises(ota.SizingError, match=r"\[ota1\.start\]: a starting point"):
+        ota.targets(path)
