@@ -42,7 +42,7 @@ fast_hot_high is the fast and hot case at the high supply, where leakage in powe
 OTAs
 ----
 
-``sail-sizer characterise --corners crossings --netlists build/signoff/slice/netlists`` ran ota_ac, ota_range and ota_settle on the netlists that signoff extracted from the layouts of this release.
+``sail-sizer characterise --corners crossings --netlists build/signoff/slice/netlists`` ran ota_ac, ota_range, ota_settle and ota_recovery on the netlists that signoff extracted from the layouts of this release. ota2 reads -108.3 dBc or lower in ota_settle at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -51,34 +51,40 @@ OTAs
      - ota1 gain dB, PM deg
      - ota2 gain dB, PM deg
      - Swing ota1, ota2
-     - ota1 settling
+     - ota1 ota_settle
+     - Current ota1, ota2
    * - slow_cold
-     - 73.33, 63.74
-     - 71.24, 70.70
-     - 245.4, 245.9 mV
-     - 157.4 ns
+     - 79.76, 60.33
+     - 78.10, 64.15
+     - 275.2, 264.7 mV
+     - -92.24 dBc
+     - 72.4, 23.1 uA
    * - fast_hot_low
-     - 71.43, 66.56
-     - 68.69, 72.42
-     - 141.6, 148.5 mV
-     - 171.6 ns
+     - 72.32, 62.83
+     - 73.04, 63.80
+     - 162.5, 134.2 mV
+     - -91.78 dBc
+     - 83.2, 26.4 uA
    * - slow_bcs
-     - 68.44, 66.87
-     - 66.08, 72.63
-     - 179.3, 183.6 mV
-     - 158.1 ns
+     - 71.44, 62.55
+     - 71.56, 64.33
+     - 207.1, 179.6 mV
+     - -93.95 dBc
+     - 78.3, 24.9 uA
    * - fast_wcs
-     - 79.54, 63.44
-     - 76.72, 70.37
-     - 245.1, 240.8 mV
-     - 144.0 ns
+     - 80.78, 61.32
+     - 82.36, 63.39
+     - 242.3, 245.1 mV
+     - -89.17 dBc
+     - 80.4, 25.4 uA
    * - fast_hot_high
-     - 74.49, 66.22
-     - 71.30, 72.10
-     - 211.6, 206.5 mV
-     - 170.5 ns
+     - 73.52, 62.90
+     - 74.57, 63.59
+     - 199.0, 199.9 mV
+     - -97.51 dBc
+     - 85.1, 27.0 uA
 
-Every crossing meets ota_gain, ota_pm and ota_vin_cm. The swing at fast_hot_low, 141.6 mV for ota1 and 148.5 mV for ota2, is below the 150 mV of ota_swing. There the fast PMOS cascodes need less VSG, so with their gates at a fixed drop below vdd the top nodes sit lower and the sources have less headroom. This crossing is not mended in this release and is listed as unmet in the pending row of the crossings; a booster on each PMOS cascode would hold the top nodes, at about 6 uA more a cell. The settling misses its budget at every crossing, as it does at the corners (OTA datasheet, Settling).
+The extracted OTAs carry no resistor or capacitor of the kit, so slow_bcs gives the figures of ss_hot and fast_wcs those of ff_cold. Every crossing meets ota_gain, ota_pm and ota_vin_cm. Three things miss. The swing of ota2 at fast_hot_low is 134.2 mV, below the 150 mV of ota_swing: there the fast PMOS cascodes need less VSG, so with their gates at a fixed drop below vdd the top nodes sit lower and the sources have less headroom, as in the first release. ota1's ota_settle misses -91 dBc at fast_wcs, as at ff_cold. ota1 draws 85.1 uA at fast_hot_high, just over its 85 uA. These are listed in the pending rows of the crossings and of ota_settle.
 
 Slice
 -----

@@ -208,7 +208,7 @@ The phase margin is predicted with the layout's wiring allowances, so it lies 5.
 After extraction
 ----------------
 
-``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the run of this release drc, lvs, pex, lef, rebuilt and faults passed, every OTA row but ota_settle was met, and the verdict was SIGNOFF FAIL only until ota_settle's pending row was written; with it the verdict is SIGNOFF OPEN.
+``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the run of this release, from ``.ci/run`` on a clean clone, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row but ota_settle was met, and the verdict was SIGNOFF OPEN, with ota_settle in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -330,11 +330,11 @@ Settling
 
 ota2 meets the row at every corner with 19 dB or more to spare; its steps are small and its errors are shaped by the first integrator. ota1 misses it at ff_cold by 1.85 dB and at sf by 0.29 dB, and the row stays in the pending list with these figures. After the largest steps the extracted ota1 overshoots by about 12 mV of its 225 mV step when the cut-off side's booster comes back from the rail, and then rings near 250 MHz for about 15 ns: its booster loops have less phase margin after extraction than the sizer's 60.8 to 66.2 deg, because the couplings of the booster nets to each other are not in its model, only their capacitance to ground. The same ringing, stronger, ended the fourth and the last of the variants tried.
 
-The sizer's prediction of the settling time lies 33 to 61 % under the extracted ota1 and 8 to 31 % over the extracted ota2. Every ota1 corner and ota2 at ss_hot and fs differ by more than 25 %, and these are listed misses of the tool. Before extraction the prediction held within 8 % for the sizing of the fifth variant (21.1 to 26.7 ns predicted against 22.0 to 24.8 ns simulated).
+The sizer's prediction of the settling time lies 33 to 61 % under the extracted ota1 and 8 to 31 % over the extracted ota2. Every ota1 corner and ota2 at ss_hot and fs differ by more than 25 %, and these are listed misses of the tool. Before extraction it lies 10 to 14 % over the schematic for both cells (ota1 22.2 to 28.6 ns predicted against 19.7 to 25.1 ns on the schematic).
 
-``sail-sizer characterise --ideal-boosters`` ran ota_settle on the schematics with every booster replaced by an ideal amplifier clamped to the rails, which shows the main amplifier's own limit: ota1 settles in 16.8 to 22.8 ns with -101.6 to -108.8 dBc, ota2 in 21.6 to 32.9 ns with -111.3 to -112.9 dBc. The main amplifier alone therefore meets the row with 10 dB to spare at every corner, and the boosters, after extraction, take that margin.
+``sail-sizer characterise --ideal-boosters`` ran ota_settle on the schematics with every booster replaced by an ideal amplifier clamped to the rails, which shows the main amplifier's own limit: ota1 settles in 16.8 to 22.8 ns with -101.6 to -108.8 dBc, ota2 in 21.6 to 32.9 ns with -111.3 to -112.9 dBc. With the real boosters the schematics give -102.0 to -120.2 dBc for ota1 in 19.7 to 25.1 ns, and -111.5 to -113.9 dBc for ota2. The main amplifier and the boosters together therefore meet the row with 11 dB to spare before extraction, and it is the wiring of the boosters that takes that margin.
 
-``benches/ota_recovery.sp`` (run by ``sail-sizer characterise``) steps ota1 by the largest step in both signs and follows both booster outputs. On the extracted netlists the cut-off side's gate sits at the rail for 13.6 to 16.0 ns of the step, moves by 0.57 to 0.61 V, and then takes 11.2 to 13.5 ns from leaving the rail to stay within 10 mV of its final value. The sizer predicts 2.2 to 2.5 ns for the swing back alone; the rest is the ringing of the booster loop, so the recovery of a few nanoseconds that the plan asks for is not shown, and it is a listed miss with ota_settle.
+``benches/ota_recovery.sp`` (run by ``sail-sizer characterise``) steps ota1 by the largest step in both signs and follows both booster outputs. On the extracted netlists the cut-off side's gate sits at the rail for 13.6 to 16.0 ns of the step, moves by 0.57 to 0.61 V, and then takes 11.2 to 13.5 ns from leaving the rail to stay within 10 mV of its final value. On the schematics the same takes 3.1 to 4.2 ns. The sizer predicts 2.2 to 2.5 ns for the swing back alone; the rest is the ringing of the booster loop, so the recovery of a few nanoseconds that the plan asks for is not shown, and it is a listed miss with ota_settle.
 
 
 Variants tried
