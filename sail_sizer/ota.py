@@ -768,8 +768,10 @@ def recovery(design, found, nodes, corner):
         up = vdd - found["nbooster_pull"].vdsat - nodes["ngate"]
         excursion = max(down, up)
     else:
+        # a class-A cascode stays on, so its gate moves by the change of its overdrive alone
         cascode, _, _ = steered(design, found)
-        excursion = abs(found["ncascode"].vgs - found["ncascode"].vgs * math.sqrt(max(cascode, 1e-12) / found["ncascode"].current))
+        share = math.sqrt(max(cascode, 0.0) / found["ncascode"].current)
+        excursion = found["ncascode"].vdsat * (1 - share)
     return excursion, excursion * load / booster
 
 
