@@ -303,32 +303,32 @@ Settling
      - ota2 distortion dBc, extracted
      - ota2 settling ns, predicted / extracted
    * - tt
-     - -96.49
-     - 24.6 / 34.9
-     - -111.21
-     - 28.5 / 24.5
+     - -96.46
+     - 24.6 / 27.1
+     - -108.31
+     - 28.5 / 23.9
    * - ss_hot
-     - -94.00
-     - 28.6 / 38.0
-     - -110.15
-     - 36.4 / 25.7
+     - -90.19
+     - 28.6 / 31.0
+     - -110.53
+     - 36.4 / 29.5
    * - ff_cold
-     - -89.15
-     - 22.2 / 35.7
-     - -112.30
-     - 23.5 / 21.5
+     - -107.08
+     - 22.2 / 27.6
+     - -110.52
+     - 23.5 / 20.3
    * - sf
-     - -90.71
-     - 25.0 / 35.4
-     - -110.33
-     - 28.8 / 25.1
+     - -96.59
+     - 25.0 / 27.3
+     - -110.78
+     - 28.8 / 24.4
    * - fs
-     - -97.40
-     - 24.3 / 36.7
-     - -112.12
-     - 28.2 / 19.6
+     - -98.75
+     - 24.3 / 26.8
+     - -109.89
+     - 28.2 / 23.5
 
-ota2 meets the row at every corner with 19 dB or more to spare; its steps are small and its errors are shaped by the first integrator. ota1 misses it at ff_cold by 1.85 dB and at sf by 0.29 dB, and the row stays in the pending list with these figures. After the largest steps the extracted ota1 overshoots by about 12 mV of its 225 mV step when the cut-off side's booster comes back from the rail, and then rings near 250 MHz for about 15 ns: its booster loops have less phase margin after extraction than the sizer's 60.8 to 66.2 deg, because the couplings of the booster nets to each other are not in its model, only their capacitance to ground. The same ringing, stronger, ended the fourth and the last of the variants tried.
+These figures are from the signoff run of this release, the same run as the rows above. ota2 meets the row at every corner with 18.9 dB or more to spare; its steps are small and its errors are shaped by the first integrator. ota1 meets it at four corners with 5.5 dB or more to spare and misses it at ss_hot by 0.81 dB, and the row stays in the pending list with this figure. The miss is the second harmonic, and its cause is the wiring of the two halves, which differs: with every parasitic capacitance of the extracted ota1 averaged between its p and n twins the same run gives -119.54 dBc, and the largest differences are outp to vdd (22.76 against 0.41 fF), outn to the tail (11.18 against 0.40 fF) and inn to outp (7.70 against 0.15 fF). The layouts tried against it are in Variants tried. Keeping each booster's sense and output off the tracks beside its left diode removed the ringing near 250 MHz after the largest steps, which had cost 11 dB at ff_cold.
 
 The sizer's prediction of the settling time lies 33 to 61 % under the extracted ota1 and 8 to 31 % over the extracted ota2. Every ota1 corner and ota2 at ss_hot and fs differ by more than 25 %, and these are listed misses of the tool. Before extraction it lies 10 to 14 % over the schematic for both cells (ota1 22.2 to 28.6 ns predicted against 19.7 to 25.1 ns on the schematic).
 
@@ -378,6 +378,35 @@ Each variant below was run through ``ota_settle`` on its schematic netlists outs
      - -40.3 dBc
      - 64.6 deg of phase margin in AC, but the booster loops, at 27 deg, oscillated; the sizer now carries the wiring and the loop's phase margin
 
+Layout variants
+~~~~~~~~~~~~~~~
+
+These were extracted with ``signoff extract`` and run through ``ota_settle`` outside signoff, one corner at a time. The figure is ota1's step_distortion_dbc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - ss_hot
+     - Other corners
+     - Outcome
+   * - Booster blocks, booster sense and output nets kept off the tracks and lanes beside their left diode
+     - -90.30 dBc (HD2)
+     - tt -96.52, fs -98.48, sf -96.28, ff_cold -106.58
+     - the second harmonic comes from the wiring of the two halves, which differs
+   * - The same netlist with every parasitic capacitance averaged between its p and n twins
+     - -119.54 dBc
+     - not run
+     - a diagnosis, not a layout; averaging only the couplings of outp and outn to other nets gave -114.33 dBc, those of the inputs -90.06 dBc, and the outputs' couplings to the tail alone -89.91 dBc
+   * - Halves alternated in every group and both NMOS cascodes side by side, so that outp and outn span the same rows
+     - -87.96 dBc (HD3)
+     - sf -99.77, ff_cold -96.98
+     - outp ran beside the tail for 64 um and outn beside an empty track
+   * - The same with each output kept off the track beside the tail
+     - -98.06 dBc (HD2)
+     - in a signoff run, -81.17 dBc at sf, and ota_pm fell to 53.6 deg at ff_cold
+     - the fold nodes now run from the sinks at the bottom to the input rows, and their longer wiring lowers the non-dominant pole; dropped, and this release keeps the first layout of this table
+
 Crossings
 ---------
 
@@ -399,12 +428,12 @@ The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCe
    * - ota1
      - 236
      - 9.5 um
-     - 190.4 um
-     - 449 fF
+     - 191.3 um
+     - 431 fF
    * - ota2
      - 87
      - 9.5 um
      - 98.8 um
-     - 210 fF
+     - 203 fF
 
-Together the two cells take 289 um of the slice's height.
+Together the two cells take 290 um of the slice's height. The wiring is the sum of the coupling capacitances in the netlists that ``signoff extract`` writes.

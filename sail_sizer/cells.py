@@ -37,11 +37,13 @@ class Device:
 
 @dataclasses.dataclass
 class Cell:
-    """A cell as both views see it: ports in order, devices, and rows of device names from the bottom up."""
+    """A cell as both views see it: ports in order, devices, rows of device names from the bottom up, and pairs
+    of nets that the layout keeps off neighbouring tracks."""
     name: str
     ports: list
     devices: list
     rows: list = dataclasses.field(default_factory=list)
+    apart: list = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
         names = [device.name for device in self.devices]
@@ -54,6 +56,9 @@ class Cell:
         missing = [port for port in self.ports if port not in nets]
         if missing:
             raise CellError(f"{self.name}: ports {', '.join(missing)} reach no device")
+        strays = sorted({net for pair in self.apart for net in pair} - nets)
+        if strays:
+            raise CellError(f"{self.name}: nets {', '.join(strays)} to be kept apart reach no device")
 
     def device(self, name):
         for device in self.devices:
@@ -107,6 +112,7 @@ def ota(name, parts, pmos_boost=True, topology="recycling"):
         raise CellError(f"{name}: unknown topology {topology!r}")
     entries = [("bias_p", "bias_p", "vbp", "vbp", "vdd"), ("bias_n", "bias_n", "vbn", "vbn", "vss"),
                ("tail", "tail", "tail", "vbp", "vdd")]
+    apart = []
     for side, other in (("p", "n"), ("n", "p")):
         fold, top, output = f"fold_{side}", f"top_{side}", f"out{side}"
         ngate, pgate = f"ngate_{side}", (f"pgate_{side}" if pmos_boost else "vrp")
@@ -124,8 +130,15 @@ def ota(name, parts, pmos_boost=True, topology="recycling"):
             (f"source_{side}", "source", top, "cmc", "vdd"),
         ]
         entries += booster_devices(f"nboost_{side}", "pmos", fold, "vrn", ngate)
+        boosters = [(f"nboost_{side}", fold, ngate)]
         if pmos_boost:
             entries += booster_devices(f"pboost_{side}", "nmos", top, "vrp", pgate)
+            boosters.append((f"pboost_{side}", top, pgate))
+
+        # a booster's sense input and output each coupled to its left diode, or to each other, form paths
+        # around its inverting stages, which took 11 dB of ota_settle at ff_cold in an extracted ota1
+        for prefix, sense, gate in boosters:
+            apart += [(sense, f"{prefix}_left"), (gate, f"{prefix}_left"), (sense, gate)]
 
     devices = []
     for device, role, drain, gate, source in entries:
@@ -140,7 +153,7 @@ def ota(name, parts, pmos_boost=True, topology="recycling"):
             label = device if count == 1 else f"{device}_{index + 1}"
             devices.append(Device(label, part.kind, drain, gate, source, bulk, part.w / count, part.l,
                                   part.ng // count))
-    return Cell(name, list(OTA_PORTS), devices, ota_rows(devices))
+    return Cell(name, list(OTA_PORTS), devices, ota_rows(devices), apart)
 
 
 def ota_rows(devices):

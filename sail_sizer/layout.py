@@ -319,8 +319,8 @@ def plan(cell, layout, width):
             x += nm(row_width(placed.device))
 
     # each region of one kind starts with a tap strip, and another follows wherever rows between two
-    # strips would reach more than TAP_SPAN from both. Rows are sized here with a lane per net, which no
-    # row exceeds, so the real spans are shorter.
+    # strips would reach more than TAP_SPAN from both. Rows are sized here with a lane per net and an empty lane
+    # per pair kept apart, which no row exceeds, so the real spans are shorter.
     items = []
     span = 0
     for index, row in enumerate(rows):
@@ -328,7 +328,8 @@ def plan(cell, layout, width):
         if index == 0 or rows[index - 1].kind != row.kind:
             items.append(Item(row.kind, tap=tap))
             span = 0
-        row.lanes = len({net for placed in row.devices for net in (placed.device.g, placed.device.s, placed.device.d)})
+        reached = {net for placed in row.devices for net in (placed.device.g, placed.device.s, placed.device.d)}
+        row.lanes = len(reached) + sum(1 for pair in cell.apart if set(pair) <= reached)
         tall = row.depth() + row.height() + ROW_GAP
         if span and span + tall > 2 * TAP_SPAN:
             items.append(Item(row.kind, tap=tap))
@@ -393,44 +394,58 @@ def assign_tracks(cell, items, nets, width):
         raise LayoutError(f"{cell.name}: the nets need {len(groups)} Metal3 tracks and {width / 1000} um holds {count}; "
                           f"put devices that share nets in nearby rows")
 
-    # tracks near their nets
+    # tracks near their nets, with a free track between nets that must stay apart
     centre = width // 2
     for group in groups:
         xs = [x for net in group["nets"] for reach in nets[net].values() for x in reach]
         group["want"] = sum(xs) / len(xs) if xs else centre
     groups.sort(key=lambda group: (group["want"], group["nets"][0]))
+    pairs = {frozenset(pair) for pair in cell.apart}
+    gaps = [any(frozenset((one, two)) in pairs for one in before["nets"] for two in after["nets"])
+            for before, after in zip(groups, groups[1:])]
 
     first = (width - (count - 1) * TRACK_PITCH) // 2 // GRID * GRID
     positions = [first + TRACK_PITCH * index for index in range(count)]
-    chosen = ordered_match([group["want"] for group in groups], positions)
+    chosen = ordered_match([group["want"] for group in groups], positions, gaps)
+    if chosen is None:
+        raise LayoutError(f"{cell.name}: {len(groups)} Metal3 tracks and {sum(gaps)} free ones between nets kept "
+                          f"apart do not fit in the {count} that {width / 1000} um holds")
     return {net: positions[slot] for group, slot in zip(groups, chosen) for net in group["nets"]}
 
 
-def ordered_match(wants, positions):
-    """Increasing position indices for sorted wants, least total distance."""
+def ordered_match(wants, positions, gaps=None):
+    """Increasing position indices for sorted wants, least total distance; gaps[i] leaves a position free
+    between want i and want i + 1. None when they do not fit."""
     n, m = len(wants), len(positions)
+    gaps = list(gaps or [False] * max(n - 1, 0))
     if n == 0:
         return []
     infinite = float("inf")
+    # cost[i][j]: the first i wants within the first j positions
     cost = [[infinite] * (m + 1) for _ in range(n + 1)]
     for j in range(m + 1):
         cost[0][j] = 0.0
     for i in range(1, n + 1):
-        for j in range(i, m + 1):
-            take = cost[i - 1][j - 1] + abs(wants[i - 1] - positions[j - 1])
+        step = 2 if i > 1 and gaps[i - 2] else 1
+        for j in range(1, m + 1):
+            take = cost[i - 1][j - step] + abs(wants[i - 1] - positions[j - 1]) if j >= step else infinite
             cost[i][j] = min(cost[i][j - 1], take)
+    if cost[n][m] == infinite:
+        return None
     chosen = []
     j = m
     for i in range(n, 0, -1):
         while cost[i][j] == cost[i][j - 1]:
             j -= 1
         chosen.append(j - 1)
-        j -= 1
+        j -= 2 if i > 1 and gaps[i - 2] else 1
     return chosen[::-1]
 
 
-def assign_lanes(items, nets, tracks, width):
-    """One Metal2 bar per net in each row, packed into lanes by the left-edge algorithm."""
+def assign_lanes(items, nets, tracks, width, apart=()):
+    """One Metal2 bar per net in each row, packed into lanes by the left-edge algorithm, with no two nets of a
+    pair in apart on neighbouring lanes where they overlap."""
+    pairs = {frozenset(pair) for pair in apart}
     for index, item in enumerate(items):
         if item.is_tap:
             continue
@@ -452,15 +467,25 @@ def assign_lanes(items, nets, tracks, width):
             bars.append(bar)
         bars.sort(key=lambda bar: (bar.left, bar.right, bar.net))
         ends = []
+        placed = []
+
+        def beside(bar, lane):
+            return any(abs(other.lane - lane) == 1 and frozenset((bar.net, other.net)) in pairs
+                       and other.left < bar.right and bar.left < other.right for other in placed)
+
         for bar in bars:
             for lane, end in enumerate(ends):
-                if end + METAL_SPACE <= bar.left:
+                if end + METAL_SPACE <= bar.left and not beside(bar, lane):
                     bar.lane = lane
                     ends[lane] = bar.right
                     break
             else:
+                # an empty lane goes between a bar and a partner it must stay apart from
+                if beside(bar, len(ends)):
+                    ends.append(-METAL_SPACE)
                 bar.lane = len(ends)
                 ends.append(bar.right)
+            placed.append(bar)
         item.bars = bars
         item.lanes = len(ends)
 
@@ -605,7 +630,7 @@ def draw(cell, width=WIDTH):
     items = plan(cell, layout, width)
     nets = connections(items, bulks)
     tracks = assign_tracks(cell, items, nets, width)
-    assign_lanes(items, nets, tracks, width)
+    assign_lanes(items, nets, tracks, width, cell.apart)
     stack(items)
 
     taps = {}

@@ -159,6 +159,23 @@ def test_port_that_reaches_no_device():
         Cell("single", ["a", "nokit_net", "vss"], devices)
 
 
+def test_nets_kept_apart_that_reach_no_device():
+    devices = [nmos("m1", "a", "g", "vss")]
+    Cell("single", ["a"], devices, [["m1"]], [("a", "g")])
+    with pytest.raises(CellError, match="single: nets nokit_net to be kept apart reach no device"):
+        Cell("single", ["a"], devices, [["m1"]], [("a", "nokit_net")])
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_booster_sense_output_and_left_diode_kept_apart(side):
+    cell = cells.ota("ota1", made_up_parts(), pmos_boost=True)
+    pairs = {frozenset(pair) for pair in cell.apart}
+    for prefix, sense, output in ((f"nboost_{side}", f"fold_{side}", f"ngate_{side}"),
+                                  (f"pboost_{side}", f"top_{side}", f"pgate_{side}")):
+        assert {frozenset((sense, f"{prefix}_left")), frozenset((output, f"{prefix}_left")),
+                frozenset((sense, output))} <= pairs
+
+
 def test_cell_device_by_name():
     cell = Cell("single", ["a"], [nmos("m1", "a", "g", "vss")])
     assert cell.device("m1").d == "a"

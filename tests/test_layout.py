@@ -1,5 +1,6 @@
 import collections
 import importlib.util
+import types
 from pathlib import Path
 
 import klayout.db as db
@@ -241,6 +242,53 @@ def test_tracks_are_matched_in_order():
     assert layout.ordered_match([100, 900], [0, 500, 1000]) == [0, 2]
     assert layout.ordered_match([450, 1000], [0, 500, 1000]) == [1, 2]
     assert layout.ordered_match([0, 480], [0, 500, 1000]) == [0, 1]
+
+
+def test_tracks_kept_apart_leave_a_free_one():
+    positions = [0, 500, 1000, 1500]
+    assert layout.ordered_match([0, 480], positions, [True]) == [0, 2]
+    assert layout.ordered_match([480, 1000], positions, [True]) == [0, 2]
+    assert layout.ordered_match([0, 480, 1000], positions, [False, True]) == [0, 1, 3]
+    assert layout.ordered_match([0, 480, 1000], positions, [True, False]) == [0, 2, 3]
+    assert layout.ordered_match([0, 480, 1000], positions, [True, True]) is None
+
+
+def apart_tracks(apart, width=9500, nets=("fold", "left")):
+    cell = types.SimpleNamespace(name="apart", ports=[], apart=apart)
+    rows = [layout.Item("nmos", devices=[]), layout.Item("nmos", devices=[])]
+    reach = {net: {0: [4000 + 100 * index], 1: [4000 + 100 * index]} for index, net in enumerate(nets)}
+    return layout.assign_tracks(cell, rows, reach, width)
+
+
+def test_nets_kept_apart_take_no_neighbouring_tracks():
+    def gap(apart):
+        tracks = apart_tracks(apart)
+        return abs(tracks["fold"] - tracks["left"])
+
+    assert gap([]) == layout.TRACK_PITCH
+    assert gap([("fold", "left")]) == 2 * layout.TRACK_PITCH
+    assert gap([("left", "fold")]) == 2 * layout.TRACK_PITCH
+
+
+def test_nets_kept_apart_take_no_neighbouring_lanes():
+    def lanes(apart, extra=()):
+        row = layout.Item("nmos", devices=[])
+        nets = {"fold": {0: [1000, 3000]}, "left": {0: [1500, 3500]}, **{net: {0: [4000, 5000]} for net in extra}}
+        layout.assign_lanes([row], nets, {}, 9500, apart)
+        return {bar.net: bar.lane for bar in row.bars}, row.lanes
+
+    assert lanes([]) == ({"fold": 0, "left": 1}, 2)
+    assert lanes([("fold", "left")]) == ({"fold": 0, "left": 2}, 3)
+    assert lanes([("left", "fold")]) == ({"fold": 0, "left": 2}, 3)
+    # a later bar clear of both fills the empty lane
+    assert lanes([("fold", "left")], ["vss"]) == ({"fold": 0, "left": 2, "vss": 0}, 3)
+
+
+def test_apart_tracks_that_do_not_fit_fail():
+    nets = ("fold", "left", "ngate")
+    apart_tracks([], 1600, nets)
+    with pytest.raises(layout.LayoutError, match="2 free ones between nets kept apart do not fit in the 3"):
+        apart_tracks([("fold", "left"), ("left", "ngate")], 1600, nets)
 
 
 # kit
