@@ -142,7 +142,7 @@ The plan's review of the first OTA's settling found the cases below. They are ke
      - The extracted first ota1 was still 3.6 to 54 % of its step away 42 ns into the phase, with an error that changed sign with the step, which through the loop gives a third harmonic near -35 dBc.
      - serious
      - ota1 and ota2 are recycling folded cascodes with fast boosters; the sizer predicts the settling of the largest step and holds it to 30 ns (40 ns for ota2) at every corner; ota_settle is a signed-off row of its own at -91 dBc.
-     - ota_settle at every corner after extraction: ota2 reads -110 dBc or lower, ota1 -89.15 to -97.40 dBc, short at ff_cold and sf and pending with those figures; the sizer's settling prediction against the bench (OTA datasheet, Settling).
+     - ota_settle at every corner after extraction, met with ota1 at -98.59 dBc or lower and ota2 at -112.26 dBc or lower; the sizer's settling prediction against the bench (OTA datasheet, Settling).
    * - 21
      - A class-A branch of exactly half the tail leaves the steered cascode near zero current, with 1.46 % of error at 42 ns.
      - serious
@@ -171,5 +171,5 @@ The plan's review of the first OTA's settling found the cases below. They are ke
    * - 26
      - A recycling trial with mirror ratio 3 had 54 deg of phase margin, and its steered cascode's booster went to the rail.
      - serious
-     - The mirror ratio, length and gm/ID are searched with the phase margin as a target; ota1 uses a ratio of 2 and 0.7 um mirrors, ota2 a ratio of 4. The booster's output still reaches the rail on the largest steps. The sizer predicts its swing back in 2.2 to 2.5 ns, but the extracted ota1 takes 11.2 to 13.5 ns to settle its gate after leaving the rail, because its booster loop rings; this part is not met and is listed with ota_settle.
-     - ota_pm at every corner after extraction, 61.32 deg at worst; ota_recovery on the extracted netlists (OTA datasheet, Settling); ota_settle.
+     - The mirror ratio, length and gm/ID are searched with the phase margin as a target; ota1 uses a ratio of 2 and 0.7 um mirrors, ota2 a ratio of 4. The booster's output still reaches the rail on the largest steps. The sizer predicts its swing back in 2.2 to 2.5 ns, but the extracted ota1 takes 6.9 to 9.6 ns to settle its gate after leaving the rail, because its booster loop rings. This part is not met and is a listed miss in the OTA datasheet, while ota_settle is met.
+     - ota_pm at every corner after extraction, 62.38 deg at worst; ota_recovery on the extracted netlists (OTA datasheet, Settling); ota_settle.

@@ -41,7 +41,7 @@ Sizing
 
 The large-signal figures follow the plan's rules. For each candidate the sizer takes the currents at a fully steered DC point, the booster's unity gain, phase margin and inner poles with the cascode gate as its load, the booster's excursion to the rail and the time its whole tail takes to bring the gate back, and the settling time of the largest step. The settling starts from the final output step plus the wrong-way jump through Ci, slews at the current that both sides deliver over the integration-phase load, adds the booster's recovery, and ends with linear settling at the slower of the closed loop and the booster. The booster's phase margin is that of its loop, broken at the cascode gate, through the booster, the cascode as a follower and the fold node with the whole half circuit in place. A class-A candidate is refused when its steered cascode, with the sink and the tail each 3 sigma from their mirrors under the kit's mismatch parameters, keeps less than a quarter of its current.
 
-The boosters' small devices and the recycling mirror's diode carry less capacitance than the wiring that reaches them, so the nodal analysis adds allowances taken from an extraction of these layouts: 6 fF on each booster output, 7 fF on each booster's inner nets, and on each mirror's diode net the ``mirror_wiring_ff`` of the cell's targets, 40 fF for the taller ota1 and 21 fF for ota2. Without them a first recycling layout lost 25 deg of phase margin on extraction (Variants tried).
+The boosters' small devices and the recycling mirror's diode carry less capacitance than the wiring that reaches them, so the nodal analysis adds allowances taken from an extraction of an earlier layout of these cells: 6 fF on each booster output, 7 fF on each booster's inner nets, and on each mirror's diode net the ``mirror_wiring_ff`` of the cell's targets, 40 fF for the taller ota1 and 21 fF for ota2. Without them a first recycling layout lost 25 deg of phase margin on extraction (Variants tried). In the layout of this release the mirror's diode nets carry 29.5 to 30.4 fF of wiring in ota1 and 10.7 to 11.4 fF in ota2, so these two allowances are on the safe side.
 
 The search is a coordinate search from a starting point given for each cell in ``targets/ota.toml``, which tries the recycling topology first, then boosted PMOS cascodes, then the class-A folded cascode. It keeps the candidate that meets every hard target, with the least flicker noise and then the least gate area. Flicker noise ranks the candidates but does not stop the sizer, and its misses are written into ``design/ota.toml`` as ``unmet``. A hard target that no candidate meets, a missing table or an unknown corner stops the sizer with an error, and it then writes nothing.
 
@@ -203,12 +203,12 @@ Predictions against the schematic
      - 26.23 / 25.40
      - 56.60 / 55.05
 
-The phase margin is predicted with the layout's wiring allowances, so it lies 5.5 deg under the schematic for ota1 and 10.4 to 10.9 deg under it for ota2, whose small mirror diode the wiring slows most. These ten rows and ota2's gain, 2.1 to 2.5 dB under the schematic's, are the fourteen listed misses. The prediction is meant for the extracted cell, where it holds within 2 deg (below). GBW lies within 7 % and the current within 5 %.
+The phase margin is predicted with the layout's wiring allowances, so it lies 5.5 deg under the schematic for ota1 and 10.4 to 10.9 deg under it for ota2, whose small mirror diode the wiring slows most. These ten rows and ota2's gain, 2.1 to 2.5 dB under the schematic's, are the fourteen listed misses. The prediction is meant for the extracted cell, and it lies 0.6 to 3.3 deg under it (below). GBW lies within 7 % and the current within 5 %.
 
 After extraction
 ----------------
 
-``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the run of this release, from ``.ci/run`` on a clean clone, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row but ota_settle was met, and the verdict was SIGNOFF OPEN, with ota_settle in the pending list.
+``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the run of this release, from ``.ci/run`` on a clean clone, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row was met, and the verdict was SIGNOFF OPEN on the rows of the slice that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -225,14 +225,14 @@ After extraction
      - 11.44 dB
    * - ota_pm
      - at least 60 deg
-     - 61.32 deg
+     - 62.38 deg
      - ff_cold, ota1
-     - 1.32 deg
+     - 2.38 deg
    * - ota_gain_mismatch
      - at least 60 dB in each of 20 samples
-     - 72.77 dB
-     - tt sample 1
-     - 12.77 dB
+     - 75.89 dB
+     - tt sample 16
+     - 15.89 dB
    * - ota_vin_cm
      - 0.345 to 0.355 V
      - 0.35028 V
@@ -245,9 +245,9 @@ After extraction
      - 29.6 mV
    * - ota_settle
      - at most -91 dBc
-     - -89.15 dBc
-     - ff_cold, ota1
-     - 1.85 dB short, pending
+     - -98.59 dBc
+     - tt, ota1
+     - 7.59 dB
 
 .. list-table::
    :header-rows: 1
@@ -257,27 +257,27 @@ After extraction
      - ota2 gain dB, PM deg, UGF MHz, current uA
      - Swing ota1, ota2
    * - tt
-     - 77.31, 62.38, 91.76, 78.90
-     - 78.32, 64.36, 58.11, 25.06
+     - 77.31, 63.68, 95.46, 78.90
+     - 78.32, 65.82, 61.03, 25.06
      - 242.7, 239.4 mV
    * - ss_hot
-     - 71.44, 62.55, 70.34, 78.27
-     - 71.56, 64.33, 45.04, 24.86
+     - 71.44, 64.05, 73.17, 78.27
+     - 71.56, 65.90, 47.25, 24.86
      - 207.1, 179.6 mV
    * - ff_cold
-     - 80.78, 61.32, 113.7, 80.39
-     - 82.36, 63.39, 70.98, 25.39
+     - 80.78, 62.38, 118.4, 80.39
+     - 82.36, 64.76, 74.65, 25.39
      - 242.3, 245.1 mV
    * - sf
-     - 77.49, 62.39, 91.35, 78.23
-     - 78.91, 64.59, 57.34, 24.68
+     - 77.49, 63.69, 94.98, 78.23
+     - 78.91, 66.05, 60.18, 24.68
      - 243.6, 239.2 mV
    * - fs
-     - 77.19, 62.41, 92.23, 79.52
-     - 77.31, 64.18, 58.83, 25.40
+     - 77.19, 63.69, 95.99, 79.52
+     - 77.31, 65.62, 61.83, 25.40
      - 242.1, 240.6 mV
 
-The currents include the boosters and leave out the bias diodes. ota1 draws 78.2 to 80.4 uA against its 85 uA, and ota2 24.7 to 25.4 uA against its 28 uA. The extracted phase margins lie within 1.3 deg under the prediction for ota1 and 1.8 deg over it for ota2.
+The currents include the boosters and leave out the bias diodes. ota1 draws 78.2 to 80.4 uA against its 85 uA, and ota2 24.7 to 25.4 uA against its 28 uA. The extracted phase margins lie 0.6 to 0.7 deg over the prediction for ota1 and 3.1 to 3.3 deg over it for ota2, whose mirror diodes carry half the wiring that the sizer allows for.
 
 Output swing
 ------------
@@ -303,38 +303,38 @@ Settling
      - ota2 distortion dBc, extracted
      - ota2 settling ns, predicted / extracted
    * - tt
-     - -96.46
-     - 24.6 / 27.1
-     - -108.31
-     - 28.5 / 23.9
+     - -98.59
+     - 24.6 / 27.3
+     - -113.35
+     - 28.5 / 23.1
    * - ss_hot
-     - -90.19
-     - 28.6 / 31.0
-     - -110.53
-     - 36.4 / 29.5
+     - -99.81
+     - 28.6 / 30.9
+     - -113.26
+     - 36.4 / 29.1
    * - ff_cold
-     - -107.08
-     - 22.2 / 27.6
-     - -110.52
-     - 23.5 / 20.3
+     - -107.54
+     - 22.2 / 24.7
+     - -112.62
+     - 23.5 / 18.5
    * - sf
-     - -96.59
-     - 25.0 / 27.3
-     - -110.78
-     - 28.8 / 24.4
+     - -99.33
+     - 25.0 / 27.5
+     - -113.13
+     - 28.8 / 23.7
    * - fs
-     - -98.75
-     - 24.3 / 26.8
-     - -109.89
-     - 28.2 / 23.5
+     - -99.02
+     - 24.3 / 27.0
+     - -112.26
+     - 28.2 / 22.5
 
-These figures are from the signoff run of this release, the same run as the rows above. ota2 meets the row at every corner with 18.9 dB or more to spare; its steps are small and its errors are shaped by the first integrator. ota1 meets it at four corners with 5.5 dB or more to spare and misses it at ss_hot by 0.81 dB, and the row stays in the pending list with this figure. The miss is the second harmonic, and its cause is the wiring of the two halves, which differs: with every parasitic capacitance of the extracted ota1 averaged between its p and n twins the same run gives -119.54 dBc, and the largest differences are outp to vdd (22.76 against 0.41 fF), outn to the tail (11.18 against 0.40 fF) and inn to outp (7.70 against 0.15 fF). The layouts tried against it are in Variants tried. Keeping each booster's sense and output off the tracks beside its left diode removed the ringing near 250 MHz after the largest steps, which had cost 11 dB at ff_cold.
+These figures are from the signoff run of this release, the same run as the rows above. ota1 meets the row at every corner with 7.59 dB or more to spare, and ota2 with 21.26 dB or more; its steps are small and its errors are shaped by the first integrator. The margin of ota1 depends on the two halves seeing the same wiring. An earlier layout, with both halves' NMOS rows below the PMOS core, missed the row at ss_hot by 0.81 dB with a second harmonic, and the layouts tried against it are in Variants tried.
 
-The sizer's prediction of the settling time lies 33 to 61 % under the extracted ota1 and 8 to 31 % over the extracted ota2. Every ota1 corner and ota2 at ss_hot and fs differ by more than 25 %, and these are listed misses of the tool. Before extraction it lies 10 to 14 % over the schematic for both cells (ota1 22.2 to 28.6 ns predicted against 19.7 to 25.1 ns on the schematic).
+The sizer's prediction of the settling time lies 7.5 to 10.3 % under the extracted ota1 and 21.6 to 26.8 % over the extracted ota2. ota2 at ss_hot (25.2 %), ff_cold (26.8 %) and fs (25.2 %) differ by more than 25 %, and these three are listed misses of the tool. Before extraction it lies 10 to 14 % over the schematic for both cells (ota1 22.2 to 28.6 ns predicted against 19.7 to 25.1 ns on the schematic).
 
-``sail-sizer characterise --ideal-boosters`` ran ota_settle on the schematics with every booster replaced by an ideal amplifier clamped to the rails, which shows the main amplifier's own limit: ota1 settles in 16.8 to 22.8 ns with -101.6 to -108.8 dBc, ota2 in 21.6 to 32.9 ns with -111.3 to -112.9 dBc. With the real boosters the schematics give -102.0 to -120.2 dBc for ota1 in 19.7 to 25.1 ns, and -111.5 to -113.9 dBc for ota2. The main amplifier and the boosters together therefore meet the row with 11 dB to spare before extraction, and it is the wiring of the boosters that takes that margin.
+``sail-sizer characterise --ideal-boosters`` ran ota_settle on the schematics with every booster replaced by an ideal amplifier clamped to the rails, which shows the main amplifier's own limit: ota1 settles in 16.8 to 22.8 ns with -101.6 to -108.8 dBc, ota2 in 21.6 to 32.9 ns with -111.3 to -112.9 dBc. With the real boosters the schematics give -102.0 to -120.2 dBc for ota1 in 19.7 to 25.1 ns, and -111.5 to -113.9 dBc for ota2. The main amplifier and the boosters together therefore meet the row with 11 dB to spare before extraction, and the wiring takes 3.4 dB of it in ota1.
 
-``benches/ota_recovery.sp`` (run by ``sail-sizer characterise``) steps ota1 by the largest step in both signs and follows both booster outputs. On the extracted netlists the cut-off side's gate sits at the rail for 13.6 to 16.0 ns of the step, moves by 0.57 to 0.61 V, and then takes 11.2 to 13.5 ns from leaving the rail to stay within 10 mV of its final value. On the schematics the same takes 3.1 to 4.2 ns. The sizer predicts 2.2 to 2.5 ns for the swing back alone; the rest is the ringing of the booster loop, so the recovery of a few nanoseconds that the plan asks for is not shown, and it is a listed miss with ota_settle.
+``benches/ota_recovery.sp`` (run by ``sail-sizer characterise``) steps ota1 by the largest step in both signs and follows both booster outputs. On the netlists extracted in the signoff run of this release the cut-off side's gate sits at the rail for 13.2 to 15.6 ns of the step, moves by 0.56 to 0.61 V, and then takes 6.9 to 9.6 ns from leaving the rail to stay within 10 mV of its final value, the longest at ss_hot. The earlier layout took 11.2 to 13.5 ns, and the schematics take 3.1 to 4.2 ns. The sizer predicts 2.2 to 2.5 ns for the swing back alone, and the rest is the ringing of the booster loop. The recovery therefore misses the sizer's 6 ns at every corner after extraction. It stays a listed miss of the cell, while ota_settle, which a slower recovery would spoil, is met.
 
 
 Variants tried
@@ -381,7 +381,7 @@ Each variant below was run through ``ota_settle`` on its schematic netlists outs
 Layout variants
 ~~~~~~~~~~~~~~~
 
-These were extracted with ``signoff extract`` and run through ``ota_settle`` outside signoff, one corner at a time. The figure is ota1's step_distortion_dbc.
+Unless a row says otherwise, these were extracted with ``signoff extract`` and run through ``ota_settle`` outside signoff, one corner at a time. The figure is ota1's step_distortion_dbc. All but the last keep both halves' NMOS rows below the PMOS core, with the p side's cascode at the bottom and the n side's at the top.
 
 .. list-table::
    :header-rows: 1
@@ -393,7 +393,7 @@ These were extracted with ``signoff extract`` and run through ``ota_settle`` out
    * - Booster blocks, booster sense and output nets kept off the tracks and lanes beside their left diode
      - -90.30 dBc (HD2)
      - tt -96.52, fs -98.48, sf -96.28, ff_cold -106.58
-     - the second harmonic comes from the wiring of the two halves, which differs
+     - the second harmonic comes from the wiring of the two halves, which differs: outp to vdd carries 22.76 fF against 0.41 fF for outn, outn to the tail 11.18 fF against 0.40 fF, and inn to outp 7.70 fF against 0.15 fF
    * - The same netlist with every parasitic capacitance averaged between its p and n twins
      - -119.54 dBc
      - not run
@@ -405,7 +405,11 @@ These were extracted with ``signoff extract`` and run through ``ota_settle`` out
    * - The same with each output kept off the track beside the tail
      - -98.06 dBc (HD2)
      - in a signoff run, -81.17 dBc at sf, and ota_pm fell to 53.6 deg at ff_cold
-     - the fold nodes now run from the sinks at the bottom to the input rows, and their longer wiring lowers the non-dominant pole; dropped, and this release keeps the first layout of this table
+     - the fold nodes now run from the sinks at the bottom to the input rows, and their longer wiring lowers the non-dominant pole; dropped
+   * - The first layout's booster nets kept apart, with the n side's rows a mirror image of the p side's about the PMOS core
+     - -99.81 dBc
+     - in the signoff run of this release, tt -98.59, fs -99.02, sf -99.33, ff_cold -107.54, and ota_pm 62.38 deg at ff_cold
+     - kept; outp and outn carry 24.4 and 23.5 fF of wiring in all, and the largest differences left are the inputs', whose tracks both run the length of the core, inp beside cmc (14.79 fF) and inn beside vss (14.31 fF)
 
 Crossings
 ---------
@@ -415,7 +419,7 @@ The crossings of the operating range are in the crossings document.
 Layout
 ------
 
-The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the p side's booster as a block of its PMOS and NMOS rows, the NMOS cascodes, sinks and mirrors with the p side's cascode at the bottom and the n side's at the top, the n side's booster, then the input and cross devices, the PMOS cascodes, sources, tail and bias diode. Each booster's output devices face its cascode. A first order, with the boosters of both sides together at the bottom, left 12 to 20 fF of wiring on each booster output and inner net and cost 25 deg of phase margin on extraction; the blocks bring that to 3 to 8 fF. Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free.
+The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the NMOS bias diode, the p side's booster as a block of its PMOS and NMOS rows, the p side's NMOS cascode, sink and mirror diode, and then the PMOS core. The core holds the p side's PMOS cascode, source, input and cross devices, the tail with the PMOS bias diode in its middle, and the n side's devices in the reverse order. The n side's NMOS rows and booster follow above it as a mirror image of the p side's. A net and its twin on the other side therefore span mirrored rows and see nearly the same wiring, which the distortion of ota_settle needs (Layout variants). Each booster's output devices face its cascode. A first order, with the boosters of both sides together at the bottom, left 12 to 20 fF of wiring on each booster output and inner net and cost 25 deg of phase margin on extraction. The blocks bring that to 2 to 7 fF. Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free.
 
 .. list-table::
    :header-rows: 1
@@ -428,12 +432,12 @@ The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCe
    * - ota1
      - 236
      - 9.5 um
-     - 191.3 um
-     - 431 fF
+     - 193.5 um
+     - 496 fF
    * - ota2
      - 87
      - 9.5 um
-     - 98.8 um
-     - 203 fF
+     - 102.2 um
+     - 210 fF
 
-Together the two cells take 290 um of the slice's height. The wiring is the sum of the coupling capacitances in the netlists that ``signoff extract`` writes.
+Together the two cells take 296 um of the slice's height. The wiring is the sum of the coupling capacitances in the netlists that ``signoff extract`` writes.

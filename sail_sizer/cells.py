@@ -157,21 +157,20 @@ def ota(name, parts, pmos_boost=True, topology="recycling"):
 
 
 def ota_rows(devices):
-    """One device a row, in well regions ordered so that each booster's nets and output stay short.
+    """One device a row, the n side's rows a mirror image of the p side's about the PMOS core.
 
-    From the bottom: the p side's booster as a block of its PMOS and NMOS rows, the NMOS cascodes, sinks and
-    mirrors with the p side's cascode at the bottom and the n side's at the top, the n side's booster, then the
-    input and cross devices, the PMOS cascodes, sources, tail and bias diode. A booster's inner nets and output
-    carry only its devices' small capacitances, so their wiring would set its speed.
+    From the bottom: the NMOS bias diode, the p side's boosters as blocks of their PMOS and NMOS rows, its NMOS
+    cascode, sink and mirror diode, then the PMOS core with the p side's cascode, source, input and cross devices,
+    the tail round the PMOS bias diode, and the n side's devices in the reverse order. The n side's NMOS rows and
+    boosters follow above the core. A net and its twin on the other side then span mirrored rows, so that the
+    two halves see the same wiring. A booster's inner nets and output carry only its devices' small capacitances,
+    so their wiring would set its speed.
     """
-    groups = [
-        ("pmos", "pboost_p_"), ("nmos", "pboost_p_"), ("pmos", "nboost_p_"), ("nmos", "nboost_p_"),
-        ("nmos", "ncascode_p"), ("nmos", "sink_"), ("nmos", "recycling_"), ("nmos", "bias_n"),
-        ("nmos", "ncascode_n"),
-        ("nmos", "nboost_n_"), ("pmos", "nboost_n_"), ("nmos", "pboost_n_"), ("pmos", "pboost_n_"),
-        ("pmos", "input_"), ("pmos", "cross_"),
-        ("pmos", "pcascode_"), ("pmos", "source_"), ("pmos", "tail"), ("pmos", "bias_p"),
-    ]
+    below = [("pmos", "pboost_p_"), ("nmos", "pboost_p_"), ("pmos", "nboost_p_"), ("nmos", "nboost_p_"),
+             ("nmos", "ncascode_p"), ("nmos", "sink_p"), ("nmos", "recycling_p"),
+             ("pmos", "pcascode_p"), ("pmos", "source_p"), ("pmos", "input_p"), ("pmos", "cross_p")]
+    above = [(kind, prefix.replace("_p", "_n")) for kind, prefix in reversed(below)]
+    groups = [("nmos", "bias_n")] + below + [("pmos", "tail"), ("pmos", "bias_p")] + above
     # inside a booster, the output devices sit at the boundary next to the cascodes
     within = {"nmos": ("left", "turn", "right", "push"), "pmos": ("pull", "mirror", "sense", "reference", "tail")}
 
@@ -180,22 +179,21 @@ def ota_rows(devices):
                      if device.kind == kind and device.name.startswith(prefix))
         role = device.name.split("_")[2] if "boost_" in device.name else ""
         order = within[device.kind]
-        place = order.index(role) if role in order else 0
-        # below the cascodes the order turns round, so that the outputs still face them
-        if device.name.startswith(("nboost_p_", "pboost_p_")):
-            place = -place
-        return (group, place, device.name)
+        return (group, order.index(role) if role in order else 0, device.name)
 
     ordered = sorted(devices, key=rank)
-    for prefix in ("input_", "cross_"):
-        pair = [device for device in ordered if device.name.startswith(prefix)]
-        if not pair:
-            continue
-        first = ordered.index(pair[0])
-        halves = ([device for device in pair if device.name.startswith(f"{prefix}p")],
-                  [device for device in pair if device.name.startswith(f"{prefix}n")])
-        mixed = []
-        for index, (left, right) in enumerate(zip(*halves)):
-            mixed += [left, right] if index % 2 == 0 else [right, left]
-        ordered[first:first + len(pair)] = mixed
+
+    # below the cascodes each booster group turns round, so that the outputs still face them
+    for prefix in ("nboost_p_", "pboost_p_"):
+        for kind in ("nmos", "pmos"):
+            run = [index for index, device in enumerate(ordered)
+                   if device.kind == kind and device.name.startswith(prefix)]
+            if run:
+                ordered[run[0]:run[-1] + 1] = ordered[run[0]:run[-1] + 1][::-1]
+
+    # the pmos bias diode in the middle of the tail
+    tail = [device for device in ordered if device.name.startswith("tail")]
+    bias = next(device for device in ordered if device.name == "bias_p")
+    ordered.remove(bias)
+    ordered.insert(ordered.index(tail[len(tail) // 2]), bias)
     return [[device.name] for device in ordered]

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from sail_sizer import cells, ota
@@ -135,6 +137,20 @@ def test_rows_place_every_device_once(pmos_boost, topology):
     placed = [name for row in cell.rows for name in row]
     assert sorted(placed) == sorted(device.name for device in cell.devices)
     assert len(set(placed)) == len(placed)
+
+
+
+@pytest.mark.parametrize("pmos_boost, topology", [(True, "recycling"), (False, "folded")])
+def test_rows_of_the_n_side_mirror_the_p_side(pmos_boost, topology):
+    cell = cells.ota("ota1", made_up_parts(input=3, tail=2), pmos_boost, topology)
+    placed = [row[0] for row in cell.rows]
+    bias = placed.index("bias_p")
+    # instances of one part are alike, so their numbers are left out
+    below = [re.sub(r"_\d+$", "", name) for name in placed[:bias] if "_p" in name]
+    above = [re.sub(r"_\d+$", "", name) for name in reversed(placed[bias + 1:]) if "_n" in name]
+    assert below and [name.replace("_p", "_n", 1) for name in below] == above
+    assert placed.index("ncascode_p") < placed.index("pcascode_p") < bias < placed.index("pcascode_n")
+    assert placed[:bias].count("tail_1") + placed[bias:].count("tail_2") == 2
 
 
 # cell checks
