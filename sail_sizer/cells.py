@@ -193,7 +193,8 @@ def ota_rows(devices):
 
     # the pmos bias diode in the middle of the tail
     tail = [device for device in ordered if device.name.startswith("tail")]
-    bias = next(device for device in ordered if device.name == "bias_p")
-    ordered.remove(bias)
-    ordered.insert(ordered.index(tail[len(tail) // 2]), bias)
+    bias = [device for device in ordered if device.name.startswith("bias_p")]
+    ordered = [device for device in ordered if device not in bias]
+    middle = ordered.index(tail[len(tail) // 2])
+    ordered[middle:middle] = bias
     return [[device.name] for device in ordered]

@@ -131,8 +131,9 @@ def test_boosters_close_their_loops(side, other):
 
 
 @pytest.mark.parametrize("pmos_boost, topology", [(False, "recycling"), (True, "recycling"), (False, "folded")])
-def test_rows_place_every_device_once(pmos_boost, topology):
-    cell = cells.ota("ota1", made_up_parts(input=3, tail=2), pmos_boost, topology)
+@pytest.mark.parametrize("bias", [1, 2])
+def test_rows_place_every_device_once(pmos_boost, topology, bias):
+    cell = cells.ota("ota1", made_up_parts(input=3, tail=2, bias_p=bias, bias_n=bias), pmos_boost, topology)
     assert all(len(row) == 1 for row in cell.rows)
     placed = [name for row in cell.rows for name in row]
     assert sorted(placed) == sorted(device.name for device in cell.devices)
