@@ -26,7 +26,7 @@ $(TABLES) &: $(PYTHON) sail_sizer/gmid.py sail_sizer/kit.py signoff/slice.limits
 
 design: build/design/ota.toml build/design/loop.toml
 
-build/design/ota.toml build/design/ota_bias.spice &: $(TABLES) targets/ota.toml sail_sizer/ota.py sail_sizer/gmid.py sail_sizer/cells.py
+build/design/ota.toml build/design/ota_bias.spice &: $(TABLES) targets/ota.toml sail_sizer/ota.py sail_sizer/gmid.py
 	$(SAIL) size
 
 build/design/loop.toml: build/design/ota.toml targets/loop.toml sail_sizer/loop.py sail_sizer/measure.py
