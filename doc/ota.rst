@@ -381,7 +381,7 @@ Each variant below was run through ``ota_settle`` on its schematic netlists outs
 Layout variants
 ~~~~~~~~~~~~~~~
 
-Unless a row says otherwise, these were extracted with ``signoff extract`` and run through ``ota_settle`` outside signoff, one corner at a time. The figure is ota1's step_distortion_dbc. All but the last keep both halves' NMOS rows below the PMOS core, with the p side's cascode at the bottom and the n side's at the top.
+Unless a row says otherwise, these were extracted with ``signoff extract`` and run through ``ota_settle`` outside signoff, one corner at a time. The figure is ota1's step_distortion_dbc. All but the last keep both halves' NMOS rows below the PMOS core.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +406,7 @@ Unless a row says otherwise, these were extracted with ``signoff extract`` and r
      - -98.06 dBc (HD2)
      - in a signoff run, -81.17 dBc at sf, and ota_pm fell to 53.6 deg at ff_cold
      - the fold nodes now run from the sinks at the bottom to the input rows, and their longer wiring lowers the non-dominant pole; dropped
-   * - The first layout's booster nets kept apart, with the n side's rows a mirror image of the p side's about the PMOS core
+   * - Booster nets kept apart as in the first row, with the n side's rows a mirror image of the p side's about the PMOS core
      - -99.81 dBc
      - in the signoff run of this release, tt -98.59, fs -99.02, sf -99.33, ff_cold -107.54, and ota_pm 62.38 deg at ff_cold
      - kept; outp and outn carry 24.4 and 23.5 fF of wiring in all, and the largest differences left are the inputs', whose tracks both run the length of the core, inp beside cmc (14.79 fF) and inn beside vss (14.31 fF)
@@ -419,7 +419,7 @@ The crossings of the operating range are in the crossings document.
 Layout
 ------
 
-The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the NMOS bias diode, the p side's booster as a block of its PMOS and NMOS rows, the p side's NMOS cascode, sink and mirror diode, and then the PMOS core. The core holds the p side's PMOS cascode, source, input and cross devices, the tail with the PMOS bias diode in its middle, and the n side's devices in the reverse order. The n side's NMOS rows and booster follow above it as a mirror image of the p side's. A net and its twin on the other side therefore span mirrored rows and see nearly the same wiring, which the distortion of ota_settle needs (Layout variants). Each booster's output devices face its cascode. A first order, with the boosters of both sides together at the bottom, left 12 to 20 fF of wiring on each booster output and inner net and cost 25 deg of phase margin on extraction. The blocks bring that to 2 to 7 fF. Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free.
+The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the NMOS bias diode, the p side's booster as a block of its PMOS and NMOS rows, the p side's NMOS cascode, sink and mirror diode, and then the PMOS core. The core holds the p side's PMOS cascode, source, input and cross devices, the tail with the PMOS bias diode in its middle, and the n side's devices in the reverse order. The n side's NMOS rows and booster follow above it as a mirror image of the p side's. A net and its twin on the other side therefore span mirrored rows and see nearly the same wiring, which the distortion of ota_settle needs (Layout variants). Each booster's output devices face its cascode. A first order, with the boosters of both sides together at the bottom, left 12 to 20 fF of wiring on each booster output and inner net and cost 25 deg of phase margin on extraction. The blocks bring that to 2 to 7 fF. Each booster's sense input and output are kept off the Metal3 tracks and Metal2 lanes beside its left diode and beside each other. Without that, the booster loops of the extracted ota1 rang near 250 MHz after the largest steps, and ota_settle read -89.15 dBc at ff_cold, against -106.58 dBc with it (Layout variants). Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free.
 
 .. list-table::
    :header-rows: 1

@@ -136,7 +136,7 @@ def ota(name, parts, pmos_boost=True, topology="recycling"):
             boosters.append((f"pboost_{side}", top, pgate))
 
         # a booster's sense input and output each coupled to its left diode, or to each other, form paths
-        # around its inverting stages, which took 11 dB of ota_settle at ff_cold in an extracted ota1
+        # around its inverting stages, and the booster loops of an extracted ota1 rang near 250 MHz
         for prefix, sense, gate in boosters:
             apart += [(sense, f"{prefix}_left"), (gate, f"{prefix}_left"), (sense, gate)]
 

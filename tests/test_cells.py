@@ -140,7 +140,6 @@ def test_rows_place_every_device_once(pmos_boost, topology, bias):
     assert len(set(placed)) == len(placed)
 
 
-
 @pytest.mark.parametrize("pmos_boost, topology", [(True, "recycling"), (False, "folded")])
 def test_rows_of_the_n_side_mirror_the_p_side(pmos_boost, topology):
     cell = cells.ota("ota1", made_up_parts(input=3, tail=2), pmos_boost, topology)

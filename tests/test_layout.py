@@ -280,7 +280,7 @@ def test_nets_kept_apart_take_no_neighbouring_lanes():
     assert lanes([]) == ({"fold": 0, "left": 1}, 2)
     assert lanes([("fold", "left")]) == ({"fold": 0, "left": 2}, 3)
     assert lanes([("left", "fold")]) == ({"fold": 0, "left": 2}, 3)
-    # a later bar clear of both fills the empty lane
+    # a later bar clear of both takes the first free lane
     assert lanes([("fold", "left")], ["vss"]) == ({"fold": 0, "left": 2, "vss": 0}, 3)
 
 
