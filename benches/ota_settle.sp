@@ -8,12 +8,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm cm vss {vcm}
 
-* ideal switches on the two phases
-vp1 p1 vss pulse(0 1 0 {edge} {edge} {p1_width} {period})
-vp2 p2 vss pulse(0 1 {p2_start} {edge} {edge} {p2_width} {period})
+* ideal switches on the phases of the fixture, whose sample pulse puts a breakpoint at each sample instant
 .model phase sw vt=0.5 vh=0.2 ron=10 roff=1e12
-* a breakpoint at each sample instant, so that the record holds a point there
-vsample sample vss pulse(0 1 {p2_start + sample} {edge} {edge} {edge} {period})
 
 * first integrator
 iota1p vbp1 vss {ota1_bias}
@@ -22,8 +18,9 @@ vota1rn vrn1 vss {ota1_vrn}
 vota1rp vrp1 vss {vdd - ota1_vrp_drop}
 vota1cmi cmi1 vss {ota1_vcmi}
 x1 vdd vss inp1 inn1 outp1 outn1 cmc1 vbp1 vbn1 vrn1 vrp1 ota1
-* a low loop gain keeps the ideal common-mode loop stable in a transient run
-bota1cm cmc1 vss v = max(0, min(vdd, v(vbp1) + 1 * ((v(outp1) + v(outn1)) / 2 - ota1_vcmo)))
+* a low loop gain keeps the ideal common-mode loop stable in a transient run; the limits to the rails are
+* smooth, within 10 mV of them, because max() and min() stopped the run at reltol = 1e-5
+bota1cm cmc1 vss v = vdd - 0.01 * ln(1 + exp((vdd - 0.01 * ln(1 + exp((v(vbp1) + (v(outp1) + v(outn1)) / 2 - ota1_vcmo) / 0.01))) / 0.01))
 ebottom1p bottomp1 cm bottom1 0 0.5
 ebottom1n bottomn1 cm bottom1 0 -0.5
 cs1p bottomp1 topp1 {cs1}
@@ -44,7 +41,7 @@ vota2rn vrn2 vss {ota2_vrn}
 vota2rp vrp2 vss {vdd - ota2_vrp_drop}
 vota2cmi cmi2 vss {ota2_vcmi}
 x2 vdd vss inp2 inn2 outp2 outn2 cmc2 vbp2 vbn2 vrn2 vrp2 ota2
-bota2cm cmc2 vss v = max(0, min(vdd, v(vbp2) + 1 * ((v(outp2) + v(outn2)) / 2 - ota2_vcmo)))
+bota2cm cmc2 vss v = vdd - 0.01 * ln(1 + exp((vdd - 0.01 * ln(1 + exp((v(vbp2) + (v(outp2) + v(outn2)) / 2 - ota2_vcmo) / 0.01))) / 0.01))
 ebottom2p bottomp2 cm bottom2 0 0.5
 ebottom2n bottomn2 cm bottom2 0 -0.5
 cs2p bottomp2 topp2 {cs2}
@@ -63,8 +60,8 @@ cload2n outn2 vss {load2}
 .ic v(inp2)={ota2_vcmi} v(inn2)={ota2_vcmi} v(outp2)={ota2_vcmo} v(outn2)={ota2_vcmo}
 
 * trapezoidal integration rings at the ideal switches' edges and leaves about 10 uV rms on ota2's table
-.options method=gear
-.tran 0.1n {stop} 0 0.2n
+.options method=gear reltol=1e-5
+.tran 0.1n {stop} 0 0.1n
 
 .control
 run

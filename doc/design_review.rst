@@ -173,3 +173,33 @@ The plan's review of the first OTA's settling found the cases below. They are ke
      - serious
      - The mirror ratio, length and gm/ID are searched with the phase margin as a target; ota1 uses a ratio of 2 and 0.7 um mirrors, ota2 a ratio of 4. The booster's output still reaches the rail on the largest steps. The sizer predicts its swing back in 2.2 to 2.5 ns, but the extracted ota1 takes 6.9 to 9.6 ns to settle its gate after leaving the rail, because its booster loop rings. This part is not met and is a listed miss in the OTA datasheet, while ota_settle is met.
      - ota_pm at every corner after extraction, 62.38 deg at worst; ota_recovery on the extracted netlists (OTA datasheet, Settling); ota_settle.
+
+Review of the measurements
+--------------------------
+
+A third review of the plan, made while the chopper of the first integrator was planned, found three measurements that gate or will gate sign-off and were not yet to be trusted. They are mended in the measurement, and no circuit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 27
+     - The ota_settle figure of ota1 read -98.59 dBc at tt at the bench's settings, -106.94 dBc at a reltol of 1e-4 and -103.18 dBc with a 0.1 ns largest step, and at ff_cold -107.54 and -100.64 dBc; the table holds a scatter between neighbouring steps that depends on the state before the step, and a law of the step alone averages it away.
+     - serious
+     - The bench runs at a reltol of 1e-5 and a 0.1 ns largest step, chosen from runs at both and at tighter settings. The law is a table in the step and the state before it, fitted by least squares, and its fixture covers the plane of step and state that the loop visits. The loop model plays it through eight dithered records, since one record's harmonics move by 2 to 4 dB with harmless changes of the law. The figure is printed with the largest of eight laws fitted with their scatter drawn anew.
+     - The convergence runs and the figures with their spread at every corner (OTA datasheet, Settling); the post script's tests of a leak in proportion to the state, a law even in the state against a hand calculation, the jump and one-sided cases, the warm-up and bad tables, and the fixture's coverage (``tests/test_settle.py``). Two of those tests are listed misses (tool document, Settling bench).
+   * - 28
+     - A chopped first integrator leaves on ota1's gates a charge in proportion to v1 at each flip, which a law of the step alone reads as distortion of -89 to -95 dBc though it costs the loop under 0.1 dB; the same figure moved with the bench's largest time step.
+     - serious
+     - The law in the step and the state reads such a leak as the leak it is. The chop state as a third dimension of the law, the break order of the chopper, the chopped ota_settle and its convergence with the chopper in place wait for the chopper.
+     - A leak in proportion to the state on either integrator reads below -105 dBc (``tests/test_settle.py``); the rest comes with the chopper.
+   * - 29
+     - With OTA1's 1/f noise, single records of 2^16 samples at ss_hot read 75.8 to 80.5 dB of SNDR over twelve seeds, so a model SNDR from one fixed seed passes or fails the row sndr by chance.
+     - serious
+     - The model's SNDR, in ``sail-sizer loop`` and the studies, is a power average over eight records, one noise seed a record, with the lowest and highest single record beside it. The slice's SNDR is to be taken the same way.
+     - The averaged SNDR against a hand calculation for white noise, and averages of eight records of a 1/f case spreading less than half as much as single records (``tests/test_loop.py``, ``tests/test_measure.py``); the model's figures at every corner (loop document, Model).

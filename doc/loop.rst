@@ -66,7 +66,9 @@ Noise
 
 The model counts the noise of the switches and of the OTA apart. Each side samples kT/Cs1 at the end of sampling and again at the end of integration, so the switches give 4 kT/Cs1 of differential noise power a period, 8.48 uV in the band at 125 C. The plan's budget counts twice that, and the difference is held for OTA1's thermal noise, which the model adds on its own. An ngspice noise run of one sampling switch and a cap_cmim of 8 x 10 um at 125 C, integrated to 100 GHz, gives 1.4 % more than kT/C. ``tests/test_loop.py`` holds it within 10 %.
 
-OTA1's input-referred noise enters the first integrator's input. Its white part is sampled through the closed-loop bandwidth of the integration phase, beta times GBW with beta = Ci1 / (Ci1 + Cs1 + Cin), so every alias of that response folds into the band. The model draws it as a sampled single-pole process, whose in-band density is the white density times the square root of (pi f / fs) coth(pi f / fs), where f is the closed-loop bandwidth. Its 1/f part has the corner frequency at which it equals the white density, and is drawn by shaping white noise in frequency over each record. Both parts come from the sizer's predictions of ``noise_uv`` and ``flicker_uv`` from 150 Hz to 12 kHz at each corner. Cs2 samples 4 kT/Cs2 in the same way, which the first integrator's gain shapes out of the band.
+OTA1's input-referred noise enters the first integrator's input. Its white part is sampled through the closed-loop bandwidth of the integration phase, beta times GBW with beta = Ci1 / (Ci1 + Cs1 + Cin), so every alias of that response folds into the band. The model draws it as a sampled single-pole process, whose in-band density is the white density times the square root of (pi f / fs) coth(pi f / fs), where f is the closed-loop bandwidth. Its 1/f part has the corner frequency at which it equals the white density, and is drawn by shaping white noise in frequency over each record. In ``sail-sizer loop`` both parts come from the sizer's predictions of ``noise_uv`` and ``flicker_uv`` from 150 Hz to 12 kHz at each corner. Cs2 samples 4 kT/Cs2 in the same way, which the first integrator's gain shapes out of the band.
+
+The table below is taken from the extracted ota1 of this release. The .noise run of ``benches/ota_ac.sp`` on the netlists that ``signoff extract`` writes was run at each corner with its input noise spectrum written out from 150 Hz to 2 MHz, and the spectrum was fitted with a white density and a 1/f corner. The closed-loop bandwidth is beta times the unity-gain frequency of the same run, with Cin from ``design/ota.toml``. The fit reproduces the integrated noise of the run within 0.02 uV.
 
 .. list-table::
    :header-rows: 1
@@ -76,28 +78,44 @@ OTA1's input-referred noise enters the first integrator's input. Its white part 
      - ss_hot
      - ff_cold
    * - switches on Cs1
-     - 7.36
+     - 7.37
      - 8.48
      - 6.49
+   * - OTA1 white density, nV per root Hz
+     - 12.01
+     - 16.00
+     - 9.52
+   * - closed-loop bandwidth, MHz
+     - 70.8
+     - 54.6
+     - 87.3
    * - OTA1 thermal, folded
-     - 5.89
-     - 7.44
-     - 5.08
-   * - OTA1 flicker
-     - 11.89
-     - 14.89
-     - 9.84
+     - 6.21
+     - 7.26
+     - 5.46
+   * - OTA1 flicker, corner at 591, 586 and 621 kHz
+     - 19.33
+     - 25.63
+     - 15.70
    * - root sum of squares
-     - 15.17
-     - 18.68
-     - 12.83
+     - 21.59
+     - 27.96
+     - 17.85
+   * - SNR at -6 dBFS by hand
+     - 79.87 dB
+     - 77.62 dB
+     - 81.52 dB
+   * - model with these noise figures, SNDR averaged over 8 records
+     - 80.17 dB
+     - 77.92 dB
+     - 81.81 dB
 
-These were computed by hand from the same predictions; the closed-loop bandwidth is 59.2, 44.7 and 72.0 MHz. The SNR they give at -6 dBFS, 82.9, 81.1 and 84.4 dB, lies 0.3 to 0.4 dB above the model's SNDR below, which adds the quantization noise and the harmonics.
+The model lies 0.3 dB above the hand calculation at each corner. The measurement sets aside the DC bin and its neighbour, which hold the lowest part of the 1/f noise, and the ideal loop's own quantization noise lies near 110 dB. Flicker noise is three quarters of the power or more, and it is twice its budget, which the chopper of the first integrator is to mend.
 
 Model
 -----
 
-``loop.simulate`` runs the loop over one record or a batch of records of the differential input in volts, and returns the bits, both states and whether each run stayed bounded. Every non-ideality is an argument and is left out when it is not given. The noise comes from NumPy's generator with the seed given.
+``loop.simulate`` runs the loop over one record or a batch of records of the differential input in volts, and returns the bits, both states and whether each run stayed bounded. Every non-ideality is an argument and is left out when it is not given. The noise comes from NumPy's generator with the seed given, or, for a batch, from a sequence of seeds, one a record.
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +148,11 @@ Model
      - ``Conditions.offset_v``, ``Conditions.hysteresis_v``
      - referred to the input; the bit changes only when the summing node passes the offset by half the hysteresis
 
-The model leaves out the OTA's wrong-way jump at the start of the integration phase and any settling error that is not linear in the step. The OTA's bench ota_settle plays a table of that error through the model (``Integrator.law``), and the integrator laws fitted on the slice's transistor-level run are to bring it in for the slice. It also leaves out charge injection and clock feedthrough of the switches, their signal-dependent resistance, the capacitors' voltage dependence and random mismatch other than given coefficient errors, the parasitic capacitance at the summing node and the comparator's input, the summing network's own kT/C, the noise of OTA2, of the references and of the comparator, and the settling of the references.
+The model leaves out the OTA's wrong-way jump at the start of the integration phase and any settling error that is not linear in the step. A measured law brings it in: ``Integrator.law`` takes a ``loop.Law``, a table of the error in volts of step against the step and the integrator's output before the step, bilinear between its knots and flat beyond them, and adds its value to each step. The OTA's bench ota_settle plays such a law through the model, and the integrator laws fitted on the slice's transistor-level run are to do the same for the slice. It also leaves out charge injection and clock feedthrough of the switches, their signal-dependent resistance, the capacitors' voltage dependence and random mismatch other than given coefficient errors, the parasitic capacitance at the summing node and the comparator's input, the summing network's own kT/C, the noise of OTA2, of the references and of the comparator, and the settling of the references.
 
 At each corner of the specification, with the predicted gain, range, bandwidth and noise of both OTAs and a sine at -6 dBFS, the model gives the figures below (``design/loop.toml``). They are predictions from the sizer's figures and the loop, not sign-off figures.
+
+With 1/f noise, one record of 2^16 samples reads an SNDR that depends on its seed by several dB, because most of that noise falls in the few lowest bins of the band (design review, case 29). Each figure is therefore a power average over eight records whose noise comes from the seeds 1 to 8, one seed a record, so that a record's noise is the same whatever batch it runs in (``loop.averaged``). The noise power of each record relative to the tone is averaged, and the lowest and highest SNDR of single records are given beside the average.
 
 .. list-table::
    :header-rows: 1
@@ -143,20 +163,26 @@ At each corner of the specification, with the predicted gain, range, bandwidth a
      - ff_cold
      - sf
      - fs
-   * - SNDR, dB
-     - 79.3
-     - 77.0
-     - 81.0
-     - 79.3
-     - 79.3
-   * - SFDR, dB
-     - 85.6
-     - 82.6
-     - 87.0
-     - 85.6
-     - 85.3
+   * - SNDR, dB, average of 8 records
+     - 80.1
+     - 77.9
+     - 81.7
+     - 80.1
+     - 80.1
+   * - SNDR of single records, dB
+     - 78.9 to 82.6
+     - 76.5 to 80.5
+     - 80.5 to 84.1
+     - 78.9 to 82.6
+     - 78.8 to 82.7
+   * - SFDR, dB, average of 8 records
+     - 88.5
+     - 86.0
+     - 90.2
+     - 88.5
+     - 88.4
 
-The SFDR here is the greatest line of the noise floor, since the model has no distortion of its own at these settings. At ss_hot the model falls under the 78 dB of the row sndr, because the recycling OTA1's flicker noise, 25.9 uV predicted there, is twice its budget (OTA datasheet, Noise); the pending row of sndr says so.
+The SFDR here is the greatest line of the noise floor, since the model has no distortion of its own at these settings. At ss_hot the model falls under the 78 dB of the row sndr, because the recycling OTA1's flicker noise, 25.9 uV predicted there, is twice its budget (OTA datasheet, Noise); the pending row of sndr says so. A single record with the seed 2 reads 77.0 dB there.
 
 Spectrum measurement
 --------------------
@@ -187,7 +213,7 @@ Spectrum measurement
    * - ENOB
      - (SNDR - 1.76) / 6.02
 
-A tone on the first bin past the band still leaks a sixth of its power into the band's last bin, which counts in SNDR and SNR; the Hann window's main lobe is three bins wide. The tests in ``tests/test_measure.py`` hold the measurement against a hand calculation of an ideal modulator with white noise added (within 0.5 dB), a third harmonic of -70 dBc (within 1 dB), spurs on both sides of the band edge, two unequal spurs in both orders, and bad records.
+A tone on the first bin past the band still leaks a sixth of its power into the band's last bin, which counts in SNDR and SNR; the Hann window's main lobe is three bins wide. ``measure.average`` takes the spectra of eight records or more of one tone and averages, for each of SNDR, SNR and SFDR, the power of the noise, distortion or spur relative to the tone; fewer records, records of another tone or band, or anything but spectra make it fail. The tests in ``tests/test_measure.py`` and ``tests/test_loop.py`` hold the measurement against a hand calculation of an ideal modulator with white noise added (within 0.5 dB, eight records), the averaged SNDR of the loop with white input noise 70 dB under the tone (within 0.3 dB), averages of eight records of a 1/f case that spread less than half as much as single records, a third harmonic of -70 dBc (within 1 dB), spurs on both sides of the band edge, two unequal spurs in both orders, and bad records.
 
 Benchmark
 ---------

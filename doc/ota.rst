@@ -245,9 +245,9 @@ After extraction
      - 29.6 mV
    * - ota_settle
      - at most -91 dBc
-     - -98.59 dBc
-     - tt, ota1
-     - 7.59 dB
+     - -98.44 dBc
+     - ss_hot, ota1
+     - 7.44 dB
 
 .. list-table::
    :header-rows: 1
@@ -292,43 +292,137 @@ The input-referred noise from 150 Hz to 12 kHz is taken from the .noise run of `
 Settling
 --------
 
-``benches/ota_settle.sp`` puts each OTA in its integrator's integration-phase circuit with ideal switches and drives it through 200 periods of the loop at -6 dBFS, each from the state the last one left; the bench, its fixture and its post script are described in the tool document. ota_settle holds the larger of HD2 and HD3 of the end-of-phase error, played through the loop model, at -91 dBc. The sizer's settling time is the time to 0.1 % of the largest step, and the bench gives the same for the period with the largest step.
+``benches/ota_settle.sp`` puts each OTA in its integrator's integration-phase circuit with ideal switches and drives it through 200 periods taken from the loop at -6 dBFS, each from the state the last one left; the bench, its fixture and its post script are described in the tool document. The end-of-phase error becomes a law in the step and the integrator's state before the step, and ota_settle holds the larger of HD2 and HD3 that the law gives through the loop model at -91 dBc. The sizer's settling time is the time to 0.1 % of the largest step, and the bench gives the same for the period with the largest step.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ota1 distortion dBc, extracted
+     - ota1 dBc, law of the step, earlier bench
+     - ota1 dBc, law of the step and the state
+     - ota1 largest of 8 draws, dBc
+     - ota1 scatter, uV
      - ota1 settling ns, predicted / extracted
-     - ota2 distortion dBc, extracted
+     - ota2 dBc, law of the step, earlier bench
+     - ota2 dBc, law of the step and the state
      - ota2 settling ns, predicted / extracted
    * - tt
      - -98.59
-     - 24.6 / 27.3
+     - -115.35
+     - -105.96
+     - 7.61
+     - 24.6 / 27.1
      - -113.35
-     - 28.5 / 23.1
+     - -112.13
+     - 28.5 / 23.3
    * - ss_hot
      - -99.81
-     - 28.6 / 30.9
+     - -98.44
+     - -96.77
+     - 24.98
+     - 28.6 / 30.7
      - -113.26
-     - 36.4 / 29.1
+     - -111.28
+     - 36.4 / 29.3
    * - ff_cold
      - -107.54
-     - 22.2 / 24.7
+     - -115.22
+     - -112.40
+     - 1.53
+     - 22.2 / 24.5
      - -112.62
-     - 23.5 / 18.5
+     - -112.21
+     - 23.5 / 19.2
    * - sf
      - -99.33
-     - 25.0 / 27.5
+     - -115.35
+     - -105.82
+     - 7.60
+     - 25.0 / 27.4
      - -113.13
-     - 28.8 / 23.7
+     - -112.56
+     - 28.8 / 23.9
    * - fs
      - -99.02
-     - 24.3 / 27.0
+     - -114.34
+     - -105.50
+     - 8.09
+     - 24.3 / 26.8
      - -112.26
-     - 28.2 / 22.5
+     - -111.87
+     - 28.2 / 22.9
 
-These figures are from the signoff run of this release, the same run as the rows above. ota1 meets the row at every corner with 7.59 dB or more to spare, and ota2 with 21.26 dB or more; its steps are small and its errors are shaped by the first integrator. The margin of ota1 depends on the two halves seeing the same wiring. An earlier layout, with both halves' NMOS rows below the PMOS core, missed the row at ss_hot by 0.81 dB with a second harmonic, and the layouts tried against it are in Variants tried.
+The figures of the law in the step and the state are from ``signoff run signoff/slice.toml`` in the working tree of this release, on the netlists that it extracted, and ``sail-sizer characterise --benches ota_settle`` on the same netlists gave the same figures to the last digit. The earlier figures are those of the previous release: a law of the step alone, a fixture of the loop's first 200 periods on a sine of one period, ngspice's default reltol and a 0.2 ns largest step. Every corner meets the row. ota1 keeps 7.44 dB at ss_hot, and 5.77 dB for the largest of its draws there, and 20 dB or more elsewhere. ota2 reads the loop's own third harmonic, which lies near -111 dBc, so its figure tells only that its law adds nothing visible. ota1's scatter about its law is 25 uV at ss_hot, against 1.5 to 8 uV at the other corners; it depends on more of the history than the state, such as the step before, and it is what the draws spread.
+
+At tt, ff_cold, sf and fs the law's figure lies 7.7 to 16.8 dB under the earlier one, because the earlier figure rested on the scatter of single points, which a law of the step alone plays as a rough shape. At ss_hot it is 1.4 dB over it: there the error depends on the state, and a law of the step alone averaged that away.
+
+Convergence
+~~~~~~~~~~~
+
+The settings of the bench were chosen from runs of ``sail-sizer characterise --benches ota_settle`` on the netlists extracted for this release, with ``--reltol`` and ``--max-step`` as below. The table gives ota1's figure; ota2's moved by 0.01 dB at most between any two settings. The seconds are each run's wall time with six to nine runs sharing the 8 cores of this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol, largest step
+     - tt, dBc
+     - ff_cold, dBc
+     - ss_hot, dBc
+     - Seconds
+   * - 1e-4, 0.2 ns
+     - -117.45
+     - -116.97
+     - not run
+     - 644 to 667
+   * - 1e-5, 0.2 ns
+     - -114.20
+     - -114.49
+     - not run
+     - 791 to 830
+   * - 1e-6, 0.2 ns
+     - -114.31
+     - -112.97
+     - not run
+     - 1036 to 1046
+   * - 1e-5, 0.1 ns, the bench
+     - -115.35
+     - -115.22
+     - -98.44
+     - 1759 to 1806
+   * - 1e-6, 0.1 ns
+     - -115.90
+     - -115.42
+     - -98.27
+     - 1198 to 1953
+   * - 1e-5, 0.05 ns
+     - stops at 15.3 us
+     - stops at 15.3 us
+     - stops at 15.3 us
+     - 
+
+At the bench's settings a reltol ten times tighter moves the figure by 0.55 dB at tt, 0.20 dB at ff_cold and 0.17 dB at ss_hot. The run with a largest step of 0.05 ns stops with "Timestep too small" 15.3 us into the run at every corner (tool document, ngspice traps), so the halved step was judged on the first 150 periods of each run, whose law and figure the post script's own rules give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - First 150 periods, ota1
+     - tt, dBc
+     - ff_cold, dBc
+     - ss_hot, dBc
+   * - bench, 1e-5 and 0.1 ns
+     - -113.74
+     - -115.78
+     - -96.74
+   * - 0.05 ns
+     - -113.09
+     - -114.95
+     - SSHOT_HALF
+   * - reltol 1e-6
+     - -114.97
+     - -114.15
+     - -96.46
+
+On those periods the halved step moves the figure by 0.65 dB at tt and 0.83 dB at ff_cold, and the tighter reltol by 1.23 and 1.63 dB. The last two miss the 1 dB that was set for convergence, while the whole runs meet it; they are listed misses of the bench. The figures there lie 23 dB or more under the limit and near the loop's own third harmonic, where a change of the law by a few tenths of a microvolt moves the sum of the two by a dB. At a 0.2 ns largest step the figure moved by 1.52 dB at ff_cold with the tighter reltol and by 1.15 dB at tt with the halved step, so 0.1 ns was kept although it doubles the time. Between reltol 1e-5 and 1e-6 at 0.1 ns, ota1's end-of-phase errors differ by 0.18 to 0.27 uV rms and its laws by 0.09 to 0.46 uV rms at the three corners.
 
 The sizer's prediction of the settling time lies 7.5 to 10.3 % under the extracted ota1 and 21.6 to 26.8 % over the extracted ota2. ota2 at ss_hot (25.2 %), ff_cold (26.8 %) and fs (25.2 %) differ by more than 25 %, and these three are listed misses of the tool. Before extraction it lies 10 to 14 % over the schematic for both cells (ota1 22.2 to 28.6 ns predicted against 19.7 to 25.1 ns on the schematic).
 
@@ -408,7 +502,7 @@ Unless a row says otherwise, these were extracted with ``signoff extract`` and r
      - the fold nodes now run from the sinks at the bottom to the input rows, and their longer wiring lowers the non-dominant pole; dropped
    * - Booster nets kept apart as in the first row, with the n side's rows a mirror image of the p side's about the PMOS core
      - -99.81 dBc
-     - in the signoff run of this release, tt -98.59, fs -99.02, sf -99.33, ff_cold -107.54, and ota_pm 62.38 deg at ff_cold
+     - in the signoff run of the previous release, with the law of the step alone, tt -98.59, fs -99.02, sf -99.33, ff_cold -107.54, and ota_pm 62.38 deg at ff_cold
      - kept; outp and outn carry 24.4 and 23.5 fF of wiring in all, and the largest differences left are the inputs', whose tracks both run the length of the core, inp beside cmc (14.79 fF) and inn beside vss (14.31 fF)
 
 Crossings

@@ -45,7 +45,7 @@ The same histogram from the 300 transistor-level periods of the slice's transien
 SNR against the OTAs' gains
 ---------------------------
 
-The model runs at -6 dBFS with the DC gain of each OTA set as in each row of the paper's table 1, and nothing else non-ideal. Each SNR is the power average over four records of 2^16 samples with 1 uV of white dither and the seed fixed. The paper does not state the input level of its table; at -6 dBFS the model's ideal row reads 110.0 dB against the paper's 108.7 dB. Two coefficient sets are run: the unit coefficients c1 = c2 = 1 of the paper's figure 1, and the chosen c1 = 0.25 and c2 = 0.333. The loss is the SNR less that of the ideal row of the same column.
+The model runs at -6 dBFS with the DC gain of each OTA set as in each row of the paper's table 1, and nothing else non-ideal. Each SNR is the power average over eight records of 2^16 samples with 1 uV of white dither and the seed fixed. The paper does not state the input level of its table; at -6 dBFS the model's ideal row reads 109.8 dB against the paper's 108.7 dB. Two coefficient sets are run: the unit coefficients c1 = c2 = 1 of the paper's figure 1, and the chosen c1 = 0.25 and c2 = 0.333. The loss is the SNR less that of the ideal row of the same column.
 
 .. image:: studies/snr_against_gain.png
 
@@ -58,53 +58,53 @@ The model runs at -6 dBFS with the DC gain of each OTA set as in each row of the
      - Model, chosen coefficients (dB)
    * - ideal, ideal
      - 108.70, +0.0
-     - 110.0, +0.0
-     - 110.0, +0.0
+     - 109.8, +0.0
+     - 109.8, +0.0
    * - 80, 80 dB
      - 108.40, -0.3
-     - 109.8, -0.2
-     - 110.0, +0.0
+     - 109.7, -0.1
+     - 109.8, +0.0
    * - 80, 60 dB
      - 111.10, +2.4
-     - 110.3, +0.3
-     - 109.9, -0.1
+     - 110.5, +0.7
+     - 109.4, -0.4
    * - 80, 40 dB
      - 101.20, -7.5
-     - 103.7, -6.3
-     - 109.4, -0.6
+     - 104.0, -5.8
+     - 109.2, -0.6
    * - 80, 20 dB
      - 87.26, -21.4
-     - 87.1, -22.9
-     - 97.3, -12.7
+     - 87.1, -22.7
+     - 97.0, -12.8
    * - 60, 80 dB
      - 109.90, +1.2
-     - 110.1, +0.1
-     - 109.8, -0.2
+     - 110.7, +0.9
+     - 109.6, -0.3
    * - 60, 60 dB
      - 108.50, -0.2
-     - 110.6, +0.6
-     - 110.9, +0.9
+     - 110.5, +0.7
+     - 110.6, +0.8
    * - 60, 40 dB
      - 101.80, -6.9
-     - 104.9, -5.1
-     - 109.0, -1.0
+     - 105.0, -4.8
+     - 109.4, -0.4
    * - 60, 20 dB
      - 81.84, -26.9
-     - 86.7, -23.3
-     - 96.4, -13.6
+     - 86.6, -23.2
+     - 96.3, -13.6
    * - 40, 40 dB
      - 94.00, -14.7
-     - 97.4, -12.6
-     - 107.6, -2.4
+     - 97.3, -12.5
+     - 108.1, -1.7
    * - 40, 20 dB
      - 76.32, -32.4
-     - 80.6, -29.5
-     - 95.1, -14.9
+     - 80.5, -29.3
+     - 94.9, -14.9
    * - 20, 20 dB
      - 66.78, -41.9
-     - 65.4, -44.6
-     - 81.8, -28.2
+     - 65.4, -44.4
+     - 81.8, -28.0
 
-With the unit coefficients the model follows the paper's trend closely. Both show no loss with 60 dB or more in each stage, a loss that starts when the second stage falls to 40 dB, and 20 to 45 dB of loss when either stage is at 20 dB. The losses agree within 3.6 dB in every row. The paper's rows at 60 dB and above scatter by up to 2.4 dB about its ideal row, 80/60 dB reading 111.1 dB, which is the spread of one record of a noiseless loop; the model's average over four records scatters by less than 0.7 dB. The largest difference is the row 60/20 dB, where the paper loses 5.4 dB more than at 80/20 dB and the model only 0.4 dB more; the paper's model of finite gain is not given, so this is not explained here.
+With the unit coefficients the model follows the paper's trend closely. Both show no loss with 60 dB or more in each stage, a loss that starts when the second stage falls to 40 dB, and 20 to 45 dB of loss when either stage is at 20 dB. The losses agree within 3.7 dB in every row. The paper's rows at 60 dB and above scatter by up to 2.4 dB about its ideal row, 80/60 dB reading 111.1 dB, which is the spread of one record of a noiseless loop; the model's average over eight records scatters by less than 0.9 dB. The largest difference is the row 60/20 dB, where the paper loses 5.5 dB more than at 80/20 dB and the model only 0.5 dB more; the paper's model of finite gain is not given, so this is not explained here.
 
-With the chosen coefficients the losses are far smaller: at most 2.4 dB while both stages have 40 dB or more, and 12.7 to 28.2 dB where the paper loses 21 to 42 dB. A finite gain A leaves each integrator a leak of about c/A a period, so coefficients three to four times smaller leak that much less. The paper's conclusion that 60 dB in each stage is as good as ideal holds for both coefficient sets, and with the chosen ones it holds down to 40 dB.
+With the chosen coefficients the losses are far smaller: at most 1.7 dB while both stages have 40 dB or more, and 12.8 to 28.0 dB where the paper loses 21 to 42 dB. A finite gain A leaves each integrator a leak of about c/A a period, so coefficients three to four times smaller leak that much less. The paper's conclusion that 60 dB in each stage is as good as ideal holds for both coefficient sets, and with the chosen ones it holds down to 40 dB.

@@ -189,12 +189,14 @@ With ``--ideal-boosters``, ``characterise`` first writes copies of the OTA netli
 Settling bench
 --------------
 
-``benches/ota_settle.sp`` puts both OTAs in the integration-phase circuits of their integrators, with ideal switches, and drives them through 200 clock periods of the loop model at -6 dBFS. Each period starts from the state that the previous one left, so the bench applies the loop's own steps, in both signs and in their order. The deck writes each OTA's differential output, and the post script ``benches/ota_settle.py`` (``sail_sizer.settle``) turns the records into the figures.
+``benches/ota_settle.sp`` puts both OTAs in the integration-phase circuits of their integrators, with ideal switches, and drives them through 200 clock periods taken from the loop model at -6 dBFS. Each period starts from the state that the previous one left. The deck writes each OTA's differential output, and the post script ``benches/ota_settle.py`` (``sail_sizer.settle``) turns the records into the figures and writes each OTA's law into the run folder as ``ota1_law.csv`` and ``ota2_law.csv``.
 
 Steps
 ~~~~~
 
-``.venv/bin/python benches/settle_steps.py`` runs the ideal loop with the coefficients of ``design/loop.toml`` from the zero state, on a sine of one period in the 200 samples, and writes two files into ``tests/cases``. ``ota_settle_steps.spice`` holds the capacitors per side, the phase timing and one piecewise-linear source for each integrator, the differential voltage of its Cs bottom plates. ``ota_settle_steps.csv`` holds each period's input, bit, both states and the step of each OTA. A test writes both again and compares them byte for byte, so the fixture follows any change of the loop file.
+The end-of-phase error depends on the state before the step as well as on the step, so the fixture must reach the part of the plane of step and state that the loop visits, not only the range of the steps. ``.venv/bin/python benches/settle_steps.py`` runs the ideal loop with the coefficients of ``design/loop.toml`` over 2^16 samples of the coherent tone at -6 dBFS and builds the sequence from runs of five of its periods. Each run starts at one of the 32 periods whose states lie nearest the states that the bench's integrators have reached, and of those the one is taken whose five periods reach the most cells of 0.1 V of step by 0.1 V of state that hold 0.1 % or more of the loop's periods and no step of the fixture yet. The states in the fixture are those that the bench's own integrators reach from zero with the steps applied. The script writes two files into ``tests/cases``. ``ota_settle_steps.spice`` holds the capacitors per side, the phase timing, one piecewise-linear source for each integrator, the differential voltage of its Cs bottom plates, and the phases. ``ota_settle_steps.csv`` holds each period's input, bit, both states and the step of each OTA. A test writes both again and compares them byte for byte, so the fixture follows any change of the loop file.
+
+In the committed fixture the cells that hold a step carry 99.76 % of ota1's periods and 99.82 % of ota2's in the loop's run, and no cell with 0.1 % or more of them is empty. The fixture of the first release, 200 periods of the loop on a sine of one period in 200 samples, reached cells with 97.0 % of ota1's periods and left 12 cells of 0.1 % or more empty. A test holds the coverage above 99 % with no such cell empty.
 
 .. list-table::
    :header-rows: 1
@@ -203,33 +205,36 @@ Steps
      - Bottom plates in P1
      - Bottom plates in P2
      - Step
+     - State
    * - ota1
      - the input x
      - vref d
-     - x - vref d, 0.30 to 0.90 V in either sign, at most 22 mV apart
+     - x - vref d, 0.30 to 0.90 V in either sign
+     - v1, -0.25 to 0.25 V
    * - ota2
      - the first integrator's output v1
      - zero
-     - v1, up to 0.23 V in either sign
+     - v1
+     - v2, -0.13 to 0.10 V
 
 .. list-table::
    :header-rows: 1
 
    * - Capacitor per side
-     - Units of 48.9 fF
+     - Units of 56.39 fF
      - Value
    * - Cs1, Ci1
-     - 15, 60
-     - 0.733 pF, 2.934 pF
+     - 13, 52
+     - 0.733 pF, 2.932 pF
    * - Cs2, Ci2
-     - 1, 4
-     - 0.049 pF, 0.196 pF
+     - 1, 3
+     - 0.056 pF, 0.169 pF
    * - load of ota1
      - Cf1 in series with Cf0 and Cf2
-     - 0.266 pF and 0.1 pF for the CMFB
+     - 0.279 pF and 0.1 pF for the CMFB
    * - load of ota2
      - Cf2 in series with Cf0 and Cf1
-     - 0.282 pF and 0.1 pF for the CMFB
+     - 0.290 pF and 0.1 pF for the CMFB
 
 The 0.1 pF stands for the dynamic CMFB's capacitors on each output until the integrator is drawn.
 
@@ -249,19 +254,25 @@ The 0.1 pF stands for the dynamic CMFB's capacitors on each output until the int
    * - P2 opens
      - 97.5 to 98 ns
 
-Each gap between the phases is 2 ns.
+Each gap between the phases is 2 ns. The phases are piecewise-linear sources written by the same script as the bottom plates, so that coinciding corners are the same numbers in both.
 
 Circuit and run
 ~~~~~~~~~~~~~~~
 
-The bottom plates of each Cs follow the fixture's source about a common mode of 0.6 V. The top plates go to vcmi in P1 and to the OTA inputs in P2 through ngspice ``sw`` switches of 10 ohm and 1 Tohm, and Ci joins each input to the opposite output. The OTA inputs have no other DC path, so an ``.ic`` starts the run from the reset state, with the inputs at vcmi and the outputs at vcmo. The ideal common-mode loop drives cmc from the OTA's vbp, for OTAs whose cmc sets the PMOS sources; an OTA whose cmc sets the NMOS sinks needs vbn in its place. A pulse source puts a breakpoint on each sample instant.
+The bottom plates of each Cs follow the fixture's source about a common mode of 0.6 V. The top plates go to vcmi in P1 and to the OTA inputs in P2 through ngspice ``sw`` switches of 10 ohm and 1 Tohm, and Ci joins each input to the opposite output. The OTA inputs have no other DC path, so an ``.ic`` starts the run from the reset state, with the inputs at vcmi and the outputs at vcmo. The ideal common-mode loop drives cmc from the OTA's vbp with a gain of 1, for OTAs whose cmc sets the PMOS sources; an OTA whose cmc sets the NMOS sinks needs vbn in its place. Its limits to the rails are smooth, as softplus functions of 10 mV, in place of max() and min(). A pulse of the fixture puts a breakpoint on each sample instant.
 
-The run uses Gear integration with a 0.2 ns largest step and writes ``ota1_output.txt`` and ``ota2_output.txt`` with ``wrdata`` into its folder. With the schematic OTAs of the first sizing at tt, one run takes 141 s of one thread, for 113 000 time points. A run with a reltol of 1e-5 moves ota2's table by 0.05 uV rms. A 0.5 ns largest step halves the time, but Gear's damping then shortens a time constant of 1.3 ns by 5 %, which makes both figures optimistic.
+The run uses Gear integration, a reltol of 1e-5 and a 0.1 ns largest step, chosen where the figure has converged (OTA datasheet, Settling), and writes ``ota1_output.txt`` and ``ota2_output.txt`` with ``wrdata`` into its folder. The tool's own runs set ``numdgt=10``, and their figures equal signoff's to the last printed digit; with ngspice's default the records carry fewer digits, and the earlier law of the step alone read 0.3 dB away from the same simulation. A run takes about half an hour of one core on the extracted cells (Bench run times), and the post script about 20 s more, most of it the playback of the draws.
+
+``sail-sizer characterise --benches ota_settle --reltol 1e-6 --max-step 0.05n --corners tt ff_cold`` runs the bench with other settings for such a study. Each run's wall time is kept beside its log and printed in the characterisation report.
 
 Figures
 ~~~~~~~
 
-The change of each OTA's output from one sample to the next, divided by its c, is the charge of that period in volts of step. The least-squares line in the step is removed, because a linear error only scales the coefficient and coefficient_error holds it. The residual becomes a piecewise-linear table in the step, with equal steps averaged and the ends held flat. The ideal loop model adds the table's error to that integrator's step for 2^16 samples of the coherent tone at -6 dBFS.
+The change of each OTA's output from one sample to the next, divided by its c, is the charge of that period in volts of step. The first ten periods are left out, because the bench's common-mode loops still settle from reset there. With the fixture of the first release at tt, ota2's error averaged -5.7 uV over them and under 0.5 uV over every later ten. The least-squares line in the step is removed, because a linear error only scales the coefficient and coefficient_error holds it.
+
+The rest is the law, a table in the step and in the state before the step. Its knots lie on multiples of 50 mV of step and 0.1 V of state, so that a knot falls on 0.6 V and on zero state, from the least to the greatest value of the fixture. The table is bilinear between its knots and flat beyond them. Its values come from a least-squares fit to the points, with a penalty of 0.03 on the squares of its second differences along each axis. The penalty fills the knots that no point reaches with a straight continuation of their neighbours, and keeps a knot that a single far point reaches from following that point alone. The scatter is what the table leaves of each point.
+
+The ideal loop model adds the law's error, at the step and the integrator's state, to that integrator's step for 2^16 samples of the coherent tone at -6 dBFS. The harmonics of one record move by 2 to 4 dB when the law changes by an offset or a slope that the loop does not care about, because the bits then follow another pattern. Each harmonic is therefore a power average over eight records that differ by 1 uV of white dither at the input, with a fixed seed. The spread comes from drawing the scatter anew eight times, with replacement and the seeds 1 to 8, adding it to the fitted values, fitting the table again and playing each through the same eight records.
 
 .. list-table::
    :header-rows: 1
@@ -269,11 +280,22 @@ The change of each OTA's output from one sample to the next, divided by its c, i
    * - Figure
      - Meaning
    * - step_distortion_dbc
-     - the larger of HD2 and HD3 of the model's bitstream relative to the tone, each with its window lobe
+     - the larger of HD2 and HD3 of the model's bitstream relative to the tone, each with its window lobe; the row ota_settle judges it
+   * - step_distortion_max_dbc
+     - the largest step_distortion_dbc of the eight laws fitted with the scatter drawn anew, for the datasheet
+   * - scatter_uv
+     - the root mean square of the scatter, in uV of step
    * - settle_ns
      - for the period with the largest step, the time from the start of P2 until the output stays within 0.1 % of its step about its value just before the next P2
 
-The ideal loop alone reads -127 dBc of HD2 and -112 dBc of HD3, so step_distortion_dbc cannot read much below -112 dBc. The script prints each OTA's two figures in turn. A missing, short or garbled record, a value that is not a finite number or a missing table of steps makes it exit with 1 and one line on stderr, and it prints no figure.
+The ideal loop alone reads -126 dBc of HD2 and -111 dBc of HD3 in the same eight records, so step_distortion_dbc cannot read much below -111 dBc; a law can cancel part of that third harmonic and read a few dB lower. The script prints each OTA's four figures in turn. A missing, short or garbled record, a value that is not a finite number, a table of steps that is missing or holds an empty, garbled or non-finite cell, or a law that cannot be fitted makes it exit with 1 and one line on stderr, and it prints no figure.
+
+What the tests hold
+~~~~~~~~~~~~~~~~~~~
+
+``tests/test_settle.py`` plays made-up laws through records made from the fixture's own steps and states. An exactly linear error of 0.5 % reads below -100 dBc. A jump of 0.05 % at 0.6 V reads -72.6 dBc within 0.5 dB, and within 0.5 dB of the same law on a fine table. An error on positive steps only reads as HD2 of -78.1 dBc. A cubic law reads the hand value of HD3, k A^2 / 2, within 0.5 dB, and two unequal harmonics are reported in both orders. A leak in proportion to the state, an OTA gain near 54 dB on either integrator, reads below -105 dBc; a law of the step alone reads such a leak as a shape, because state and step are correlated. A law even in the state, growing past 0.15 V of either sign, reads the hand value of its HD2 within 1.5 dB: since the loop's signal transfer is 1 in the band, that value is the second harmonic of the law's error over the ideal loop's own states, averaged over the same records, which lies within 0.5 dB of the same law on a fine table. Errors in the last period of the warm-up change nothing, and one period later they count.
+
+Two cases are listed misses and stay in as expected failures. The jump at 0.6 V gives the two lobes' knots at 0.6 V unequal values from the few steps near it, a second harmonic near -89 dBc that the law, even in the step, does not have. A law even in the state whose knee lies between state knots, at 0.1 V, reads as a third harmonic, with its HD2 off by more than 1 dB. With 190 steps in the plane the table resolves a law of the state alone only coarsely, and such a law couples to the signal only through the slow change of the state's spread with the input, so its figure is a small part of its size.
 
 ngspice traps
 -------------
@@ -281,6 +303,8 @@ ngspice traps
 ngspice's ``inoise_total`` after a ``noise`` analysis is wrong for the kit's OSDI devices, by several orders of magnitude, while the spectrum ``inoise_spectrum`` agrees with the devices' noise. Benches integrate the spectrum with ``integ``.
 
 An ideal common-mode loop of high gain holds the output common mode well in AC and DC analyses, but in a transient run it oscillates between its clamps. The transient benches ``ota_settle`` and ``ota_recovery`` use a gain of 1.
+
+With a largest step of 0.05 ns, ``ota_settle`` stops with "Timestep too small" 15.3 us into the run, naming the branch of ota2's common-mode source, at every corner tried and with a hard, smooth or no limiter; the same runs at 0.1 ns finish. Writing the phases as piecewise-linear sources with the bottom plates' corners did not cure it.
 
 The DC sweeps of ``ota_range`` lose the recycling OTAs' operating point within a few sweep points, with "trouble with node vbp1", even with more iterations, a lower common-mode gain or a smaller gmin. A shunt of 1 Gohm from every node to ground (``rshunt``) lets every corner converge, and draws at most 1.2 nA from any node.
 
@@ -302,5 +326,5 @@ One ngspice run of each bench on the extracted cells at tt, on this machine with
      - 5.2
    * - ota_range (both OTAs, two DC sweeps)
      - 4.9
-   * - ota_settle (both OTAs, 200 periods, on the schematics of the first sizing)
-     - 141
+   * - ota_settle (both OTAs, 200 periods, reltol 1e-5 and a 0.1 ns largest step, with nine runs sharing the 8 cores)
+     - 1759 to 1806

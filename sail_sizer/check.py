@@ -19,7 +19,8 @@ CROSSINGS = {
 }
 CHARACTERISATION = {
     "ota_range": (kit.ROOT / "benches" / "ota_range.sp", ("swing_mv",), ("ota1", "ota2")),
-    "ota_settle": (kit.ROOT / "benches" / "ota_settle.sp", ("step_distortion_dbc", "settle_ns"), ("ota1", "ota2")),
+    "ota_settle": (kit.ROOT / "benches" / "ota_settle.sp",
+                   ("step_distortion_dbc", "step_distortion_max_dbc", "scatter_uv", "settle_ns"), ("ota1", "ota2")),
     "ota_recovery": (kit.ROOT / "benches" / "ota_recovery.sp", ("recovery_ns", "railed_ns", "excursion_v"), ("ota1",)),
 }
 # benches whose figures come from the post script's reading of the run folder
@@ -38,6 +39,21 @@ LIMITS = {"gain_db": ("gain_db", 2.0, "dB"), "ugf_mhz": ("gbw_mhz", 0.10, "relat
 
 class CheckError(Exception):
     pass
+
+
+def corner_set(names):
+    """The corners named: the specification's, the crossings, or single corners of either."""
+    groups = {"specification": kit.corners(), "crossings": CROSSINGS}
+    every = {**groups["specification"], **CROSSINGS}
+    found = {}
+    for name in names:
+        if name in groups:
+            found.update(groups[name])
+        elif name in every:
+            found[name] = every[name]
+        else:
+            raise CheckError(f"no corner named {name}; the corners are {', '.join(every)}")
+    return found
 
 
 def deck(corner, cell_files, bias_file, bench=BENCH):
@@ -126,9 +142,31 @@ def report(rows, found):
     return "\n".join(lines) + "\n"
 
 
-def characterise(netlists, bias_file, folder, corners):
-    """The characterisation benches and ota_ac at the given corners, as rows of (bench, corner, cell, figures)."""
-    benches = {"ota_ac": (BENCH, FIGURES, ("ota1", "ota2")), **CHARACTERISATION}
+TRANSIENT = re.compile(r"(?m)^\.tran (\S+) (\S+) (\S+) (\S+)$")
+TOLERANCE = re.compile(r"(?m)^(\.options\b.*?\breltol=)(\S+)")
+
+
+def transient_settings(text, reltol=None, max_step=None):
+    """A deck with another reltol and largest time step in its .options and .tran lines, for convergence runs."""
+    if reltol is not None:
+        if not TOLERANCE.search(text):
+            raise CheckError("the bench sets no reltol in its .options line")
+        text = TOLERANCE.sub(lambda found: found.group(1) + reltol, text)
+    if max_step is not None:
+        if len(TRANSIENT.findall(text)) != 1:
+            raise CheckError("the bench has no single .tran line with a largest time step")
+        text = TRANSIENT.sub(lambda found: f".tran {found.group(1)} {found.group(2)} {found.group(3)} {max_step}", text)
+    return text
+
+
+def characterise(netlists, bias_file, folder, corners, benches=None, reltol=None, max_step=None):
+    """The characterisation benches and ota_ac at the given corners, as rows of (bench, corner, cell, figures);
+    reltol and max_step replace the settings of ota_settle."""
+    every = {"ota_ac": (BENCH, FIGURES, ("ota1", "ota2")), **CHARACTERISATION}
+    unknown = sorted(set(benches or ()) - set(every))
+    if unknown:
+        raise CheckError(f"no bench named {', '.join(unknown)}; the benches are {', '.join(every)}")
+    benches = {name: every[name] for name in (benches or every)}
     jobs, keys = [], []
     for bench, (path, _, cells) in benches.items():
         files = [Path(netlists) / f"{cell}.spice" for cell in cells]
@@ -136,7 +174,10 @@ def characterise(netlists, bias_file, folder, corners):
             if not path_of.is_file():
                 raise CheckError(f"no {path_of}")
         for name, corner in corners.items():
-            jobs.append((deck(corner, files, bias_file, path), Path(folder) / bench / name))
+            text = deck(corner, files, bias_file, path)
+            if bench == "ota_settle" and (reltol is not None or max_step is not None):
+                text = transient_settings(text, reltol, max_step)
+            jobs.append((text, Path(folder) / bench / name))
             keys.append((bench, name))
     rows = []
     for (bench, name), log, (_, run_folder) in zip(keys, spice.run_many(jobs), jobs):
@@ -146,8 +187,9 @@ def characterise(netlists, bias_file, folder, corners):
             except (settle.SettleError, loop.LoopError, measure.MeasureError) as error:
                 raise CheckError(f"{bench} at {name}: {error}") from None
         _, figures, cells = benches[bench]
+        seconds = float((run_folder / "deck.seconds").read_text())
         for cell, found in values(log, cells, figures).items():
-            rows.append((bench, name, cell, found))
+            rows.append((bench, name, cell, {**found, "seconds": seconds}))
     return rows
 
 

@@ -83,16 +83,18 @@ def command_check(args):
 
 
 def command_characterise(args):
-    corners = kit.corners() if args.corners == "specification" else check.CROSSINGS
-    netlists, out = Path(args.netlists), Path(args.out) / args.corners
+    corners = check.corner_set(args.corners)
+    netlists, out = Path(args.netlists), Path(args.out) / "_".join(args.corners)
     if args.ideal_boosters:
-        out = Path(args.out) / f"{args.corners}_ideal_boosters"
+        out = Path(args.out) / f"{'_'.join(args.corners)}_ideal_boosters"
         folder = out / "netlists"
         folder.mkdir(parents=True, exist_ok=True)
         for path in sorted(netlists.glob("ota*.spice")):
             (folder / path.name).write_text(check.ideal_boosters(path.read_text()))
         netlists = folder
-    rows = check.characterise(netlists, args.bias, out, corners)
+    if args.reltol is not None or args.max_step is not None:
+        out = out.with_name(out.name + f"_reltol_{args.reltol or 'bench'}_step_{args.max_step or 'bench'}")
+    rows = check.characterise(netlists, args.bias, out, corners, args.benches, args.reltol, args.max_step)
     text = check.characterisation_report(rows)
     report = out.with_suffix(".txt")
     report.parent.mkdir(parents=True, exist_ok=True)
@@ -152,9 +154,14 @@ def parser():
     one = commands.add_parser("characterise", help="run ota_ac, ota_range and ota_settle at the corners or the crossings")
     one.add_argument("--netlists", default=str(BUILD / "netlists"))
     one.add_argument("--bias", default=str(BUILD / "design" / "ota_bias.spice"))
-    one.add_argument("--corners", choices=("specification", "crossings"), default="specification")
+    one.add_argument("--corners", nargs="+", default=["specification"], metavar="CORNER",
+                     help="specification, crossings, or names of corners of either (default: specification)")
     one.add_argument("--ideal-boosters", action="store_true",
                      help="replace each booster by an ideal amplifier, to see the main amplifier's settling alone")
+    one.add_argument("--benches", nargs="+", metavar="BENCH",
+                     help="run only these benches (default: ota_ac and every characterisation bench)")
+    one.add_argument("--reltol", help="reltol of ota_settle in place of the bench's own, as 1e-6")
+    one.add_argument("--max-step", help="largest time step of ota_settle in place of the bench's own, as 0.05n")
     one.add_argument("--out", default=str(BUILD / "characterisation"))
     one.set_defaults(run=command_characterise)
     return top

@@ -1,3 +1,4 @@
+import bisect
 import dataclasses
 import fractions
 import math
@@ -20,6 +21,8 @@ STATE_BOUND = 20.0
 MIM_WIDTH = 1.14
 FIT_SEED = 1
 STUDY_SEED = 2
+# noise seeds of the records whose power average gives an SNDR
+RECORD_SEEDS = tuple(range(1, measure.RECORDS + 1))
 
 
 class LoopError(Exception):
@@ -47,6 +50,108 @@ class Coefficients:
         return dataclasses.replace(self, **{name: getattr(self, name) * (1 + error) for name, error in errors.items()})
 
 
+def knots(values, name):
+    """A rising sequence of finite numbers, as a tuple."""
+    try:
+        found = tuple(float(value) for value in values)
+    except (TypeError, ValueError):
+        raise LoopError(f"the {name} of a law are a sequence of numbers") from None
+    if not all(math.isfinite(value) for value in found):
+        raise LoopError(f"the {name} of a law hold values that are not finite")
+    if any(later <= earlier for earlier, later in zip(found, found[1:])):
+        raise LoopError(f"a law needs its {name} in rising order, each once")
+    return found
+
+
+def cell(values, spans, point):
+    """The index of the interval of the knots that holds each point, and the point's share across it, held at the
+    ends so that the table is flat beyond its knots."""
+    index = np.searchsorted(values, point, side="right") - 1
+    np.clip(index, 0, values.size - 2, out=index)
+    share = (point - values[index]) / spans[index]
+    np.clip(share, 0.0, 1.0, out=share)
+    return index, share
+
+
+@dataclasses.dataclass(frozen=True)
+class Law:
+    """An error in volts of step added to each step of an integrator, as a table in the step and in the integrator's
+    output before the step: bilinear between the knots and flat beyond them. A single state knot makes it a law of
+    the step alone. The errors are one table, or a table for each record of a batch."""
+    steps: tuple
+    states: tuple
+    errors: tuple
+
+    def __post_init__(self):
+        steps, states = knots(self.steps, "steps"), knots(self.states, "states")
+        if len(steps) < 2 or len(states) < 1:
+            raise LoopError(f"a law needs at least two steps and one state, not {len(steps)} and {len(states)}")
+        try:
+            errors = np.array(self.errors, dtype=float)
+        except (TypeError, ValueError):
+            raise LoopError("the errors of a law are rows of numbers, one row a step") from None
+        if errors.ndim not in (2, 3) or errors.shape[-2:] != (len(steps), len(states)):
+            raise LoopError(f"a law of {len(steps)} steps and {len(states)} states needs as many rows and columns "
+                            f"of errors, not an array of shape {errors.shape}")
+        if not np.all(np.isfinite(errors)):
+            raise LoopError("the errors of a law hold values that are not finite")
+        # tuples keep the frozen law comparable
+        object.__setattr__(self, "steps", steps)
+        object.__setattr__(self, "states", states)
+        object.__setattr__(self, "errors", tuple(map(tuple, errors.tolist())) if errors.ndim == 2 else
+                           tuple(tuple(map(tuple, table)) for table in errors.tolist()))
+        # a single state knot is doubled, so that one rule evaluates every law
+        if len(states) == 1:
+            states = (states[0], states[0] + 1.0)
+            errors = np.repeat(errors, 2, axis=-1)
+        object.__setattr__(self, "_table", {"steps": list(steps), "states": list(states), "errors": errors.tolist()})
+        steps, states = np.array(steps), np.array(states)
+        object.__setattr__(self, "_arrays", (steps, np.diff(steps), states, np.diff(states), errors))
+
+    def value(self, step, state):
+        """The error at one point, in plain floats, since the loop of one record calls it once a sample."""
+        table = self._table
+        steps, states = table["steps"], table["states"]
+        i = min(max(bisect.bisect_right(steps, step) - 1, 0), len(steps) - 2)
+        j = min(max(bisect.bisect_right(states, state) - 1, 0), len(states) - 2)
+        t = min(max((step - steps[i]) / (steps[i + 1] - steps[i]), 0.0), 1.0)
+        u = min(max((state - states[j]) / (states[j + 1] - states[j]), 0.0), 1.0)
+        rows = table["errors"]
+        low = rows[i][j] + u * (rows[i][j + 1] - rows[i][j])
+        high = rows[i + 1][j] + u * (rows[i + 1][j + 1] - rows[i + 1][j])
+        return low + t * (high - low)
+
+    @property
+    def records(self):
+        """The number of tables, or None for one table that serves every record."""
+        errors = self._arrays[-1]
+        return errors.shape[0] if errors.ndim == 3 else None
+
+    @classmethod
+    def of_step(cls, steps, errors):
+        try:
+            column = [(float(value),) for value in errors]
+        except (TypeError, ValueError):
+            raise LoopError("the errors of a law are rows of numbers, one row a step") from None
+        return cls(steps=steps, states=(0.0,), errors=column)
+
+    def __call__(self, step, state):
+        steps, step_spans, states, state_spans, errors = self._arrays
+        if errors.ndim == 2 and np.size(step) == 1:
+            return np.array([self.value(float(np.ravel(step)[0]), float(np.ravel(state)[0]))])
+        i, t = cell(steps, step_spans, step)
+        j, u = cell(states, state_spans, state)
+        if errors.ndim == 3:
+            rows = np.arange(errors.shape[0])
+            low, high = errors[rows, i], errors[rows, i + 1]
+            low = low[rows, j] + u * (low[rows, j + 1] - low[rows, j])
+            high = high[rows, j] + u * (high[rows, j + 1] - high[rows, j])
+        else:
+            low = errors[i, j] + u * (errors[i, j + 1] - errors[i, j])
+            high = errors[i + 1, j] + u * (errors[i + 1, j + 1] - errors[i + 1, j])
+        return low + t * (high - low)
+
+
 @dataclasses.dataclass(frozen=True)
 class Integrator:
     """The non-idealities of one switched-capacitor integrator; None leaves each one out."""
@@ -55,25 +160,17 @@ class Integrator:
     slew_v_us: float | None = None
     bandwidth_hz: float | None = None
     sampling_f: float | None = None
-    # (steps, errors): an error in volts of step added to each step, linear between the points and flat beyond them
-    law: tuple | None = None
+    # a Law, or a pair of steps and errors for a law of the step alone
+    law: object = None
 
     def __post_init__(self):
-        if self.law is None:
+        if self.law is None or isinstance(self.law, Law):
             return
         try:
-            steps, errors = (tuple(float(value) for value in part) for part in self.law)
+            steps, errors = self.law
         except (TypeError, ValueError):
-            raise LoopError("an integrator's law is a pair of number sequences, steps and errors") from None
-        if len(steps) != len(errors) or len(steps) < 2:
-            raise LoopError(f"an integrator's law needs at least two steps and one error each, not {len(steps)} "
-                            f"and {len(errors)}")
-        if not all(math.isfinite(value) for value in steps + errors):
-            raise LoopError("an integrator's law holds values that are not finite")
-        if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
-            raise LoopError("an integrator's law needs steps in rising order, each once")
-        # tuples keep the frozen integrator comparable
-        object.__setattr__(self, "law", (steps, errors))
+            raise LoopError("an integrator's law is a Law or a pair of number sequences, steps and errors") from None
+        object.__setattr__(self, "law", Law.of_step(steps, errors))
 
     def leak(self, coefficient):
         """Pole and gain of the integrator with an OTA of finite gain."""
@@ -173,34 +270,50 @@ def ota_sequence(noise, shape, sample_rate, rng):
     return white
 
 
+def streams(seed, batch):
+    """Noise generators with the rows of the batch that each one draws for: one for all rows from a single seed, or
+    one for each row from a sequence of seeds, so that a record's noise does not depend on the batch it runs in."""
+    if np.ndim(seed) == 0:
+        return [(np.random.default_rng(seed), slice(0, batch))]
+    seeds = [int(value) for value in seed]
+    if len(seeds) != batch:
+        raise LoopError(f"{len(seeds)} noise seeds for {batch} records")
+    if len(set(seeds)) != len(seeds):
+        raise LoopError("two records share a noise seed")
+    return [(np.random.default_rng(value), slice(row, row + 1)) for row, value in enumerate(seeds)]
+
+
 def simulate(x, coefficients, conditions=Conditions(), seed=0):
     """The CIFF loop over one record or a batch of records of the differential input in volts."""
     inputs = np.asarray(x, dtype=float)
     single = inputs.ndim == 1
     inputs = np.atleast_2d(inputs)
     batch, length = inputs.shape
-    rng = np.random.default_rng(seed)
     c = coefficients
     first, second = conditions.first, conditions.second
 
     # noise referred to each integrator's input
     noise1 = np.zeros((batch, length))
     noise2 = np.zeros((batch, length))
-    if first.sampling_f is not None:
-        noise1 += rng.standard_normal((batch, length)) * math.sqrt(
-            SWITCH_SAMPLES * kt_over_c(first.sampling_f, conditions.temperature_c))
-    if second.sampling_f is not None:
-        noise2 += rng.standard_normal((batch, length)) * math.sqrt(
-            SWITCH_SAMPLES * kt_over_c(second.sampling_f, conditions.temperature_c))
-    if conditions.ota_noise is not None:
-        noise1 += ota_sequence(conditions.ota_noise, (batch, length), conditions.sample_rate, rng)
+    for rng, rows in streams(seed, batch):
+        shape = (rows.stop - rows.start, length)
+        if first.sampling_f is not None:
+            noise1[rows] += rng.standard_normal(shape) * math.sqrt(
+                SWITCH_SAMPLES * kt_over_c(first.sampling_f, conditions.temperature_c))
+        if second.sampling_f is not None:
+            noise2[rows] += rng.standard_normal(shape) * math.sqrt(
+                SWITCH_SAMPLES * kt_over_c(second.sampling_f, conditions.temperature_c))
+        if conditions.ota_noise is not None:
+            noise1[rows] += ota_sequence(conditions.ota_noise, shape, conditions.sample_rate, rng)
 
     pole1, gain1 = first.leak(c.c1)
     pole2, gain2 = second.leak(c.c2)
     settles1 = first.bandwidth_hz is not None or first.slew_v_us is not None
     settles2 = second.bandwidth_hz is not None or second.slew_v_us is not None
-    law1 = None if first.law is None else tuple(np.array(part) for part in first.law)
-    law2 = None if second.law is None else tuple(np.array(part) for part in second.law)
+    law1, law2 = first.law, second.law
+    for law in (law1, law2):
+        if law is not None and law.records not in (None, batch):
+            raise LoopError(f"a law holds tables for {law.records} records, and the batch has {batch}")
     threshold = conditions.offset_v
     half = conditions.hysteresis_v / 2
     vref = conditions.vref
@@ -229,9 +342,9 @@ def simulate(x, coefficients, conditions=Conditions(), seed=0):
         step1 = sample - vref * bit
         step2 = v1
         if law1 is not None:
-            step1 = step1 + np.interp(step1, *law1)
+            step1 = step1 + law1(step1, v1)
         if law2 is not None:
-            step2 = step2 + np.interp(step2, *law2)
+            step2 = step2 + law2(step2, v2)
         next1 = pole1 * v1 + gain1 * c.c1 * (step1 + noise1[n])
         next2 = pole2 * v2 + gain2 * c.c2 * (step2 + noise2[n])
         if settles1:
@@ -267,6 +380,14 @@ def sine(amplitude_dbfs, vref=0.6, length=measure.RECORD, tone=None, harmonics=(
 
 def spectrum(run, **options):
     return measure.bitstream(run.bits, **options)
+
+
+def averaged(x, coefficients, conditions=Conditions(), seeds=RECORD_SEEDS):
+    """Spectrum figures of one input, averaged over records that differ in their noise seed only."""
+    run = simulate(np.tile(np.asarray(x, dtype=float), (len(seeds), 1)), coefficients, conditions, seeds)
+    if not run.stable.all():
+        raise LoopError("the loop runs away in a record of the average")
+    return measure.average([measure.bitstream(bits) for bits in run.bits])
 
 
 def stable_amplitude(coefficients, conditions=Conditions(), amplitudes=None, length=measure.RECORD, seed=0):
@@ -544,9 +665,9 @@ def choose(targets_path=TARGETS, design_path=None):
     results = {}
     for name, corner in corners.items():
         conditions = corner_conditions(goal, figures["ota1"][name], figures["ota2"][name], counts, unit, corner)
-        run = simulate(sine(goal.study_dbfs, goal.vref), counts.coefficients(), conditions, STUDY_SEED)
-        found = spectrum(run)
-        results[name] = {"sndr_db": found.sndr_db, "sfdr_db": found.sfdr_db}
+        found = averaged(sine(goal.study_dbfs, goal.vref), counts.coefficients(), conditions)
+        results[name] = {"sndr_db": found.sndr_db, "sfdr_db": found.sfdr_db, "sndr_low_db": found.sndr_low_db,
+                         "sndr_high_db": found.sndr_high_db}
     return LoopDesign(targets=goal, capacitors=counts, unit_length_um=length, unit_f=unit, range1_v=range1,
                       range2_v=range2, range_corner=range_corner, peak1_v=found1, peak2_v=found2,
                       stable_dbfs=stable, noise_temperature_c=hottest,
@@ -582,8 +703,13 @@ def loop_toml(design, first_line):
               f"budget_uv = {number(goal.sampled_noise_v * 1e6)}",
               f"budget_count = {number(goal.sampled_noise_count)}",
               f"switches_uv = {number(design.sampled_noise_v * 1e6, 2)}"]
+    lines += ["", "# the model at the study amplitude, a power average over records of these noise seeds, with the",
+              "# lowest and highest SNDR of single records", "[model]",
+              f"seeds = [{', '.join(str(seed) for seed in RECORD_SEEDS)}]"]
     for name, figures in design.corners.items():
         lines += ["", f"[model.{name}]", f"sndr_db = {number(figures['sndr_db'], 1)}",
+                  f"sndr_low_db = {number(figures['sndr_low_db'], 1)}",
+                  f"sndr_high_db = {number(figures['sndr_high_db'], 1)}",
                   f"sfdr_db = {number(figures['sfdr_db'], 1)}"]
     return "\n".join(lines) + "\n"
 

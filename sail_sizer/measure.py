@@ -7,6 +7,8 @@ SAMPLE_RATE = 10e6
 BAND = 12e3
 TONE = 3.5e3
 RECORD = 2 ** 16
+# a power average over this many records at least, since 1/f noise in the lowest bins spreads one record's SNDR
+RECORDS = 8
 # a coherent tone under a Hann window fills its own bin and one on each side
 LOBE = 1
 
@@ -137,6 +139,37 @@ def analyse(record, sample_rate=SAMPLE_RATE, band=BAND, tone=None, full_scale=1.
                     enob_bits=(sndr_db - 1.76) / 6.02, signal_dbfs=10 * math.log10(signal_power / reference),
                     tone_bin=tone, tone_hz=tone * sample_rate / length, spur_bin=spur_bin,
                     spur_hz=spur_bin * sample_rate / length, band_bins=last + 1)
+
+
+@dataclasses.dataclass(frozen=True)
+class Average:
+    sndr_db: float
+    snr_db: float
+    sfdr_db: float
+    records: int
+    sndr_low_db: float
+    sndr_high_db: float
+
+
+def power_average(levels_db):
+    """The level of the mean power of lines given in dB below a common tone."""
+    return -10 * math.log10(sum(10 ** (-level / 10) for level in levels_db) / len(levels_db))
+
+
+def average(spectra, least=RECORDS):
+    """Figures of several records of one tone, each as the power of its noise, distortion or spur relative to the
+    tone averaged over the records, with the lowest and highest SNDR of single records beside them."""
+    spectra = list(spectra)
+    if len(spectra) < least:
+        raise MeasureError(f"{len(spectra)} records, fewer than the {least} that an average needs")
+    if any(not isinstance(found, Spectrum) for found in spectra):
+        raise MeasureError("an average is taken over spectra only")
+    if len({found.tone_bin for found in spectra}) != 1 or len({found.band_bins for found in spectra}) != 1:
+        raise MeasureError("the records to be averaged differ in their tone or band")
+    sndr = [found.sndr_db for found in spectra]
+    return Average(sndr_db=power_average(sndr), snr_db=power_average([found.snr_db for found in spectra]),
+                   sfdr_db=power_average([found.sfdr_db for found in spectra]), records=len(spectra),
+                   sndr_low_db=min(sndr), sndr_high_db=max(sndr))
 
 
 def bitstream(record, **options):

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ ERRORS = re.compile(r"^(?:.*\berror\b.*|.*Timestep too small.*|.*singular matrix
                     re.IGNORECASE | re.MULTILINE)
 
 # a hang guard only: every deck is bounded by its own sweep counts
-HANG_SECONDS = 1800
+HANG_SECONDS = 3600
 
 
 class SimulationError(Exception):
@@ -33,7 +34,8 @@ def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = kit.spiceinit().read_text()
-    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+    # records carry as many digits as signoff's, whose ota_settle figure moved by 0.3 dB with two fewer
+    (folder / ".spiceinit").write_text(text + "\nset num_threads=1\nset numdgt=10\n")
     return folder
 
 
@@ -43,6 +45,7 @@ def run(deck, folder, name="deck"):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT, OMP_NUM_THREADS="1")
+    started = time.monotonic()
     try:
         done = subprocess.run([ngspice(), "-b", path.name], cwd=folder, env=env, capture_output=True,
                               text=True, timeout=HANG_SECONDS)
@@ -50,6 +53,7 @@ def run(deck, folder, name="deck"):
         raise SimulationError(f"{path}: ngspice did not finish in {HANG_SECONDS} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.seconds").write_text(f"{time.monotonic() - started:.1f}\n")
     if done.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with {done.returncode}\n{tail(log)}")
     found = ERRORS.search(log)

@@ -13,7 +13,6 @@ TABLE_ROWS = 12
 # the paper's ENOB is (SNR - 1.76) / 6.02 to its last printed digit
 ENOB_TOLERANCE = 0.02
 HISTOGRAM_AMPLITUDES = (-12.0, -6.0, -2.0)
-STUDY_RECORDS = 4
 DITHER_V = 1e-6
 SUPPLY = 1.2
 
@@ -74,12 +73,11 @@ def snr(coefficients, gain1_db, gain2_db, amplitude_dbfs, vref, seed):
                                  second=loop.Integrator(gain_db=gain2_db))
     rng = np.random.default_rng(seed)
     wave = loop.sine(amplitude_dbfs, vref)
-    records = wave + DITHER_V * rng.standard_normal((STUDY_RECORDS, wave.size))
+    records = wave + DITHER_V * rng.standard_normal((measure.RECORDS, wave.size))
     run = loop.simulate(records, coefficients, conditions, seed)
     if not run.stable.all():
         raise StudyError(f"the loop runs away with gains of {gain1_db} and {gain2_db} dB")
-    figures = [measure.bitstream(bits) for bits in run.bits]
-    return -10 * np.log10(np.mean([10 ** (-found.snr_db / 10) for found in figures]))
+    return measure.average([measure.bitstream(bits) for bits in run.bits]).snr_db
 
 
 def gain_study(coefficient_sets, rows, amplitude_dbfs=-6.0, vref=0.6, seed=loop.STUDY_SEED):

@@ -257,3 +257,32 @@ def test_recovery_of_a_bad_record(tmp_path):
     np.savetxt(ended, np.loadtxt(recovery_record(tmp_path, lambda time: 0.6, lambda time: 0.6))[:3000])
     with pytest.raises(check.CheckError, match="ends before 205 ns"):
         check.recovery(ended)
+
+
+def test_transient_settings_replace_the_benchs_own():
+    text = (kit.ROOT / "benches" / "ota_settle.sp").read_text()
+    changed = check.transient_settings(text, reltol="1e-6", max_step="0.05n")
+    assert ".options method=gear reltol=1e-6\n" in changed
+    assert "\n.tran 0.1n {stop} 0 0.05n\n" in changed
+    assert check.transient_settings(text) == text
+
+
+@pytest.mark.parametrize("text, message", [
+    (".options method=gear\n.tran 0.1n 1u 0 0.1n\n", "no reltol"),
+    (".options reltol=1e-5\n.tran 0.1n 1u\n", "no single .tran"),
+])
+def test_transient_settings_of_a_deck_without_them_fail(text, message):
+    with pytest.raises(check.CheckError, match=message):
+        check.transient_settings(text, reltol="1e-6", max_step="0.05n")
+
+
+def test_corners_by_group_and_by_name():
+    assert list(check.corner_set(["tt", "slow_cold"])) == ["tt", "slow_cold"]
+    assert list(check.corner_set(["crossings"])) == list(check.CROSSINGS)
+    with pytest.raises(check.CheckError, match="no corner named nokit"):
+        check.corner_set(["nokit"])
+
+
+def test_characterise_refuses_an_unknown_bench(tmp_path):
+    with pytest.raises(check.CheckError, match="no bench named nokit"):
+        check.characterise(tmp_path, tmp_path / "bias.spice", tmp_path, check.corner_set(["tt"]), ["nokit"])

@@ -20,11 +20,9 @@ def sail(*arguments):
                           capture_output=True, text=True)
 
 
-def in_band_snr(conditions, records=4, coefficients=IDEAL, seed=3):
-    wave = loop.sine(-6.0, conditions.vref)
-    run = loop.simulate(np.tile(wave, (records, 1)), coefficients, conditions, seed)
-    figures = [measure.bitstream(bits) for bits in run.bits]
-    return -10 * math.log10(np.mean([10 ** (-item.snr_db / 10) for item in figures]))
+def in_band_snr(conditions, coefficients=IDEAL, first_seed=3):
+    seeds = range(first_seed, first_seed + measure.RECORDS)
+    return loop.averaged(loop.sine(-6.0, conditions.vref), coefficients, conditions, seeds).snr_db
 
 
 def hand_snr(in_band_variance, vref=0.6, amplitude_dbfs=-6.0):
@@ -90,7 +88,49 @@ def test_flicker_noise_in_the_band_against_a_hand_calculation():
     spacing = measure.SAMPLE_RATE / measure.RECORD
     # white over the band, and the 1/f part from the first bin to the band edge
     variance = white ** 2 * measure.BAND + white ** 2 * corner * math.log(measure.BAND / spacing)
-    assert in_band_snr(conditions, records=8) == pytest.approx(hand_snr(variance), abs=0.5)
+    assert in_band_snr(conditions) == pytest.approx(hand_snr(variance), abs=0.5)
+
+
+def test_the_averaged_sndr_against_a_hand_calculation_for_white_noise():
+    # white noise at the input, 70 dB under the tone in the band, dominates the ideal loop's 108 dB
+    signal = (0.6 * 10 ** (-6 / 20)) ** 2 / 2
+    density = math.sqrt(signal / 10 ** 7 / measure.BAND)
+    conditions = loop.Conditions(ota_noise=loop.OtaNoise(white_v=density))
+    found = loop.averaged(loop.sine(-6.0), IDEAL, conditions)
+    assert found.sndr_db == pytest.approx(70.0, abs=0.3)
+    assert found.records == measure.RECORDS
+
+
+def test_a_record_keeps_its_noise_whatever_batch_it_runs_in():
+    conditions = loop.Conditions(first=loop.Integrator(sampling_f=10e-15),
+                                 ota_noise=loop.OtaNoise(white_v=50e-9, corner_hz=1e5))
+    wave = loop.sine(-6.0, length=4096)
+    alone = loop.simulate(wave, IDEAL, conditions, (7,))
+    batch = loop.simulate(np.tile(wave, (3, 1)), IDEAL, conditions, (5, 7, 9))
+    assert np.array_equal(batch.v1[1], alone.v1)
+    assert not np.array_equal(batch.v1[0], batch.v1[1])
+
+
+@pytest.mark.parametrize("seeds, message", [((1, 2), "2 noise seeds for 3 records"),
+                                            ((1, 2, 2), "share a noise seed")])
+def test_bad_noise_seeds_fail(seeds, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.simulate(np.zeros((3, 64)), IDEAL, loop.Conditions(), seeds)
+
+
+def test_averages_of_eight_records_spread_less_than_single_records_with_flicker_noise():
+    # flicker noise 10 dB over the white noise in the band, most of it in the lowest bins
+    conditions = loop.Conditions(ota_noise=loop.OtaNoise(white_v=20e-9, corner_hz=2e5))
+    groups = 4
+    seeds = range(1, groups * measure.RECORDS + 1)
+    wave = loop.sine(-6.0)
+    run = loop.simulate(np.tile(wave, (len(seeds), 1)), IDEAL, conditions, seeds)
+    singles = [measure.bitstream(bits) for bits in run.bits]
+    averages = [measure.average(singles[start:start + measure.RECORDS]).sndr_db
+                for start in range(0, len(singles), measure.RECORDS)]
+    single = [found.sndr_db for found in singles]
+    assert np.std(averages) < np.std(single) / 2
+    assert max(averages) - min(averages) < max(single) - min(single)
 
 
 def test_settling_against_hand_calculations():

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -39,10 +40,12 @@ def test_sndr_of_an_ideal_modulator_against_a_hand_calculation():
     wave = loop.sine(-20 * math.log10(2), 1.0)
     records = wave + sigma * rng.standard_normal((8, LENGTH))
     figures = [measure.bitstream(bits) for bits in ideal_bits(records)]
-    found = -10 * math.log10(np.mean([10 ** (-item.sndr_db / 10) for item in figures]))
+    found = measure.average(figures)
     hand = 10 * math.log10(signal / (sigma ** 2 * 2 * measure.BAND / measure.SAMPLE_RATE))
     assert hand == pytest.approx(target_db)
-    assert found == pytest.approx(hand, abs=0.5)
+    assert found.sndr_db == pytest.approx(hand, abs=0.5)
+    assert found.records == 8
+    assert found.sndr_low_db < found.sndr_db < found.sndr_high_db
     assert figures[0].signal_dbfs == pytest.approx(-6.02, abs=0.01)
     assert figures[0].enob_bits == pytest.approx((figures[0].sndr_db - 1.76) / 6.02)
 
@@ -115,3 +118,37 @@ def test_a_record_without_its_tone_fails():
 def test_a_tone_outside_the_band_fails():
     with pytest.raises(measure.MeasureError, match="inside the band"):
         measure.analyse(analog(), tone=78)
+
+
+def spectra(levels):
+    """Spectra that differ in their SNDR only."""
+    clean = measure.analyse(analog())
+    return [dataclasses.replace(clean, sndr_db=level) for level in levels]
+
+
+def test_the_average_is_taken_over_powers():
+    # one record 10 dB worse than seven at 80 dB: (7 + 10) / 8 of the noise power
+    found = measure.average(spectra([80.0] * 7 + [70.0]))
+    assert found.sndr_db == pytest.approx(80 - 10 * math.log10(17 / 8), abs=1e-9)
+
+
+@pytest.mark.parametrize("levels", [[79.0, 81.5] + [80.0] * 6, [81.5, 79.0] + [80.0] * 6])
+def test_the_lowest_and_highest_single_records_in_both_orders(levels):
+    found = measure.average(spectra(levels))
+    assert (found.sndr_low_db, found.sndr_high_db) == (79.0, 81.5)
+
+
+def test_an_average_of_seven_records_fails():
+    with pytest.raises(measure.MeasureError, match="fewer than the 8"):
+        measure.average(spectra([80.0] * 7))
+
+
+@pytest.mark.parametrize("change, message", [
+    ("tone", "differ in their tone"),
+    ("text", "spectra only"),
+])
+def test_records_that_do_not_belong_together_fail(change, message):
+    found = spectra([80.0] * 8)
+    found[3] = dataclasses.replace(found[3], tone_bin=29) if change == "tone" else "80 dB"
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.average(found)

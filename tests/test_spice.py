@@ -212,7 +212,17 @@ def test_run_deck_with_an_unknown_model(tmp_path, line):
 def test_run_sets_one_thread(tmp_path):
     log = spice.run("* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n", tmp_path)
     assert spice.measures(log)["v(b)"] == pytest.approx(0.5)
-    assert (tmp_path / ".spiceinit").read_text().rstrip().endswith("set num_threads=1")
+    added = (tmp_path / ".spiceinit").read_text().rstrip().splitlines()[-2:]
+    assert added == ["set num_threads=1", "set numdgt=10"]
+    assert float((tmp_path / "deck.seconds").read_text()) >= 0
+
+
+@pytest.mark.simulation
+def test_records_carry_ten_digits(tmp_path):
+    deck = "* ramp\nv1 a 0 pwl(0 0 1u 1)\n.tran 0.1u 1u\n.control\nrun\nwrdata ramp.txt v(a)\n.endc\n.end\n"
+    spice.run(deck, tmp_path)
+    value = (tmp_path / "ramp.txt").read_text().split()[3]
+    assert len(value.split("e")[0].replace("-", "").replace(".", "")) >= 10
 
 
 def test_measures():
