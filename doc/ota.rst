@@ -416,13 +416,13 @@ At the bench's settings a reltol ten times tighter moves the figure by 0.55 dB a
    * - 0.05 ns
      - -113.09
      - -114.95
-     - SSHOT_HALF
+     - -96.53
    * - reltol 1e-6
      - -114.97
      - -114.15
      - -96.46
 
-On those periods the halved step moves the figure by 0.65 dB at tt and 0.83 dB at ff_cold, and the tighter reltol by 1.23 and 1.63 dB. The last two miss the 1 dB that was set for convergence, while the whole runs meet it; they are listed misses of the bench. The figures there lie 23 dB or more under the limit and near the loop's own third harmonic, where a change of the law by a few tenths of a microvolt moves the sum of the two by a dB. At a 0.2 ns largest step the figure moved by 1.52 dB at ff_cold with the tighter reltol and by 1.15 dB at tt with the halved step, so 0.1 ns was kept although it doubles the time. Between reltol 1e-5 and 1e-6 at 0.1 ns, ota1's end-of-phase errors differ by 0.18 to 0.27 uV rms and its laws by 0.09 to 0.46 uV rms at the three corners.
+On those periods the halved step moves the figure by 0.65 dB at tt, 0.83 dB at ff_cold and 0.21 dB at ss_hot, and the tighter reltol by 1.23, 1.63 and 0.28 dB. The tighter reltol at tt and ff_cold misses the 1 dB that was set for convergence on these periods, while the whole runs meet it; these two are listed misses of the bench. The figures there lie 23 dB or more under the limit and near the loop's own third harmonic, where a change of the law by a few tenths of a microvolt moves the sum of the two by a dB. At a 0.2 ns largest step the figure moved by 1.52 dB at ff_cold with the tighter reltol and by 1.15 dB at tt with the halved step, so 0.1 ns was kept although it doubles the time. Between reltol 1e-5 and 1e-6 at 0.1 ns, ota1's end-of-phase errors differ by 0.18 to 0.27 uV rms and its laws by 0.09 to 0.46 uV rms at the three corners.
 
 The sizer's prediction of the settling time lies 7.5 to 10.3 % under the extracted ota1 and 21.6 to 26.8 % over the extracted ota2. ota2 at ss_hot (25.2 %), ff_cold (26.8 %) and fs (25.2 %) differ by more than 25 %, and these three are listed misses of the tool. Before extraction it lies 10 to 14 % over the schematic for both cells (ota1 22.2 to 28.6 ns predicted against 19.7 to 25.1 ns on the schematic).
 

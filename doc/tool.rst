@@ -295,7 +295,7 @@ What the tests hold
 
 ``tests/test_settle.py`` plays made-up laws through records made from the fixture's own steps and states. An exactly linear error of 0.5 % reads below -100 dBc. A jump of 0.05 % at 0.6 V reads -72.6 dBc within 0.5 dB, and within 0.5 dB of the same law on a fine table. An error on positive steps only reads as HD2 of -78.1 dBc. A cubic law reads the hand value of HD3, k A^2 / 2, within 0.5 dB, and two unequal harmonics are reported in both orders. A leak in proportion to the state, an OTA gain near 54 dB on either integrator, reads below -105 dBc; a law of the step alone reads such a leak as a shape, because state and step are correlated. A law even in the state, growing past 0.15 V of either sign, reads the hand value of its HD2 within 1.5 dB: since the loop's signal transfer is 1 in the band, that value is the second harmonic of the law's error over the ideal loop's own states, averaged over the same records, which lies within 0.5 dB of the same law on a fine table. Errors in the last period of the warm-up change nothing, and one period later they count.
 
-Two cases are listed misses and stay in as expected failures. The jump at 0.6 V gives the two lobes' knots at 0.6 V unequal values from the few steps near it, a second harmonic near -89 dBc that the law, even in the step, does not have. A law even in the state whose knee lies between state knots, at 0.1 V, reads as a third harmonic, with its HD2 off by more than 1 dB. With 190 steps in the plane the table resolves a law of the state alone only coarsely, and such a law couples to the signal only through the slow change of the state's spread with the input, so its figure is a small part of its size.
+Two cases are listed misses and stay in as expected failures. The jump at 0.6 V gives the two lobes' knots at 0.6 V unequal values from the few steps near it, a second harmonic near -92 dBc that the law, even in the step, does not have; the same law on a fine table reads -120 dBc. A law even in the state whose knee lies between state knots, at 0.1 V, reads as a third harmonic, with its HD2 off by more than 1 dB. With 190 steps in the plane the table resolves a law of the state alone only coarsely, and such a law couples to the signal only through the slow change of the state's spread with the input, so its figure is a small part of its size.
 
 ngspice traps
 -------------

@@ -82,8 +82,8 @@ def test_a_kink_above_0_6_v_reads_near_minus_72_6_dbc():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the few steps near the jump of each lobe give the two lobes' "
-                                       "knots at 0.6 V unequal values, a second harmonic near -89.5 dBc that the "
-                                       "law, even in the step, does not have (the fine table reads -129 dBc)")
+                                       "knots at 0.6 V unequal values, a second harmonic near -92 dBc that the "
+                                       "law, even in the step, does not have (the fine table reads -120 dBc)")
 def test_a_kink_even_in_the_step_leaves_the_second_harmonic_far_below_the_third():
     found = figures_of(KINK)
     assert found["hd3_dbc"] > found["hd2_dbc"] + 20
