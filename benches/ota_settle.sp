@@ -18,8 +18,9 @@ vota1rn vrn1 vss {ota1_vrn}
 vota1rp vrp1 vss {vdd - ota1_vrp_drop}
 vota1cmi cmi1 vss {ota1_vcmi}
 x1 vdd vss inp1 inn1 outp1 outn1 cmc1 vbp1 vbn1 vrn1 vrp1 ota1
-* a low loop gain keeps the ideal common-mode loop stable in a transient run; the limits to the rails are
-* smooth, within 10 mV of them, because max() and min() stopped the run at reltol = 1e-5
+* a low loop gain keeps the ideal common-mode loop stable in a transient run
+* the limits to the rails are smooth within 10 mV of them, since max() and min() have stopped this deck with
+* "Timestep too small" at reltol = 1e-5 with a tighter vntol and abstol
 bota1cm cmc1 vss v = vdd - 0.01 * ln(1 + exp((vdd - 0.01 * ln(1 + exp((v(vbp1) + (v(outp1) + v(outn1)) / 2 - ota1_vcmo) / 0.01))) / 0.01))
 ebottom1p bottomp1 cm bottom1 0 0.5
 ebottom1n bottomn1 cm bottom1 0 -0.5

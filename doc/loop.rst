@@ -213,7 +213,7 @@ Spectrum measurement
    * - ENOB
      - (SNDR - 1.76) / 6.02
 
-A tone on the first bin past the band still leaks a sixth of its power into the band's last bin, which counts in SNDR and SNR; the Hann window's main lobe is three bins wide. ``measure.average`` takes the spectra of eight records or more of one tone and averages, for each of SNDR, SNR and SFDR, the power of the noise, distortion or spur relative to the tone; fewer records, records of another tone or band, or anything but spectra make it fail. The tests in ``tests/test_measure.py`` and ``tests/test_loop.py`` hold the measurement against a hand calculation of an ideal modulator with white noise added (within 0.5 dB, eight records), the averaged SNDR of the loop with white input noise 70 dB under the tone (within 0.3 dB), averages of eight records of a 1/f case that spread less than half as much as single records, a third harmonic of -70 dBc (within 1 dB), spurs on both sides of the band edge, two unequal spurs in both orders, and bad records.
+A tone on the first bin past the band still leaks a sixth of its power into the band's last bin, which counts in SNDR and SNR, since the Hann window's main lobe is three bins wide. ``measure.average`` takes the spectra of eight records or more of one tone and averages, for each of SNDR, SNR and SFDR, the power of the noise, distortion or spur relative to the tone. Fewer records, records of another tone or band, or anything but spectra make it fail. The tests in ``tests/test_measure.py`` and ``tests/test_loop.py`` hold the measurement against a hand calculation of an ideal modulator with white noise added (within 0.5 dB, eight records), the averaged SNDR of the loop with white input noise 70 dB under the tone (within 0.3 dB), averages of eight records of a 1/f case that spread less than half as much as single records, a third harmonic of -70 dBc (within 1 dB), spurs on both sides of the band edge, two unequal spurs in both orders, and bad records.
 
 Benchmark
 ---------

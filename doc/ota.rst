@@ -352,7 +352,7 @@ Settling
      - -111.87
      - 28.2 / 22.9
 
-The figures of the law in the step and the state are from ``signoff run signoff/slice.toml`` in the working tree of this release, on the netlists that it extracted, and ``sail-sizer characterise --benches ota_settle`` on the same netlists gave the same figures to the last digit. The earlier figures are those of the previous release: a law of the step alone, a fixture of the loop's first 200 periods on a sine of one period, ngspice's default reltol and a 0.2 ns largest step. Every corner meets the row. ota1 keeps 7.44 dB at ss_hot, and 5.77 dB for the largest of its draws there, and 20 dB or more elsewhere. ota2 reads the loop's own third harmonic, which lies near -111 dBc, so its figure tells only that its law adds nothing visible. ota1's scatter about its law is 25 uV at ss_hot, against 1.5 to 8 uV at the other corners; it depends on more of the history than the state, such as the step before, and it is what the draws spread.
+The figures of the law in the step and the state are from ``signoff run signoff/slice.toml`` in the working tree of this release, on the netlists that it extracted. The clean-clone ``.ci/run`` of this release and ``sail-sizer characterise --benches ota_settle`` on the same netlists gave the same figures to the last digit. The earlier figures are those of the previous release: a law of the step alone, a fixture of the loop's first 200 periods on a sine of one period, ngspice's default reltol and a 0.2 ns largest step. Every corner meets the row. ota1 keeps 7.44 dB at ss_hot, and 5.77 dB for the largest of its draws there, and 20 dB or more elsewhere. ota2 reads the loop's own third harmonic, which lies near -111 dBc, so its figure tells only that its law adds nothing visible. ota1's scatter about its law is 25 uV at ss_hot, against 1.5 to 8 uV at the other corners; it depends on more of the history than the state, such as the step before, and it is what the draws spread.
 
 At tt, ff_cold, sf and fs the law's figure lies 7.7 to 16.8 dB under the earlier one, because the earlier figure rested on the scatter of single points, which a law of the step alone plays as a rough shape. At ss_hot it is 1.4 dB over it: there the error depends on the state, and a law of the step alone averaged that away.
 

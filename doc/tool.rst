@@ -288,7 +288,7 @@ The ideal loop model adds the law's error, at the step and the integrator's stat
    * - settle_ns
      - for the period with the largest step, the time from the start of P2 until the output stays within 0.1 % of its step about its value just before the next P2
 
-The ideal loop alone reads -126 dBc of HD2 and -111 dBc of HD3 in the same eight records, so step_distortion_dbc cannot read much below -111 dBc; a law can cancel part of that third harmonic and read a few dB lower. The script prints each OTA's four figures in turn. A missing, short or garbled record, a value that is not a finite number, a table of steps that is missing or holds an empty, garbled or non-finite cell, or a law that cannot be fitted makes it exit with 1 and one line on stderr, and it prints no figure.
+The ideal loop alone reads -126 dBc of HD2 and -111 dBc of HD3 in the same eight records, so step_distortion_dbc cannot read much below -111 dBc. A law can cancel part of that third harmonic and read a few dB lower. The script prints each OTA's four figures in turn. A missing, short or garbled record, a value that is not a finite number, a table of steps that is missing or holds an empty, garbled or non-finite cell, or a law that cannot be fitted makes it exit with 1 and one line on stderr, and it prints no figure.
 
 What the tests hold
 ~~~~~~~~~~~~~~~~~~~
@@ -304,7 +304,7 @@ ngspice's ``inoise_total`` after a ``noise`` analysis is wrong for the kit's OSD
 
 An ideal common-mode loop of high gain holds the output common mode well in AC and DC analyses, but in a transient run it oscillates between its clamps. The transient benches ``ota_settle`` and ``ota_recovery`` use a gain of 1.
 
-With a largest step of 0.05 ns, ``ota_settle`` stops with "Timestep too small" 15.3 us into the run, naming the branch of ota2's common-mode source, at every corner tried and with a hard, smooth or no limiter; the same runs at 0.1 ns finish. Writing the phases as piecewise-linear sources with the bottom plates' corners did not cure it.
+With a largest step of 0.05 ns, ``ota_settle`` stops with "Timestep too small" 15.3 us into the run, naming the branch of ota2's common-mode source, at every corner tried, with the smooth limiter and with none. The same runs at 0.1 ns finish. Writing the phases as piecewise-linear sources with the bottom plates' corners did not cure it.
 
 The DC sweeps of ``ota_range`` lose the recycling OTAs' operating point within a few sweep points, with "trouble with node vbp1", even with more iterations, a lower common-mode gain or a smaller gmin. A shunt of 1 Gohm from every node to ground (``rshunt``) lets every corner converge, and draws at most 1.2 nA from any node.
 
@@ -326,5 +326,5 @@ One ngspice run of each bench on the extracted cells at tt, on this machine with
      - 5.2
    * - ota_range (both OTAs, two DC sweeps)
      - 4.9
-   * - ota_settle (both OTAs, 200 periods, reltol 1e-5 and a 0.1 ns largest step, with nine runs sharing the 8 cores)
-     - 1759 to 1806
+   * - ota_settle (both OTAs, 200 periods, reltol 1e-5 and a 0.1 ns largest step), five corners sharing the 8 cores in the clean-clone ``.ci/run`` of this release
+     - 1188 to 1260
