@@ -91,8 +91,6 @@ def cells(knots, steps, states):
     """The cell of a grid of knots that holds each point, numbered in row order."""
     step_knots, state_knots = knots
     i, _ = loop.cell(step_knots, np.diff(step_knots), steps)
-    if state_knots.size == 1:
-        return i
     j, _ = loop.cell(state_knots, np.diff(state_knots), states)
     return i * (state_knots.size - 1) + j
 
@@ -218,8 +216,7 @@ def fixture():
                f"{SEGMENT} periods of the loop at {AMPLITUDE_DBFS:g} dBFS, seed {SEED}"]
     include += pwl("vbottom1", "bottom1", x, vref * bits)
     include += pwl("vbottom2", "bottom2", v1, np.zeros_like(v1))
-    # a pulse source puts its edges a few ulp away from the bottom plates' corners, and ngspice stopped on such a
-    # pair with "Timestep too small" at a largest step of 0.05 ns
+    # the phases are written as the bottom plates are, so that coinciding corners are the same numbers in both
     include += ["* the phases P1 and P2, and a pulse whose rising edge marks each sample instant"]
     include += phase("vp1", "p1", 0, P1_WIDTH_PS, PERIODS)
     include += phase("vp2", "p2", P2_START_PS, P2_WIDTH_PS, PERIODS)
@@ -316,7 +313,6 @@ class Fit:
     law: loop.Law
     fitted: np.ndarray
     scatter: np.ndarray
-    slope: float
 
 
 def weights(law_steps, law_states, steps, states):
@@ -324,10 +320,6 @@ def weights(law_steps, law_states, steps, states):
     rows = np.arange(steps.size)
     i, t = loop.cell(law_steps, np.diff(law_steps), steps)
     found = np.zeros((steps.size, law_steps.size * law_states.size))
-    if law_states.size == 1:
-        found[rows, i] += 1 - t
-        found[rows, i + 1] += t
-        return found
     j, u = loop.cell(law_states, np.diff(law_states), states)
     width = law_states.size
     for step_index, state_index, weight in ((i, j, (1 - t) * (1 - u)), (i + 1, j, t * (1 - u)),
@@ -368,19 +360,19 @@ def fit_table(law_steps, law_states, steps, states, errors):
 def law(steps, states, normalised):
     """The end-of-phase error as a table in the step and the state before it, after the best straight line in the
     step, with its fitted values and the scatter of the points about them."""
+    if steps.max() - steps.min() <= 0:
+        raise SettleError("the steps do not spread, so no law can be fitted")
     basis = np.stack([np.ones_like(steps), steps], axis=1)
     (offset, slope), *_ = np.linalg.lstsq(basis, normalised, rcond=None)
     if not slope > 0:
         raise SettleError(f"the output does not follow the steps: a slope of {slope:.4g} against the step")
     residual = normalised - offset - slope * steps
-    if steps.max() - steps.min() <= 0:
-        raise SettleError("the steps do not spread, so no law can be fitted")
     law_steps, law_states = law_knots(steps, states)
     table, basis = fit_table(law_steps, law_states, steps, states, residual)
     table = table[:, :, 0]
     fitted = basis @ table.ravel()
     return Fit(law=loop.Law(steps=law_steps, states=law_states, errors=table), fitted=fitted,
-               scatter=residual - fitted, slope=float(slope))
+               scatter=residual - fitted)
 
 
 def redrawn(found, steps, states, draws=DRAWS):

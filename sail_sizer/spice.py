@@ -34,7 +34,7 @@ def prepare(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = kit.spiceinit().read_text()
-    # records carry as many digits as signoff's, whose ota_settle figure moved by 0.3 dB with two fewer
+    # ten digits in the records, with which the figures equal signoff's; the default nine moved ota_settle by 0.3 dB
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\nset numdgt=10\n")
     return folder
 

@@ -306,6 +306,12 @@ def test_a_bad_table_of_steps_fails(clean, tmp_path, change, message):
         settle.figures(clean, steps_path=path)
 
 
+def test_steps_that_do_not_spread_fail():
+    flat = np.full(50, 0.5)
+    with pytest.raises(settle.SettleError, match="do not spread"):
+        settle.law(flat, np.linspace(-0.1, 0.1, 50), flat)
+
+
 def test_a_record_that_does_not_follow_the_steps_fails():
     steps, states = STEPS["step1_v"], STEPS["v1_v"]
     time, value = record(steps, states, -COEFFICIENTS.c1)
