@@ -1,4 +1,6 @@
 PYTHON = .venv/bin/python
+# .venv/bin/python links to the system's interpreter, so the environment is dated by a stamp file of its own
+STAMP = .venv/stamp
 BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 SAIL = $(PYTHON) -m sail_sizer
 CELLS = ota1 ota2
@@ -6,14 +8,20 @@ CORNERS = tt ss_hot ff_cold sf fs
 TABLES = $(foreach kind,nmos pmos,$(foreach corner,$(CORNERS),build/gmid/sg13_lv_$(kind)_$(corner).npz))
 SOURCES = $(wildcard sail_sizer/*.py)
 
-.PHONY: all views tables design netlists layouts check test signoff accept studies fixtures clean
+# WORKERS caps the parallel runs of every command and of the tests, as in make test WORKERS=4
+ifneq ($(WORKERS),)
+WORKERS_OPTION = --workers $(WORKERS)
+export SAIL_SIZER_WORKERS = $(WORKERS)
+endif
+
+.PHONY: all views tables design netlists layouts cells check characterise test signoff accept studies fixtures clean
 
 all: views check
 
 views: design netlists layouts
 
 # the project's own environment; python3.11 because hdl21 pins a pydantic without wheels for newer Pythons
-$(PYTHON): pyproject.toml
+$(STAMP): pyproject.toml
 	$(BASE_PYTHON) -m venv --clear .venv
 	.venv/bin/pip install --quiet --upgrade pip
 	.venv/bin/pip install --quiet -e '.[test]'
@@ -21,13 +29,13 @@ $(PYTHON): pyproject.toml
 
 tables: $(TABLES)
 
-$(TABLES) &: $(PYTHON) sail_sizer/gmid.py sail_sizer/kit.py signoff/slice.limits.toml
-	$(SAIL) gmid
+$(TABLES) &: $(STAMP) sail_sizer/gmid.py sail_sizer/kit.py signoff/slice.limits.toml
+	$(SAIL) gmid $(WORKERS_OPTION)
 
 design: build/design/ota.toml build/design/loop.toml
 
 build/design/ota.toml build/design/ota_bias.spice &: $(TABLES) targets/ota.toml sail_sizer/ota.py sail_sizer/gmid.py
-	$(SAIL) size
+	$(SAIL) size $(WORKERS_OPTION)
 
 build/design/loop.toml: build/design/ota.toml targets/loop.toml sail_sizer/loop.py sail_sizer/measure.py
 	$(SAIL) loop
@@ -42,10 +50,18 @@ layouts: $(CELLS:%=build/gds/%.gds)
 $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) &: build/design/ota.toml sail_sizer/cells.py sail_sizer/layout.py
 	$(SAIL) layouts
 
-check: views
-	$(SAIL) check
+# views of the committed sizing, built without the tables for faults that touch only the cells or the layout
+cells: $(STAMP)
+	$(SAIL) netlists --design design/ota.toml --out build/netlists
+	$(SAIL) layouts --design design/ota.toml --gds build/gds --lef build/lef
 
-test: $(PYTHON) tables
+check: views
+	$(SAIL) check $(WORKERS_OPTION)
+
+characterise: views
+	$(SAIL) characterise $(WORKERS_OPTION)
+
+test: $(STAMP) tables
 	$(PYTHON) -m pytest -q
 
 signoff: views
@@ -58,7 +74,7 @@ accept: views
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
 # the studies of doc/studies.rst, from the committed sizing and loop; not part of the build
-studies: $(PYTHON)
+studies: $(STAMP)
 	.venv/bin/pip install --quiet -e '.[plot]'
 	$(SAIL) studies
 

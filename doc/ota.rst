@@ -43,7 +43,7 @@ The large-signal figures follow the plan's rules. For each candidate the sizer t
 
 The boosters' small devices and the recycling mirror's diode carry less capacitance than the wiring that reaches them, so the nodal analysis adds allowances taken from an extraction of an earlier layout of these cells: 6 fF on each booster output, 7 fF on each booster's inner nets, and on each mirror's diode net the ``mirror_wiring_ff`` of the cell's targets, 40 fF for the taller ota1 and 21 fF for ota2. Without them a first recycling layout lost 25 deg of phase margin on extraction (Variants tried). In the layout of this release the mirror's diode nets carry 29.5 to 30.4 fF of wiring in ota1 and 10.7 to 11.4 fF in ota2, so these two allowances are on the safe side.
 
-The search is a coordinate search from a starting point given for each cell in ``targets/ota.toml``, which tries the recycling topology first, then boosted PMOS cascodes, then the class-A folded cascode. It keeps the candidate that meets every hard target, with the least flicker noise and then the least gate area. Flicker noise ranks the candidates but does not stop the sizer, and its misses are written into ``design/ota.toml`` as ``unmet``. A hard target that no candidate meets, a missing table or an unknown corner stops the sizer with an error, and it then writes nothing.
+The search is a coordinate search from a starting point given for each cell in ``targets/ota.toml``, which tries the recycling topology first, then boosted PMOS cascodes, then the class-A folded cascode. The cell's ``tail_ua`` serves twice. It is the least tail current that a candidate may carry at any corner, and the search tries tails of 1.2, 1.3, 1.4 and 1.5 times it besides the starting point's own. It keeps the candidate that meets every hard target, with the least flicker noise and then the least gate area. Flicker noise ranks the candidates but does not stop the sizer, and its misses are written into ``design/ota.toml`` as ``unmet``. A hard target that no candidate meets, a missing table or an unknown corner stops the sizer with an error, and it then writes nothing.
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The search is a coordinate search from a starting point given for each cell in `
    * - GBW into the integration phase's load, every corner
      - 60 MHz
      - 45 MHz
-   * - Tail current
+   * - Tail current, every corner
      - at least 30 uA
      - at least 6.5 uA
    * - Gain, every corner

@@ -3,6 +3,9 @@ Tool
 
 sail-sizer is a Python package, run as ``sail-sizer`` or ``python3 -m sail_sizer``. ``make`` runs its commands in order and ``make test`` its tests.
 
+Commands
+--------
+
 .. list-table::
    :header-rows: 1
 
@@ -13,9 +16,9 @@ sail-sizer is a Python package, run as ``sail-sizer`` or ``python3 -m sail_sizer
    * - ``size``
      - the sizing ``build/design/ota.toml`` and the bench parameters ``build/design/ota_bias.spice``
    * - ``netlists``
-     - ``build/netlists/CELL.spice``
+     - ``CELL.spice`` in ``build/netlists`` for the default sizing, or in ``netlists`` beside any other sizing
    * - ``layouts``
-     - ``build/gds/CELL.gds`` and ``build/lef/CELL.lef``
+     - ``CELL.gds`` and ``CELL.lef`` in ``build/gds`` and ``build/lef`` for the default sizing, or in ``gds`` and ``lef`` beside any other sizing
    * - ``loop``
      - ``build/design/loop.toml``, the loop's coefficients and capacitors (loop document)
    * - ``check``
@@ -25,7 +28,46 @@ sail-sizer is a Python package, run as ``sail-sizer`` or ``python3 -m sail_sizer
    * - ``studies``
      - ``doc/studies``, the plots of the studies document, from the committed sizing and loop
 
-``make studies`` installs Matplotlib, which only the plots need, and runs ``studies``. ``make fixtures REFERENCES=folder`` copies the reference paper that the studies read from the folder of the reference documents into ``tests/fixtures``.
+``sail-sizer COMMAND --help`` describes every option with its default. The default sizing is ``build/design/ota.toml``. A command that fails prints one line that begins with ``sail-sizer:`` on stderr and exits with 1.
+
+A sizing given with ``--design`` carries its views with it. ``netlists`` and ``layouts`` write beside it unless ``--out``, ``--gds`` or ``--lef`` is given. ``check`` reads the bench parameters ``ota_bias.spice`` beside it, which ``size`` writes together with the sizing, and the netlists in the folder that ``netlists`` writes by default, unless ``--bias`` or ``--netlists`` is given.
+
+The first line of each netlist and LEF names the sizing that it was written from, by its path in the project or by its absolute path outside it. The default sizing is named as ``design/ota.toml``, the committed sizing that it rebuilds, so that the views of either are equal byte for byte. ``netlists`` and ``layouts`` refuse to overwrite a netlist or LEF whose first line names another sizing, or which sail-sizer did not write.
+
+Before it simulates, ``check`` writes each cell's netlist again from the sizing and compares it with the given file in all lines but the first, and it looks for the sizing's bench parameters in the bias file. A set that was not written from the sizing stops the check. A miss of the tool's limits that ``tests/cases/prediction_misses.toml`` lists, or the file given with ``--listed``, is printed and marked as listed. Any other miss makes ``check`` exit with 1 after it has written its report.
+
+``gmid``, ``size``, ``check`` and ``characterise`` run in parallel, one process or one ngspice thread a core, on the cores that the process may use. ``--workers`` asks for fewer. The environment variable ``SAIL_SIZER_WORKERS`` does the same for every command and for the tests, and never raises the count above the cores that the process may use. A value that is not a whole number above 0 stops the command.
+
+Build
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Does
+   * - ``make``
+     - builds the views (``make views``) and runs ``check``
+   * - ``make views``
+     - the gm/ID tables, the sizing, the loop, the netlists, the layouts and the LEF in ``build``
+   * - ``make cells``
+     - the netlists, the layouts and the LEF in ``build`` from the committed sizing ``design/ota.toml``, without the tables
+   * - ``make test``
+     - the tests, after the tables
+   * - ``make characterise``
+     - ``characterise`` on the views in ``build``
+   * - ``make signoff``
+     - ``signoff run signoff/slice.toml`` on the views in ``build``
+   * - ``make accept``
+     - copies the views just built over the committed ones
+   * - ``make studies``
+     - installs Matplotlib, which only the plots need, and runs ``studies``
+   * - ``make fixtures REFERENCES=folder``
+     - copies the reference paper that the studies read from the folder of the reference documents into ``tests/fixtures``
+
+``make WORKERS=4`` passes ``--workers 4`` to ``gmid``, ``size``, ``check`` and ``characterise``, and sets ``SAIL_SIZER_WORKERS`` for the tests. The environment in ``.venv`` is dated by the stamp file ``.venv/stamp``, because ``.venv/bin/python`` is a link to the system's interpreter, whose time must not change.
+
+``make cells`` is the build of the sign-off faults that change only the cell description or the layout generator, such as ``short_cascode``, which then need neither a sweep nor a sizing. From unchanged sources it gives the committed netlists and LEF byte for byte.
 
 gm/ID tables
 ------------
@@ -35,7 +77,7 @@ The sizing flow reads the small-signal behaviour of ``sg13_lv_nmos`` and ``sg13_
 Sweep
 ~~~~~
 
-The reference device is 4 um wide in 2 fingers of 2 um. Each quantity that scales with the width is stored per um. PMOS voltages are stored as magnitudes (VSG, VSD and VBS), so both kinds are looked up the same way.
+Each swept device has 2 fingers of one of the swept finger widths. Each quantity that scales with the width is stored per um. PMOS voltages are stored as magnitudes (VSG, VSD and VBS), so both kinds are looked up the same way.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +92,10 @@ The reference device is 4 um wide in 2 fingers of 2 um. Each quantity that scale
      - 25 mV to 1.35 V in steps of 25 mV
    * - VSB
      - 0 to 0.8 V in steps of 0.1 V
+   * - Finger width
+     - 0.5, 1, 2 and 4 um
 
-One deck holds an instance for each length on shared gate, drain and bulk sources. It saves the operating-point vectors, sweeps VDS inside VGS with a nested ``dc`` analysis and writes a binary raw file. A run therefore covers one kind at one VSB and one corner, and a corner takes 18 runs, which ``spice.run_many`` spreads over the cores with one ngspice thread and one folder each. The swept node voltages are checked against the grid before a table is written. ``gmid.sweep()`` prints one line per corner with its wall time. The decks and logs stay in ``build/gmid/runs``, and the raw files are deleted once they have been read.
+One deck holds an instance for each length at one finger width on shared gate, drain and bulk sources. It saves the operating-point vectors, sweeps VDS inside VGS with a nested ``dc`` analysis and writes a binary raw file. A run therefore covers one kind at one finger width, one VSB and one corner, and a corner takes 72 runs, which ``spice.run_many`` spreads over the cores with one ngspice thread and one folder each. The swept node voltages are checked against the grid before a table is written. ``gmid.sweep()`` prints one line per corner with its wall time. The decks and logs stay in ``build/gmid/runs``, and the raw files are deleted once they have been read.
 
 Quantities
 ~~~~~~~~~~
@@ -107,7 +151,7 @@ The PSP model reports PMOS currents, conductances and voltages as positive magni
 Table files
 ~~~~~~~~~~~
 
-Each kind and corner has one compressed file, ``build/gmid/sg13_lv_nmos_tt.npz`` and so on, ten files of 230 MB in all. A file holds the axes ``lengths``, ``vgs``, ``vds`` and ``vsb``, one float32 array of shape (L, VGS, VDS, VSB) for each stored quantity, the corner (``corner``, ``process``, ``vdd``, ``temp``, ``res``, ``cap``), the reference device (``model``, ``width``, ``fingers``), the ngspice version and a layout number. The four ratios ``gm_id``, ``gm_gds``, ``ft`` and ``gmb_gm`` are computed on loading. A file that is missing, unreadable or truncated, or that lacks an array or has one of the wrong shape, raises ``GmidError`` with the path of the file. So does a table that holds another kind or corner than the one asked for.
+Each kind and corner has one compressed file, ``build/gmid/sg13_lv_nmos_tt.npz`` and so on, ten files of 928 MB in all. A file holds the axes ``finger_widths``, ``lengths``, ``vgs``, ``vds`` and ``vsb``, one float32 array of shape (finger width, L, VGS, VDS, VSB) for each stored quantity, the corner (``corner``, ``process``, ``vdd``, ``temp``, ``res``, ``cap``), the device (``model`` and ``fingers``, the finger count of each swept device), the ngspice version and a layout number. The arrays stay in single precision once loaded, 1.4 GB for the ten tables. The four ratios ``gm_id``, ``gm_gds``, ``ft`` and ``gmb_gm`` are computed on first use. The sizer loads every table and its ratios before it starts its workers, which are forked and share them. A file that is missing, unreadable or truncated, or that lacks an array or has one of the wrong shape, raises ``GmidError`` with the path of the file. So does a table that holds another kind or corner than the one asked for.
 
 Look-up
 ~~~~~~~
@@ -121,22 +165,29 @@ Look-up
      - the ``Table`` of ``"nmos"`` or ``"pmos"`` at one corner
    * - ``gmid.Table.load(path)``
      - the ``Table`` in one file
-   * - ``table.lookup(quantity, l, vgs, vds, vsb=0)``
-     - the quantity at L in um and the bias in V
-   * - ``table.at_gm_id(quantity, gm_id, l, vds, vsb=0)``
+   * - ``table.lookup(quantity, l, vgs, vds, vsb=0, finger=f)``
+     - the quantity at L in um, the bias in V and the finger width f in um
+   * - ``table.at_gm_id(quantity, gm_id, l, vds, vsb=0, finger=f)``
      - the quantity at the VGS where gm/ID has the given value, or that VGS for the quantity ``"vgs"``
-   * - ``table.size(id, gm_id, l, vds, vsb=0)``
+   * - ``table.size(id, gm_id, l, vds, vsb=0, finger=f)``
      - ``(w, vgs)``, the width in um and the VGS that carry the drain current ``id`` in A
-   * - ``table.vgs(id_w, l, vds, vsb=0)``
+   * - ``table.vgs(id_w, l, vds, vsb=0, finger=f)``
      - the VGS that gives the current density ``id_w`` in A/um
-   * - ``table.fingers_for(w)``
-     - the finger count that keeps the 2 um finger width of the table
    * - ``gmid.sweep(corners=None, folder="build/gmid", workers=None)``
      - sweeps both kinds at the given corners, all by default, and returns the table paths
 
-Every argument may be an array, and arrays are broadcast against each other. The interpolation is multilinear in log L, VGS, VDS and VSB. ``id_w``, ``gm_w``, ``gds_w``, ``gmb_w``, ``sid_w``, ``sfl_w``, ``gm_gds`` and ``ft`` are interpolated in log wherever the sixteen surrounding grid values are all positive. The gm/ID searches take the crossing on the strong-inversion side of the gm/ID peak. An argument outside the grid raises ``GmidError`` with the name of the argument and the range of the table, and so does a gm/ID above the peak or below the value at VGS = 1.35 V. Nothing is clipped or extrapolated.
+Every argument but the finger width may be an array, and arrays are broadcast against each other. The finger width is a keyword that every call must give, and it must be one of the swept widths. The interpolation is multilinear in log L, VGS, VDS and VSB. ``id_w``, ``gm_w``, ``gds_w``, ``gmb_w``, ``sid_w``, ``sfl_w``, ``gm_gds`` and ``ft`` are interpolated in log wherever the sixteen surrounding grid values are all positive. The gm/ID searches take the crossing on the strong-inversion side of the gm/ID peak. An argument outside the grid raises ``GmidError`` with the name of the argument and the range of the table, and so does a gm/ID above the peak or below the value at VGS = 1.35 V. Nothing is clipped or extrapolated.
 
-The current per um depends on the finger width. A PMOS at L = 0.6 um drawn in fingers of 6.8 um carries about 6 % less current per um than the 2 um fingers of the table, so a device sized from the tables is drawn with ``table.fingers_for(w)`` fingers.
+Finger width
+~~~~~~~~~~~~
+
+The current per um of the kit's devices depends on the finger width, not on the finger count. At tt and VDS = 0.6 V an NMOS with fingers of 0.93 um carries 2.8 to 13.1 % less current per um than with fingers of 2 um, and the PMOS moves the other way by 2 to 9 %. Interpolating between finger widths an octave apart still leaves errors of up to 3.2 % in the current at the widths between them, so a look-up is made only at a swept finger width, and the sizer draws only those widths.
+
+A part is drawn in fingers of 0.5, 1 or 2 um, the swept widths up to the cells' finger limit of 2.5 um, and its fingers are split as evenly as they go over the rows of the cell that it needs. For each finger width the tables give the width that the part needs at that finger width. Of the drawings that come within 5 % of their own width, the sizer takes the one in the fewest instances and then the one with the widest fingers, and where none comes that near, the nearest drawing. A mirror's member is sized at the gate voltage of its family's reference, so the currents of the drawn parts are those that the tables give for them. The saturation voltages that set the fold node and the top headroom are taken before any part is drawn, at fingers of 2 um. The 4 um table serves look-ups of wider devices and is not drawn by the OTA sizing.
+
+The cost is four tables where there was one. The ten files hold 928 MB against 230 MB. On 2 cores the sweep of all five corners took 374 s against 95 s for the single finger width, and the sizing of both OTAs 16 to 20 minutes (Build). The sizer loads the tables once and its forked workers share them.
+
+``tests/cases/finger_points.toml`` holds eight operating points off every grid line of the tables, one kind and corner each, at each swept finger width with one to six fingers. A test compares the look-up in the full tables with a direct ``op`` of the drawn device at each point, within 3 % for the drain current, gm and gds. The largest errors are 1.91 %, 1.60 % and 0.91 %. The same points looked up at the 2 um finger width are off by up to 11.3 %, 11.5 % and 9.0 %.
 
 Benchmark
 ~~~~~~~~~

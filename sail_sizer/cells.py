@@ -147,12 +147,15 @@ def ota(name, parts, pmos_boost=True, topology="recycling"):
         part = parts[role]
         bulk = "vdd" if part.kind == "pmos" else "vss"
         count = part.instances
-        if count < 1 or part.ng % count:
+        if count < 1 or part.ng < count:
             raise CellError(f"{name}: part {role} has {part.ng} fingers, which do not split over {count} instances")
+        # the first instances take one finger more where the fingers do not split evenly
+        finger = part.w / part.ng
         for index in range(count):
             label = device if count == 1 else f"{device}_{index + 1}"
-            devices.append(Device(label, part.kind, drain, gate, source, bulk, part.w / count, part.l,
-                                  part.ng // count))
+            fingers = part.ng // count + (index < part.ng % count)
+            devices.append(Device(label, part.kind, drain, gate, source, bulk, round(finger * fingers, 6), part.l,
+                                  fingers))
     return Cell(name, list(OTA_PORTS), devices, ota_rows(devices), apart)
 
 

@@ -1,10 +1,11 @@
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import kit, loop, measure, ota, settle, spice
+from . import cells, kit, loop, measure, ota, settle, spice
 
 BENCH = kit.ROOT / "benches" / "ota_ac.sp"
 FIGURES = ("vin_cm", "gain_db", "pm_deg", "ugf_mhz", "noise_uv", "current_ua")
@@ -92,26 +93,88 @@ def values(log, cells, figures=FIGURES):
     return found
 
 
-def schematic(design_path, bias_file, netlists, folder, corners=None):
+def schematic(design_path, bias_file, netlists, folder, corners=None, workers=None):
     """Runs the bench on the schematics at every corner; returns rows of prediction against simulation."""
     sized = ota.read_design(design_path)
-    cells = list(sized)
+    names = list(sized)
     corners = corners or kit.corners()
-    files = [Path(netlists) / f"{cell}.spice" for cell in cells]
-    for path in files + [Path(bias_file)]:
-        if not path.is_file():
-            raise CheckError(f"no {path}; `make views` writes it")
+    files = written_from(design_path, bias_file, netlists)
     jobs = [(deck(corner, files, bias_file), Path(folder) / name) for name, corner in corners.items()]
-    logs = spice.run_many(jobs)
+    logs = spice.run_many(jobs, workers)
     rows = []
     for (name, corner), log in zip(corners.items(), logs):
-        simulated = values(log, cells)
-        for cell in cells:
+        simulated = values(log, names)
+        for cell in names:
             predicted = sized[cell].predicted.get(name)
             if predicted is None:
                 raise CheckError(f"{design_path} has no prediction for {cell} at {name}")
             rows.append((cell, name, predicted, simulated[cell]))
     return rows, misses(rows)
+
+
+def written_from(design_path, bias_file, netlists):
+    """The netlist of each cell of the sizing, once the netlists and the bias file are known to hold that sizing.
+
+    Each netlist is written again from the sizing and compared with the file given, all but the first line, which
+    names the source. The bias file must hold the sizing's bench parameters.
+    """
+    sized = ota.read_design(design_path)
+    files = [Path(netlists) / f"{cell}.spice" for cell in sized]
+    for path in files:
+        if not path.is_file():
+            raise CheckError(f"no {path}; `sail-sizer netlists --design {design_path}` writes it")
+    if not Path(bias_file).is_file():
+        raise CheckError(f"no {bias_file}; `sail-sizer size` writes it beside the sizing")
+
+    # netlists
+    for (name, entry), path in zip(sized.items(), files):
+        own = spice.netlist(cells.ota(name, entry.parts, entry.pmos_boost, entry.topology), "").split("\n")[1:]
+        given = path.read_text().split("\n")[1:]
+        if given != own:
+            line = next((index for index, (mine, theirs) in enumerate(zip(own, given), 2) if mine != theirs),
+                        min(len(own), len(given)) + 2)
+            raise CheckError(f"{path} was not written from {design_path}: line {line} differs from the netlist "
+                             f"of {name} in that sizing")
+
+    # bias parameters
+    lines = Path(bias_file).read_text().split("\n")[1:]
+    for name, entry in sized.items():
+        try:
+            own = ota.bias_line(name, entry.values)
+        except (KeyError, TypeError, ValueError) as error:
+            raise CheckError(f"{design_path} [{name}]: missing or bad bias field {error}") from None
+        if own not in lines:
+            raise CheckError(f"{bias_file} was not written from {design_path}: it lacks the bench parameters "
+                             f"of {name} in that sizing")
+    return files
+
+
+def listed_misses(path):
+    """The misses of the list file, as (cell, corner, figure); each entry gives them and a reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no list of misses at {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: {error}") from None
+    entries = data.get("miss", [])
+    if set(data) - {"miss"} or not isinstance(entries, list):
+        raise CheckError(f"{path} holds other entries than [[miss]]")
+    fields = ("cell", "corner", "figure", "reason")
+    found = set()
+    for index, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict) or set(entry) != set(fields) or not all(
+                isinstance(entry[key], str) and entry[key] for key in fields) or entry["figure"] not in LIMITS:
+            raise CheckError(f"{path}: miss {index} must give a cell, a corner, a figure of "
+                             f"{', '.join(LIMITS)} and a reason")
+        found.add((entry["cell"], entry["corner"], entry["figure"]))
+    return found
+
+
+def unlisted(found, listed):
+    """The misses that the list does not name."""
+    return [miss for miss in found if miss[:3] not in listed]
 
 
 def misses(rows):
@@ -127,7 +190,7 @@ def misses(rows):
     return found
 
 
-def report(rows, found):
+def report(rows, found, listed=frozenset()):
     lines = ["cell  corner   gain dB (pred/sim)  GBW MHz (pred/sim)  PM deg (pred/sim)  current uA (pred/sim)"
              "  noise uV (pred/sim)  vin_cm V"]
     for cell, corner, predicted, simulated in rows:
@@ -137,8 +200,9 @@ def report(rows, found):
                      f"{predicted['current_ua']:6.2f} {simulated['current_ua']:6.2f}        "
                      f"{predicted['noise_uv']:6.2f} {simulated['noise_uv']:6.2f}       {simulated['vin_cm']:.4f}")
     lines.append("")
-    lines += [f"miss: {cell} {corner} {figure} off by {shown}" for cell, corner, figure, shown in found]
-    lines.append(f"{len(found)} prediction(s) outside the tool's limits")
+    lines += [f"miss: {cell} {corner} {figure} off by {shown}" + " (listed)" * ((cell, corner, figure) in listed)
+              for cell, corner, figure, shown in found]
+    lines.append(f"{len(found)} prediction(s) outside the tool's limits, {len(unlisted(found, listed))} not listed")
     return "\n".join(lines) + "\n"
 
 
@@ -159,7 +223,7 @@ def transient_settings(text, reltol=None, max_step=None):
     return text
 
 
-def characterise(netlists, bias_file, folder, corners, benches=None, reltol=None, max_step=None):
+def characterise(netlists, bias_file, folder, corners, benches=None, reltol=None, max_step=None, workers=None):
     """The characterisation benches and ota_ac at the given corners, as rows of (bench, corner, cell, figures);
     reltol and max_step replace the settings of ota_settle."""
     every = {"ota_ac": (BENCH, FIGURES, ("ota1", "ota2")), **CHARACTERISATION}
@@ -180,7 +244,7 @@ def characterise(netlists, bias_file, folder, corners, benches=None, reltol=None
             jobs.append((text, Path(folder) / bench / name))
             keys.append((bench, name))
     rows = []
-    for (bench, name), log, (_, run_folder) in zip(keys, spice.run_many(jobs), jobs):
+    for (bench, name), log, (_, run_folder) in zip(keys, spice.run_many(jobs, workers), jobs):
         if bench in POST:
             try:
                 log += POST[bench](run_folder)

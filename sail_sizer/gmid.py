@@ -13,10 +13,12 @@ import numpy as np
 from . import kit, spice
 
 FOLDER = "build/gmid"
-LAYOUT = 2
+LAYOUT = 3
 
-WIDTH = 4.0
+# each swept device is drawn in this many fingers; its finger width is one of the grid's
 FINGERS = 2
+# the finger width that sizing steps assume before a part is drawn, in um
+REFERENCE_FINGER = 2.0
 
 # table name, device vector, divided by the width
 STORED = (
@@ -57,7 +59,7 @@ PIECE = 4096
 AXES = ("lengths", "vgs", "vds", "vsb")
 ARGUMENTS = {"lengths": ("l", "um"), "vgs": ("vgs", "V"), "vds": ("vds", "V"), "vsb": ("vsb", "V")}
 TEXT = ("kind", "model", "corner", "process", "res", "cap", "ngspice")
-NUMBERS = ("layout", "vdd", "temp", "width", "fingers")
+NUMBERS = ("layout", "vdd", "temp", "fingers")
 
 
 class GmidError(Exception):
@@ -78,11 +80,12 @@ def spacing(axis):
 
 @dataclasses.dataclass(frozen=True)
 class Grid:
-    """Sweep axes. Lengths in um, voltages in V as magnitudes for both kinds."""
+    """Sweep axes. Lengths and finger widths in um, voltages in V as magnitudes for both kinds."""
     lengths: tuple
     vgs: tuple
     vds: tuple
     vsb: tuple
+    fingers: tuple = (0.5, 1.0, 2.0, 4.0)
 
     def __post_init__(self):
         for name in AXES:
@@ -91,8 +94,13 @@ class Grid:
                 raise GmidError(f"grid axis {name} needs two or more increasing values, got {getattr(self, name)}")
             if name in ("vgs", "vds") and spacing(axis) is None:
                 raise GmidError(f"grid axis {name} must be evenly spaced for the dc sweep")
+        widths = np.asarray(self.fingers, dtype=float)
+        if widths.ndim != 1 or widths.size < 1 or not np.all(np.diff(widths) > 0):
+            raise GmidError(f"grid finger widths need one or more increasing values, got {self.fingers}")
         if self.lengths[0] < 0.13:
             raise GmidError(f"grid length {self.lengths[0]} um is below the kit's 0.13 um")
+        if self.fingers[0] < 0.15:
+            raise GmidError(f"grid finger width {self.fingers[0]} um is below the kit's 0.15 um")
         if self.vds[0] <= 0 or self.vgs[0] < 0 or self.vsb[0] < 0:
             raise GmidError("grid voltages are magnitudes: vgs and vsb start at 0 or above, vds above 0")
 
@@ -103,6 +111,7 @@ GRID = Grid(
     vds=steps(0.025, 1.35, 0.025),
     vsb=steps(0.0, 0.8, 0.1),
 )
+FINGER_WIDTHS = GRID.fingers
 
 
 def table_path(kind, corner_name, folder=FOLDER):
@@ -113,17 +122,18 @@ def table_path(kind, corner_name, folder=FOLDER):
 
 # sweep decks
 
-def deck(kind, corner, grid, vsb):
-    """One dc sweep of VDS inside VGS for every length at one body bias."""
+def deck(kind, corner, grid, vsb, finger):
+    """One dc sweep of VDS inside VGS for every length at one body bias and finger width."""
     # the pmos is swept with its source at ground, so its gate and drain go negative
     sign = 1 if kind == "nmos" else -1
     model = kit.DEVICES[kind]
     vgs_step = spacing(np.asarray(grid.vgs))
     vds_step = spacing(np.asarray(grid.vds))
-    lines = [f"* gm/ID sweep {model} {corner.name} vsb={vsb}", *corner.lib_lines(), f".temp {corner.temp}",
+    lines = [f"* gm/ID sweep {model} {corner.name} vsb={vsb} finger={finger}", *corner.lib_lines(),
+             f".temp {corner.temp}",
              "vg g 0 0", f"vd d 0 {sign * grid.vds[0]:.9g}", f"vb b 0 {-sign * vsb:.9g}"]
     for index, length in enumerate(grid.lengths):
-        lines.append(f"x{index} d g 0 b {model} w={WIDTH}u l={length}u ng={FINGERS}")
+        lines.append(f"x{index} d g 0 b {model} w={FINGERS * finger:.6g}u l={length}u ng={FINGERS}")
 
     lines += [".control", "save v(g) v(d)"]
     for index in range(len(grid.lengths)):
@@ -156,7 +166,7 @@ def ngspice_version(log, folder):
     return match.group(1)
 
 
-def collect(kind, grid, folder):
+def collect(kind, grid, folder, finger):
     """Per-um arrays of one run, shaped (length, vgs, vds)."""
     path = Path(folder) / "gmid.raw"
     found = vectors(spice.read_raw(path))
@@ -181,7 +191,7 @@ def collect(kind, grid, folder):
             if key not in found:
                 raise GmidError(f"{path}: no vector {key}")
             values = found[key].real.reshape(shape)
-            stack.append(values / WIDTH if per_width else values)
+            stack.append(values / (FINGERS * finger) if per_width else values)
         data[name] = np.stack(stack)
     return data
 
@@ -194,7 +204,7 @@ def check(data, where):
         if not np.all(data[name] > 0):
             raise GmidError(f"{where}: {name} is not positive everywhere")
     # vgs() inverts the current density along VGS
-    if not np.all(np.diff(data["id_w"], axis=1) > 0):
+    if not np.all(np.diff(data["id_w"], axis=2) > 0):
         raise GmidError(f"{where}: id_w does not rise with vgs everywhere")
 
 
@@ -206,9 +216,10 @@ def write(path, kind, corner, grid, data, version):
     meta = {
         "layout": LAYOUT, "kind": kind, "model": kit.DEVICES[kind], "corner": corner.name,
         "process": corner.process, "vdd": corner.vdd, "temp": corner.temp, "res": corner.res, "cap": corner.cap,
-        "width": WIDTH, "fingers": FINGERS, "ngspice": version,
+        "fingers": FINGERS, "ngspice": version,
     }
     axes = {name: np.asarray(getattr(grid, name), dtype=float) for name in AXES}
+    axes["finger_widths"] = np.asarray(grid.fingers, dtype=float)
 
     # write beside the table and rename, so a stopped sweep leaves no half file
     partial = path.with_suffix(".partial")
@@ -236,21 +247,25 @@ def sweep(corners=None, folder=FOLDER, workers=None, grid=GRID, kinds=("nmos", "
         start = time.perf_counter()
         jobs = []
         for kind in kinds:
-            for index, vsb in enumerate(grid.vsb):
-                run = folder / "runs" / f"{kit.DEVICES[kind]}_{corner.name}_vsb{index}"
-                jobs.append((kind, vsb, run))
-        logs = spice.run_many([(deck(kind, corner, grid, vsb), run) for kind, vsb, run in jobs], workers)
+            for step, finger in enumerate(grid.fingers):
+                for index, vsb in enumerate(grid.vsb):
+                    run = folder / "runs" / f"{kit.DEVICES[kind]}_{corner.name}_finger{step}_vsb{index}"
+                    jobs.append((kind, finger, vsb, run))
+        logs = spice.run_many([(deck(kind, corner, grid, vsb, finger), run) for kind, finger, vsb, run in jobs],
+                              workers)
 
         for kind in kinds:
-            parts = []
-            for (job_kind, _, run), log in zip(jobs, logs):
+            parts = {finger: [] for finger in grid.fingers}
+            for (job_kind, finger, _, run), log in zip(jobs, logs):
                 if job_kind != kind:
                     continue
                 version = ngspice_version(log, run)
-                parts.append(collect(kind, grid, run))
+                parts[finger].append(collect(kind, grid, run, finger))
                 # the raw files are large and the table holds all they had
                 (run / "gmid.raw").unlink()
-            data = {name: np.stack([part[name] for part in parts], axis=-1) for name, _, _ in STORED}
+            data = {name: np.stack([np.stack([part[name] for part in parts[finger]], axis=-1)
+                                    for finger in grid.fingers])
+                    for name, _, _ in STORED}
             written.append(write(table_path(kind, corner.name, folder), kind, corner, grid, data, version))
         print(f"gmid {corner.name}: {time.perf_counter() - start:.1f} s, {len(jobs)} runs on {workers} workers",
               flush=True)
@@ -266,10 +281,15 @@ def locate(axis, values):
 
 
 class Table:
-    """One kind at one corner: per-um quantities over (L, VGS, VDS, VSB)."""
+    """One kind at one corner: per-um quantities over the finger width and (L, VGS, VDS, VSB).
+
+    Look-ups are made at one swept finger width, never between two, because the current per um of the kit's
+    devices shifts with the finger width by up to a fifth between 0.5 and 4 um.
+    """
 
     def __init__(self, path, axes, data, meta):
         self.path = Path(path)
+        self.finger_widths = axes["finger_widths"]
         self.lengths = axes["lengths"]
         self.vgs_axis = axes["vgs"]
         self.vds_axis = axes["vds"]
@@ -277,7 +297,6 @@ class Table:
         self.kind = meta["kind"]
         self.model = meta["model"]
         self.corner = kit.Corner(meta["corner"], meta["process"], meta["vdd"], meta["temp"], meta["res"], meta["cap"])
-        self.width = meta["width"]
         self.fingers = int(meta["fingers"])
         self.ngspice = meta["ngspice"]
         self.stored = data
@@ -288,7 +307,7 @@ class Table:
         path = Path(path)
         if not path.is_file():
             raise GmidError(f"no gm/ID table at {path}; sail_sizer.gmid.sweep() writes the tables")
-        names = list(AXES) + [name for name, _, _ in STORED] + list(TEXT) + list(NUMBERS)
+        names = list(AXES) + ["finger_widths"] + [name for name, _, _ in STORED] + list(TEXT) + list(NUMBERS)
         try:
             with np.load(path, allow_pickle=False) as archive:
                 missing = [name for name in names if name not in archive.files]
@@ -308,13 +327,18 @@ class Table:
             if axis.ndim != 1 or axis.size < 2 or not np.all(np.diff(axis) > 0):
                 raise GmidError(f"{path}: axis {name} is not an increasing list of two or more values")
             axes[name] = axis
-        shape = tuple(axes[name].size for name in AXES)
+        widths = np.asarray(loaded["finger_widths"], dtype=float)
+        if widths.ndim != 1 or widths.size < 1 or not np.all(np.diff(widths) > 0) or not np.all(widths > 0):
+            raise GmidError(f"{path}: the finger widths are not an increasing list of positive values")
+        axes["finger_widths"] = widths
+        shape = (widths.size,) + tuple(axes[name].size for name in AXES)
         data = {}
         for name, _, _ in STORED:
             array = np.asarray(loaded[name])
             if array.shape != shape:
                 raise GmidError(f"{path}: {name} has shape {array.shape}, the axes give {shape}")
-            data[name] = array.astype(float)
+            # single precision halves the memory of the tables, which the sizer's workers share
+            data[name] = array.astype(np.float32)
         check(data, path)
         meta = {name: str(loaded[name]) for name in TEXT}
         meta.update({name: float(loaded[name]) for name in NUMBERS})
@@ -331,6 +355,15 @@ class Table:
     @property
     def quantities(self):
         return QUANTITIES
+
+    def finger(self, width):
+        """Index of a swept finger width (um); other finger widths are refused."""
+        found = np.flatnonzero(np.isclose(self.finger_widths, float(width), rtol=0, atol=1e-6))
+        if found.size != 1:
+            swept = ", ".join(f"{value:g}" for value in self.finger_widths)
+            raise GmidError(f"finger width {float(width):g} um is not swept in the {self.model} {self.corner.name} "
+                            f"table, which holds {swept} um ({self.path})")
+        return int(found[0])
 
     def values(self, quantity):
         """The full array of one quantity, per um where it scales with the width."""
@@ -389,19 +422,20 @@ class Table:
         logarithmic = np.exp(np.sum(weights * np.log(np.where(positive, picked, 1.0)), axis=1))
         return np.where(np.all(positive, axis=1), logarithmic, linear)
 
-    def lookup(self, quantity, l, vgs, vds, vsb=0.0):
-        """A quantity at L (um) and the bias magnitudes VGS, VDS, VSB (V)."""
-        return self.lookup_many((quantity,), l, vgs, vds, vsb)[quantity]
+    def lookup(self, quantity, l, vgs, vds, vsb=0.0, *, finger):
+        """A quantity at L (um), the bias magnitudes VGS, VDS, VSB (V) and a swept finger width (um)."""
+        return self.lookup_many((quantity,), l, vgs, vds, vsb, finger=finger)[quantity]
 
-    def lookup_many(self, quantities, l, vgs, vds, vsb=0.0):
+    def lookup_many(self, quantities, l, vgs, vds, vsb=0.0, *, finger):
         """Several quantities at one bias, locating the point in the grid once."""
         for quantity in quantities:
             self.values(quantity)
+        step = self.finger(finger)
         l, vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(item, dtype=float) for item in (l, vgs, vds, vsb)))
         shape = l.shape
         places = self.positions(lengths=l.reshape(-1), vgs=vgs.reshape(-1), vds=vds.reshape(-1), vsb=vsb.reshape(-1))
-        index = tuple(places[name][0][:, None] + CORNERS[None, :, axis] for axis, name in enumerate(AXES))
-        weights = np.ones(index[0].shape)
+        index = (step,) + tuple(places[name][0][:, None] + CORNERS[None, :, axis] for axis, name in enumerate(AXES))
+        weights = np.ones(index[1].shape)
         for axis, name in enumerate(AXES):
             fraction = places[name][1][:, None]
             weights = weights * np.where(CORNERS[None, :, axis] == 1, fraction, 1 - fraction)
@@ -411,7 +445,7 @@ class Table:
             found[quantity] = result if result.ndim else float(result)
         return found
 
-    def curves(self, quantity, l, vds, vsb):
+    def curves(self, quantity, l, vds, vsb, finger):
         """Interpolated in L, VDS and VSB, kept on the VGS grid: shape (points, vgs)."""
         places = self.positions(lengths=l, vds=vds, vsb=vsb)
         names = ("lengths", "vds", "vsb")
@@ -421,26 +455,27 @@ class Table:
         for axis, name in enumerate(names):
             fraction = places[name][1][:, None]
             weights = weights * np.where(corners[None, :, axis] == 1, fraction, 1 - fraction)
-        index = (starts[0], slice(None), starts[1], starts[2])
+        index = (self.finger(finger), starts[0], slice(None), starts[1], starts[2])
         return self.blend(quantity, index, weights[:, :, None])
 
     def bias(self, l, vds, vsb):
         return f"l={l:g} um, vds={vds:g} V, vsb={vsb:g} V"
 
-    def gm_id_vgs(self, gm_id, l, vds, vsb=0.0):
+    def gm_id_vgs(self, gm_id, l, vds, vsb=0.0, *, finger):
         """VGS where gm/ID has the given value, on the strong-inversion side of its peak."""
-        return self.in_pieces(self.gm_id_crossing, gm_id, l, vds, vsb)
+        return self.in_pieces(self.gm_id_crossing, gm_id, l, vds, vsb, finger)
 
-    def in_pieces(self, search, target, l, vds, vsb):
+    def in_pieces(self, search, target, l, vds, vsb, finger):
         target, l, vds, vsb = np.broadcast_arrays(*(np.asarray(item, dtype=float) for item in (target, l, vds, vsb)))
         shape = target.shape
         flat = [item.reshape(-1) for item in (target, l, vds, vsb)]
-        pieces = [search(*(item[start:start + PIECE] for item in flat)) for start in range(0, flat[0].size, PIECE)]
+        pieces = [search(*(item[start:start + PIECE] for item in flat), finger)
+                  for start in range(0, flat[0].size, PIECE)]
         result = np.concatenate(pieces).reshape(shape) if pieces else np.empty(shape)
         return result if result.ndim else float(result)
 
-    def gm_id_crossing(self, gm_id, l, vds, vsb):
-        curve = self.curves("gm_id", l, vds, vsb)
+    def gm_id_crossing(self, gm_id, l, vds, vsb, finger):
+        curve = self.curves("gm_id", l, vds, vsb, finger)
         rows = np.arange(l.size)
         grid = self.vgs_axis
         peak_index = np.argmax(curve, axis=1)
@@ -469,39 +504,35 @@ class Table:
             fraction = np.where(span > 0, (upper - gm_id) / span, 0.0)
         return np.where(gm_id >= peak, grid[peak_index], grid[before] + fraction * (grid[after] - grid[before]))
 
-    def at_gm_id(self, quantity, gm_id, l, vds, vsb=0.0):
+    def at_gm_id(self, quantity, gm_id, l, vds, vsb=0.0, *, finger):
         """A quantity at the VGS that sets gm/ID; the quantity 'vgs' gives that VGS."""
         if quantity != "vgs":
             self.values(quantity)
-        vgs = self.gm_id_vgs(gm_id, l, vds, vsb)
+        vgs = self.gm_id_vgs(gm_id, l, vds, vsb, finger=finger)
         if quantity == "vgs":
             return vgs
-        return self.lookup(quantity, l, vgs, vds, vsb)
+        return self.lookup(quantity, l, vgs, vds, vsb, finger=finger)
 
-    def size(self, id, gm_id, l, vds, vsb=0.0):
+    def size(self, id, gm_id, l, vds, vsb=0.0, *, finger):
         """Width (um) and VGS (V) that carry the drain current id (A) at the given gm/ID."""
         current = np.asarray(id, dtype=float)
         if not np.all(current > 0):
             raise GmidError(f"id={current[~(current > 0)].flat[0]:g} A: the drain current must be above 0")
-        vgs = self.gm_id_vgs(gm_id, l, vds, vsb)
-        id_w = self.lookup("id_w", l, vgs, vds, vsb)
+        vgs = self.gm_id_vgs(gm_id, l, vds, vsb, finger=finger)
+        id_w = self.lookup("id_w", l, vgs, vds, vsb, finger=finger)
         width = current / id_w
         if np.ndim(width) == 0:
             return float(width), float(vgs)
         return width, vgs
 
-    def fingers_for(self, w):
-        """Finger count that keeps the table's finger width; the current per um shifts with the finger width."""
-        return max(1, round(float(w) * self.fingers / self.width))
-
-    def vgs(self, id_w, l, vds, vsb=0.0):
+    def vgs(self, id_w, l, vds, vsb=0.0, *, finger):
         """VGS (V) that gives the current density id_w (A/um)."""
-        return self.in_pieces(self.current_crossing, id_w, l, vds, vsb)
+        return self.in_pieces(self.current_crossing, id_w, l, vds, vsb, finger)
 
-    def current_crossing(self, id_w, l, vds, vsb):
+    def current_crossing(self, id_w, l, vds, vsb, finger):
         if not np.all(id_w > 0):
             raise GmidError(f"id_w={id_w[~(id_w > 0)][0]:g} A/um: the current density must be above 0")
-        curve = np.log(self.curves("id_w", l, vds, vsb))
+        curve = np.log(self.curves("id_w", l, vds, vsb, finger))
         target = np.log(id_w)
         grid = self.vgs_axis
         for bad, edge, word in ((target < curve[:, 0], 0, "below"), (target > curve[:, -1], -1, "above")):

@@ -1,3 +1,4 @@
+import collections
 import concurrent.futures
 import dataclasses
 import math
@@ -20,6 +21,8 @@ BOOSTER_INPUT_GM_ID = {"pmos": 10.0, "nmos": 10.0}
 BOOSTER_LOAD_GM_ID = {"pmos": 16.0, "nmos": 16.0}
 SATURATION_MARGIN = 0.03
 FINGER_LIMIT = 2.5
+# how far a drawn width may lie from the one the tables ask for before narrower fingers are drawn
+WIDTH_TOLERANCE = 0.05
 # margins for the layout's parasitics and the prediction's error, which has run a few per cent low on current
 PHASE_MARGIN = 61.5
 CURRENT_SHARE = 0.97
@@ -40,13 +43,15 @@ INNER_NETS = ("common", "left", "right", "mirror")
 SETTLE_ERROR = 1e-3
 
 # the sizer's search space; the first of each list is the starting point
+# tails are tried as multiples of the target's tail_ua, which is also the least tail that a candidate may carry
 TAIL_FACTORS = (1.4, 1.3, 1.5, 1.2)
 OPTIONS = {
     "ratio": (2.0, 3.0, 4.0),
     "branch_share": (0.7, 0.6, 0.8),
     "input_length": (0.5, 0.6, 0.7),
     "nmos_length": (1.0, 0.7, 0.5),
-    "pmos_length": (2.0, 1.0, 3.0),
+    # at 3 um a row of the cell holds two fingers, and a tail of 3 um took 29 rows for less than 1 uV of flicker noise
+    "pmos_length": (2.0, 1.0),
     "ncascode_length": (0.3, 0.5),
     "pcascode_length": (1.0, 0.7, 0.5),
     "sink_gm_id": (12.0, 10.0, 14.0, 8.0),
@@ -163,6 +168,10 @@ class Part:
     current: float
     instances: int = 1
 
+    @property
+    def finger(self):
+        return round(self.w / self.ng, 6)
+
 
 @dataclasses.dataclass(frozen=True)
 class Choice:
@@ -229,15 +238,32 @@ class Tables:
 
 
 def part(kind, width, length, current):
-    """A part split into fingers of at most FINGER_LIMIT and into instances that each fit a row of the cell."""
-    count = max(1, math.ceil(width / FINGER_LIMIT - 1e-9))
-    room = layout.max_fingers(length, width / count)
-    if room < 1:
+    """A part of about the given width; see fitted()."""
+    return fitted(kind, length, current, lambda finger: width)
+
+
+def fitted(kind, length, current, width_at):
+    """A part in fingers of one swept width up to FINGER_LIMIT, split as evenly as they go into instances that each
+    fit a row of the cell. width_at(finger) is the width that the tables ask for at one finger width. Of the drawings that come within
+    WIDTH_TOLERANCE of their own asked width, the one in the fewest instances and then the widest fingers is taken;
+    where none does, the nearest."""
+    drawn = []
+    for finger in (value for value in gmid.FINGER_WIDTHS if value <= FINGER_LIMIT):
+        room = layout.max_fingers(length, finger)
+        if room < 1:
+            continue
+        width = width_at(finger)
+        for count in range(1, math.ceil(2 * width / finger) + 2):
+            instances = math.ceil(count / room)
+            error = round(abs(finger * count - width) / width, 9)
+            if error <= WIDTH_TOLERANCE:
+                drawn.append((False, instances, -finger, error, count, instances))
+            else:
+                drawn.append((True, error, -finger, error, count, instances))
+    if not drawn:
         raise SizingError(f"a {kind} of l={length} um does not fit a row of the cell")
-    instances = math.ceil(count / room)
-    count = math.ceil(count / instances) * instances
-    finger = max(0.15, round(width / count / 0.01) * 0.01)
-    return Part(kind, round(finger * count, 2), length, count, current, instances)
+    *_, finger, _, count, instances = min(drawn)
+    return Part(kind, round(-finger * count, 2), length, count, current, instances)
 
 
 def scaled(reference, count, current):
@@ -247,8 +273,7 @@ def scaled(reference, count, current):
     room = layout.max_fingers(reference.l, finger)
     if room < 1:
         raise SizingError(f"a {reference.kind} of l={reference.l} um does not fit a row of the cell")
-    instances = next(number for number in range(1, fingers + 1) if fingers % number == 0 and fingers / number <= room)
-    return Part(reference.kind, round(finger * fingers, 2), reference.l, fingers, current, instances)
+    return Part(reference.kind, round(finger * fingers, 2), reference.l, fingers, current, math.ceil(fingers / room))
 
 
 # operating point
@@ -283,10 +308,10 @@ CHARGES = ("dd", "dg", "ds", "gd", "gg", "gs", "sd", "sg", "ss")
 def point(table, device, vgs, vds, vsb, current=None):
     """A device at known VGS, or at a known current when vgs is None."""
     if vgs is None:
-        vgs = table.vgs(current / device.w, device.l, vds, vsb)
+        vgs = table.vgs(current / device.w, device.l, vds, vsb, finger=device.finger)
     names = ("id_w", "gm_w", "gds_w", "gmb_w", "vdsat", "cgsol_w", "cgdol_w", "cjd_w", "cjs_w", "sid_w", "sfl_w")
     names += tuple(f"c{pair}_w" for pair in CHARGES)
-    value = table.lookup_many(names, device.l, vgs, vds, vsb)
+    value = table.lookup_many(names, device.l, vgs, vds, vsb, finger=device.finger)
     width = device.w
     charge = {pair: value[f"c{pair}_w"] * width for pair in CHARGES}
     overlap = (value["cgsol_w"] * width, value["cgdol_w"] * width)
@@ -302,11 +327,11 @@ DIODES = {}
 
 def diode_vgs(table, device, current):
     """VGS of a diode-connected device, where VDS equals VGS, from its I-V curve sampled once."""
-    key = (id(table), device.l, device.w)
+    key = (id(table), device.l, device.w, device.ng)
     if key not in DIODES:
         low, high = max(table.vds_axis[0], 0.05), min(table.vgs_axis[-1], table.vds_axis[-1])
         voltages = np.linspace(low, high, int(round((high - low) / 0.001)) + 1)
-        currents = table.lookup("id_w", device.l, voltages, voltages, 0.0) * device.w
+        currents = table.lookup("id_w", device.l, voltages, voltages, 0.0, finger=device.finger) * device.w
         keep = np.concatenate(([True], np.diff(currents) > 0))
         DIODES[key] = (np.log(currents[keep]), voltages[keep])
         if len(DIODES) > 4096:
@@ -323,7 +348,7 @@ def floating_vgs(table, device, current, vds_of, vsb_of):
     """VGS of a device whose source moves with its VGS, as in a differential pair."""
     vgs = 0.5
     for _ in range(30):
-        new = table.vgs(current / device.w, device.l, vds_of(vgs), vsb_of(vgs))
+        new = table.vgs(current / device.w, device.l, vds_of(vgs), vsb_of(vgs), finger=device.finger)
         if abs(new - vgs) < 1e-6:
             break
         vgs = new
@@ -359,7 +384,7 @@ def solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd):
     found = {}
 
     def drain(table, part, vgs, vds):
-        return table.lookup("id_w", part.l, vgs, vds, 0.0) * part.w
+        return table.lookup("id_w", part.l, vgs, vds, 0.0, finger=part.finger) * part.w
 
     def mirror_turn(left):
         """Current of the turn device and VGS of the mirror diode above it, solved together."""
@@ -399,7 +424,7 @@ def solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd):
     turn = point(other, load_part, left, vdd - mirror, 0.0)
     pull = point(own, mirror_part, mirror, vdd - output, 0.0)
     push = point(other, load_part, right, output, 0.0)
-    sense_vgs = own.vgs(share / input_part.w, input_part.l, vdd - common - left, common)
+    sense_vgs = own.vgs(share / input_part.w, input_part.l, vdd - common - left, common, finger=input_part.finger)
     found[f"{family}_tail"] = tail
     found[f"{family}_sense"] = point(own, input_part, sense_vgs, vdd - common - left, common)
     found[f"{family}_reference"] = point(own, input_part, reference_vgs, vdd - common - right, common)
@@ -908,50 +933,53 @@ def size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, input
     branch = (choice.ratio - 1) * quarter if recycling else tail_current * choice.branch_share
     sink_current = choice.ratio * quarter if recycling else tail_current / 2 + branch
     booster = choice.booster_ua * 1e-6
+
+    def by_gm_id(table, kind, current, gm_id, length, vds, vsb=0.0):
+        return fitted(kind, length, current,
+                      lambda finger: table.size(current, gm_id, length, vds, vsb, finger=finger)[0])
+
+    def mirrored(table, reference, current, vds):
+        # a mirror's member carries its current at the gate voltage of the family's reference
+        vgs = table.vgs(reference.current / reference.w, reference.l, vds, 0.0, finger=reference.finger)
+        return fitted(reference.kind, reference.l, current,
+                      lambda finger: current / table.lookup("id_w", reference.l, vgs, vds, 0.0, finger=finger))
+
     parts = {}
     try:
-        tail_width, _ = pmos.size(tail_current, choice.source_gm_id, choice.pmos_length, 0.3)
-        source_width, _ = pmos.size(branch, choice.source_gm_id, choice.pmos_length, headroom)
+        parts["tail"] = by_gm_id(pmos, "pmos", tail_current, choice.source_gm_id, choice.pmos_length, 0.3)
+        parts["bias_p"] = mirrored(pmos, parts["tail"], target.bias_ua * 1e-6, 0.3)
+        parts["nbooster_tail"] = mirrored(pmos, parts["tail"], booster, 0.3)
+        parts["source"] = by_gm_id(pmos, "pmos", branch, choice.source_gm_id, choice.pmos_length, headroom)
         if recycling:
-            mirror_width, _ = nmos.size(quarter, choice.sink_gm_id, choice.nmos_length, 0.3)
-            per_n = mirror_width / quarter
+            parts["recycling"] = by_gm_id(nmos, "nmos", quarter, choice.sink_gm_id, choice.nmos_length, 0.3)
+            parts["sink"] = scaled(parts["recycling"], int(choice.ratio), sink_current)
+            family, family_vds = parts["recycling"], 0.3
         else:
-            sink_width, _ = nmos.size(sink_current, choice.sink_gm_id, choice.nmos_length, fold)
-            per_n = sink_width / sink_current
-        ncascode_width, _ = nmos.size(branch, choice.ncascode_gm_id, choice.ncascode_length, vcmo - fold, fold)
-        pcascode_width, _ = pmos.size(branch, choice.pcascode_gm_id, choice.pcascode_length, vdd - headroom - vcmo,
-                                      headroom)
-        booster_input, _ = pmos.size(booster / 2, BOOSTER_INPUT_GM_ID["pmos"], choice.booster_length, 0.3, 0.3)
-        booster_load, _ = nmos.size(booster / 2, BOOSTER_LOAD_GM_ID["nmos"], choice.booster_length, 0.4)
-        booster_mirror, _ = pmos.size(booster / 2, BOOSTER_LOAD_GM_ID["pmos"], choice.booster_length, 0.4)
-        pbooster_input, _ = nmos.size(booster / 2, BOOSTER_INPUT_GM_ID["nmos"], choice.booster_length, 0.3, 0.3)
-        pbooster_load, _ = pmos.size(booster / 2, BOOSTER_LOAD_GM_ID["pmos"], choice.booster_length, 0.4)
-        pbooster_mirror, _ = nmos.size(booster / 2, BOOSTER_LOAD_GM_ID["nmos"], choice.booster_length, 0.4)
+            parts["sink"] = by_gm_id(nmos, "nmos", sink_current, choice.sink_gm_id, choice.nmos_length, fold)
+            family, family_vds = parts["sink"], fold
+        parts["bias_n"] = mirrored(nmos, family, target.bias_ua * 1e-6, family_vds)
+        parts["pbooster_tail"] = mirrored(nmos, family, booster, family_vds)
+        parts["input"] = part("pmos", input_width, choice.input_length, quarter if recycling else tail_current / 2)
+        parts["ncascode"] = by_gm_id(nmos, "nmos", branch, choice.ncascode_gm_id, choice.ncascode_length,
+                                     vcmo - fold, fold)
+        parts["pcascode"] = by_gm_id(pmos, "pmos", branch, choice.pcascode_gm_id, choice.pcascode_length,
+                                     vdd - headroom - vcmo, headroom)
+        for family, own, other in (("nbooster", pmos, nmos), ("pbooster", nmos, pmos)):
+            own_kind, other_kind = own.kind, other.kind
+            parts[f"{family}_input"] = by_gm_id(own, own_kind, booster / 2, BOOSTER_INPUT_GM_ID[own_kind],
+                                                choice.booster_length, 0.3, 0.3)
+            parts[f"{family}_load"] = by_gm_id(other, other_kind, booster / 2, BOOSTER_LOAD_GM_ID[other_kind],
+                                               choice.booster_length, 0.4)
+            parts[f"{family}_mirror"] = by_gm_id(own, own_kind, booster / 2, BOOSTER_LOAD_GM_ID[own_kind],
+                                                 choice.booster_length, 0.4)
     except gmid.GmidError as error:
         raise SizingError(f"{target.cell}: {error}") from None
 
-    # mirrors share the length and current density of their family
-    per_p = tail_width / tail_current
-    parts["tail"] = part("pmos", tail_width, choice.pmos_length, tail_current)
-    parts["bias_p"] = part("pmos", per_p * target.bias_ua * 1e-6, choice.pmos_length, target.bias_ua * 1e-6)
-    parts["nbooster_tail"] = part("pmos", per_p * booster, choice.pmos_length, booster)
-    parts["source"] = part("pmos", source_width, choice.pmos_length, branch)
-    if recycling:
-        parts["recycling"] = part("nmos", mirror_width, choice.nmos_length, quarter)
-        parts["sink"] = scaled(parts["recycling"], int(choice.ratio), sink_current)
-    else:
-        parts["sink"] = part("nmos", sink_width, choice.nmos_length, sink_current)
-    parts["bias_n"] = part("nmos", per_n * target.bias_ua * 1e-6, choice.nmos_length, target.bias_ua * 1e-6)
-    parts["pbooster_tail"] = part("nmos", per_n * booster, choice.nmos_length, booster)
-    parts["input"] = part("pmos", input_width, choice.input_length, quarter if recycling else tail_current / 2)
-    parts["ncascode"] = part("nmos", ncascode_width, choice.ncascode_length, branch)
-    parts["pcascode"] = part("pmos", pcascode_width, choice.pcascode_length, branch)
-    parts["nbooster_input"] = part("pmos", booster_input, choice.booster_length, booster / 2)
-    parts["nbooster_load"] = part("nmos", booster_load, choice.booster_length, booster / 2)
-    parts["nbooster_mirror"] = part("pmos", booster_mirror, choice.booster_length, booster / 2)
-    parts["pbooster_input"] = part("nmos", pbooster_input, choice.booster_length, booster / 2)
-    parts["pbooster_load"] = part("pmos", pbooster_load, choice.booster_length, booster / 2)
-    parts["pbooster_mirror"] = part("nmos", pbooster_mirror, choice.booster_length, booster / 2)
+    # the design file keeps the parts in this order
+    order = ("tail", "bias_p", "nbooster_tail", "source", "recycling", "sink", "bias_n", "pbooster_tail", "input",
+             "ncascode", "pcascode", "nbooster_input", "nbooster_load", "nbooster_mirror", "pbooster_input",
+             "pbooster_load", "pbooster_mirror")
+    parts = {role: parts[role] for role in order if role in parts}
     if not choice.pmos_boost:
         parts = {role: value for role, value in parts.items() if not role.startswith("pbooster")}
     return parts
@@ -959,14 +987,16 @@ def size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, input
 
 def headrooms(target, choice, tables):
     """Fold node and top headroom that keep the sinks and sources saturated at every corner."""
+    # the saturation voltages are taken before the parts are drawn, at the reference finger width
+    finger = gmid.REFERENCE_FINGER
     fold = headroom = 0.0
     for corner in tables.corners:
         nmos, pmos = tables("nmos", corner), tables("pmos", corner)
         try:
-            vgs = nmos.at_gm_id("vgs", choice.sink_gm_id, choice.nmos_length, 0.25)
-            fold = max(fold, nmos.lookup("vdsat", choice.nmos_length, vgs, 0.25, 0.0))
-            vsg = pmos.at_gm_id("vgs", choice.source_gm_id, choice.pmos_length, 0.25)
-            headroom = max(headroom, pmos.lookup("vdsat", choice.pmos_length, vsg, 0.25, 0.0))
+            vgs = nmos.at_gm_id("vgs", choice.sink_gm_id, choice.nmos_length, 0.25, finger=finger)
+            fold = max(fold, nmos.lookup("vdsat", choice.nmos_length, vgs, 0.25, 0.0, finger=finger))
+            vsg = pmos.at_gm_id("vgs", choice.source_gm_id, choice.pmos_length, 0.25, finger=finger)
+            headroom = max(headroom, pmos.lookup("vdsat", choice.pmos_length, vsg, 0.25, 0.0, finger=finger))
         except gmid.GmidError as error:
             raise SizingError(f"{target.cell}: {error}") from None
     return round(fold + SATURATION_MARGIN, 3), round(headroom + SATURATION_MARGIN, 3)
@@ -975,13 +1005,14 @@ def headrooms(target, choice, tables):
 def centre(target, choice, tables, fold, headroom):
     """vcmo in the middle of the range that the cascodes leave at the swing corner."""
     corner = target.swing_corner
+    finger = gmid.REFERENCE_FINGER
     vdd = kit.corners()[corner].vdd
     nmos, pmos = tables("nmos", corner), tables("pmos", corner)
     try:
-        vgs = nmos.at_gm_id("vgs", choice.ncascode_gm_id, choice.ncascode_length, 0.3, fold)
-        low = fold + nmos.lookup("vdsat", choice.ncascode_length, vgs, 0.3, fold)
-        vsg = pmos.at_gm_id("vgs", choice.pcascode_gm_id, choice.pcascode_length, 0.3, headroom)
-        high = vdd - headroom - pmos.lookup("vdsat", choice.pcascode_length, vsg, 0.3, headroom)
+        vgs = nmos.at_gm_id("vgs", choice.ncascode_gm_id, choice.ncascode_length, 0.3, fold, finger=finger)
+        low = fold + nmos.lookup("vdsat", choice.ncascode_length, vgs, 0.3, fold, finger=finger)
+        vsg = pmos.at_gm_id("vgs", choice.pcascode_gm_id, choice.pcascode_length, 0.3, headroom, finger=finger)
+        high = vdd - headroom - pmos.lookup("vdsat", choice.pcascode_length, vsg, 0.3, headroom, finger=finger)
     except gmid.GmidError as error:
         raise SizingError(f"{target.cell}: {error}") from None
     return round((low + high) / 2, 3)
@@ -1147,9 +1178,14 @@ def size(target, tables, bias=None, workers=None, space=None):
     # a missing or unreadable table stops the search here, before the workers start
     for kind in ("nmos", "pmos"):
         for corner in tables.corners:
-            tables(kind, corner)
+            for quantity in gmid.DERIVED:
+                tables(kind, corner).values(quantity)
+
+    # the forked workers share the tables loaded here rather than each loading its own
+    WORKER_TABLES[tables.folder] = tables
     workers = workers or spice.cores()
     overall = None
+    tried = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         for topology in cells.TOPOLOGIES:
             for pmos_boost in (False, True):
@@ -1182,47 +1218,72 @@ def size(target, tables, bias=None, workers=None, space=None):
                     return best[0], best[1]
                 if overall is None or cost(target, best) < cost(target, overall):
                     overall = best
-    raise SizingError(f"{target.cell}: no size meets the targets ({'; '.join(hard(overall[2])[:6])})")
+                tried.update(seen)
+    design, figures, _ = overall
+    if design is None:
+        reasons = collections.Counter(result[2][0] for result in tried.values())
+        reason, count = reasons.most_common(1)[0]
+        raise SizingError(f"{target.cell}: no size meets the targets (none of the {len(tried)} candidates tried "
+                          f"could be designed, and {count} of them stopped at: {reason})")
+    found = [text for text, _ in shortfalls(target, figures, design.choice.topology) if not text.startswith(SOFT)]
+    more = f"; and {len(found) - 6} more" if len(found) > 6 else ""
+    raise SizingError(f"{target.cell}: no size meets the targets ({'; '.join(found[:6])}{more}) in the best of the "
+                      f"{len(tried)} candidates tried")
 
 
 def shortfalls(target, figures, topology="recycling"):
-    """Each unmet target with its relative shortfall."""
+    """Each unmet target with the limit that it was held to, and its relative shortfall."""
+    return [(f"{text} {rule}".rstrip(), deficit) for text, rule, deficit in unmet(target, figures, topology)]
+
+
+def unmet(target, figures, topology="recycling"):
+    """Each unmet target as its figure, the limit applied and its relative shortfall."""
     found = []
 
-    def below(value, limit, text):
+    def below(value, limit, text, rule=""):
         if value < limit:
-            found.append((text, (limit - value) / (abs(limit) or 1.0)))
+            found.append((text, rule, (limit - value) / (abs(limit) or 1.0)))
 
-    def above(value, limit, text):
+    def above(value, limit, text, rule=""):
         if value > limit:
-            found.append((text, (value - limit) / abs(limit)))
+            found.append((text, rule, (value - limit) / abs(limit)))
 
+    budget = target.current_ua * CURRENT_SHARE
     for corner, values in figures.items():
-        below(values["gain_db"], target.gain_db, f"gain {values['gain_db']:.1f} dB at {corner}")
-        below(values["gbw_mhz"], target.gbw_mhz, f"GBW {values['gbw_mhz']:.1f} MHz at {corner}")
-        below(values["pm_deg"], PHASE_MARGIN, f"phase margin {values['pm_deg']:.1f} deg at {corner}")
-        above(values["current_ua"], target.current_ua * CURRENT_SHARE, f"current {values['current_ua']:.1f} uA at {corner}")
-        above(values["flicker_uv"], target.flicker_uv, f"flicker noise {values['flicker_uv']:.1f} uV at {corner}")
-        below(values["tail_ua"], target.tail_ua, f"tail {values['tail_ua']:.1f} uA at {corner}")
+        below(values["gain_db"], target.gain_db, f"gain {values['gain_db']:.1f} dB at {corner}",
+              f"below {target.gain_db:g} dB")
+        below(values["gbw_mhz"], target.gbw_mhz, f"GBW {values['gbw_mhz']:.1f} MHz at {corner}",
+              f"below {target.gbw_mhz:g} MHz")
+        below(values["pm_deg"], PHASE_MARGIN, f"phase margin {values['pm_deg']:.1f} deg at {corner}",
+              f"below {PHASE_MARGIN:g} deg")
+        above(values["current_ua"], budget, f"current {values['current_ua']:.1f} uA at {corner}",
+              f"above {budget:.4g} uA ({CURRENT_SHARE * 100:g} % of the {target.current_ua:g} uA target)")
+        above(values["flicker_uv"], target.flicker_uv, f"flicker noise {values['flicker_uv']:.1f} uV at {corner}",
+              f"above {target.flicker_uv:g} uV")
+        below(values["tail_ua"], target.tail_ua, f"tail {values['tail_ua']:.1f} uA at {corner}",
+              f"below the {target.tail_ua:g} uA minimum")
         below(values["source_margin_v"], 0.0, f"pmos source {-values['source_margin_v']:.3f} V into triode at {corner}")
-        above(values["settle_ns"], target.settle_ns, f"settling {values['settle_ns']:.1f} ns at {corner}")
+        above(values["settle_ns"], target.settle_ns, f"settling {values['settle_ns']:.1f} ns at {corner}",
+              f"above {target.settle_ns:g} ns")
         below(values["booster_mhz"], values["closed_mhz"],
               f"booster {values['booster_mhz']:.0f} MHz below the closed loop's {values['closed_mhz']:.0f} MHz at {corner}")
         above(values["booster_mhz"], values["fold_pole_mhz"],
               f"booster {values['booster_mhz']:.0f} MHz above the fold pole's {values['fold_pole_mhz']:.0f} MHz at {corner}")
         below(values["booster_pm_deg"], BOOSTER_PHASE_MARGIN,
-              f"booster phase margin {values['booster_pm_deg']:.1f} deg at {corner}")
+              f"booster phase margin {values['booster_pm_deg']:.1f} deg at {corner}",
+              f"below {BOOSTER_PHASE_MARGIN:g} deg")
         below(values["booster_pole_mhz"], BOOSTER_POLE_RATIO * values["booster_mhz"],
               f"booster inner pole {values['booster_pole_mhz']:.0f} MHz under twice its "
               f"{values['booster_mhz']:.0f} MHz at {corner}")
         if topology == "recycling":
-            above(values["recovery_ns"], RECOVERY_NS, f"booster recovery {values['recovery_ns']:.1f} ns at {corner}")
+            above(values["recovery_ns"], RECOVERY_NS, f"booster recovery {values['recovery_ns']:.1f} ns at {corner}",
+                  f"above {RECOVERY_NS:g} ns")
         else:
             below(values["steered_ua"], STEERED_SHARE * values["branch_ua"],
                   f"steered cascode {values['steered_ua']:.1f} uA under a quarter of {values['branch_ua']:.1f} uA "
                   f"at {corner}")
     swing = figures[target.swing_corner]["swing_v"]
-    below(swing, target.swing_v, f"swing {swing:.3f} V at {target.swing_corner}")
+    below(swing, target.swing_v, f"swing {swing:.3f} V at {target.swing_corner}", f"below {target.swing_v:g} V")
     return found
 
 
@@ -1231,7 +1292,8 @@ def hard(found):
 
 
 def misses(target, figures, topology="recycling"):
-    return [text for text, _ in shortfalls(target, figures, topology)]
+    """The figure of each unmet target, as the sizing file lists it."""
+    return [text for text, _, _ in unmet(target, figures, topology)]
 
 
 # files
@@ -1294,11 +1356,18 @@ def bias_spice(designs, first_line):
     lines = [f"* {first_line}"]
     for design in designs:
         target = design.targets
-        values = {"bias": f"{number(target.bias_ua)}u", "vcmi": number(target.vcmi), "vcmo": number(design.vcmo),
-                  "vrn": number(design.fold), "vrp_drop": number(vrp_drop(design)),
-                  "load": f"{number(design.load * 1e12)}p"}
-        lines.append(".param " + " ".join(f"{design.cell}_{name}={value}" for name, value in values.items()))
+        lines.append(bias_line(design.cell, {"bias_ua": target.bias_ua, "vcmi": target.vcmi, "vcmo": design.vcmo,
+                                             "vrn": design.fold, "vrp_drop": vrp_drop(design),
+                                             "load_pf": design.load * 1e12}))
     return "\n".join(lines) + "\n"
+
+
+def bias_line(cell, values):
+    """One cell's bench parameters from the fields that the sizing file writes under the same names."""
+    found = {"bias": f"{number(float(values['bias_ua']))}u", "vcmi": number(float(values["vcmi"])),
+             "vcmo": number(float(values["vcmo"])), "vrn": number(float(values["vrn"])),
+             "vrp_drop": number(float(values["vrp_drop"])), "load": f"{number(float(values['load_pf']))}p"}
+    return ".param " + " ".join(f"{cell}_{name}={value}" for name, value in found.items())
 
 
 @dataclasses.dataclass

@@ -16,6 +16,8 @@ ERRORS = re.compile(r"^(?:.*\berror\b.*|.*Timestep too small.*|.*singular matrix
 
 # a hang guard only: every deck is bounded by its own sweep counts
 HANG_SECONDS = 3600
+# caps the workers of every command and test below the cores, as the Makefile's WORKERS does
+WORKERS = "SAIL_SIZER_WORKERS"
 
 
 class SimulationError(Exception):
@@ -67,8 +69,15 @@ def tail(text, lines=15):
 
 
 def cores():
-    """The cores this process may run on, which a CI runner may set below the machine's count."""
-    return len(os.sched_getaffinity(0)) or 1
+    """The cores this process may run on, which a CI runner may set below the machine's count, or fewer where
+    SAIL_SIZER_WORKERS asks for fewer."""
+    available = len(os.sched_getaffinity(0)) or 1
+    asked = os.environ.get(WORKERS)
+    if asked is None:
+        return available
+    if not re.fullmatch(r"[1-9][0-9]*", asked):
+        raise SimulationError(f"{WORKERS} must be a whole number of workers above 0, not {asked!r}")
+    return min(int(asked), available)
 
 
 def run_many(jobs, workers=None):

@@ -95,7 +95,16 @@ def test_part_in_three_instances():
         assert {(device.d, device.g, device.s) for device in split} == {(f"fold_{side}", "vbn", "vss")}
 
 
-@pytest.mark.parametrize("ng, instances", [(4, 3), (6, 0)])
+def test_part_split_unevenly():
+    parts = made_up_parts()
+    parts["sink"] = ota.Part("nmos", 7.0, 0.5, 7, 1e-6, 3)
+    cell = cells.ota("ota1", parts, pmos_boost=False)
+    split = [device for device in cell.devices if device.name.startswith("sink_p")]
+    assert [device.ng for device in split] == [3, 2, 2]
+    assert [device.w for device in split] == pytest.approx([3.0, 2.0, 2.0])
+
+
+@pytest.mark.parametrize("ng, instances", [(2, 3), (6, 0)])
 def test_part_that_does_not_split(ng, instances):
     parts = made_up_parts()
     parts["ncascode"] = ota.Part("nmos", 6.0, 0.5, ng, 1e-6, instances)

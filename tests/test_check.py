@@ -1,4 +1,5 @@
 import math
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -134,9 +135,108 @@ def test_deck_of_a_missing_bench(tmp_path):
 
 def test_schematic_without_netlists(tmp_path):
     bias = kit.ROOT / "design" / "ota_bias.spice"
-    with pytest.raises(check.CheckError, match=r"no .*ota1\.spice; `make views` writes it"):
+    pattern = r"no .*ota1\.spice; `sail-sizer netlists --design .*ota\.toml` writes it"
+    with pytest.raises(check.CheckError, match=pattern):
         check.schematic(DESIGN, bias, tmp_path / "netlists", tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
+
+
+# netlists and bias of the sizing
+
+BIAS = kit.ROOT / "design" / "ota_bias.spice"
+NETLISTS = kit.ROOT / "netlists"
+
+
+def views_copy(folder, cell="ota1", edit=None, bias_edit=None):
+    """The committed netlists and bias file in a folder, with one netlist or the bias file edited."""
+    netlists = Path(folder) / "netlists"
+    netlists.mkdir()
+    for path in NETLISTS.glob("*.spice"):
+        text = path.read_text()
+        (netlists / path.name).write_text(edit(text) if edit and path.stem == cell else text)
+    bias = Path(folder) / "ota_bias.spice"
+    bias.write_text(bias_edit(BIAS.read_text()) if bias_edit else BIAS.read_text())
+    return bias, netlists
+
+
+def test_committed_views_are_written_from_the_committed_sizing(tmp_path):
+    bias, netlists = views_copy(tmp_path, edit=lambda text: "* another first line\n" + text.split("\n", 1)[1])
+    assert check.written_from(DESIGN, bias, netlists) == [netlists / "ota1.spice", netlists / "ota2.spice"]
+
+
+@pytest.mark.parametrize("cell, edit, line", [
+    ("ota1", lambda text: text.replace("w='", "w='1", 1), None),
+    ("ota2", lambda text: text.replace("ng='", "ng='1", 1), None),
+    ("ota2", lambda text: text.rstrip("\n") + "\n.end\n", None),
+    ("ota1", lambda text: "\n".join(text.split("\n")[:-4]) + "\n", None),
+    ("ota1", lambda text: "", 2),
+])
+def test_netlists_of_another_sizing_are_refused(tmp_path, cell, edit, line):
+    bias, netlists = views_copy(tmp_path, cell, edit)
+    pattern = rf"{cell}\.spice was not written from .*ota\.toml: line {line or '[0-9]+'} differs"
+    with pytest.raises(check.CheckError, match=pattern):
+        check.written_from(DESIGN, bias, netlists)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("ota2_vcmo=", "ota2_vcmo=1"),
+                                  lambda text: text.replace("ota1_load=", "ota1_load=2"),
+                                  lambda text: text.split("\n")[0] + "\n"])
+def test_bias_of_another_sizing_is_refused(tmp_path, edit):
+    bias, netlists = views_copy(tmp_path, bias_edit=edit)
+    with pytest.raises(check.CheckError, match="ota_bias.spice was not written from .*ota.toml: it lacks the bench"):
+        check.written_from(DESIGN, bias, netlists)
+
+
+def test_missing_bias_is_refused(tmp_path):
+    bias, netlists = views_copy(tmp_path)
+    bias.unlink()
+    with pytest.raises(check.CheckError, match="no .*ota_bias.spice; `sail-sizer size` writes it beside the sizing"):
+        check.written_from(DESIGN, bias, netlists)
+
+
+# listed misses
+
+def test_listed_misses(tmp_path):
+    path = tmp_path / "listed.toml"
+    path.write_text('[[miss]]\ncell = "ota1"\ncorner = "tt"\nfigure = "pm_deg"\nreason = "wiring"\n\n'
+                    '[[miss]]\ncell = "ota2"\ncorner = "fs"\nfigure = "gain_db"\nreason = "unknown"\n')
+    assert check.listed_misses(path) == {("ota1", "tt", "pm_deg"), ("ota2", "fs", "gain_db")}
+    path.write_text("")
+    assert check.listed_misses(path) == set()
+
+
+def test_listed_misses_of_the_project():
+    path = kit.ROOT / "tests" / "cases" / "prediction_misses.toml"
+    entries = tomllib.loads(path.read_text())["miss"]
+    assert check.listed_misses(path) == {(entry["cell"], entry["corner"], entry["figure"]) for entry in entries}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no list of misses at"),
+    ("[[miss]\n", "listed.toml: "),
+    ("[[miss]]\ncell = \"ota1\"\ncorner = \"tt\"\nfigure = \"pm_deg\"\n", "miss 1 must give"),
+    ('[[miss]]\ncell = "ota1"\ncorner = "tt"\nfigure = "phase"\nreason = "r"\n', "miss 1 must give"),
+    ('[[miss]]\ncell = "ota1"\ncorner = 1\nfigure = "pm_deg"\nreason = "r"\n', "miss 1 must give"),
+    ('[[miss]]\ncell = "ota1"\ncorner = "tt"\nfigure = "pm_deg"\nreason = ""\n', "miss 1 must give"),
+    ('[[misses]]\ncell = "ota1"\n', "holds other entries than"),
+    ('miss = "ota1"\n', "holds other entries than"),
+])
+def test_missing_or_garbled_list_of_misses(tmp_path, text, message):
+    path = tmp_path / "listed.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(check.CheckError, match=message):
+        check.listed_misses(path)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unlisted_misses_in_either_order(order):
+    found = [("ota1", "tt", "pm_deg", "-5.52 deg"), ("ota2", "ss_hot", "gain_db", "-2.50 dB")]
+    found = found[order:] + found[:order]
+    assert check.unlisted(found, {("ota1", "tt", "pm_deg")}) == [("ota2", "ss_hot", "gain_db", "-2.50 dB")]
+    assert check.unlisted(found, {("ota2", "ss_hot", "gain_db"), ("ota1", "ff_cold", "pm_deg")}) == [
+        ("ota1", "tt", "pm_deg", "-5.52 deg")]
+    assert check.unlisted(found, set()) == found
 
 
 # ideal boosters

@@ -1,5 +1,7 @@
 import math
 import shutil
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,17 +9,20 @@ import pytest
 from sail_sizer import gmid, kit, spice
 
 SMALL = gmid.Grid(lengths=(0.5, 0.7), vgs=gmid.steps(0.0, 1.35, 0.025), vds=gmid.steps(0.05, 1.35, 0.05),
-                  vsb=(0.0, 0.2))
+                  vsb=(0.0, 0.2), fingers=(0.5, 2.0))
 SYNTHETIC = gmid.Grid(lengths=(0.13, 1.0, 8.0), vgs=gmid.steps(0.0, 1.2, 0.1), vds=gmid.steps(0.1, 1.2, 0.1),
-                      vsb=(0.0, 0.4))
+                      vsb=(0.0, 0.4), fingers=(1.0, 2.0))
+POINTS = Path(__file__).parent / "cases" / "finger_points.toml"
 
 
 def synthetic_data(grid):
-    """Smooth made-up device data with a gm/ID peak of 30 1/V at VGS = 0.3 V, and at 0.4 V for VSB = 0.4 V."""
-    l, vgs, vds, vsb = np.meshgrid(*(np.asarray(getattr(grid, name)) for name in gmid.AXES), indexing="ij")
+    """Smooth made-up device data with a gm/ID peak of 30 1/V at VGS = 0.3 V, and at 0.4 V for VSB = 0.4 V;
+    fingers of 1 um carry 0.9 times the current per um of fingers of 2 um."""
+    axes = [np.asarray(grid.fingers)] + [np.asarray(getattr(grid, name)) for name in gmid.AXES]
+    finger, l, vgs, vds, vsb = np.meshgrid(*axes, indexing="ij")
     data = {name: np.full(l.shape, 1e-15) for name, _, _ in gmid.STORED}
     gm_id = 30 * np.exp(-((vgs - 0.3 - 0.25 * vsb) / 0.5) ** 2)
-    data["id_w"] = 1e-9 * np.exp(4 * vgs + 0.2 * vds) / l
+    data["id_w"] = 1e-9 * np.exp(4 * vgs + 0.2 * vds) / l * (0.8 + 0.1 * finger)
     data["gm_w"] = gm_id * data["id_w"]
     data["gds_w"] = data["id_w"] / 10
     data["gmb_w"] = data["gm_w"] / 5
@@ -43,9 +48,9 @@ def swept(tmp_path_factory):
     return folder
 
 
-def operating_point(folder, kind, w, l, vgs, vds, vsb, fingers=2):
-    """ID, gm, gds and cgg of one device from a plain op at tt."""
-    corner = kit.corner("tt")
+def operating_point(folder, kind, w, l, vgs, vds, vsb, fingers=2, corner="tt"):
+    """ID, gm, gds and cgg of one device from a plain op."""
+    corner = kit.corner(corner)
     sign = 1 if kind == "nmos" else -1
     lines = ["* op", *corner.lib_lines(), f".temp {corner.temp}",
              f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
@@ -67,9 +72,9 @@ def close(value, reference, tolerance):
 def test_sweep_writes_tables(swept):
     table = gmid.load("pmos", "tt", swept)
     assert table.model == "sg13_lv_pmos" and table.corner == kit.corner("tt")
-    assert table.width == 4 and table.fingers == 2 and table.ngspice
+    assert list(table.finger_widths) == [0.5, 2.0] and table.fingers == 2 and table.ngspice
     assert list(table.lengths) == [0.5, 0.7] and list(table.vsb_axis) == [0.0, 0.2]
-    assert not (swept / "runs" / "sg13_lv_pmos_tt_vsb0" / "gmid.raw").exists()
+    assert not (swept / "runs" / "sg13_lv_pmos_tt_finger0_vsb0" / "gmid.raw").exists()
 
 
 @pytest.mark.simulation
@@ -77,12 +82,13 @@ def test_sweep_writes_tables(swept):
 def test_table_point_matches_op(swept, tmp_path, kind):
     table = gmid.load(kind, "tt", swept)
     bias = dict(l=0.7, vgs=0.6, vds=0.6, vsb=0.2)
-    direct = operating_point(tmp_path, kind, 4.0, **bias)
-    assert direct["ids"] > 0 and direct["gm"] > 0 and direct["gds"] > 0
-    assert close(table.lookup("id_w", **bias), direct["ids"] / 4, 0.01)
-    assert close(table.lookup("gm_id", **bias), direct["gm"] / direct["ids"], 0.01)
-    assert close(table.lookup("gm_gds", **bias), direct["gm"] / direct["gds"], 0.01)
-    assert close(table.lookup("cgg_w", **bias), direct["cgg"] / 4, 0.01)
+    for finger in (0.5, 2.0):
+        direct = operating_point(tmp_path / f"finger{finger}", kind, 2 * finger, **bias)
+        assert direct["ids"] > 0 and direct["gm"] > 0 and direct["gds"] > 0
+        assert close(table.lookup("id_w", **bias, finger=finger), direct["ids"] / (2 * finger), 0.01)
+        assert close(table.lookup("gm_id", **bias, finger=finger), direct["gm"] / direct["ids"], 0.01)
+        assert close(table.lookup("gm_gds", **bias, finger=finger), direct["gm"] / direct["gds"], 0.01)
+        assert close(table.lookup("cgg_w", **bias, finger=finger), direct["cgg"] / (2 * finger), 0.01)
 
 
 @pytest.mark.simulation
@@ -91,59 +97,88 @@ def test_between_grid_lines_matches_op(swept, tmp_path, kind):
     table = gmid.load(kind, "tt", swept)
     bias = dict(l=0.6, vgs=0.5125, vds=0.625, vsb=0.1)
     direct = operating_point(tmp_path, kind, 4.0, **bias)
-    assert close(table.lookup("id_w", **bias), direct["ids"] / 4, 0.03)
-    assert close(table.lookup("gm_id", **bias), direct["gm"] / direct["ids"], 0.03)
-    assert close(table.lookup("gm_gds", **bias), direct["gm"] / direct["gds"], 0.03)
+    assert close(table.lookup("id_w", **bias, finger=2.0), direct["ids"] / 4, 0.03)
+    assert close(table.lookup("gm_id", **bias, finger=2.0), direct["gm"] / direct["ids"], 0.03)
+    assert close(table.lookup("gm_gds", **bias, finger=2.0), direct["gm"] / direct["gds"], 0.03)
 
 
 @pytest.mark.simulation
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_size_reproduces_current_and_gm_id(swept, tmp_path, kind):
     table = gmid.load(kind, "tt", swept)
-    width, vgs = table.size(20e-6, 12, 0.6, 0.625, 0.1)
-    direct = operating_point(tmp_path, kind, width, 0.6, vgs, 0.625, 0.1, table.fingers_for(width))
-    assert close(direct["ids"], 20e-6, 0.03)
+    width, vgs = table.size(20e-6, 12, 0.6, 0.625, 0.1, finger=0.5)
+    fingers = round(width / 0.5)
+    direct = operating_point(tmp_path, kind, 0.5 * fingers, 0.6, vgs, 0.625, 0.1, fingers)
+    assert close(direct["ids"], 20e-6 * 0.5 * fingers / width, 0.03)
     assert close(direct["gm"] / direct["ids"], 12, 0.03)
+
+
+def finger_points():
+    points = tomllib.loads(POINTS.read_text())["point"]
+    return [pytest.param(point, id=f"{point['kind']}-{point['corner']}-finger{point['finger']:g}") for point in points]
+
+
+@pytest.mark.simulation
+@pytest.mark.parametrize("point", finger_points())
+def test_full_tables_match_drawn_devices(tmp_path, point):
+    # the sizer's own tables, which make views sweeps before the tests run
+    table = gmid.load(point["kind"], point["corner"], kit.ROOT / gmid.FOLDER)
+    bias = {name: point[name] for name in ("l", "vgs", "vds", "vsb")}
+    width = point["finger"] * point["fingers"]
+    direct = operating_point(tmp_path, point["kind"], width, **bias, fingers=point["fingers"], corner=point["corner"])
+    found = table.lookup_many(("id_w", "gm_w", "gds_w"), **bias, finger=point["finger"])
+    for quantity, vector in (("id_w", "ids"), ("gm_w", "gm"), ("gds_w", "gds")):
+        assert close(found[quantity] * width, direct[vector], 0.03), (quantity, found[quantity] * width, direct[vector])
+
+
+def test_finger_points_lie_off_the_grid():
+    points = tomllib.loads(POINTS.read_text())["point"]
+    assert len(points) == 8
+    assert {point["finger"] for point in points} == set(gmid.FINGER_WIDTHS)
+    for point in points:
+        for name in gmid.AXES:
+            axis = np.asarray(getattr(gmid.GRID, name))
+            value = point["l" if name == "lengths" else name]
+            assert axis[0] < value < axis[-1] and np.min(np.abs(axis - value)) > 1e-3, (point, name)
 
 
 # look-up on a made-up table
 
 def test_lookup_interpolates_in_log_length(synthetic):
     expected = 0.4 + 0.01 * math.log(0.5) + 0.1 * 0.3 - 0.02 * 0.55
-    assert synthetic.lookup("vth", 0.5, 0.45, 0.55, 0.3) == pytest.approx(expected, rel=1e-6)
+    assert synthetic.lookup("vth", 0.5, 0.45, 0.55, 0.3, finger=2.0) == pytest.approx(expected, rel=1e-6)
     expected = 1e-9 * math.exp(4 * 0.45 + 0.2 * 0.55) / 0.5
-    assert synthetic.lookup("id_w", 0.5, 0.45, 0.55, 0.3) == pytest.approx(expected, rel=1e-6)
-    values = synthetic.lookup("vth", [0.13, 8.0], 0.5, 0.5)
+    assert synthetic.lookup("id_w", 0.5, 0.45, 0.55, 0.3, finger=2.0) == pytest.approx(expected, rel=1e-6)
+    values = synthetic.lookup("vth", [0.13, 8.0], 0.5, 0.5, finger=2.0)
     assert values.shape == (2,) and values[0] < values[1]
 
 
 def test_at_gm_id_takes_the_strong_inversion_side(synthetic):
     # 22 1/V is reached near 0.02 V and near 0.58 V; the second one is wanted
-    vgs = synthetic.at_gm_id("vgs", 22, 1.0, 0.5)
+    vgs = synthetic.at_gm_id("vgs", 22, 1.0, 0.5, finger=2.0)
     assert 0.55 < vgs < 0.65
-    assert synthetic.lookup("gm_id", 1.0, vgs, 0.5) == pytest.approx(22, rel=1e-9)
-    values = synthetic.at_gm_id("gm_id", [25, 10], [1.0, 2.0], 0.5, [0.0, 0.4])
+    assert synthetic.lookup("gm_id", 1.0, vgs, 0.5, finger=2.0) == pytest.approx(22, rel=1e-9)
+    values = synthetic.at_gm_id("gm_id", [25, 10], [1.0, 2.0], 0.5, [0.0, 0.4], finger=2.0)
     assert values == pytest.approx([25, 10], rel=1e-9)
-    assert synthetic.at_gm_id("vgs", 30, 1.0, 0.5) == pytest.approx(0.3)
+    assert synthetic.at_gm_id("vgs", 30, 1.0, 0.5, finger=2.0) == pytest.approx(0.3)
 
 
 def test_at_gm_id_finds_the_peak_of_each_point(synthetic):
-    forward = synthetic.at_gm_id("vgs", 29.9, 1.0, 0.5, [0.0, 0.4])
-    backward = synthetic.at_gm_id("vgs", 29.9, 1.0, 0.5, [0.4, 0.0])
+    forward = synthetic.at_gm_id("vgs", 29.9, 1.0, 0.5, [0.0, 0.4], finger=2.0)
+    backward = synthetic.at_gm_id("vgs", 29.9, 1.0, 0.5, [0.4, 0.0], finger=2.0)
     assert forward == pytest.approx(backward[::-1])
     assert 0.3 < forward[0] < 0.4 < forward[1] < 0.5
-    long = synthetic.at_gm_id("vgs", 29.9, 1.0, 0.5, np.resize([0.0, 0.4], 2 * gmid.PIECE + 3))
+    long = synthetic.at_gm_id("vgs", 29.9, 1.0, 0.5, np.resize([0.0, 0.4], 2 * gmid.PIECE + 3), finger=2.0)
     assert long.shape == (2 * gmid.PIECE + 3,) and long[-1] == pytest.approx(forward[0])
 
 
 def test_size_and_vgs_invert_the_current(synthetic):
-    width, vgs = synthetic.size(1e-6, 15, 1.0, 0.5)
-    assert width * synthetic.lookup("id_w", 1.0, vgs, 0.5) == pytest.approx(1e-6, rel=1e-9)
-    id_w = synthetic.lookup("id_w", 1.0, 0.73, 0.5)
-    assert synthetic.vgs(id_w, 1.0, 0.5) == pytest.approx(0.73, rel=1e-9)
-    widths, _ = synthetic.size([1e-6, 2e-6], 15, 1.0, 0.5)
+    width, vgs = synthetic.size(1e-6, 15, 1.0, 0.5, finger=2.0)
+    assert width * synthetic.lookup("id_w", 1.0, vgs, 0.5, finger=2.0) == pytest.approx(1e-6, rel=1e-9)
+    id_w = synthetic.lookup("id_w", 1.0, 0.73, 0.5, finger=2.0)
+    assert synthetic.vgs(id_w, 1.0, 0.5, finger=2.0) == pytest.approx(0.73, rel=1e-9)
+    widths, _ = synthetic.size([1e-6, 2e-6], 15, 1.0, 0.5, finger=2.0)
     assert widths[1] == pytest.approx(2 * widths[0])
-    assert [synthetic.fingers_for(w) for w in (0.5, 4.0, 13.1)] == [1, 2, 7]
 
 
 @pytest.mark.parametrize("arguments, named", [
@@ -159,41 +194,63 @@ def test_size_and_vgs_invert_the_current(synthetic):
 def test_lookup_outside_the_table_fails(synthetic, arguments, named):
     bias = dict(l=1.0, vgs=0.5, vds=0.5, vsb=0.0) | arguments
     with pytest.raises(gmid.GmidError, match=named) as error:
-        synthetic.lookup("gm_id", **bias)
+        synthetic.lookup("gm_id", **bias, finger=2.0)
     assert "sg13_lv_nmos tt table" in str(error.value)
 
 
 def test_lookup_at_the_table_edges_passes(synthetic):
-    assert synthetic.lookup("vth", 0.13, 0.0, 0.1, 0.0) == pytest.approx(0.4 + 0.01 * math.log(0.13) - 0.002)
-    assert synthetic.lookup("vth", 8.0, 1.2, 1.2, 0.4) == pytest.approx(0.4 + 0.01 * math.log(8.0) + 0.04 - 0.024)
+    low = synthetic.lookup("vth", 0.13, 0.0, 0.1, 0.0, finger=2.0)
+    high = synthetic.lookup("vth", 8.0, 1.2, 1.2, 0.4, finger=2.0)
+    assert low == pytest.approx(0.4 + 0.01 * math.log(0.13) - 0.002)
+    assert high == pytest.approx(0.4 + 0.01 * math.log(8.0) + 0.04 - 0.024)
+
+
+def test_lookup_takes_the_finger_width_asked_for(synthetic):
+    narrow = synthetic.lookup("id_w", 1.0, 0.5, 0.5, finger=1.0)
+    wide = synthetic.lookup("id_w", 1.0, 0.5, 0.5, finger=2.0)
+    assert narrow / wide == pytest.approx(0.9, rel=1e-5)
+    narrow_width, _ = synthetic.size(1e-6, 15, 1.0, 0.5, finger=1.0)
+    wide_width, _ = synthetic.size(1e-6, 15, 1.0, 0.5, finger=2.0)
+    assert narrow_width / wide_width == pytest.approx(1 / 0.9, rel=1e-5)
+
+
+@pytest.mark.parametrize("finger", [1.5, 0.5, 4.0, 2.001])
+def test_lookup_at_a_finger_width_not_swept_fails(synthetic, finger):
+    with pytest.raises(gmid.GmidError, match=f"finger width {finger:g} um is not swept .* which holds 1, 2 um"):
+        synthetic.lookup("id_w", 1.0, 0.5, 0.5, finger=finger)
+
+
+def test_lookup_without_a_finger_width_fails(synthetic):
+    with pytest.raises(TypeError, match="finger"):
+        synthetic.lookup("id_w", 1.0, 0.5, 0.5)
 
 
 def test_gm_id_out_of_reach_fails(synthetic):
-    peak = synthetic.lookup("gm_id", 1.0, 0.3, 0.5)
-    synthetic.at_gm_id("vgs", peak * 0.999, 1.0, 0.5)
+    peak = synthetic.lookup("gm_id", 1.0, 0.3, 0.5, finger=2.0)
+    synthetic.at_gm_id("vgs", peak * 0.999, 1.0, 0.5, finger=2.0)
     with pytest.raises(gmid.GmidError, match="gm_id=30.03 1/V is above the peak gm/ID"):
-        synthetic.at_gm_id("id_w", peak * 1.001, 1.0, 0.5)
+        synthetic.at_gm_id("id_w", peak * 1.001, 1.0, 0.5, finger=2.0)
     with pytest.raises(gmid.GmidError, match="gm_id=0.1 1/V is below"):
-        synthetic.size(1e-6, 0.1, 1.0, 0.5)
+        synthetic.size(1e-6, 0.1, 1.0, 0.5, finger=2.0)
     with pytest.raises(gmid.GmidError, match="l=9 um"):
-        synthetic.at_gm_id("id_w", 10, 9.0, 0.5)
+        synthetic.at_gm_id("id_w", 10, 9.0, 0.5, finger=2.0)
 
 
 def test_current_density_out_of_reach_fails(synthetic):
-    low = synthetic.lookup("id_w", 1.0, 0.0, 0.5)
-    high = synthetic.lookup("id_w", 1.0, 1.2, 0.5)
-    assert synthetic.vgs(low * 1.001, 1.0, 0.5) == pytest.approx(0.0, abs=1e-3)
+    low = synthetic.lookup("id_w", 1.0, 0.0, 0.5, finger=2.0)
+    high = synthetic.lookup("id_w", 1.0, 1.2, 0.5, finger=2.0)
+    assert synthetic.vgs(low * 1.001, 1.0, 0.5, finger=2.0) == pytest.approx(0.0, abs=1e-3)
     with pytest.raises(gmid.GmidError, match="is below"):
-        synthetic.vgs(low * 0.999, 1.0, 0.5)
+        synthetic.vgs(low * 0.999, 1.0, 0.5, finger=2.0)
     with pytest.raises(gmid.GmidError, match="is above"):
-        synthetic.vgs(high * 1.001, 1.0, 0.5)
+        synthetic.vgs(high * 1.001, 1.0, 0.5, finger=2.0)
     with pytest.raises(gmid.GmidError, match="current must be above 0"):
-        synthetic.size(0.0, 15, 1.0, 0.5)
+        synthetic.size(0.0, 15, 1.0, 0.5, finger=2.0)
 
 
 def test_unknown_quantity_and_kind_fail(synthetic, tmp_path):
     with pytest.raises(gmid.GmidError, match="unknown quantity 'gain'"):
-        synthetic.lookup("gain", 1.0, 0.5, 0.5)
+        synthetic.lookup("gain", 1.0, 0.5, 0.5, finger=2.0)
     with pytest.raises(gmid.GmidError, match="unknown device kind 'nokind'"):
         gmid.load("nokind", "tt", tmp_path)
 
@@ -246,11 +303,11 @@ def test_table_under_another_name_fails(synthetic, tmp_path):
 
 def test_bad_data_is_not_written(tmp_path):
     data = synthetic_data(SYNTHETIC)
-    data["id_w"][0, 3, 0, 0] = data["id_w"][0, 2, 0, 0]
+    data["id_w"][1, 0, 3, 0, 0] = data["id_w"][1, 0, 2, 0, 0]
     with pytest.raises(gmid.GmidError, match="id_w does not rise with vgs"):
         gmid.write(tmp_path / "flat.npz", "nmos", kit.corner("tt"), SYNTHETIC, data, "45")
     data = synthetic_data(SYNTHETIC)
-    data["sfl_w"][1, 1, 1, 1] = 0
+    data["sfl_w"][0, 1, 1, 1, 1] = 0
     with pytest.raises(gmid.GmidError, match="sfl_w is not positive everywhere"):
         gmid.write(tmp_path / "zero.npz", "nmos", kit.corner("tt"), SYNTHETIC, data, "45")
     assert not list(tmp_path.iterdir())
@@ -263,3 +320,8 @@ def test_grid_must_suit_the_sweep():
         gmid.Grid(lengths=(0.13, 1.0), vgs=(0.0, 0.1, 0.3), vds=(0.1, 0.2), vsb=(0.0, 0.2))
     with pytest.raises(gmid.GmidError, match="vsb needs two or more increasing values"):
         gmid.Grid(lengths=(0.13, 1.0), vgs=(0.0, 0.1), vds=(0.1, 0.2), vsb=(0.2, 0.0))
+    with pytest.raises(gmid.GmidError, match="finger widths need one or more increasing values"):
+        gmid.Grid(lengths=(0.13, 1.0), vgs=(0.0, 0.1), vds=(0.1, 0.2), vsb=(0.0, 0.2), fingers=(2.0, 1.0))
+    with pytest.raises(gmid.GmidError, match="finger width 0.1 um is below the kit's 0.15 um"):
+        gmid.Grid(lengths=(0.13, 1.0), vgs=(0.0, 0.1), vds=(0.1, 0.2), vsb=(0.0, 0.2), fingers=(0.1, 1.0))
+    assert gmid.Grid(lengths=(0.13, 1.0), vgs=(0.0, 0.1), vds=(0.1, 0.2), vsb=(0.0, 0.2), fingers=(0.15,))

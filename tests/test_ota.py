@@ -9,14 +9,22 @@ from pathlib import Path
 
 import pytest
 
-from sail_sizer import check, kit, ota, spice
+from sail_sizer import check, gmid, kit, ota, spice
 
 CASES = Path(__file__).parent / "cases"
 TARGETS = CASES / "ota_targets.toml"
 DESIGN = kit.ROOT / "design" / "ota.toml"
 # the sizing tests read the gm/ID tables that CI builds first with `make views`
 TABLES = kit.ROOT / "build" / "gmid"
-needs_tables = pytest.mark.skipif(not TABLES.is_dir(), reason=f"no gm/ID tables in {TABLES}; `make views` builds them")
+
+
+@pytest.fixture
+def tables_present():
+    if not TABLES.is_dir():
+        pytest.fail(f"no gm/ID tables in {TABLES}; `make views` builds them")
+
+
+needs_tables = pytest.mark.usefixtures("tables_present")
 
 
 def toml_value(value):
@@ -272,8 +280,9 @@ def test_shortfalls_are_relative_to_the_target():
     figures["tt"]["current_ua"] = 80.0
     found = dict(ota.shortfalls(made_up_target(), figures))
     budget = 75 * ota.CURRENT_SHARE
-    assert found == {"gain 60.0 dB at tt": pytest.approx(6 / 66), "current 80.0 uA at tt": pytest.approx(
-        (80 - budget) / budget)}
+    assert found == {"gain 60.0 dB at tt below 66 dB": pytest.approx(6 / 66),
+                     "current 80.0 uA at tt above 72.75 uA (97 % of the 75 uA target)": pytest.approx(
+                         (80 - budget) / budget)}
 
 
 def made_up_result(area, shortfall, flicker=10.0):
@@ -299,6 +308,50 @@ def test_cost_ranks_in_either_order(better, worse):
     rank = lambda result: ota.cost(target, result)  # noqa: E731
     assert min([better, worse], key=rank) is better
     assert min([worse, better], key=rank) is better
+
+
+# parts at the swept finger widths
+
+@pytest.mark.parametrize("width, finger, count, instances", [
+    (4.2, 2.0, 2, 1),
+    (3.15, 1.0, 3, 1),
+    (0.3, 0.5, 1, 1),
+])
+def test_part_takes_the_widest_fingers_within_the_tolerance(width, finger, count, instances):
+    drawn = ota.part("nmos", width, 0.3, 1e-6)
+    assert (drawn.finger, drawn.ng, drawn.instances) == (finger, count, instances)
+    assert drawn.w == pytest.approx(finger * count)
+
+
+def test_part_just_past_the_tolerance_takes_narrower_fingers():
+    # five fingers of 1 um lie 4.76 % under 5.25 um and 5.12 % under 5.27 um, eleven of 0.5 um 4.36 % over it
+    drawn = ota.part("nmos", 5.25, 0.3, 1e-6)
+    assert (drawn.finger, drawn.ng) == (1.0, 5)
+    drawn = ota.part("nmos", 5.27, 0.3, 1e-6)
+    assert (drawn.finger, drawn.ng) == (0.5, 11)
+
+
+def test_part_out_of_the_tolerance_takes_the_nearest_width():
+    # no drawing comes within 5 % of 4.2135 um; 4 um is the nearest in fingers of every width, and 2 um the widest
+    drawn = ota.part("nmos", 4.2135, 0.3, 1e-6)
+    assert (drawn.finger, drawn.ng, drawn.w) == (2.0, 2, 4.0)
+
+
+def test_part_splits_its_fingers_over_the_rows_it_needs():
+    # at l = 2 um a row holds three fingers, so ten fingers of 2 um take four rows
+    drawn = ota.part("pmos", 20.6, 2.0, 1e-6)
+    assert (drawn.finger, drawn.ng, drawn.instances) == (2.0, 10, 4)
+
+
+@pytest.mark.parametrize("asked", [{0.5: 2.0, 1.0: 3.0, 2.0: 4.0}, {0.5: 4.0, 1.0: 3.0, 2.0: 2.0}])
+def test_fitted_judges_each_finger_width_by_its_own_asked_width(asked):
+    drawn = ota.fitted("nmos", 0.3, 1e-6, asked.__getitem__)
+    assert drawn.finger == 2.0 and drawn.w == pytest.approx(asked[2.0])
+
+
+def test_fitted_draws_only_swept_finger_widths():
+    widths = [ota.part("pmos", width, 0.5, 1e-6).finger for width in (0.2, 0.93, 1.7, 2.49, 7.14, 66.3, 400.0)]
+    assert set(widths) <= {value for value in gmid.FINGER_WIDTHS if value <= ota.FINGER_LIMIT}
 
 
 def test_tables_unknown_corner(tmp_path):
@@ -524,16 +577,22 @@ def test_bias_spice_holds_the_bench_names():
 
 
 @needs_tables
-@pytest.mark.parametrize("share, refused", [(0.5, True), (1.2, False)])
+@pytest.mark.parametrize("share, refused", [
+    (0.5, True),
+    pytest.param(1.2, False, marks=pytest.mark.xfail(strict=True, reason=(
+        "with the look-up at the drawn finger widths the steered cascode keeps 14.7 uA, 0.216 of its 67.9 uA, "
+        "under the quarter; at 1.3 it keeps 0.216 too, and from 1.4 the GBW is out of reach"))),
+])
 def test_class_a_sizing_at_a_fully_steered_point(share, refused):
     # a class-A cell needs a 70 uA tail for its GBW; a branch of half the tail leaves the steered cascode nothing,
-    # and at 1.2 times the tail it just keeps a quarter with its mirrors 3 sigma apart
+    # and at 1.2 times the tail it kept a quarter with its mirrors 3 sigma apart in the tables of one finger width
     target = ota.targets()["ota1"]
     tables = ota.Tables(str(TABLES))
-    space, _, _ = committed_choice()
-    choice = ota.Choice(**{name: values[0] for name, values in space.items()}, pmos_boost=False, topology="folded")
-    choice = dataclasses.replace(choice, input_scale=1.0, tail_ua=70.0)
-    design = ota.design_for(target, dataclasses.replace(choice, branch_share=share), tables)
+    choice = ota.Choice(tail_ua=70.0, ratio=2.0, branch_share=share, input_length=0.5, nmos_length=0.7,
+                        pmos_length=2.0, ncascode_length=0.3, pcascode_length=1.0, sink_gm_id=14.0,
+                        source_gm_id=11.0, ncascode_gm_id=18.0, pcascode_gm_id=21.0, booster_length=0.3,
+                        booster_ua=4.0, input_scale=1.0, pmos_boost=False, topology="folded")
+    design = ota.design_for(target, choice, tables)
     found, _ = ota.operating_point(design, "ss_hot", tables)
     cascode, rises, falls = ota.steered(design, found)
     assert rises == falls == pytest.approx(found["tail"].current / 2)

@@ -10,12 +10,6 @@ reason = "the prediction carries the wiring allowances of the extracted layout, 
 [[miss]]
 cell = "ota2"
 corner = "tt"
-figure = "gain_db"
-reason = "the sizer's gain for ota2 runs 2.1 to 2.5 dB under the schematic's; not explained, and on the safe side"
-
-[[miss]]
-cell = "ota2"
-corner = "tt"
 figure = "pm_deg"
 reason = "the prediction carries the wiring allowances of the extracted layout, most of them on the recycling mirror's diode net, which the schematic lacks; the extracted cell lies within 2 deg of the prediction (OTA datasheet, After extraction)"
 
@@ -40,12 +34,6 @@ reason = "the prediction carries the wiring allowances of the extracted layout, 
 [[miss]]
 cell = "ota2"
 corner = "ff_cold"
-figure = "gain_db"
-reason = "the sizer's gain for ota2 runs 2.1 to 2.5 dB under the schematic's; not explained, and on the safe side"
-
-[[miss]]
-cell = "ota2"
-corner = "ff_cold"
 figure = "pm_deg"
 reason = "the prediction carries the wiring allowances of the extracted layout, most of them on the recycling mirror's diode net, which the schematic lacks; the extracted cell lies within 2 deg of the prediction (OTA datasheet, After extraction)"
 
@@ -58,12 +46,6 @@ reason = "the prediction carries the wiring allowances of the extracted layout, 
 [[miss]]
 cell = "ota2"
 corner = "sf"
-figure = "gain_db"
-reason = "the sizer's gain for ota2 runs 2.1 to 2.5 dB under the schematic's; not explained, and on the safe side"
-
-[[miss]]
-cell = "ota2"
-corner = "sf"
 figure = "pm_deg"
 reason = "the prediction carries the wiring allowances of the extracted layout, most of them on the recycling mirror's diode net, which the schematic lacks; the extracted cell lies within 2 deg of the prediction (OTA datasheet, After extraction)"
 
@@ -72,12 +54,6 @@ cell = "ota1"
 corner = "fs"
 figure = "pm_deg"
 reason = "the prediction carries the wiring allowances of the extracted layout, most of them on the recycling mirror's diode net, which the schematic lacks; the extracted cell lies within 2 deg of the prediction (OTA datasheet, After extraction)"
-
-[[miss]]
-cell = "ota2"
-corner = "fs"
-figure = "gain_db"
-reason = "the sizer's gain for ota2 runs 2.1 to 2.5 dB under the schematic's; not explained, and on the safe side"
 
 [[miss]]
 cell = "ota2"

@@ -2,9 +2,20 @@
 
 sail-sizer sizes column-parallel delta-sigma ADCs on IHP SG13G2 with the 1.2 V sg13_lv devices. It sweeps its own gm/ID tables in ngspice, sizes the OTAs from them, writes their SPICE netlists, draws their layouts through the kit's PCells and writes their LEF. Its first product is one column slice of a single-bit second-order CIFF modulator in a 10 um pitch; this release holds the slice's two OTA cells and the loop's coefficients and capacitors, chosen with a behavioural model of the modulator.
 
+## Prerequisites
+
+| Item | Use |
+|---|---|
+| Python 3.11 with `venv` (Debian's `python3.11-venv`) | the project's environment in `.venv`, which `make` builds with pip from PyPI, KLayout's Python module and hdl21 among its packages |
+| ngspice 45 with OSDI support | every simulation; it loads the PSP models that the kit compiles for it |
+| the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`) | the models in `ihp-sg13g2/libs.tech/ngspice`, the kit's `.spiceinit`, and the PCells of `ihp-sg13g2/libs.tech/klayout` |
+| `signoff`, KLayout, Magic, Netgen and `patch` | the sign-off, with its DRC, LVS, extraction and planted faults |
+
+`.ci/run` installs `python3.11-venv` where it is missing and stops when one of the tools is not on the path.
+
 ## Use
 
-On a fresh machine of the project's kind, from the repository's root:
+On a machine with the prerequisites, from the repository's root:
 
 ```
 make
