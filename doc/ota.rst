@@ -93,40 +93,40 @@ The main parts of the two cells, from ``design/ota.toml``, are below. Widths are
    :header-rows: 1
 
    * - Part
-     - ota1 W/L (um), current
-     - ota2 W/L (um), current
+     - ota1 W/L (um), fingers, current
+     - ota2 W/L (um), fingers, current
    * - mirror ratio K
      - 2
      - 4
    * - input and cross devices, each of four
-     - 47.67/0.5, 11.25 uA
-     - 7.41/0.5, 1.95 uA
+     - 48/0.5, 24 of 2 um, 11.25 uA
+     - 6.5/0.5, 13 of 0.5 um, 1.95 uA
    * - tail
-     - 80.19/2, 45 uA
-     - 8.68/2, 7.8 uA
+     - 144/2, 72 of 2 um, 45 uA
+     - 20/3, 10 of 2 um, 7.8 uA
    * - recycling diode, each side
-     - 3.86/0.7, 11.25 uA
-     - 0.5/0.5, 1.95 uA
+     - 2.5/0.7, 5 of 0.5 um, 11.25 uA
+     - 0.5/0.5, 1 of 0.5 um, 1.95 uA
    * - sink, each side
-     - 7.72/0.7, 22.5 uA
-     - 2/0.5, 7.8 uA
+     - 5/0.7, 10 of 0.5 um, 22.5 uA
+     - 2/0.5, 4 of 0.5 um, 7.8 uA
    * - NMOS cascode, each side
-     - 4.58/0.3, 11.25 uA
-     - 3.34/0.5, 5.85 uA
+     - 5/0.3, 10 of 0.5 um, 11.25 uA
+     - 3.5/0.5, 7 of 0.5 um, 5.85 uA
    * - PMOS cascode, each side
-     - 66.3/1, 11.25 uA
-     - 34.5/1, 5.85 uA
+     - 66/1, 33 of 2 um, 11.25 uA
+     - 34/1, 17 of 2 um, 5.85 uA
    * - PMOS source, each side
-     - 20.61/2, 11.25 uA
-     - 6.9/2, 5.85 uA
+     - 38/2, 19 of 2 um, 11.25 uA
+     - 16/3, 8 of 2 um, 5.85 uA
    * - booster tail, each
-     - 7.14/2, 4 uA
-     - 2.23/2, 2 uA
+     - 12/2, 12 of 1 um, 4 uA
+     - 5/3, 5 of 1 um, 2 uA
    * - booster input, each
-     - 0.52/0.3, 2 uA
-     - 0.4/0.5, 1 uA
+     - 0.5/0.3, 1 of 0.5 um, 2 uA
+     - 0.5/0.4, 1 of 0.5 um, 1 uA
 
-The currents are those the sizing aims at. At the operating point the sinks, whose drains sit at the fold node, carry less than their diodes, so the branch comes to about 8.6 uA in ota1 and 4.7 uA in ota2. vcmo is 0.534 V, ``vrn`` 0.196 V and ``vrp_drop`` 0.622 V.
+The currents are those the sizing aims at. At the operating point the sinks, whose drains sit at the fold node, carry less than their diodes, so the branch comes to 8.3 to 9.1 uA in ota1 and 4.7 to 5.0 uA in ota2 over the corners. vcmo is 0.553 V, ``vrn`` 0.21 V and ``vrp_drop`` 0.594 V. The fingers are of the swept widths of the gm/ID tables (tool document, Finger width), so the tail of ota1 is drawn in 72 fingers of 2 um where the sizing of the first release drew 33 of 2.43 um.
 
 Predictions against the schematic
 ---------------------------------
@@ -143,67 +143,67 @@ Predictions against the schematic
      - Current uA
      - Noise uV
    * - ota1 tt
-     - 76.24 / 77.31
-     - 91.79 / 94.86
-     - 63.05 / 68.57
-     - 79.55 / 78.90
-     - 19.55 / 19.36
+     - 80.31 / 80.36
+     - 91.72 / 96.03
+     - 63.12 / 69.50
+     - 79.79 / 80.00
+     - 19.29 / 19.18
    * - ota2 tt
-     - 76.00 / 78.32
-     - 58.92 / 62.26
-     - 62.59 / 73.18
-     - 25.99 / 25.06
-     - 56.73 / 55.24
+     - 78.79 / 78.83
+     - 59.23 / 64.42
+     - 63.43 / 74.46
+     - 26.73 / 26.83
+     - 57.05 / 56.90
    * - ota1 ss_hot
-     - 70.79 / 71.44
-     - 70.63 / 73.22
-     - 63.47 / 69.11
-     - 78.74 / 78.27
-     - 25.97 / 25.67
+     - 73.82 / 73.47
+     - 69.96 / 73.35
+     - 63.55 / 70.15
+     - 78.25 / 78.49
+     - 26.18 / 25.97
    * - ota2 ss_hot
-     - 70.36 / 71.56
-     - 45.59 / 48.39
-     - 62.59 / 73.48
-     - 25.61 / 24.86
-     - 69.90 / 68.26
+     - 72.66 / 71.99
+     - 46.77 / 50.90
+     - 63.54 / 74.75
+     - 26.68 / 26.78
+     - 69.94 / 69.68
    * - ota1 ff_cold
-     - 79.74 / 80.77
-     - 113.45 / 117.07
-     - 61.66 / 67.17
-     - 81.26 / 80.39
-     - 15.90 / 15.73
+     - 83.78 / 83.80
+     - 113.39 / 118.92
+     - 61.70 / 67.99
+     - 82.42 / 82.65
+     - 15.62 / 15.53
    * - ota2 ff_cold
-     - 79.86 / 82.36
-     - 72.28 / 76.11
-     - 61.66 / 72.06
-     - 26.65 / 25.39
-     - 46.73 / 45.24
+     - 83.01 / 83.04
+     - 70.36 / 77.02
+     - 62.59 / 73.49
+     - 26.86 / 26.97
+     - 47.24 / 46.97
    * - ota1 sf
-     - 76.44 / 77.49
-     - 91.22 / 94.29
-     - 63.09 / 68.61
-     - 78.93 / 78.23
-     - 19.56 / 19.37
+     - 80.54 / 80.57
+     - 91.01 / 95.42
+     - 63.19 / 69.54
+     - 79.44 / 79.68
+     - 19.31 / 19.20
    * - ota2 sf
-     - 76.49 / 78.91
-     - 58.38 / 61.36
-     - 62.77 / 73.35
-     - 25.75 / 24.68
-     - 56.95 / 55.48
+     - 79.57 / 79.59
+     - 57.93 / 63.06
+     - 63.75 / 74.68
+     - 26.23 / 26.36
+     - 57.35 / 57.16
    * - ota1 fs
-     - 76.14 / 77.19
-     - 92.43 / 95.50
-     - 63.03 / 68.54
-     - 80.13 / 79.52
-     - 19.55 / 19.36
+     - 80.03 / 80.10
+     - 92.43 / 96.69
+     - 63.09 / 69.47
+     - 80.20 / 80.39
+     - 19.27 / 19.16
    * - ota2 fs
-     - 75.23 / 77.31
-     - 59.46 / 63.11
-     - 62.46 / 73.03
-     - 26.23 / 25.40
-     - 56.60 / 55.05
+     - 77.31 / 77.34
+     - 60.26 / 65.58
+     - 63.20 / 74.27
+     - 27.16 / 27.24
+     - 56.95 / 56.72
 
-The phase margin is predicted with the layout's wiring allowances, so it lies 5.5 deg under the schematic for ota1 and 10.4 to 10.9 deg under it for ota2, whose small mirror diode the wiring slows most. These ten rows and ota2's gain, 2.1 to 2.5 dB under the schematic's, are the fourteen listed misses. The prediction is meant for the extracted cell, and it lies 0.6 to 3.3 deg under it (below). GBW lies within 7 % and the current within 5 %.
+The phase margin is predicted with the layout's wiring allowances, so it lies 6.3 to 6.6 deg under the schematic for ota1 and 10.9 to 11.2 deg under it for ota2, whose small mirror diode the wiring slows most. These ten rows are the listed misses. The prediction is meant for the extracted cell (below). The gain lies within 0.7 dB, GBW within 9 % and the current within 0.5 %. With the tables of one finger width, ota2's gain had run 2.1 to 2.5 dB under the schematic's, a listed miss without a cause; the look-up at the drawn finger widths removed it.
 
 After extraction
 ----------------
@@ -524,14 +524,14 @@ The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCe
      - Height
      - Wiring after extraction
    * - ota1
-     - 236
+     - 375
      - 9.5 um
-     - 193.5 um
-     - 496 fF
+     - 252.4 um
+     - 698 fF
    * - ota2
-     - 87
+     - 169
      - 9.5 um
-     - 102.2 um
-     - 210 fF
+     - 133.5 um
+     - 328 fF
 
-Together the two cells take 296 um of the slice's height. The wiring is the sum of the coupling capacitances in the netlists that ``signoff extract`` writes.
+Together the two cells take 386 um of the slice's height, against 296 um for the sizing of the first release, whose fingers of up to 2.5 um were not restricted to the swept widths. The devices are those of the netlists that ``signoff extract`` writes, one a finger, and the wiring is the sum of their coupling capacitances.

@@ -581,7 +581,9 @@ def candidates(targets, c1_max, product_max, sampling_min):
         if length < MIM_WIDTH:
             break
         least1 = math.ceil(cs1 / c1_max - 1e-9)
-        for ci1 in range(least1, least1 + 4):
+        # eight counts of Ci1 reach c1 of 0.25 with 13 units of Cs1 when ss_hot allows c1 up to 0.278; with four,
+        # the next set that fitted was 60 um taller
+        for ci1 in range(least1, least1 + 8):
             c1 = cs1 / ci1
             for cs2 in range(1, 5):
                 least2 = math.ceil(cs2 * c1 / product_max - 1e-9)

@@ -300,3 +300,10 @@ def test_a_sizing_without_noise_predictions_fails(tmp_path):
     design.write_text(head + "[ota1.predicted.ss_hot]\n" + re.sub(r"(?m)^flicker_uv = .*\n", "", tail, count=1))
     with pytest.raises(loop.LoopError, match=r"ota1.predicted.ss_hot\]: missing or bad field 'flicker_uv'"):
         loop.ota_figures(design)
+
+
+def test_candidates_reach_below_the_largest_coefficient():
+    goal = loop.targets(loop.TARGETS)
+    found = [(counts.cs1, counts.ci1) for counts, _ in loop.candidates(goal, 0.2779, 0.0899, 0.733e-12)]
+    assert (13, 52) in found
+    assert all(cs1 / ci1 <= 0.2779 for cs1, ci1 in found)
