@@ -61,8 +61,8 @@ The search is a coordinate search from a starting point given for each cell in `
      - at least 66 dB
      - at least 66 dB
    * - Phase margin, every corner
-     - at least 61.5 deg
-     - at least 61.5 deg
+     - at least 63.5 deg
+     - at least 63.5 deg
    * - Supply current, boosters included, bias diodes not
      - at most 97 % of 85 uA
      - at most 97 % of 28 uA
@@ -85,7 +85,7 @@ The search is a coordinate search from a starting point given for each cell in `
      - at most 12 uV
      - at most 40 uV
 
-Each OTA's integration-phase circuit is written in the targets: Cs and Ci of ``design/loop.toml`` and the summing network's load with 0.1 pF for the CMFB capacitors. ota1 sees Cs1 0.7335 pF, Ci1 2.934 pF and 0.366 pF, ota2 Cs2 0.0489 pF, Ci2 0.1956 pF and 0.382 pF. The load of ``ota_ac`` is the next stage's load plus Ci in series with Cs and the OTA's input, 1.124 pF for ota1 and 0.446 pF for ota2. The phase-margin target lies 1.5 deg above the specification's 60 deg, and the current target 3 % under the budget, for the layout and for the prediction's error. The booster's phase margin was added after a first recycling sizing, with boosters of L = 0.7 um and 50 deg, rang at 250 MHz in ota_settle (Variants tried).
+Each OTA's integration-phase circuit is written in the targets: Cs and Ci of ``design/loop.toml`` and the summing network's load with 0.1 pF for the CMFB capacitors. ota1 sees Cs1 0.7335 pF, Ci1 2.934 pF and 0.366 pF, ota2 Cs2 0.0489 pF, Ci2 0.1956 pF and 0.382 pF. The load of ``ota_ac`` is the next stage's load plus Ci in series with Cs and the OTA's input, 1.124 pF for ota1 and 0.446 pF for ota2. The phase-margin target lies 3.5 deg above the specification's 60 deg, and the current target 3 % under the budget, for the layout and for the prediction's error. The phase-margin target was 61.5 deg until the parts were drawn at the swept finger widths; the extracted ota1 of that sizing then came 1.7 to 2.0 deg under its prediction, with 59.71 deg at ff_cold, so it was raised by 2 deg. The booster's phase margin was added after a first recycling sizing, with boosters of L = 0.7 um and 50 deg, rang at 250 MHz in ota_settle (Variants tried).
 
 The main parts of the two cells, from ``design/ota.toml``, are below. Widths are totals over all instances.
 

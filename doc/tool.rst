@@ -69,6 +69,23 @@ Build
 
 ``make cells`` is the build of the sign-off faults that change only the cell description or the layout generator, such as ``short_cascode``, which then need neither a sweep nor a sizing. From unchanged sources it gives the committed netlists and LEF byte for byte.
 
+Sizing to other targets
+-----------------------
+
+A targets file holds a ``[common]`` table and a table for each cell with the keys of ``targets/ota.toml``. A cell's ``[CELL.start]`` table, its starting point, may be left out. The cells after the first share its bias voltages. To size one OTA for 50 MHz of GBW within 75 uA, from the repository's root:
+
+.. code-block:: sh
+
+   mkdir mine
+   # [common], [ota1] and [ota1.start] of targets/ota.toml, with gbw_mhz = 50 and current_ua = 75
+   $EDITOR mine/targets.toml
+   .venv/bin/python -m sail_sizer size --targets mine/targets.toml --out mine
+   .venv/bin/python -m sail_sizer netlists --design mine/ota.toml
+   .venv/bin/python -m sail_sizer layouts --design mine/ota.toml
+   .venv/bin/python -m sail_sizer check --design mine/ota.toml
+
+``size`` writes ``mine/ota.toml`` and ``mine/ota_bias.spice``, so the targets file must not be named ``ota.toml`` in the same folder. The views go into ``mine/netlists``, ``mine/gds`` and ``mine/lef``, and ``check`` compares the predictions with ngspice on them. RESULT
+
 gm/ID tables
 ------------
 
@@ -185,7 +202,7 @@ The current per um of the kit's devices depends on the finger width, not on the 
 
 A part is drawn in fingers of 0.5, 1 or 2 um, the swept widths up to the cells' finger limit of 2.5 um, and its fingers are split as evenly as they go over the rows of the cell that it needs. For each finger width the tables give the width that the part needs at that finger width. Of the drawings that come within 5 % of their own width, the sizer takes the one in the fewest instances and then the one with the widest fingers, and where none comes that near, the nearest drawing. A mirror's member is sized at the gate voltage of its family's reference, so the currents of the drawn parts are those that the tables give for them. The saturation voltages that set the fold node and the top headroom are taken before any part is drawn, at fingers of 2 um. The 4 um table serves look-ups of wider devices and is not drawn by the OTA sizing.
 
-The cost is four tables where there was one. The ten files hold 928 MB against 230 MB. On 2 cores the sweep of all five corners took 374 s against 95 s for the single finger width, and the sizing of both OTAs 16 to 20 minutes (Build). The sizer loads the tables once and its forked workers share them.
+The cost is four tables where there was one. The ten files hold 928 MB against 230 MB. In the clean-clone CI runs on 2 cores the sweep of all five corners took 316 s, against 95 s for the tables of one finger width, and ``make views`` as a whole 943 s (Build). The sizer loads the tables once and its forked workers share them.
 
 ``tests/cases/finger_points.toml`` holds eight operating points off every grid line of the tables, one kind and corner each, at each swept finger width with one to six fingers. A test compares the look-up in the full tables with a direct ``op`` of the drawn device at each point, within 3 % for the drain current, gm and gds. The largest errors are 1.91 %, 1.60 % and 0.91 %. The same points looked up at the 2 um finger width are off by up to 11.3 %, 11.5 % and 9.0 %.
 

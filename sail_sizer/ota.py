@@ -23,8 +23,9 @@ SATURATION_MARGIN = 0.03
 FINGER_LIMIT = 2.5
 # how far a drawn width may lie from the one the tables ask for before narrower fingers are drawn
 WIDTH_TOLERANCE = 0.05
-# margins for the layout's parasitics and the prediction's error, which has run a few per cent low on current
-PHASE_MARGIN = 61.5
+# margins for the layout's parasitics and the prediction's error, which has run a few per cent low on current;
+# the phase margin of the extracted ota1 of fingers at the swept widths came 1.7 to 2.0 deg under its prediction
+PHASE_MARGIN = 63.5
 CURRENT_SHARE = 0.97
 # targets that rank candidates but do not stop the sizing; a miss of one is written into the sizing file
 SOFT = ("flicker noise",)

@@ -170,7 +170,7 @@ LIMIT_CASES = [
     ("ss_hot", "gain_db", 65.99, "gain 66.0 dB at ss_hot"),
     ("tt", "gbw_mhz", 59.99, "GBW 60.0 MHz at tt"),
     ("tt", "gbw_mhz", 60.0, None),
-    ("tt", "pm_deg", ota.PHASE_MARGIN - 0.01, "phase margin 61.5 deg at tt"),
+    ("tt", "pm_deg", ota.PHASE_MARGIN - 0.01, "phase margin 63.5 deg at tt"),
     ("tt", "pm_deg", ota.PHASE_MARGIN, None),
     ("tt", "current_ua", 75 * ota.CURRENT_SHARE * 1.0001, "current 72.8 uA at tt"),
     ("tt", "current_ua", 75 * ota.CURRENT_SHARE, None),
