@@ -42,7 +42,7 @@ fast_hot_high is the fast and hot case at the high supply, where leakage in powe
 OTAs
 ----
 
-``sail-sizer characterise --corners crossings`` ran ota_ac, ota_range, ota_settle and ota_recovery on the netlists that the signoff run of this release extracted from its layouts. ota2 reads -112.4 dBc or lower in ota_settle at every crossing.
+``sail-sizer characterise --corners crossings`` ran ota_ac, ota_range and ota_recovery on the netlists that ``signoff extract`` wrote from the layouts of this release. ota_settle was not run at the crossings for this sizing; at the crossings of the first release's sizing ota1 read -99.46 dBc or lower and ota2 -112.4 dBc or lower.
 
 .. list-table::
    :header-rows: 1
@@ -51,40 +51,34 @@ OTAs
      - ota1 gain dB, PM deg
      - ota2 gain dB, PM deg
      - Swing ota1, ota2
-     - ota1 ota_settle
      - Current ota1, ota2
    * - slow_cold
-     - 79.76, 61.57
-     - 78.10, 65.50
-     - 275.2, 264.7 mV
-     - -103.7 dBc
-     - 72.4, 23.1 uA
+     - 80.10, 61.39
+     - 79.35, 64.73
+     - 278.4, 262.0 mV
+     - 72.9, 24.7 uA
    * - fast_hot_low
-     - 72.32, 64.26
-     - 73.04, 65.35
-     - 162.5, 134.2 mV
-     - -106.7 dBc
-     - 83.2, 26.4 uA
+     - 72.11, 65.97
+     - 73.32, 64.72
+     - 169.0, 148.6 mV
+     - 83.4, 28.0 uA
    * - slow_bcs
-     - 71.44, 64.05
-     - 71.56, 65.90
-     - 207.1, 179.6 mV
-     - -99.46 dBc
-     - 78.3, 24.9 uA
+     - 71.55, 64.85
+     - 72.01, 65.02
+     - 213.0, 190.2 mV
+     - 78.9, 26.6 uA
    * - fast_wcs
-     - 80.78, 62.38
-     - 82.36, 64.76
-     - 242.3, 245.1 mV
-     - -106.9 dBc
-     - 80.4, 25.4 uA
+     - 80.75, 63.85
+     - 82.70, 64.51
+     - 248.7, 237.1 mV
+     - 80.1, 26.8 uA
    * - fast_hot_high
-     - 73.52, 64.27
-     - 74.57, 65.16
-     - 199.0, 199.9 mV
-     - -101.0 dBc
-     - 85.1, 27.0 uA
+     - 73.14, 65.98
+     - 74.62, 64.56
+     - 209.6, 189.7 mV
+     - 85.2, 28.6 uA
 
-The extracted OTAs carry no resistor or capacitor of the kit, so slow_bcs gives the figures of ss_hot and fast_wcs those of ff_cold. The tool's run of ota_settle reads 0.35 to 0.64 dB higher than the signoff run at those two corners. Every crossing meets ota_gain, ota_pm, ota_vin_cm and ota_settle. Two things miss. The swing of ota2 at fast_hot_low is 134.2 mV, below the 150 mV of ota_swing. There the fast PMOS cascodes need less VSG, so with their gates at a fixed drop below vdd the top nodes sit lower and the sources have less headroom, as in the first release. ota1 draws 85.1 uA at fast_hot_high, just over its 85 uA. Both are listed in the pending row of the crossings. The booster recovery of ota_recovery takes 6.9 to 9.6 ns at the crossings, as at the corners of the specification (OTA datasheet, Settling).
+The extracted OTAs carry no resistor or capacitor of the kit, so slow_bcs gives the figures of ss_hot and fast_wcs those of ff_cold. Every crossing meets ota_gain, ota_pm and ota_vin_cm. Three things miss. The swing of ota2 at fast_hot_low is 148.6 mV, below the 150 mV of ota_swing. There the fast PMOS cascodes need less VSG, so with their gates at a fixed drop below vdd the top nodes sit lower and the sources have less headroom, as in the first release. ota1 draws 85.2 uA at fast_hot_high, just over its 85 uA, and ota2 28.6 uA there against its 28 uA. These are listed in the pending row of the crossings. The phase margin of ota1 is least at slow_cold, 61.39 deg. The booster recovery of ota_recovery takes 6.25 to 7.75 ns at the crossings, as at the corners of the specification (OTA datasheet, Settling).
 
 Slice
 -----

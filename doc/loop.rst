@@ -18,7 +18,7 @@ The first integrator samples the input on Cs1 in P1 and integrates Cs1 (x - vref
      - Value
    * - c1
      - Cs1 / Ci1
-     - 13 / 52 = 0.25
+     - 17 / 68 = 0.25
    * - c2
      - Cs2 / Ci2
      - 1 / 3 = 0.333
@@ -38,15 +38,15 @@ The first integrator samples the input on Cs1 in P1 and integrates Cs1 (x - vref
    * - Item
      - Value
    * - Unit capacitor
-     - cap_cmim plate of 8 x 4.615 um, 56.39 fF at cap_typ
+     - cap_cmim plate of 8 x 3.52 um, 43.16 fF at cap_typ
    * - Units on each side
-     - Cs1 13, Ci1 52, Cs2 1, Ci2 3, Cf0 1, Cf1 8, Cf2 12
+     - Cs1 17, Ci1 68, Cs2 1, Ci2 3, Cf0 1, Cf1 8, Cf2 12
    * - Cs1 and Ci1
-     - 0.733 pF and 2.932 pF
+     - 0.734 pF and 2.935 pF
    * - Both sides
-     - 180 units, 10.15 pF
+     - 220 units, 9.50 pF
    * - Height of one column of 8 um plates
-     - 1140.3 um with 1.72 um between plates, 831 um of plate alone
+     - 1152.8 um with 1.72 um between plates, 774 um of plate alone
    * - Largest stable amplitude
      - -0.5 dBFS
 
@@ -59,7 +59,7 @@ The integrators must stay inside the OTA's linear output range at the worst corn
 
 A coefficient scales its own state and nothing else: with the gains of the CIFF form, v1 is c1 times the first state of the loop with c1 = c2 = 1, and v2 is c1 c2 times its second state, while the bits stay the same. One run of that loop at -2 dBFS gives peaks of 1.78 and 5.64 references, so c1 must stay below 0.270 and c1 c2 below 0.0862.
 
-The sampling capacitor comes from the noise budget of the plan, whose line of 12 uV in 12 kHz at 125 C counts 8 kT/Cs1 of noise power a period. This gives Cs1 of at least 0.733 pF. The sizer then tries every count of units for Cs1 up to 24, with the unit that gives that Cs1, and every count of Ci1, Cs2 and Ci2 near the largest coefficients allowed. Cf0, Cf1 and Cf2 are the smallest whole numbers with a1 c1 = 2 and a2 c1 c2 = 1 exactly. The sets are taken in the order of the height of their capacitors, and the first whose model, with the noise, finite gain and settling of the worst corner and without clipping, keeps both peaks inside the margin is chosen. The chosen loop reaches 261.3 mV on v1 and 288.4 mV on v2 against 288 and 291.6 mV allowed. A sweep of the input from -6 to +1 dBFS in steps of 0.25 dB then finds the largest amplitude at which no state runs past 20 references, scaled by the coefficients before it. The choice stops with an error, and writes nothing, when the OTA sizing is missing, when the loop runs away at the fit amplitude, when no set within 120 units a side fits the ranges, or when the chosen loop runs away below the fit amplitude.
+The sampling capacitor comes from the noise budget of the plan, whose line of 12 uV in 12 kHz at 125 C counts 8 kT/Cs1 of noise power a period. This gives Cs1 of at least 0.733 pF. The sizer then tries every count of units for Cs1 up to 24, with the unit that gives that Cs1, and every count of Ci1, Cs2 and Ci2 near the largest coefficients allowed. Cf0, Cf1 and Cf2 are the smallest whole numbers with a1 c1 = 2 and a2 c1 c2 = 1 exactly. The sets are taken in the order of the height of their capacitors, and the first whose model, with the noise, finite gain and settling of the worst corner and without clipping, keeps both peaks inside the margin is chosen. The chosen loop reaches 262.4 mV on v1 and 274.4 mV on v2 against 297 and 298.8 mV allowed. Eight counts of Ci1 are tried above the least that c1 allows; with four, the ranges of the present OTA sizing left c1 = 0.25 out of reach with the smaller units, and the first set that fitted was 60 um taller. A sweep of the input from -6 to +1 dBFS in steps of 0.25 dB then finds the largest amplitude at which no state runs past 20 references, scaled by the coefficients before it. The choice stops with an error, and writes nothing, when the OTA sizing is missing, when the loop runs away at the fit amplitude, when no set within 120 units a side fits the ranges, or when the chosen loop runs away below the fit amplitude.
 
 Noise
 -----
@@ -68,7 +68,7 @@ The model counts the noise of the switches and of the OTA apart. Each side sampl
 
 OTA1's input-referred noise enters the first integrator's input. Its white part is sampled through the closed-loop bandwidth of the integration phase, beta times GBW with beta = Ci1 / (Ci1 + Cs1 + Cin), so every alias of that response folds into the band. The model draws it as a sampled single-pole process, whose in-band density is the white density times the square root of (pi f / fs) coth(pi f / fs), where f is the closed-loop bandwidth. Its 1/f part has the corner frequency at which it equals the white density, and is drawn by shaping white noise in frequency over each record. In ``sail-sizer loop`` both parts come from the sizer's predictions of ``noise_uv`` and ``flicker_uv`` from 150 Hz to 12 kHz at each corner. Cs2 samples 4 kT/Cs2 in the same way, which the first integrator's gain shapes out of the band.
 
-The table below is taken from the extracted ota1 of this release. The .noise run of ``benches/ota_ac.sp`` on the netlists that ``signoff extract`` writes was run at each corner with its input noise spectrum written out from 150 Hz to 2 MHz, and the spectrum was fitted with a white density and a 1/f corner. The closed-loop bandwidth is beta times the unity-gain frequency of the same run, with Cin from ``design/ota.toml``. The fit reproduces the integrated noise of the run within 0.02 uV.
+The table below was taken from the extracted ota1 of the first release's sizing and was not repeated for the present one, whose ota1 gives 23.01 uV at tt and 29.83 uV at ss_hot in all against 19.36 and 25.67 uV (OTA datasheet, Noise). The .noise run of ``benches/ota_ac.sp`` on the netlists that ``signoff extract`` writes was run at each corner with its input noise spectrum written out from 150 Hz to 2 MHz, and the spectrum was fitted with a white density and a 1/f corner. The closed-loop bandwidth is beta times the unity-gain frequency of the same run, with Cin from ``design/ota.toml``. The fit reproduces the integrated noise of the run within 0.02 uV.
 
 .. list-table::
    :header-rows: 1
@@ -164,25 +164,25 @@ With 1/f noise, one record of 2^16 samples reads an SNDR that depends on its see
      - sf
      - fs
    * - SNDR, dB, average of 8 records
-     - 80.1
-     - 77.9
-     - 81.7
-     - 80.1
-     - 80.1
+     - 78.9
+     - 76.8
+     - 80.6
+     - 78.9
+     - 78.9
    * - SNDR of single records, dB
-     - 78.9 to 82.6
-     - 76.5 to 80.5
-     - 80.5 to 84.1
-     - 78.9 to 82.6
-     - 78.8 to 82.7
+     - 77.6 to 81.6
+     - 75.4 to 79.6
+     - 79.3 to 83.3
+     - 77.6 to 81.6
+     - 77.6 to 81.6
    * - SFDR, dB, average of 8 records
-     - 88.5
-     - 86.0
-     - 90.2
-     - 88.5
-     - 88.4
+     - 87.0
+     - 84.8
+     - 88.8
+     - 87.0
+     - 87.0
 
-The SFDR here is the greatest line of the noise floor, since the model has no distortion of its own at these settings. At ss_hot the model falls under the 78 dB of the row sndr, because the recycling OTA1's flicker noise, 25.9 uV predicted there, is twice its budget (OTA datasheet, Noise); the pending row of sndr says so. A single record with the seed 2 reads 77.0 dB there.
+The SFDR here is the greatest line of the noise floor, since the model has no distortion of its own at these settings. At ss_hot the model falls under the 78 dB of the row sndr, because the recycling OTA1's flicker noise, 30.0 uV predicted there, is two and a half times its budget (OTA datasheet, Noise); the pending row of sndr says so. The sizing of the first release, with 25.9 uV predicted, gave 77.9 dB there.
 
 Spectrum measurement
 --------------------

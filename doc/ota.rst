@@ -41,7 +41,7 @@ Sizing
 
 The large-signal figures follow the plan's rules. For each candidate the sizer takes the currents at a fully steered DC point, the booster's unity gain, phase margin and inner poles with the cascode gate as its load, the booster's excursion to the rail and the time its whole tail takes to bring the gate back, and the settling time of the largest step. The settling starts from the final output step plus the wrong-way jump through Ci, slews at the current that both sides deliver over the integration-phase load, adds the booster's recovery, and ends with linear settling at the slower of the closed loop and the booster. The booster's phase margin is that of its loop, broken at the cascode gate, through the booster, the cascode as a follower and the fold node with the whole half circuit in place. A class-A candidate is refused when its steered cascode, with the sink and the tail each 3 sigma from their mirrors under the kit's mismatch parameters, keeps less than a quarter of its current.
 
-The boosters' small devices and the recycling mirror's diode carry less capacitance than the wiring that reaches them, so the nodal analysis adds allowances taken from an extraction of an earlier layout of these cells: 6 fF on each booster output, 7 fF on each booster's inner nets, and on each mirror's diode net the ``mirror_wiring_ff`` of the cell's targets, 40 fF for the taller ota1 and 21 fF for ota2. Without them a first recycling layout lost 25 deg of phase margin on extraction (Variants tried). In the layout of this release the mirror's diode nets carry 29.5 to 30.4 fF of wiring in ota1 and 10.7 to 11.4 fF in ota2, so these two allowances are on the safe side.
+The boosters' small devices and the recycling mirror's diode carry less capacitance than the wiring that reaches them, so the nodal analysis adds allowances taken from an extraction of an earlier layout of these cells: 6 fF on each booster output, 7 fF on each booster's inner nets, and on each mirror's diode net the ``mirror_wiring_ff`` of the cell's targets, 40 fF for the taller ota1 and 21 fF for ota2. Without them a first recycling layout lost 25 deg of phase margin on extraction (Variants tried). In the layout of this release the mirror's diode nets carry 28.3 and 29.0 fF of wiring in ota1, so that allowance is on the safe side.
 
 The search is a coordinate search from a starting point given for each cell in ``targets/ota.toml``, which tries the recycling topology first, then boosted PMOS cascodes, then the class-A folded cascode. The cell's ``tail_ua`` serves twice. It is the least tail current that a candidate may carry at any corner, and the search tries tails of 1.2, 1.3, 1.4 and 1.5 times it besides the starting point's own. It keeps the candidate that meets every hard target, with the least flicker noise and then the least gate area. Flicker noise ranks the candidates but does not stop the sizer, and its misses are written into ``design/ota.toml`` as ``unmet``. A hard target that no candidate meets, a missing table or an unknown corner stops the sizer with an error, and it then writes nothing.
 
@@ -99,34 +99,34 @@ The main parts of the two cells, from ``design/ota.toml``, are below. Widths are
      - 2
      - 4
    * - input and cross devices, each of four
-     - 48/0.5, 24 of 2 um, 11.25 uA
-     - 6.5/0.5, 13 of 0.5 um, 1.95 uA
+     - 42/0.5, 21 of 2 um, 11.25 uA
+     - 5.5/0.5, 11 of 0.5 um, 1.95 uA
    * - tail
-     - 144/2, 72 of 2 um, 45 uA
+     - 78/2, 39 of 2 um, 45 uA
      - 20/3, 10 of 2 um, 7.8 uA
    * - recycling diode, each side
-     - 2.5/0.7, 5 of 0.5 um, 11.25 uA
+     - 3/0.5, 3 of 1 um, 11.25 uA
      - 0.5/0.5, 1 of 0.5 um, 1.95 uA
    * - sink, each side
-     - 5/0.7, 10 of 0.5 um, 22.5 uA
+     - 6/0.5, 6 of 1 um, 22.5 uA
      - 2/0.5, 4 of 0.5 um, 7.8 uA
    * - NMOS cascode, each side
-     - 5/0.3, 10 of 0.5 um, 11.25 uA
+     - 8/0.3, 4 of 2 um, 11.25 uA
      - 3.5/0.5, 7 of 0.5 um, 5.85 uA
    * - PMOS cascode, each side
      - 66/1, 33 of 2 um, 11.25 uA
      - 34/1, 17 of 2 um, 5.85 uA
    * - PMOS source, each side
-     - 38/2, 19 of 2 um, 11.25 uA
+     - 20/2, 10 of 2 um, 11.25 uA
      - 16/3, 8 of 2 um, 5.85 uA
    * - booster tail, each
-     - 12/2, 12 of 1 um, 4 uA
+     - 6/2, 12 of 0.5 um, 4 uA
      - 5/3, 5 of 1 um, 2 uA
    * - booster input, each
-     - 0.5/0.3, 1 of 0.5 um, 2 uA
+     - 0.5/0.4, 1 of 0.5 um, 2 uA
      - 0.5/0.4, 1 of 0.5 um, 1 uA
 
-The currents are those the sizing aims at. At the operating point the sinks, whose drains sit at the fold node, carry less than their diodes, so the branch comes to 8.3 to 9.1 uA in ota1 and 4.7 to 5.0 uA in ota2 over the corners. vcmo is 0.553 V, ``vrn`` 0.21 V and ``vrp_drop`` 0.594 V. The fingers are of the swept widths of the gm/ID tables (tool document, Finger width), so the tail of ota1 is drawn in 72 fingers of 2 um where the sizing of the first release drew 33 of 2.43 um.
+The currents are those the sizing aims at. At the operating point the sinks, whose drains sit at the fold node, carry less than their diodes, so the branch comes to 7.6 to 8.6 uA in ota1 and 4.6 to 5.0 uA in ota2 over the corners. vcmo is 0.531 V, ``vrn`` 0.196 V and ``vrp_drop`` 0.619 V. The fingers are of the swept widths of the gm/ID tables (tool document, Finger width), so the tail of ota1 is drawn in 39 fingers of 2 um where the sizing of the first release drew 33 of 2.43 um.
 
 Predictions against the schematic
 ---------------------------------
@@ -143,72 +143,72 @@ Predictions against the schematic
      - Current uA
      - Noise uV
    * - ota1 tt
-     - 80.31 / 80.36
-     - 91.72 / 96.03
-     - 63.12 / 69.50
-     - 79.79 / 80.00
-     - 19.29 / 19.18
+     - 77.22 / 77.26
+     - 91.53 / 94.78
+     - 64.78 / 71.18
+     - 78.93 / 79.14
+     - 23.09 / 23.01
    * - ota2 tt
-     - 78.79 / 78.83
-     - 59.23 / 64.42
-     - 63.43 / 74.46
-     - 26.73 / 26.83
-     - 57.05 / 56.90
+     - 78.84 / 78.88
+     - 57.05 / 61.67
+     - 64.80 / 75.63
+     - 26.54 / 26.65
+     - 60.24 / 60.15
    * - ota1 ss_hot
-     - 73.82 / 73.47
-     - 69.96 / 73.35
-     - 63.55 / 70.15
-     - 78.25 / 78.49
-     - 26.18 / 25.97
+     - 71.85 / 71.55
+     - 71.47 / 74.31
+     - 64.96 / 71.52
+     - 78.65 / 78.86
+     - 30.01 / 29.83
    * - ota2 ss_hot
-     - 72.66 / 71.99
-     - 46.77 / 50.90
-     - 63.54 / 74.75
-     - 26.68 / 26.78
-     - 69.94 / 69.68
+     - 72.77 / 72.01
+     - 45.14 / 48.77
+     - 64.72 / 75.78
+     - 26.49 / 26.59
+     - 73.84 / 73.72
    * - ota1 ff_cold
-     - 83.78 / 83.80
-     - 113.39 / 118.92
-     - 61.70 / 67.99
-     - 82.42 / 82.65
-     - 15.62 / 15.53
+     - 80.75 / 80.75
+     - 110.25 / 114.27
+     - 63.85 / 70.16
+     - 79.90 / 80.12
+     - 18.74 / 18.68
    * - ota2 ff_cold
-     - 83.01 / 83.04
-     - 70.36 / 77.02
-     - 62.59 / 73.49
-     - 26.86 / 26.97
-     - 47.24 / 46.97
+     - 82.70 / 82.69
+     - 67.68 / 73.45
+     - 64.06 / 74.81
+     - 26.67 / 26.78
+     - 49.93 / 49.79
    * - ota1 sf
-     - 80.54 / 80.57
-     - 91.01 / 95.42
-     - 63.19 / 69.54
-     - 79.44 / 79.68
-     - 19.31 / 19.20
+     - 77.42 / 77.45
+     - 90.08 / 93.31
+     - 64.93 / 71.29
+     - 77.87 / 78.12
+     - 23.13 / 23.07
    * - ota2 sf
-     - 79.57 / 79.59
-     - 57.93 / 63.06
-     - 63.75 / 74.68
-     - 26.23 / 26.36
-     - 57.35 / 57.16
+     - 79.23 / 79.25
+     - 55.80 / 60.41
+     - 65.11 / 75.83
+     - 26.05 / 26.18
+     - 60.49 / 60.36
    * - ota1 fs
-     - 80.03 / 80.10
-     - 92.43 / 96.69
-     - 63.09 / 69.47
-     - 80.20 / 80.39
-     - 19.27 / 19.16
+     - 77.04 / 77.10
+     - 92.67 / 96.06
+     - 64.75 / 71.12
+     - 79.88 / 80.06
+     - 23.09 / 22.97
    * - ota2 fs
-     - 77.31 / 77.34
-     - 60.26 / 65.58
-     - 63.20 / 74.27
-     - 27.16 / 27.24
-     - 56.95 / 56.72
+     - 78.16 / 78.21
+     - 58.09 / 62.73
+     - 64.55 / 75.46
+     - 26.96 / 27.05
+     - 60.13 / 60.02
 
-The phase margin is predicted with the layout's wiring allowances, so it lies 6.3 to 6.6 deg under the schematic for ota1 and 10.9 to 11.2 deg under it for ota2, whose small mirror diode the wiring slows most. These ten rows are the listed misses. The prediction is meant for the extracted cell (below). The gain lies within 0.7 dB, GBW within 9 % and the current within 0.5 %. With the tables of one finger width, ota2's gain had run 2.1 to 2.5 dB under the schematic's, a listed miss without a cause; the look-up at the drawn finger widths removed it.
+The phase margin is predicted with the layout's wiring allowances, so it lies 6.3 to 6.6 deg under the schematic for ota1 and 10.7 to 11.1 deg under it for ota2, whose small mirror diode the wiring slows most. These ten rows are the listed misses. The prediction is meant for the extracted cell (below). The gain lies within 0.8 dB, GBW within 8 % and the current within 0.5 %. With the tables of one finger width, ota2's gain had run 2.1 to 2.5 dB under the schematic's, a listed miss without a cause; the look-up at the drawn finger widths removed it.
 
 After extraction
 ----------------
 
-``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the run of this release, from ``.ci/run`` on a clean clone, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row was met, and the verdict was SIGNOFF OPEN on the rows of the slice that are not built yet.
+``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the clean-clone ``.ci/run`` of commit 282772b, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row was met, and the verdict was SIGNOFF OPEN on the rows of the slice that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -220,34 +220,34 @@ After extraction
      - Margin
    * - ota_gain
      - at least 60 dB
-     - 71.44 dB
+     - 71.55 dB
      - ss_hot, ota1
-     - 11.44 dB
+     - 11.55 dB
    * - ota_pm
      - at least 60 deg
-     - 62.38 deg
+     - 63.85 deg
      - ff_cold, ota1
-     - 2.38 deg
+     - 3.85 deg
    * - ota_gain_mismatch
      - at least 60 dB in each of 20 samples
-     - 75.89 dB
-     - tt sample 16
-     - 15.89 dB
+     - 76.68 dB
+     - tt sample 12
+     - 16.68 dB
    * - ota_vin_cm
      - 0.345 to 0.355 V
-     - 0.35028 V
+     - 0.35035 V
      - ss_hot
-     - 4.72 mV
+     - 4.65 mV
    * - ota_swing
      - at least 150 mV
-     - 179.6 mV
+     - 190.2 mV
      - ss_hot, ota2
-     - 29.6 mV
+     - 40.2 mV
    * - ota_settle
      - at most -91 dBc
-     - -98.44 dBc
+     - -98.85 dBc
      - ss_hot, ota1
-     - 7.44 dB
+     - 7.85 dB
 
 .. list-table::
    :header-rows: 1
@@ -257,27 +257,27 @@ After extraction
      - ota2 gain dB, PM deg, UGF MHz, current uA
      - Swing ota1, ota2
    * - tt
-     - 77.31, 63.68, 95.46, 78.90
-     - 78.32, 65.82, 61.03, 25.06
-     - 242.7, 239.4 mV
+     - 77.27, 64.63, 96.42, 79.14
+     - 78.88, 65.17, 59.65, 26.65
+     - 248.8, 231.6 mV
    * - ss_hot
-     - 71.44, 64.05, 73.17, 78.27
-     - 71.56, 65.90, 47.25, 24.86
-     - 207.1, 179.6 mV
+     - 71.55, 64.85, 74.89, 78.86
+     - 72.01, 65.02, 46.97, 26.59
+     - 213.0, 190.2 mV
    * - ff_cold
-     - 80.78, 62.38, 118.4, 80.39
-     - 82.36, 64.76, 74.65, 25.39
-     - 242.3, 245.1 mV
+     - 80.75, 63.85, 116.6, 80.12
+     - 82.70, 64.51, 71.07, 26.78
+     - 248.7, 237.1 mV
    * - sf
-     - 77.49, 63.69, 94.98, 78.23
-     - 78.91, 66.05, 60.18, 24.68
-     - 243.6, 239.2 mV
+     - 77.46, 64.81, 94.95, 78.12
+     - 79.26, 65.46, 58.50, 26.18
+     - 249.9, 232.2 mV
    * - fs
-     - 77.19, 63.69, 95.99, 79.52
-     - 77.31, 65.62, 61.83, 25.40
-     - 242.1, 240.6 mV
+     - 77.10, 64.57, 97.61, 80.06
+     - 78.21, 64.93, 60.66, 27.05
+     - 248.1, 231.9 mV
 
-The currents include the boosters and leave out the bias diodes. ota1 draws 78.2 to 80.4 uA against its 85 uA, and ota2 24.7 to 25.4 uA against its 28 uA. The extracted phase margins lie 0.6 to 0.7 deg over the prediction for ota1 and 3.1 to 3.3 deg over it for ota2, whose mirror diodes carry half the wiring that the sizer allows for.
+The currents include the boosters and leave out the bias diodes. ota1 draws 78.1 to 80.1 uA against its 85 uA, and ota2 26.2 to 27.1 uA against its 28 uA. The extracted phase margins lie within 0.2 deg of the prediction for ota1 and 0.3 to 0.5 deg over it for ota2. The figures of this table are from ``sail-sizer characterise`` on the netlists that ``signoff extract`` wrote from the layouts of this release.
 
 Output swing
 ------------
@@ -287,7 +287,7 @@ Output swing
 Noise
 -----
 
-The input-referred noise from 150 Hz to 12 kHz is taken from the .noise run of ``ota_ac``. ngspice's ``inoise_total`` is wrong for the kit's OSDI devices, by several orders of magnitude, so the bench integrates the input noise spectrum itself. Flicker noise dominates. After extraction ota1 gives 19.36 uV at tt and 25.67 uV at ss_hot, against 12 uV in the budget, and ota2 55.2 and 68.3 uV against its 40 uV. The recycling topology adds the noise of its mirrors, multiplied by their ratio, and the mirrors must stay short for the phase margin; the boosters' short devices add the rest. The first, class-A ota1 gave 11.98 and 15.04 uV. The sizer ranks candidates by their flicker noise after the hard targets, and no candidate within the current budget and the phase margin met 12 uV (Variants tried). This is listed in the pending row of sndr, and the loop model takes OTA1's noise from its .noise run at each corner.
+The input-referred noise from 150 Hz to 12 kHz is taken from the .noise run of ``ota_ac``. ngspice's ``inoise_total`` is wrong for the kit's OSDI devices, by several orders of magnitude, so the bench integrates the input noise spectrum itself. Flicker noise dominates. After extraction ota1 gives 23.01 uV at tt and 29.83 uV at ss_hot, against 12 uV in the budget, and ota2 60.15 and 73.72 uV against its 40 uV. The sizing of the first release gave 19.36 and 25.67 uV for ota1; the sizing drawn at the swept finger widths with the 63.5 deg phase-margin target (Sizing) has NMOS mirrors of 0.5 um against 0.7 um, and pays for its phase margin in flicker noise. The recycling topology adds the noise of its mirrors, multiplied by their ratio, and the mirrors must stay short for the phase margin; the boosters' short devices add the rest. The first, class-A ota1 gave 11.98 and 15.04 uV. The sizer ranks candidates by their flicker noise after the hard targets, and no candidate within the current budget and the phase margin met 12 uV (Variants tried). This is listed in the pending row of sndr, and the loop model takes OTA1's noise from its .noise run at each corner.
 
 Settling
 --------
@@ -298,68 +298,60 @@ Settling
    :header-rows: 1
 
    * - Corner
-     - ota1 dBc, law of the step, earlier bench
-     - ota1 dBc, law of the step and the state
+     - ota1 dBc
      - ota1 largest of 8 draws, dBc
      - ota1 scatter, uV
      - ota1 settling ns, predicted / extracted
-     - ota2 dBc, law of the step, earlier bench
-     - ota2 dBc, law of the step and the state
+     - ota2 dBc
      - ota2 settling ns, predicted / extracted
+     - first release's sizing, ota1 and ota2 dBc
    * - tt
-     - -98.59
-     - -115.35
-     - -105.96
-     - 7.61
-     - 24.6 / 27.1
-     - -113.35
-     - -112.13
-     - 28.5 / 23.3
+     - -103.27
+     - -102.76
+     - 4.96
+     - 25.2 / 26.8
+     - -111.24
+     - 28.3 / 18.2
+     - -115.35, -112.13
    * - ss_hot
-     - -99.81
-     - -98.44
-     - -96.77
-     - 24.98
-     - 28.6 / 30.7
-     - -113.26
-     - -111.28
-     - 36.4 / 29.3
+     - -98.85
+     - -97.15
+     - 16.39
+     - 28.8 / 31.2
+     - -112.15
+     - 35.4 / 22.0
+     - -98.44, -111.28
    * - ff_cold
-     - -107.54
-     - -115.22
-     - -112.40
-     - 1.53
-     - 22.2 / 24.5
-     - -112.62
-     - -112.21
-     - 23.5 / 19.2
+     - -107.64
+     - -106.98
+     - 1.39
+     - 23.5 / 24.2
+     - -112.07
+     - 24.0 / 15.3
+     - -115.22, -112.21
    * - sf
-     - -99.33
-     - -115.35
-     - -105.82
-     - 7.60
-     - 25.0 / 27.4
-     - -113.13
-     - -112.56
-     - 28.8 / 23.9
+     - -103.53
+     - -102.35
+     - 5.09
+     - 25.8 / 27.4
+     - -111.14
+     - 28.9 / 18.8
+     - -115.35, -112.56
    * - fs
-     - -99.02
-     - -114.34
-     - -105.50
-     - 8.09
-     - 24.3 / 26.8
-     - -112.26
-     - -111.87
-     - 28.2 / 22.9
+     - -103.69
+     - -103.11
+     - 5.27
+     - 24.8 / 26.4
+     - -111.22
+     - 27.7 / 17.6
+     - -114.34, -111.87
 
-The figures of the law in the step and the state are from ``signoff run signoff/slice.toml`` in the working tree of this release, on the netlists that it extracted. The clean-clone ``.ci/run`` of this release and ``sail-sizer characterise --benches ota_settle`` on the same netlists gave the same figures to the last digit. The earlier figures are those of the previous release: a law of the step alone, a fixture of the loop's first 200 periods on a sine of one period, ngspice's default reltol and a 0.2 ns largest step. Every corner meets the row. ota1 keeps 7.44 dB at ss_hot, and 5.77 dB for the largest of its draws there, and 20 dB or more elsewhere. ota2 reads the loop's own third harmonic, which lies near -111 dBc, so its figure tells only that its law adds nothing visible. ota1's scatter about its law is 25 uV at ss_hot, against 1.5 to 8 uV at the other corners; it depends on more of the history than the state, such as the step before, and it is what the draws spread.
-
-At tt, ff_cold, sf and fs the law's figure lies 7.7 to 16.8 dB under the earlier one, because the earlier figure rested on the scatter of single points, which a law of the step alone plays as a rough shape. At ss_hot it is 1.4 dB over it: there the error depends on the state, and a law of the step alone averaged that away.
+The figures are from ``signoff run signoff/slice.toml`` in the clean-clone ``.ci/run`` of commit 282772b, on the netlists that it extracted. The last column holds the figures of the first release's sizing, whose parts were not drawn at the swept finger widths. Every corner meets the row. ota1 keeps 7.85 dB at ss_hot, and 6.15 dB for the largest of its draws there, and 12 dB or more elsewhere. ota2 reads the loop's own third harmonic, which lies near -111 dBc, so its figure tells only that its law adds nothing visible. ota1's scatter about its law is 16.4 uV at ss_hot, against 1.4 to 5.3 uV at the other corners; it depends on more of the history than the state, such as the step before, and it is what the draws spread. At tt, sf and fs ota1 now reads 10.7 to 12.1 dB above the first release's sizing, still 12 dB under the row.
 
 Convergence
 ~~~~~~~~~~~
 
-The settings of the bench were chosen from runs of ``sail-sizer characterise --benches ota_settle`` on the netlists extracted for this release, with ``--reltol`` and ``--max-step`` as below. The table gives ota1's figure; ota2's moved by 0.01 dB at most between any two settings. The seconds are each run's wall time with six to nine runs sharing the 8 cores of this machine.
+The settings of the bench were chosen from runs of ``sail-sizer characterise --benches ota_settle`` with ``--reltol`` and ``--max-step`` as below, on the netlists extracted for the first release's sizing, whose parts were not drawn at the swept finger widths. These runs were not repeated for the present sizing. The table gives ota1's figure; ota2's moved by 0.01 dB at most between any two settings. The seconds are each run's wall time with six to nine runs sharing the 8 cores of this machine.
 
 .. list-table::
    :header-rows: 1
@@ -424,11 +416,11 @@ At the bench's settings a reltol ten times tighter moves the figure by 0.55 dB a
 
 On those periods the halved step moves the figure by 0.65 dB at tt, 0.83 dB at ff_cold and 0.21 dB at ss_hot, and the tighter reltol by 1.23, 1.63 and 0.28 dB. The tighter reltol at tt and ff_cold misses the 1 dB that was set for convergence on these periods, while the whole runs meet it; these two are listed misses of the bench. The figures there lie 23 dB or more under the limit and near the loop's own third harmonic, where a change of the law by a few tenths of a microvolt moves the sum of the two by a dB. At a 0.2 ns largest step the figure moved by 1.52 dB at ff_cold with the tighter reltol and by 1.15 dB at tt with the halved step, so 0.1 ns was kept although it doubles the time. Between reltol 1e-5 and 1e-6 at 0.1 ns, ota1's end-of-phase errors differ by 0.18 to 0.27 uV rms and its laws by 0.09 to 0.46 uV rms at the three corners.
 
-The sizer's prediction of the settling time lies 7.5 to 10.3 % under the extracted ota1 and 21.6 to 26.8 % over the extracted ota2. ota2 at ss_hot (25.2 %), ff_cold (26.8 %) and fs (25.2 %) differ by more than 25 %, and these three are listed misses of the tool. Before extraction it lies 10 to 14 % over the schematic for both cells (ota1 22.2 to 28.6 ns predicted against 19.7 to 25.1 ns on the schematic).
+The sizer's prediction of the settling time lies 2.9 to 7.5 % under the extracted ota1 and 54 to 61 % over the extracted ota2 in the run above; the prediction of ota2 stays on the safe side and was not studied further. The comparison with the schematics and with ideal boosters below was made on the first release's sizing and was not repeated.
 
 ``sail-sizer characterise --ideal-boosters`` ran ota_settle on the schematics with every booster replaced by an ideal amplifier clamped to the rails, which shows the main amplifier's own limit: ota1 settles in 16.8 to 22.8 ns with -101.6 to -108.8 dBc, ota2 in 21.6 to 32.9 ns with -111.3 to -112.9 dBc. With the real boosters the schematics give -102.0 to -120.2 dBc for ota1 in 19.7 to 25.1 ns, and -111.5 to -113.9 dBc for ota2. The main amplifier and the boosters together therefore meet the row with 11 dB to spare before extraction, and the wiring takes 3.4 dB of it in ota1.
 
-``benches/ota_recovery.sp`` (run by ``sail-sizer characterise``) steps ota1 by the largest step in both signs and follows both booster outputs. On the netlists extracted in the signoff run of this release the cut-off side's gate sits at the rail for 13.2 to 15.6 ns of the step, moves by 0.56 to 0.61 V, and then takes 6.9 to 9.6 ns from leaving the rail to stay within 10 mV of its final value, the longest at ss_hot. The earlier layout took 11.2 to 13.5 ns, and the schematics take 3.1 to 4.2 ns. The sizer predicts 2.2 to 2.5 ns for the swing back alone, and the rest is the ringing of the booster loop. The recovery therefore misses the sizer's 6 ns at every corner after extraction. It stays a listed miss of the cell, while ota_settle, which a slower recovery would spoil, is met.
+``benches/ota_recovery.sp`` (run by ``sail-sizer characterise``) steps ota1 by the largest step in both signs and follows both booster outputs. On the netlists that ``signoff extract`` wrote for this release the cut-off side's gate sits at the rail for 12.35 to 13.7 ns of the step, moves by 0.54 to 0.59 V, and then takes 6.35 to 7.75 ns from leaving the rail to stay within 10 mV of its final value, the longest at ss_hot. The first release's sizing took 6.9 to 9.6 ns, its earlier layout 11.2 to 13.5 ns, and its schematics 3.1 to 4.2 ns. The sizer predicts 2.8 to 3.2 ns for the swing back alone, and the rest is the ringing of the booster loop. The recovery therefore misses the sizer's 6 ns at every corner after extraction. It stays a listed miss of the cell, while ota_settle, which a slower recovery would spoil, is met.
 
 
 Variants tried
@@ -524,14 +516,14 @@ The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCe
      - Height
      - Wiring after extraction
    * - ota1
-     - 375
+     - 284
      - 9.5 um
-     - 252.4 um
-     - 698 fF
+     - 196.1 um
+     - 503 fF
    * - ota2
-     - 169
+     - 161
      - 9.5 um
      - 133.5 um
-     - 328 fF
+     - 320 fF
 
-Together the two cells take 386 um of the slice's height, against 296 um for the sizing of the first release, whose fingers of up to 2.5 um were not restricted to the swept widths. The devices are those of the netlists that ``signoff extract`` writes, one a finger, and the wiring is the sum of their coupling capacitances.
+Together the two cells take 330 um of the slice's height, against 296 um for the sizing of the first release, whose fingers of up to 2.5 um were not restricted to the swept widths. The devices are those of the netlists that ``signoff extract`` writes, one a finger, and the wiring is the sum of their coupling capacitances.

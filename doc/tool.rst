@@ -84,7 +84,7 @@ A targets file holds a ``[common]`` table and a table for each cell with the key
    .venv/bin/python -m sail_sizer layouts --design mine/ota.toml
    .venv/bin/python -m sail_sizer check --design mine/ota.toml
 
-``size`` writes ``mine/ota.toml`` and ``mine/ota_bias.spice``, so the targets file must not be named ``ota.toml`` in the same folder. The views go into ``mine/netlists``, ``mine/gds`` and ``mine/lef``, and ``check`` compares the predictions with ngspice on them. RESULT
+``size`` writes ``mine/ota.toml`` and ``mine/ota_bias.spice``, so the targets file must not be named ``ota.toml`` in the same folder. The views go into ``mine/netlists``, ``mine/gds`` and ``mine/lef``, and ``check`` compares the predictions with ngspice on them. With exactly these targets the search stops after 361 candidates with ``sail-sizer: ota1: no size meets the targets (settling 30.9 ns at ss_hot above 30 ns) in the best of the 361 candidates tried``, in 42 minutes with two workers on a loaded machine: the lower GBW no longer settles the largest step in 30 ns, so ``settle_ns`` must be relaxed with it, and the error names the target and the limit that bind.
 
 gm/ID tables
 ------------
@@ -209,7 +209,7 @@ The cost is four tables where there was one. The ten files hold 928 MB against 2
 Benchmark
 ~~~~~~~~~
 
-The figures below were measured with ``.venv/bin/python benchmarks/gmid.py`` on a machine with 8 cores, with 8 ngspice workers. The look-up rates are for the nmos table at tt, with 2000 scalar calls and with calls of 100,000 points. The error check compares the tables with a direct ``op`` of the reference device at 16 random points per table, with VGS from 0.3 to 1.1 V and every other argument spread over the whole grid.
+The figures below were measured with ``.venv/bin/python benchmarks/gmid.py`` on a machine with 8 cores, with 8 ngspice workers, on the tables of one finger width of the first release. The script now draws a swept finger width for each point; it was not run again on the tables of four finger widths, whose sweep times are given under Finger width. The look-up rates are for the nmos table at tt, with 2000 scalar calls and with calls of 100,000 points. The error check compares the tables with a direct ``op`` of the reference device at 16 random points per table, with VGS from 0.3 to 1.1 V and every other argument spread over the whole grid.
 
 .. list-table::
    :header-rows: 1
@@ -394,5 +394,5 @@ One ngspice run of each bench on the extracted cells at tt, on this machine with
      - 5.2
    * - ota_range (both OTAs, two DC sweeps)
      - 4.9
-   * - ota_settle (both OTAs, 200 periods, reltol 1e-5 and a 0.1 ns largest step), five corners sharing the 8 cores in the clean-clone ``.ci/run`` of this release
-     - 1188 to 1260
+   * - ota_settle (both OTAs, 200 periods, reltol 1e-5 and a 0.1 ns largest step), five corners sharing the 8 cores with the rest of the sign-off in the clean-clone ``.ci/run`` of commit 282772b, whose spec group took 1666 s
+     - up to 1666
