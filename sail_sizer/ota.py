@@ -245,26 +245,30 @@ def part(kind, width, length, current):
 
 def fitted(kind, length, current, width_at):
     """A part in fingers of one swept width up to FINGER_LIMIT, split as evenly as they go into instances that each
-    fit a row of the cell. width_at(finger) is the width that the tables ask for at one finger width. Of the drawings that come within
-    WIDTH_TOLERANCE of their own asked width, the one in the fewest instances and then the widest fingers is taken;
-    where none does, the nearest."""
-    drawn = []
+    fit a row of the cell. width_at(finger) is the width that the tables ask for at that finger width.
+
+    Of the drawings within WIDTH_TOLERANCE of their own asked width, the one in the fewest instances and then the
+    widest fingers is taken; where none comes that close, the nearest.
+    """
+    drawings = []
     for finger in (value for value in gmid.FINGER_WIDTHS if value <= FINGER_LIMIT):
         room = layout.max_fingers(length, finger)
         if room < 1:
             continue
         width = width_at(finger)
         for count in range(1, math.ceil(2 * width / finger) + 2):
-            instances = math.ceil(count / room)
             error = round(abs(finger * count - width) / width, 9)
-            if error <= WIDTH_TOLERANCE:
-                drawn.append((False, instances, -finger, error, count, instances))
-            else:
-                drawn.append((True, error, -finger, error, count, instances))
-    if not drawn:
+            drawings.append((finger, count, math.ceil(count / room), error))
+    if not drawings:
         raise SizingError(f"a {kind} of l={length} um does not fit a row of the cell")
-    *_, finger, _, count, instances = min(drawn)
-    return Part(kind, round(-finger * count, 2), length, count, current, instances)
+
+    # min() keeps the first of equal ranks, which is the fewer fingers
+    def rank(drawing):
+        finger, _, instances, error = drawing
+        return (0, instances, -finger, error) if error <= WIDTH_TOLERANCE else (1, error, -finger)
+
+    finger, count, instances, _ = min(drawings, key=rank)
+    return Part(kind, round(finger * count, 2), length, count, current, instances)
 
 
 def scaled(reference, count, current):
