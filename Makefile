@@ -4,6 +4,8 @@ STAMP = .venv/stamp
 BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3.11) python3.11)
 SAIL = $(PYTHON) -m sail_sizer
 CELLS = ota1 ota2
+INTEGRATORS = integrator1 integrator2
+NETLISTS = $(CELLS:%=build/netlists/%.spice) $(INTEGRATORS:%=build/netlists/%.spice)
 CORNERS = tt ss_hot ff_cold sf fs
 TABLES = $(foreach kind,nmos pmos,$(foreach corner,$(CORNERS),build/gmid/sg13_lv_$(kind)_$(corner).npz))
 SOURCES = $(wildcard sail_sizer/*.py)
@@ -40,9 +42,10 @@ build/design/ota.toml build/design/ota_bias.spice &: $(TABLES) targets/ota.toml 
 build/design/loop.toml: build/design/ota.toml targets/loop.toml sail_sizer/loop.py sail_sizer/measure.py
 	$(SAIL) loop
 
-netlists: $(CELLS:%=build/netlists/%.spice)
+netlists: $(NETLISTS)
 
-$(CELLS:%=build/netlists/%.spice) &: build/design/ota.toml sail_sizer/cells.py sail_sizer/spice.py
+$(NETLISTS) &: build/design/ota.toml build/design/loop.toml targets/integrator.toml sail_sizer/cells.py \
+		sail_sizer/spice.py sail_sizer/integrator.py
 	$(SAIL) netlists
 
 layouts: $(CELLS:%=build/gds/%.gds)
@@ -70,7 +73,7 @@ signoff: views
 # copies the views just built over the committed ones
 accept: views
 	cp build/design/ota.toml build/design/ota_bias.spice build/design/loop.toml design/
-	cp $(CELLS:%=build/netlists/%.spice) netlists/
+	cp $(NETLISTS) netlists/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
 # the studies of doc/studies.rst, from the committed sizing and loop; not part of the build

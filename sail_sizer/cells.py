@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 from . import kit
 
@@ -35,24 +36,65 @@ class Device:
         return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
 
 
+@dataclasses.dataclass(frozen=True)
+class Capacitor:
+    """A cap_cmim of whole units, drawn as that many unit plates; the top plate is the first terminal."""
+    name: str
+    top: str
+    bottom: str
+    units: int
+    w: float
+    l: float
+
+    def __post_init__(self):
+        if self.units < 1:
+            raise CellError(f"{self.name}: a capacitor needs one unit or more, not {self.units}")
+        if self.w < 1.14 or self.l < 1.14:
+            raise CellError(f"{self.name}: a unit plate of {self.w} x {self.l} um is under the kit's 1.14 um")
+
+    @property
+    def nets(self):
+        return {"top": self.top, "bottom": self.bottom}
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    """A subcell placed in a cell, with the net of the cell on each port of the subcell."""
+    name: str
+    cell: object
+    connections: dict
+
+    def __post_init__(self):
+        ports = list(self.cell.ports)
+        if sorted(self.connections) != sorted(ports):
+            raise CellError(f"{self.name}: the connections name {', '.join(sorted(self.connections))}, and "
+                            f"{self.cell.name} has the ports {', '.join(ports)}")
+
+    @property
+    def nets(self):
+        return {port: self.connections[port] for port in self.cell.ports}
+
+
 @dataclasses.dataclass
 class Cell:
-    """A cell as both views see it: ports in order, devices, rows of device names from the bottom up, and pairs
-    of nets that the layout keeps off neighbouring tracks."""
+    """A cell as both views see it: ports in order, devices, rows of device names from the bottom up, pairs
+    of nets that the layout keeps off neighbouring tracks, capacitors and subcells."""
     name: str
     ports: list
     devices: list
     rows: list = dataclasses.field(default_factory=list)
     apart: list = dataclasses.field(default_factory=list)
+    capacitors: list = dataclasses.field(default_factory=list)
+    instances: list = dataclasses.field(default_factory=list)
 
     def __post_init__(self):
-        names = [device.name for device in self.devices]
+        names = [item.name for item in self.devices + self.capacitors + self.instances]
         if len(set(names)) != len(names):
             raise CellError(f"{self.name}: two devices share a name")
         placed = [name for row in self.rows for name in row]
-        if self.rows and sorted(placed) != sorted(names):
+        if self.rows and sorted(placed) != sorted(device.name for device in self.devices):
             raise CellError(f"{self.name}: the rows do not place every device exactly once")
-        nets = {net for device in self.devices for net in device.nets.values()}
+        nets = set(self.nets)
         missing = [port for port in self.ports if port not in nets]
         if missing:
             raise CellError(f"{self.name}: ports {', '.join(missing)} reach no device")
@@ -69,8 +111,8 @@ class Cell:
     @property
     def nets(self):
         found = []
-        for device in self.devices:
-            for net in device.nets.values():
+        for item in self.devices + self.capacitors + self.instances:
+            for net in item.nets.values():
                 if net not in found:
                     found.append(net)
         return found
@@ -201,3 +243,97 @@ def ota_rows(devices):
     middle = ordered.index(tail[len(tail) // 2])
     ordered[middle:middle] = bias
     return [[device.name] for device in ordered]
+
+
+# the switched-capacitor integrators
+
+PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
+INTEGRATOR_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcmi", "vcmo", *PHASES, "reset", "resetb",
+                    "vbp", "vbn", "vrn", "vrp"]
+DAC_PORTS = ["vrefp", "vrefn", "bit", "bitb"]
+SWITCH_LENGTH = 0.3
+FINGER_LIMIT = 2.0
+SWITCH_ROLES = ("input", "reference", "steering", "top", "cmfb", "reset")
+CAPACITOR_ROLES = ("sampling", "integrating", "common", "refresh")
+
+
+@dataclasses.dataclass(frozen=True)
+class Switch:
+    """The widths in um of a switch's nmos and pmos at L = 0.3 um; a width of 0 leaves that device out."""
+    nmos: float
+    pmos: float = 0.0
+
+    def __post_init__(self):
+        if self.nmos < 0 or self.pmos < 0 or not (self.nmos or self.pmos):
+            raise CellError(f"a switch of nmos {self.nmos} um and pmos {self.pmos} um has no device")
+
+
+def switch_devices(name, a, b, on, off, switch):
+    """A switch between a and b, closed while on is high and off is low."""
+    found = []
+    for kind, gate, width, bulk in (("nmos", on, switch.nmos, "vss"), ("pmos", off, switch.pmos, "vdd")):
+        if width:
+            fingers = max(1, math.ceil(width / FINGER_LIMIT - 1e-9))
+            found.append(Device(f"{name}_{kind[0]}", kind, a, gate, b, bulk, width, SWITCH_LENGTH, fingers))
+    return found
+
+
+def integrator(name, ota_cell, units, unit, switches, first=True):
+    """A fully differential switched-capacitor integrator around one OTA cell, with bottom-plate sampling.
+
+    units gives the unit count of each capacitor role per side, unit the plate's (w, l) in um, and switches a
+    Switch for each switch role. The first integrator samples its input in P1 and takes the DAC reference that
+    the bit selects in P2; the second samples its input in P1 and shorts its two bottom plates in P2. The
+    dynamic CMFB holds its common capacitors from the outputs to cmc and refreshes its other two between vcmo
+    and vbp in P2. reset ties the OTA inputs to vcmi and the outputs to vcmo and charges every CMFB capacitor to
+    its operating voltage, with the bias already up.
+    """
+    missing = [role for role in SWITCH_ROLES if role not in switches and (first or role != "steering")]
+    missing += [role for role in CAPACITOR_ROLES if role not in units]
+    if missing:
+        raise CellError(f"{name}: no size for {', '.join(missing)}")
+    ports = INTEGRATOR_PORTS + (DAC_PORTS if first else [])
+    devices, capacitors = [], []
+
+    def capacitor(label, top, bottom, role):
+        capacitors.append(Capacitor(label, top, bottom, units[role], *unit))
+
+    for side, other in (("p", "n"), ("n", "p")):
+        bottom, top, virtual, output = f"bottom_{side}", f"top_{side}", f"virtual_{side}", f"out{side}"
+
+        # sampling and integration
+        devices += switch_devices(f"input_{side}", f"in{side}", bottom, "p1d", "p1db", switches["input"])
+        devices += switch_devices(f"sample_{side}", top, "vcmi", "p1", "p1b", switches["top"])
+        devices += switch_devices(f"integrate_{side}", top, virtual, "p2", "p2b", switches["top"])
+        capacitor(f"sampling_{side}", top, bottom, "sampling")
+        capacitor(f"integrating_{side}", virtual, output, "integrating")
+        if first:
+            dac = f"dac_{side}"
+            high, low = ("bit", "bitb") if side == "p" else ("bitb", "bit")
+            devices += switch_devices(f"reference_{side}", bottom, dac, "p2d", "p2db", switches["reference"])
+            devices += switch_devices(f"high_{side}", dac, "vrefp", high, low, switches["steering"])
+            devices += switch_devices(f"low_{side}", dac, "vrefn", low, high, switches["steering"])
+
+        # dynamic common-mode feedback
+        near, far = f"refresh_out_{side}", f"refresh_cmc_{side}"
+        capacitor(f"common_{side}", "cmc", output, "common")
+        capacitor(f"refresh_{side}", far, near, "refresh")
+        devices += switch_devices(f"refresh_out_{side}", near, output, "p1", "p1b", switches["cmfb"])
+        devices += switch_devices(f"refresh_cmc_{side}", far, "cmc", "p1", "p1b", switches["cmfb"])
+        devices += switch_devices(f"charge_out_{side}", near, "vcmo", "p2", "p2b", switches["cmfb"])
+        devices += switch_devices(f"charge_cmc_{side}", far, "vbp", "p2", "p2b", switches["cmfb"])
+
+        # reset
+        devices += switch_devices(f"reset_input_{side}", virtual, "vcmi", "reset", "resetb",
+                                  Switch(switches["reset"].nmos))
+        devices += switch_devices(f"reset_output_{side}", output, "vcmo", "reset", "resetb", switches["reset"])
+        devices += switch_devices(f"reset_refresh_out_{side}", near, "vcmo", "reset", "resetb", switches["reset"])
+        devices += switch_devices(f"reset_refresh_cmc_{side}", far, "vbp", "reset", "resetb", switches["reset"])
+    devices += switch_devices("reset_cmc", "cmc", "vbp", "reset", "resetb", switches["reset"])
+    if not first:
+        devices += switch_devices("short", "bottom_p", "bottom_n", "p2d", "p2db", switches["reference"])
+
+    # the p side's output is driven from the OTA's inverting input
+    connections = {port: port for port in ota_cell.ports}
+    connections.update({"inp": "virtual_n", "inn": "virtual_p", "outp": "outp", "outn": "outn", "cmc": "cmc"})
+    return Cell(name, ports, devices, capacitors=capacitors, instances=[Instance("ota", ota_cell, connections)])

@@ -12,6 +12,7 @@ SPEC = ROOT / "signoff" / "slice.limits.toml"
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 DEVICES = {"nmos": NMOS, "pmos": PMOS}
+CAPACITOR = "cap_cmim"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 

@@ -169,7 +169,7 @@ def um(value):
 
 
 def module(cell):
-    """The typed netlist of a cell: an hdl21 module of kit transistors."""
+    """The typed netlist of a cell: an hdl21 module of kit transistors, unit cap_cmim plates and subcells."""
     import hdl21
 
     @hdl21.paramclass
@@ -178,19 +178,44 @@ def module(cell):
         l = hdl21.Param(dtype=str, desc="length")
         ng = hdl21.Param(dtype=int, desc="fingers", default=1)
 
-    externals = {kind: hdl21.ExternalModule(name=model, port_list=[hdl21.Inout(name=pin) for pin in "dgsb"],
-                                            paramtype=MosParams)
-                 for kind, model in kit.DEVICES.items()}
-    top = hdl21.Module(name=cell.name)
-    signals = {}
-    for net in cell.ports + [net for net in cell.nets if net not in cell.ports]:
-        signals[net] = hdl21.Port(name=net) if net in cell.ports else hdl21.Signal(name=net)
-        top.add(signals[net])
-    for device in cell.devices:
-        params = MosParams(w=um(device.w), l=um(device.l), ng=device.ng)
-        instance = externals[device.kind](params)(**{pin: signals[net] for pin, net in device.nets.items()})
-        top.add(instance, name=device.name)
-    return top
+    @hdl21.paramclass
+    class PlateParams:
+        w = hdl21.Param(dtype=str, desc="plate width")
+        l = hdl21.Param(dtype=str, desc="plate length")
+
+    transistors = {kind: hdl21.ExternalModule(name=model, port_list=[hdl21.Inout(name=pin) for pin in "dgsb"],
+                                              paramtype=MosParams)
+                   for kind, model in kit.DEVICES.items()}
+    plate = hdl21.ExternalModule(name=kit.CAPACITOR, port_list=[hdl21.Inout(name=pin) for pin in ("top", "bottom")],
+                                 paramtype=PlateParams)
+    made = {}
+
+    def build(cell):
+        top = hdl21.Module(name=cell.name)
+        signals = {}
+        for net in cell.ports + [net for net in cell.nets if net not in cell.ports]:
+            signals[net] = hdl21.Port(name=net) if net in cell.ports else hdl21.Signal(name=net)
+            top.add(signals[net])
+        for device in cell.devices:
+            params = MosParams(w=um(device.w), l=um(device.l), ng=device.ng)
+            instance = transistors[device.kind](params)(**{pin: signals[net] for pin, net in device.nets.items()})
+            top.add(instance, name=device.name)
+
+        # each unit plate is an instance of its own, so that both views count the same plates
+        for capacitor in cell.capacitors:
+            params = PlateParams(w=um(capacitor.w), l=um(capacitor.l))
+            for index in range(capacitor.units):
+                instance = plate(params)(top=signals[capacitor.top], bottom=signals[capacitor.bottom])
+                top.add(instance, name=f"{capacitor.name}_{index + 1}")
+
+        for placed in cell.instances:
+            if placed.cell.name not in made:
+                made[placed.cell.name] = build(placed.cell)
+            instance = made[placed.cell.name]()(**{port: signals[net] for port, net in placed.nets.items()})
+            top.add(instance, name=placed.name)
+        return top
+
+    return build(cell)
 
 
 def netlist(cell, first_line):
