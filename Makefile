@@ -16,11 +16,14 @@ WORKERS_OPTION = --workers $(WORKERS)
 export SAIL_SIZER_WORKERS = $(WORKERS)
 endif
 
-.PHONY: all views tables design netlists layouts cells check characterise test signoff accept studies fixtures clean
+MAGIC = $(CELLS:%=build/magic/%.spice)
+MERGED = $(CELLS:%=build/merged/%.spice)
+
+.PHONY: all views tables design netlists layouts extracted cells check characterise test signoff accept studies fixtures clean
 
 all: views check
 
-views: design netlists layouts
+views: design netlists layouts extracted
 
 # the project's own environment; python3.11 because hdl21 pins a pydantic without wheels for newer Pythons
 $(STAMP): pyproject.toml
@@ -53,10 +56,21 @@ layouts: $(CELLS:%=build/gds/%.gds)
 $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) &: build/design/ota.toml sail_sizer/cells.py sail_sizer/layout.py
 	$(SAIL) layouts
 
+extracted: $(MERGED)
+
+# Magic's netlists come from signoff with the merged netlists unset, since with them set it would copy them back
+$(MAGIC) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice)
+	signoff extract signoff/slice.toml -D merged= $(CELLS) --to build/magic
+
+$(MERGED) &: $(MAGIC) sail_sizer/extracted.py
+	$(SAIL) merge $(MAGIC) --out build/merged
+
 # views of the committed sizing, built without the tables for faults that touch only the cells or the layout
 cells: $(STAMP)
 	$(SAIL) netlists --design design/ota.toml --out build/netlists
 	$(SAIL) layouts --design design/ota.toml --gds build/gds --lef build/lef
+	signoff extract signoff/slice.toml -D merged= $(CELLS) --to build/magic
+	$(SAIL) merge $(MAGIC) --out build/merged
 
 check: views
 	$(SAIL) check $(WORKERS_OPTION)
@@ -64,8 +78,8 @@ check: views
 characterise: views
 	$(SAIL) characterise $(WORKERS_OPTION)
 
-test: $(STAMP) tables
-	$(PYTHON) -m pytest -q
+test: $(STAMP) tables $(MERGED)
+	$(PYTHON) -m pytest -q -n $(or $(WORKERS),auto) --dist loadgroup
 
 signoff: views
 	signoff run signoff/slice.toml

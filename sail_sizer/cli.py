@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import cells, check, gmid, integrator, kit, layout, loop, measure, ota, spice, studies
+from . import cells, check, extracted, gmid, integrator, kit, layout, loop, measure, ota, spice, studies
 
 BUILD = Path("build")
 DESIGN = BUILD / "design" / "ota.toml"
@@ -128,6 +128,12 @@ def command_layouts(args):
         print(f"wrote {gds} and {lef}")
 
 
+def command_merge(args):
+    for path in args.netlists:
+        written = extracted.merge_file(path, Path(args.out) / Path(path).name)
+        print(f"wrote {written}")
+
+
 def command_check(args):
     bias = args.bias or Path(args.design).parent / "ota_bias.spice"
     netlists = args.netlists or views_folder(args.design, "netlists")
@@ -226,6 +232,13 @@ def parser():
     one.add_argument("--lef", help="folder for the LEF " + beside % ("lef", "lef"))
     one.set_defaults(run=command_layouts)
 
+    one = commands.add_parser("merge", help="merge the equal fingers of Magic's extracted netlists into one instance "
+                                            "each")
+    one.add_argument("netlists", nargs="+", metavar="NETLIST", help="flat netlists written by `signoff extract` (default: none, give one or more)")
+    one.add_argument("--out", default=str(BUILD / "merged"), help="folder for the merged netlists "
+                                                                  "(default: %(default)s)")
+    one.set_defaults(run=command_merge)
+
     one = commands.add_parser("check", help="simulate the OTA schematics at every corner against the predictions")
     one.add_argument("--design", default=str(DESIGN), help="sizing whose predictions are checked "
                                                            "(default: %(default)s)")
@@ -266,7 +279,7 @@ def main(argv=None):
         args.run(args)
     except (kit.KitError, gmid.GmidError, ota.SizingError, cells.CellError, spice.SimulationError, layout.LayoutError,
             check.CheckError, loop.LoopError, measure.MeasureError, studies.StudyError, integrator.IntegratorError,
-            ViewError) as error:
+            extracted.MergeError, ViewError) as error:
         print(f"sail-sizer: {error}", file=sys.stderr)
         return 1
     return 0

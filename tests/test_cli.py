@@ -66,7 +66,11 @@ def test_netlists_of_the_committed_design(tmp_path):
 
 
 def make(*arguments):
-    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=kit.ROOT, capture_output=True, text=True)
+    # a make of its own: under make test, the caller's WORKERS would reach it through the environment and MAKEFLAGS
+    inherited = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "WORKERS", spice.WORKERS)
+    env = {name: value for name, value in os.environ.items() if name not in inherited}
+    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=kit.ROOT, capture_output=True, text=True,
+                          env=env)
 
 
 # views that follow the design
@@ -144,8 +148,16 @@ def test_make_cells_gives_the_committed_views(tmp_path):
     dry = make("-n", "cells")
     assert dry.returncode == 0, dry.stderr
     commands = [line.split() for line in dry.stdout.splitlines() if " -m sail_sizer " in line]
-    assert [words[3] for words in commands] == ["netlists", "layouts"]
-    for words in commands:
+    assert [words[3] for words in commands] == ["netlists", "layouts", "merge"]
+
+    # the merged netlists must come from Magic's netlists of the cells just drawn, so that a fault is judged on them
+    lines = dry.stdout.splitlines()
+    extract = [index for index, line in enumerate(lines) if line.startswith("signoff extract ")]
+    assert len(extract) == 1 and " -D merged= " in lines[extract[0]]
+    merge = next(index for index, line in enumerate(lines) if " -m sail_sizer merge " in line)
+    layouts = next(index for index, line in enumerate(lines) if " -m sail_sizer layouts " in line)
+    assert layouts < extract[0] < merge
+    for words in commands[:2]:
         arguments = words[3:]
         assert arguments[arguments.index("--design") + 1] == "design/ota.toml"
         done = sail(*[tmp_path / word if word.startswith("build/") else word for word in arguments])
@@ -155,6 +167,19 @@ def test_make_cells_gives_the_committed_views(tmp_path):
         assert (tmp_path / "build" / view).read_bytes() == (kit.ROOT / view).read_bytes(), view
     fault = tomllib.loads((kit.ROOT / "signoff" / "slice.toml").read_text())["fault"]
     assert [entry["build"] for entry in fault if "short_cascode" in entry["patch"]] == ["make cells"]
+
+
+def test_merge_writes_each_netlist_and_refuses_a_missing_one(tmp_path):
+    source = tmp_path / "pair.spice"
+    source.write_text("* pair, extracted by Magic\n.subckt pair d g s b\n"
+                      "X0 d g s b sg13_lv_nmos w=1u l=0.13u ad=0.2p as=0.3p pd=1.4u ps=1.6u\n"
+                      "X1 s g d b sg13_lv_nmos w=1u l=0.13u ad=0.3p as=0.2p pd=1.6u ps=1.4u\n.ends pair\n")
+    done = sail("merge", source, "--out", tmp_path / "merged")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == f"wrote {tmp_path / 'merged' / 'pair.spice'}\n"
+    assert "m=2" in (tmp_path / "merged" / "pair.spice").read_text()
+    assert_one_line_failure(sail("merge", tmp_path / "nokit.spice", "--out", tmp_path / "merged"),
+                            "there is no such netlist")
 
 
 # check of a design with its own views
@@ -399,7 +424,7 @@ def test_every_option_has_help_with_its_default():
                 assert "%(default)s" in action.help or str(action.default).strip("[]'") in action.help, \
                     (name, action.option_strings)
             found[name] += 1
-    assert set(found) == {"gmid", "size", "loop", "studies", "netlists", "layouts", "check", "characterise"}
+    assert set(found) == {"gmid", "size", "loop", "studies", "netlists", "layouts", "merge", "check", "characterise"}
     text = sail("check", "--help").stdout
     assert "--workers" in text and "(default: tests/cases/prediction_misses.toml)" in " ".join(text.split())
 
@@ -411,10 +436,18 @@ def test_make_passes_workers_to_every_parallel_command():
     for command in ("gmid", "size", "check", "characterise"):
         assert [line for line in lines if f" -m sail_sizer {command}" in line] == [
             f".venv/bin/python -m sail_sizer {command} --workers 3"]
+    assert [line for line in lines if " -m pytest" in line] == [".venv/bin/python -m pytest -q -n 3 --dist loadgroup"]
     shown = make("WORKERS=3", "--eval", "shown: ; @echo $$SAIL_SIZER_WORKERS", "shown")
     assert shown.stdout == "3\n", shown.stderr
     unset = make("--eval", "shown: ; @echo \"[$${SAIL_SIZER_WORKERS-unset}]\"", "shown")
-    assert unset.stdout in ("[unset]\n", f"[{os.environ.get(spice.WORKERS)}]\n"), unset.stderr
+    assert unset.stdout == "[unset]\n", unset.stderr
+
+
+def test_make_test_runs_on_every_core_without_workers():
+    dry = make("-n", "-B", "test")
+    assert dry.returncode == 0, dry.stderr
+    assert [line for line in dry.stdout.splitlines() if " -m pytest" in line] == [
+        ".venv/bin/python -m pytest -q -n auto --dist loadgroup"]
 
 
 # the environment's stamp
