@@ -8,7 +8,7 @@ from sail_sizer import loop, measure
 def timed(label, call):
     start = time.perf_counter()
     result = call()
-    print(f"{label}: {time.perf_counter() - start:.2f} s")
+    print(f"{label}: {time.perf_counter() - start:.3f} s")
     return result
 
 
@@ -22,9 +22,13 @@ def main():
         ota_noise=loop.OtaNoise(white_v=15e-9, corner_hz=50e3, bandwidth_hz=45e6), offset_v=1e-3,
         hysteresis_v=1e-3)
     print(f"{measure.RECORD} samples a record, one thread")
-    timed("ideal loop, one record", lambda: loop.simulate(wave, coefficients))
-    timed("every non-ideality, one record", lambda: loop.simulate(wave, coefficients, every))
-    timed("every non-ideality, 8 records at once", lambda: loop.simulate(np.tile(wave, (8, 1)), coefficients, every))
+    # the first compiled call compiles the loop, or loads it from the cache in sail_sizer/__pycache__
+    timed("first compiled call, 64 samples", lambda: loop.simulate(wave[:64], coefficients, every))
+    runs = [("ideal loop, one record", wave, loop.Conditions()), ("every non-ideality, one record", wave, every),
+            ("every non-ideality, 8 records at once", np.tile(wave, (8, 1)), every)]
+    for label, inputs, conditions in runs:
+        timed(f"{label}, numpy", lambda: loop.simulate(inputs, coefficients, conditions, compiled=False))
+        timed(f"{label}, compiled", lambda: loop.simulate(inputs, coefficients, conditions))
     run = loop.simulate(wave, coefficients, every)
     timed("spectrum of one record", lambda: loop.spectrum(run))
     timed("sail-sizer loop's choice from design/ota.toml", lambda: loop.choose(design_path="design/ota.toml"))

@@ -5,6 +5,7 @@ import math
 import tomllib
 from pathlib import Path
 
+import numba
 import numpy as np
 import scipy.signal
 
@@ -109,7 +110,7 @@ class Law:
         object.__setattr__(self, "_arrays", (steps, np.diff(steps), states, np.diff(states), errors))
 
     def value(self, step, state):
-        """The error at one point, in plain floats, since the loop of one record calls it once a sample."""
+        """The error at one point, in plain floats, since the numpy loop of one record calls it once a sample."""
         table = self._table
         steps, states = table["steps"], table["states"]
         i = min(max(bisect.bisect_right(steps, step) - 1, 0), len(steps) - 2)
@@ -283,41 +284,136 @@ def streams(seed, batch):
     return [(np.random.default_rng(value), slice(row, row + 1)) for row, value in enumerate(seeds)]
 
 
-def simulate(x, coefficients, conditions=Conditions(), seed=0):
-    """The CIFF loop over one record or a batch of records of the differential input in volts."""
-    inputs = np.asarray(x, dtype=float)
-    single = inputs.ndim == 1
-    inputs = np.atleast_2d(inputs)
+def stage(integrator, coefficient, integration_s):
+    """One integrator's constants as the compiled loop takes them: its leak, how it settles, its range and whether
+    it has a law."""
+    pole, gain = integrator.leak(coefficient)
+    slews, poles = integrator.slew_v_us is not None, integrator.bandwidth_hz is not None
+    rate = integrator.slew_v_us * 1e6 if slews else 0.0
+    tau = 1 / (2 * math.pi * integrator.bandwidth_hz) if poles else 0.0
+    share = 1 - math.exp(-integration_s / tau) if poles else 0.0
+    # an open range is clipped at infinity, which leaves every value as it is
+    limit = math.inf if integrator.range_v is None else float(integrator.range_v)
+    # the gain takes the coefficient before the step, as in the numpy loop; another order moves the last bit
+    return pole, gain * coefficient, slews or poles, slews, rate, poles, tau, share, limit, integrator.law is not None
+
+
+def law_table(law):
+    """A law's knots, spans and tables for the compiled loop, a table for each record or one for all."""
+    # no law is passed as a zero table that the loop does not read, so that one compiled loop serves every case
+    if law is None:
+        return np.zeros(2), np.ones(1), np.zeros(2), np.ones(1), np.zeros((1, 2, 2))
+    steps, step_spans, states, state_spans, errors = law._arrays
+    return steps, step_spans, states, state_spans, np.ascontiguousarray(errors.reshape((-1,) + errors.shape[-2:]))
+
+
+@numba.njit
+def clip(value, low, high):
+    # as np.clip, which passes NaN through
+    if value != value:
+        return value
+    value = value if value > low else low
+    return value if value < high else high
+
+
+@numba.njit
+def place(knots, spans, point):
+    """cell() of one point."""
+    index = min(max(np.searchsorted(knots, point, side="right") - 1, 0), knots.size - 2)
+    return index, clip((point - knots[index]) / spans[index], 0.0, 1.0)
+
+
+@numba.njit
+def law_error(law, row, step, state):
+    """A law at one point, in the order of operations of Law.__call__."""
+    steps, step_spans, states, state_spans, tables = law
+    i, t = place(steps, step_spans, step)
+    j, u = place(states, state_spans, state)
+    errors = tables[row]
+    low = errors[i, j] + u * (errors[i, j + 1] - errors[i, j])
+    high = errors[i + 1, j] + u * (errors[i + 1, j + 1] - errors[i + 1, j])
+    return low + t * (high - low)
+
+
+@numba.njit
+def settled(step, slews, rate, poles, tau, share, integration_s):
+    """settle() of one step."""
+    if not poles:
+        limit = rate * integration_s
+        return clip(step, -limit, limit)
+    linear = step * share
+    if not slews:
+        return linear
+    size = abs(step)
+    if size <= rate * tau:
+        return linear
+    slewing = size / rate - tau
+    if slewing < integration_s:
+        remaining = max(integration_s - max(slewing, 0.0), 0.0)
+        return np.sign(step) * (size - rate * tau * math.exp(-remaining / tau))
+    return np.sign(step) * (rate * integration_s)
+
+
+@numba.njit(cache=True)
+def integrate(inputs, noise1, noise2, comparator, integration_s, first, second, law1, law2):
+    """The sample loop of simulate(), compiled, one record after another: bits and both states before each step."""
+    b0, a1, a2, threshold, half, vref = comparator
+    pole1, scale1, settles1, slews1, rate1, poles1, tau1, share1, limit1, lawful1 = first
+    pole2, scale2, settles2, slews2, rate2, poles2, tau2, share2, limit2, lawful2 = second
     batch, length = inputs.shape
+    bits = np.empty((batch, length))
+    states1 = np.empty((batch, length))
+    states2 = np.empty((batch, length))
+    for record in range(batch):
+        row1 = record if law1[4].shape[0] > 1 else 0
+        row2 = record if law2[4].shape[0] > 1 else 0
+        v1, v2, bit = 0.0, 0.0, 1.0
+        for n in range(length):
+            sample = inputs[record, n]
+            decision = b0 * sample + a1 * v1 + a2 * v2 - threshold
+            if half > 0:
+                if decision > half:
+                    bit = 1.0
+                elif decision < -half:
+                    bit = -1.0
+            else:
+                bit = 1.0 if decision >= 0 else -1.0
+            bits[record, n] = bit
+            states1[record, n] = v1
+            states2[record, n] = v2
+
+            # both integrate in the same phase, the second on the first's previous output
+            step1 = sample - vref * bit
+            step2 = v1
+            if lawful1:
+                step1 = step1 + law_error(law1, row1, step1, v1)
+            if lawful2:
+                step2 = step2 + law_error(law2, row2, step2, v2)
+            next1 = pole1 * v1 + scale1 * (step1 + noise1[record, n])
+            next2 = pole2 * v2 + scale2 * (step2 + noise2[record, n])
+            if settles1:
+                next1 = v1 + settled(next1 - v1, slews1, rate1, poles1, tau1, share1, integration_s)
+            if settles2:
+                next2 = v2 + settled(next2 - v2, slews2, rate2, poles2, tau2, share2, integration_s)
+            v1 = clip(next1, -limit1, limit1)
+            v2 = clip(next2, -limit2, limit2)
+    return bits, states1, states2
+
+
+def integrate_numpy(inputs, noise1, noise2, coefficients, conditions):
+    """The sample loop of simulate() in numpy, all records at once: the reference of the compiled loop."""
     c = coefficients
     first, second = conditions.first, conditions.second
-
-    # noise referred to each integrator's input
-    noise1 = np.zeros((batch, length))
-    noise2 = np.zeros((batch, length))
-    for rng, rows in streams(seed, batch):
-        shape = (rows.stop - rows.start, length)
-        if first.sampling_f is not None:
-            noise1[rows] += rng.standard_normal(shape) * math.sqrt(
-                SWITCH_SAMPLES * kt_over_c(first.sampling_f, conditions.temperature_c))
-        if second.sampling_f is not None:
-            noise2[rows] += rng.standard_normal(shape) * math.sqrt(
-                SWITCH_SAMPLES * kt_over_c(second.sampling_f, conditions.temperature_c))
-        if conditions.ota_noise is not None:
-            noise1[rows] += ota_sequence(conditions.ota_noise, shape, conditions.sample_rate, rng)
-
     pole1, gain1 = first.leak(c.c1)
     pole2, gain2 = second.leak(c.c2)
     settles1 = first.bandwidth_hz is not None or first.slew_v_us is not None
     settles2 = second.bandwidth_hz is not None or second.slew_v_us is not None
     law1, law2 = first.law, second.law
-    for law in (law1, law2):
-        if law is not None and law.records not in (None, batch):
-            raise LoopError(f"a law holds tables for {law.records} records, and the batch has {batch}")
     threshold = conditions.offset_v
     half = conditions.hysteresis_v / 2
     vref = conditions.vref
 
+    batch, length = inputs.shape
     columns = np.ascontiguousarray(inputs.T)
     noise1 = np.ascontiguousarray(noise1.T)
     noise2 = np.ascontiguousarray(noise2.T)
@@ -356,9 +452,48 @@ def simulate(x, coefficients, conditions=Conditions(), seed=0):
         if second.range_v is not None:
             next2 = np.clip(next2, -second.range_v, second.range_v)
         v1, v2 = next1, next2
+    return bits.T, states1.T, states2.T
 
-    bits, states1, states2 = bits.T, states1.T, states2.T
-    bound1 = STATE_BOUND * vref * abs(c.c1)
+
+def simulate(x, coefficients, conditions=Conditions(), seed=0, compiled=True):
+    """The CIFF loop over one record or a batch of records of the differential input in volts. The sample loop runs
+    compiled, or with compiled=False in numpy, which gives the same bits and states."""
+    inputs = np.asarray(x, dtype=float)
+    single = inputs.ndim == 1
+    inputs = np.atleast_2d(inputs)
+    batch, length = inputs.shape
+    c = coefficients
+    first, second = conditions.first, conditions.second
+
+    # noise referred to each integrator's input
+    noise1 = np.zeros((batch, length))
+    noise2 = np.zeros((batch, length))
+    for rng, rows in streams(seed, batch):
+        shape = (rows.stop - rows.start, length)
+        if first.sampling_f is not None:
+            noise1[rows] += rng.standard_normal(shape) * math.sqrt(
+                SWITCH_SAMPLES * kt_over_c(first.sampling_f, conditions.temperature_c))
+        if second.sampling_f is not None:
+            noise2[rows] += rng.standard_normal(shape) * math.sqrt(
+                SWITCH_SAMPLES * kt_over_c(second.sampling_f, conditions.temperature_c))
+        if conditions.ota_noise is not None:
+            noise1[rows] += ota_sequence(conditions.ota_noise, shape, conditions.sample_rate, rng)
+
+    for law in (first.law, second.law):
+        if law is not None and law.records not in (None, batch):
+            raise LoopError(f"a law holds tables for {law.records} records, and the batch has {batch}")
+    if compiled:
+        # plain floats throughout, so that a coefficient given as an integer does not compile another loop
+        comparator = tuple(float(value) for value in (c.b0, c.a1, c.a2, conditions.offset_v,
+                                                      conditions.hysteresis_v / 2, conditions.vref))
+        bits, states1, states2 = integrate(
+            np.ascontiguousarray(inputs), noise1, noise2, comparator, float(conditions.integration_s),
+            stage(first, c.c1, conditions.integration_s), stage(second, c.c2, conditions.integration_s),
+            law_table(first.law), law_table(second.law))
+    else:
+        bits, states1, states2 = integrate_numpy(inputs, noise1, noise2, c, conditions)
+
+    bound1 = STATE_BOUND * conditions.vref * abs(c.c1)
     bound2 = bound1 * abs(c.c2)
     stable = (np.abs(states1).max(axis=1) <= bound1) & (np.abs(states2).max(axis=1) <= bound2)
     if single:

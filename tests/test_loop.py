@@ -1,8 +1,10 @@
+import importlib.util
 import math
 import re
 import subprocess
 import sys
 import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -13,6 +15,10 @@ IDEAL = loop.Coefficients.ciff(0.25, 0.25)
 LOOP_FILE = kit.ROOT / "design" / "loop.toml"
 OTA_FILE = kit.ROOT / "design" / "ota.toml"
 TARGETS = kit.ROOT / "targets" / "loop.toml"
+
+spec = importlib.util.spec_from_file_location("loop_record", Path(__file__).parent / "cases" / "loop_record.py")
+record_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(record_cases)
 
 
 def sail(*arguments):
@@ -116,6 +122,52 @@ def test_a_record_keeps_its_noise_whatever_batch_it_runs_in():
 def test_bad_noise_seeds_fail(seeds, message):
     with pytest.raises(loop.LoopError, match=message):
         loop.simulate(np.zeros((3, 64)), IDEAL, loop.Conditions(), seeds)
+
+
+@pytest.fixture(scope="module")
+def recorded():
+    with np.load(record_cases.RECORD) as record:
+        return dict(record)
+
+
+def test_the_record_holds_every_case(recorded):
+    names = {f"{name}.{array}" for name in record_cases.cases() for array in ("bits", "v1", "v2")}
+    assert set(recorded) == names
+
+
+@pytest.mark.parametrize("compiled", [True, False], ids=["compiled", "numpy"])
+@pytest.mark.parametrize("name", list(record_cases.cases()))
+def test_the_loop_keeps_the_recorded_bits_and_states(recorded, name, compiled):
+    x, coefficients, conditions, seed = record_cases.cases()[name]
+    run = loop.simulate(x, coefficients, conditions, seed, compiled=compiled)
+    assert np.array_equal(run.bits, recorded[f"{name}.bits"])
+    assert np.array_equal(run.v1, recorded[f"{name}.v1"])
+    assert np.array_equal(run.v2, recorded[f"{name}.v2"])
+
+
+def test_the_compiled_loop_matches_the_numpy_loop_over_long_records():
+    first, second = record_cases.laws()
+    conditions = loop.Conditions(
+        first=loop.Integrator(gain_db=60.0, range_v=0.25, slew_v_us=6.0, bandwidth_hz=45e6, law=first,
+                              sampling_f=0.73e-12),
+        second=loop.Integrator(gain_db=55.0, range_v=0.1, slew_v_us=2.0, bandwidth_hz=40e6, law=second),
+        ota_noise=loop.OtaNoise(white_v=15e-9, corner_hz=5e4), hysteresis_v=2e-3)
+    records = np.tile(loop.sine(-3.0, length=8192), (3, 1))
+    # a NaN sample runs on as NaN states in both loops
+    records[2, 5000] = np.nan
+    compiled = loop.simulate(records, IDEAL, conditions, (1, 2, 3))
+    reference = loop.simulate(records, IDEAL, conditions, (1, 2, 3), compiled=False)
+    assert np.isnan(compiled.v1[2, -1])
+    for found, expected in zip((compiled.bits, compiled.v1, compiled.v2), (reference.bits, reference.v1, reference.v2)):
+        assert np.array_equal(found, expected, equal_nan=True)
+
+
+@pytest.mark.parametrize("compiled", [True, False], ids=["compiled", "numpy"])
+def test_a_law_for_another_batch_fails_in_both_loops(compiled):
+    first, _ = record_cases.laws()
+    conditions = loop.Conditions(first=loop.Integrator(law=first))
+    with pytest.raises(loop.LoopError, match="tables for 3 records, and the batch has 2"):
+        loop.simulate(np.zeros((2, 64)), IDEAL, conditions, compiled=compiled)
 
 
 def test_averages_of_eight_records_spread_less_than_single_records_with_flicker_noise():
