@@ -43,7 +43,7 @@ def synthetic(tmp_path):
 @pytest.fixture(scope="module")
 def swept(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gmid")
-    paths = gmid.sweep(["tt"], folder, workers=2, grid=SMALL)
+    paths = gmid.sweep(["tt"], folder, workers=min(2, spice.cores()), grid=SMALL)
     assert [path.name for path in paths] == ["sg13_lv_nmos_tt.npz", "sg13_lv_pmos_tt.npz"]
     return folder
 

@@ -408,7 +408,7 @@ def test_search_keeps_the_met_choice_over_the_smaller_one(sized, options):
     # 56 uA of tail current makes a smaller design that overruns the current budget
     target, tables, _, _ = sized
     space, _, _ = committed_choice()
-    design, figures = ota.size(target, tables, None, 2, dict(space, tail_ua=options))
+    design, figures = ota.size(target, tables, None, min(2, spice.cores()), dict(space, tail_ua=options))
     assert design.choice.tail_ua == 45.0 and ota.hard(ota.misses(target, figures)) == []
 
 

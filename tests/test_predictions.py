@@ -39,7 +39,9 @@ def simulated(tmp_path_factory):
     return {(cell, corner): (predicted, values) for cell, corner, predicted, values in rows}
 
 
+# one xdist worker takes every case, so that the corners are simulated once and not once on each worker
 @pytest.mark.simulation
+@pytest.mark.xdist_group("predictions")
 @pytest.mark.parametrize("cell, corner, figure", cases())
 def test_prediction_holds(simulated, cell, corner, figure):
     predicted, values = simulated[(cell, corner)]
