@@ -203,3 +203,33 @@ A third review of the plan, made while the chopper of the first integrator was p
      - serious
      - The model's SNDR, in ``sail-sizer loop`` and the studies, is a power average over eight records, one noise seed a record, with the lowest and highest single record beside it. The slice's SNDR is to be taken the same way.
      - The averaged SNDR against a hand calculation for white noise, and averages of eight records of a 1/f case spreading less than half as much as single records (``tests/test_loop.py``, ``tests/test_measure.py``); the model's figures at every corner (loop document, Model).
+
+Review of the simulation cost
+-----------------------------
+
+A fourth review, after a clean-clone CI run of 41 minutes on 8 cores and 7125 s on 2, followed the time of the sign-off into the PSP model, which ngspice evaluates once an instance and an iteration. It changed the build and no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 30
+     - With ``extracted`` set, ``signoff extract`` copies the given netlist back instead of extracting, and fails where it is missing, so a clean clone could not make the merged netlist, and a fault's copy would meet the patched schematic with the unpatched merged netlist.
+     - serious
+     - ``make extracted`` writes Magic's netlists with ``signoff extract signoff/slice.toml -D merged=``, which leaves ``extracted`` unset, and merges them after the layouts. ``make cells``, the build of the fault ``short_cascode``, does both again in the fault's copy. The merged file names Magic's netlist by its SHA-256.
+     - The merge's tests of capacitors kept line for line and equal totals per net of m W, junction areas and perimeters (``tests/test_extracted.py``); ``short_cascode`` caught on its rebuilt merged netlist in the sign-off run (tool document, Extracted netlists).
+   * - 31
+     - Magic writes one instance a finger, 445 in the two OTAs against 137 in their schematics, so one ota_settle run took about 1,500 s of one core and its five corners about 7,500 core-seconds of the sign-off.
+     - serious
+     - Every extracted cell is simulated on the merged netlist, 35 instances for each OTA.
+     - Each bench at tt on both netlists, with the mismatch spread of ota_gain_mismatch on both, and the clean-clone CI times on 8 and 2 cores (tool document, Extracted netlists and Budget).
+   * - 32
+     - The CI budget left out the faults and the longest single run, and planned the slice on an instance count that switches and logic do not reach.
+     - serious
+     - The budget is kept in core-seconds for every stage, bench, corner, sample and fault, beside the plan's limits, and the unbuilt benches are planned from the seconds a period of one merged instance measured here. The wake-up is planned as its own bench, slice_wake, in the locked rows.
+     - The budget table (tool document, Budget); slice_wake's rows stay pending until the slice is built.

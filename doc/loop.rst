@@ -218,20 +218,30 @@ A tone on the first bin past the band still leaks a sixth of its power into the 
 Benchmark
 ---------
 
-``.venv/bin/python benchmarks/loop.py`` times the model on this machine, with one thread:
+The sample loop of ``loop.simulate`` runs compiled by Numba, one record after another, while the noise and everything around the loop stay in NumPy. Numba was chosen because it compiles the loop as written, in plain Python, with no build step and no compiler in the project's environment. The compiled loop follows the NumPy loop's order of operations and takes neither fast-math nor parallel options, so it gives exactly the same bits and states. ``simulate(..., compiled=False)`` runs the NumPy loop, which stays as the reference. ``tests/cases/loop_record.npz``, written by ``tests/cases/loop_record.py`` from the NumPy loop before the compiled one existed, holds the bits and states of 13 cases that reach every branch of the loop, and ``tests/test_loop.py`` holds both loops to it bit for bit. The compiled loop is cached in ``sail_sizer/__pycache__``, and the first call of a new environment compiles it in about 1.5 s.
+
+``.venv/bin/python benchmarks/loop.py`` times the model with one thread, on this machine while it ran nothing else:
 
 .. list-table::
    :header-rows: 1
 
    * - Run of 2^16 samples
-     - Seconds
+     - NumPy loop, s
+     - Compiled loop, s
    * - ideal loop, one record
-     - 1.14
+     - 0.836
+     - 0.003
    * - every non-ideality, one record
-     - 2.79
+     - 2.544
+     - 0.012
    * - every non-ideality, 8 records at once
-     - 3.00
+     - 2.644
+     - 0.070
    * - spectrum of one record
-     - 0.04
+     - 0.011
+     -
    * - the whole choice of ``sail-sizer loop``
-     - 11.0
+     -
+     - 1.148
+
+With every non-ideality most of the compiled run is the noise, which is drawn in NumPy.

@@ -416,6 +416,38 @@ At the bench's settings a reltol ten times tighter moves the figure by 0.55 dB a
 
 On those periods the halved step moves the figure by 0.65 dB at tt, 0.83 dB at ff_cold and 0.21 dB at ss_hot, and the tighter reltol by 1.23, 1.63 and 0.28 dB. The tighter reltol at tt and ff_cold misses the 1 dB that was set for convergence on these periods, while the whole runs meet it; these two are listed misses of the bench. The figures there lie 23 dB or more under the limit and near the loop's own third harmonic, where a change of the law by a few tenths of a microvolt moves the sum of the two by a dB. At a 0.2 ns largest step the figure moved by 1.52 dB at ff_cold with the tighter reltol and by 1.15 dB at tt with the halved step, so 0.1 ns was kept although it doubles the time. Between reltol 1e-5 and 1e-6 at 0.1 ns, ota1's end-of-phase errors differ by 0.18 to 0.27 uV rms and its laws by 0.09 to 0.46 uV rms at the three corners.
 
+The settings were checked again on the present sizing's merged extracted netlists (tool document, Extracted netlists), at tt and ss_hot, with ``sail-sizer characterise --netlists build/merged --benches ota_settle --corners tt ss_hot`` at the bench's settings, with ``--reltol 1e-6`` and with ``--max-step 0.05n``. The three ran at once with two workers each, beside other runs on the 8 cores. The halved step again stops at 15.3 us with "Timestep too small" on ota2's common-mode source, so all three were also judged on the first 150 periods, by the post script's own figures with the table of steps cut to its first 150 rows. ota2 read the same figure to 0.01 dB in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota1, merged netlists
+     - tt, dBc
+     - ss_hot, dBc
+     - Seconds a run
+   * - bench, 1e-5 and 0.1 ns, whole run
+     - -103.80
+     - -98.93
+     - 229 to 237
+   * - reltol 1e-6, whole run
+     - -103.50
+     - -98.47
+     - 262 to 271
+   * - bench, first 150 periods
+     - -102.97
+     - -97.16
+     -
+   * - reltol 1e-6, first 150 periods
+     - -102.72
+     - -97.01
+     -
+   * - 0.05 ns, first 150 periods
+     - -102.71
+     - -96.98
+     - 307 to 324, to the stop
+
+A reltol ten times tighter moves the whole run's figure by 0.30 dB at tt and 0.46 dB at ss_hot, against a margin of 7.9 dB to the -91 dBc of the row at ss_hot. On the first 150 periods the tighter reltol moves it by 0.25 and 0.15 dB and the halved step by 0.26 and 0.18 dB. The bench's settings therefore stand on the merged netlists.
+
 The sizer's prediction of the settling time lies 2.9 to 7.5 % under the extracted ota1 and 54 to 61 % over the extracted ota2 in the run above; the prediction of ota2 stays on the safe side and was not studied further. The comparison with the schematics and with ideal boosters below was made on the first release's sizing and was not repeated.
 
 ``sail-sizer characterise --ideal-boosters`` ran ota_settle on the schematics with every booster replaced by an ideal amplifier clamped to the rails, which shows the main amplifier's own limit: ota1 settles in 16.8 to 22.8 ns with -101.6 to -108.8 dBc, ota2 in 21.6 to 32.9 ns with -111.3 to -112.9 dBc. With the real boosters the schematics give -102.0 to -120.2 dBc for ota1 in 19.7 to 25.1 ns, and -111.5 to -113.9 dBc for ota2. The main amplifier and the boosters together therefore meet the row with 11 dB to spare before extraction, and the wiring takes 3.4 dB of it in ota1.

@@ -21,6 +21,8 @@ Commands
      - ``CELL.gds`` and ``CELL.lef`` in ``build/gds`` and ``build/lef`` for the default sizing, or in ``gds`` and ``lef`` beside any other sizing
    * - ``loop``
      - ``build/design/loop.toml``, the loop's coefficients and capacitors (loop document)
+   * - ``merge``
+     - ``CELL.spice`` in ``build/merged``, Magic's extracted netlist of each cell with its equal fingers merged (Extracted netlists)
    * - ``check``
      - ``build/check/ota_check.txt``, the predictions against ngspice on the schematics
    * - ``characterise``
@@ -49,9 +51,11 @@ Build
    * - ``make``
      - builds the views (``make views``) and runs ``check``
    * - ``make views``
-     - the gm/ID tables, the sizing, the loop, the netlists, the layouts and the LEF in ``build``
+     - the gm/ID tables, the sizing, the loop, the netlists, the layouts, the LEF and the merged extracted netlists in ``build``
+   * - ``make extracted``
+     - Magic's extracted netlists in ``build/magic`` and the merged ones in ``build/merged``, after the layouts
    * - ``make cells``
-     - the netlists, the layouts and the LEF in ``build`` from the committed sizing ``design/ota.toml``, without the tables
+     - the netlists, the layouts, the LEF and both extracted netlists in ``build`` from the committed sizing ``design/ota.toml``, without the tables
    * - ``make test``
      - the tests, after the tables
    * - ``make characterise``
@@ -65,7 +69,7 @@ Build
    * - ``make fixtures REFERENCES=folder``
      - copies the reference paper that the studies read from the folder of the reference documents into ``tests/fixtures``
 
-``make WORKERS=4`` passes ``--workers 4`` to ``gmid``, ``size``, ``check`` and ``characterise``, and sets ``SAIL_SIZER_WORKERS`` for the tests. The environment in ``.venv`` is dated by the stamp file ``.venv/stamp``, because ``.venv/bin/python`` is a link to the system's interpreter, whose time must not change.
+``make WORKERS=4`` passes ``--workers 4`` to ``gmid``, ``size``, ``check`` and ``characterise``, sets ``SAIL_SIZER_WORKERS`` and runs the tests on 4 pytest-xdist workers. Without it ``make test`` takes as many workers as the process has cores. The environment in ``.venv`` is dated by the stamp file ``.venv/stamp``, because ``.venv/bin/python`` is a link to the system's interpreter, whose time must not change.
 
 ``make cells`` is the build of the sign-off faults that change only the cell description or the layout generator, such as ``short_cascode``, which then need neither a sweep nor a sizing. From unchanged sources it gives the committed netlists and LEF byte for byte.
 
@@ -329,7 +333,7 @@ Circuit and run
 
 The bottom plates of each Cs follow the fixture's source about a common mode of 0.6 V. The top plates go to vcmi in P1 and to the OTA inputs in P2 through ngspice ``sw`` switches of 10 ohm and 1 Tohm, and Ci joins each input to the opposite output. The OTA inputs have no other DC path, so an ``.ic`` starts the run from the reset state, with the inputs at vcmi and the outputs at vcmo. The ideal common-mode loop drives cmc from the OTA's vbp with a gain of 1, for OTAs whose cmc sets the PMOS sources; an OTA whose cmc sets the NMOS sinks needs vbn in its place. Its limits to the rails are smooth, as softplus functions of 10 mV, in place of max() and min(). A pulse of the fixture puts a breakpoint on each sample instant.
 
-The run uses Gear integration, a reltol of 1e-5 and a 0.1 ns largest step, chosen where the figure has converged (OTA datasheet, Settling), and writes ``ota1_output.txt`` and ``ota2_output.txt`` with ``wrdata`` into its folder. The tool's own runs set ``numdgt=10``, and their figures equal signoff's to the last printed digit; with ngspice's default the records carry fewer digits, and the earlier law of the step alone read 0.3 dB away from the same simulation. A run takes about half an hour of one core on the extracted cells (Bench run times), and the post script about 20 s more, most of it the playback of the draws.
+The run uses Gear integration, a reltol of 1e-5 and a 0.1 ns largest step, chosen where the figure has converged (OTA datasheet, Settling), and writes ``ota1_output.txt`` and ``ota2_output.txt`` with ``wrdata`` into its folder. The tool's own runs set ``numdgt=10``, and their figures equal signoff's to the last printed digit; with ngspice's default the records carry fewer digits, and the earlier law of the step alone read 0.3 dB away from the same simulation. A run takes about four minutes of one core on the merged extracted netlists and about half an hour on Magic's (Budget), and the post script about 20 s more, most of it the playback of the draws.
 
 ``sail-sizer characterise --benches ota_settle --reltol 1e-6 --max-step 0.05n --corners tt ff_cold`` runs the bench with other settings for such a study. Each run's wall time is kept beside its log and printed in the characterisation report.
 
@@ -374,25 +378,141 @@ An ideal common-mode loop of high gain holds the output common mode well in AC a
 
 With a largest step of 0.05 ns, ``ota_settle`` stops with "Timestep too small" 15.3 us into the run, naming the branch of ota2's common-mode source, at every corner tried, with the smooth limiter and with none. The same runs at 0.1 ns finish. Writing the phases as piecewise-linear sources with the bottom plates' corners did not cure it.
 
-The DC sweeps of ``ota_range`` lose the recycling OTAs' operating point within a few sweep points, with "trouble with node vbp1", even with more iterations, a lower common-mode gain or a smaller gmin. A shunt of 1 Gohm from every node to ground (``rshunt``) lets every corner converge, and draws at most 1.2 nA from any node.
+The DC sweeps of ``ota_range`` lose the recycling OTAs' operating point within a few sweep points, with "trouble with node vbp1", even with more iterations, a lower common-mode gain or a smaller gmin. A shunt of 1 Gohm from every node to ground (``rshunt``) lets every corner converge, and draws at most 1.2 nA from any node. On the merged extracted netlists the operating point was lost again at sf and fs, since ngspice adds gmin once an instance and the merge took away the gmin of all fingers but one. ``ota_range`` sets a gmin of 10 pS in place of the default 1 pS, which restores every corner and moves no swing by more than 2 uV at tt, ss_hot, ff_cold and fs.
 
 Trapezoidal integration rings at the edges of ideal switches. With a linear stand-in for the OTAs it left 9 uV rms on ota2's table in ``ota_settle``, against 0.0001 uV with Gear, so switched-capacitor benches set ``method=gear``.
 
 The kit's cascoded OTAs have more than one DC solution. A bench whose ideal common-mode loop is not clamped to the supply can settle with the sinks' gate tens of volts below ground; clamped, every corner converges without node sets.
 
-Bench run times
----------------
+Extracted netlists
+------------------
 
-One ngspice run of each bench on the extracted cells at tt, on this machine with one thread each:
+Every cell that a bench simulates after extraction is simulated on a merged netlist of the project's own, which ``signoff/slice.toml`` names as ``extracted`` through its ``[vars]`` entry ``merged``. ``make extracted`` builds it in two steps after the layouts.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Seconds
-   * - ota_ac (both OTAs, AC and two noise runs)
-     - 5.2
-   * - ota_range (both OTAs, two DC sweeps)
-     - 4.9
-   * - ota_settle (both OTAs, 200 periods, reltol 1e-5 and a 0.1 ns largest step), five corners sharing the 8 cores with the rest of the sign-off in the clean-clone ``.ci/run`` of commit 282772b, whose spec group took 1666 s
-     - up to 1666
+   * - Step
+     - Command
+     - Writes
+   * - Magic's extraction and match
+     - ``signoff extract signoff/slice.toml -D merged= ota1 ota2 --to build/magic``
+     - ``build/magic/CELL.spice``
+   * - merge
+     - ``sail-sizer merge build/magic/ota1.spice build/magic/ota2.spice``
+     - ``build/merged/CELL.spice``
+
+``-D merged=`` leaves ``extracted`` unset. With it set, ``signoff extract`` would copy the merged netlist back instead of extracting, and fail on a clean clone where it does not exist yet (design review, finding 30). ``make cells`` runs both steps too, so that the fault ``short_cascode`` is judged on a merged netlist of the patched cell.
+
+Magic writes one instance for each finger. ``merge`` joins the instances that share the model, W, L, every other parameter, gate and bulk, and the pair of nets at drain and source in either order, into the first of them with m equal to their count. The drain and source areas and perimeters of the fingers are summed for the net that each touches and divided by m, since the model multiplies them by m again. A dummy with drain and source on one net gets half of that net's sum on each side. Every other line is kept as Magic wrote it, in its order, wiring capacitors and resistors included. With resistance extraction the fingers sit on nets of their own and stay apart. A missing or unreadable file, a second ``.subckt``, a device line that is neither a kit transistor, a kit passive nor a wiring R or C, or a value that is not a finite number stops the command. The first line names Magic's netlist and its SHA-256.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic instances
+     - Magic's instances
+     - Merged instances
+     - Wiring capacitors
+   * - ota1
+     - 78
+     - 284
+     - 35
+     - 191
+   * - ota2
+     - 59
+     - 161
+     - 35
+     - 193
+
+signoff matches the merged netlists with the schematics in LVS (78 and 59 devices) and reads 502.8 and 319.5 fF of wiring from them, as from Magic's. ``tests/test_extracted.py`` holds the merge to fingers in both orientations, areas and perimeters on their own nets, instances of another W, L, model, parameter or net left apart, dummies, resistors in the wiring and bad input, and holds the built netlists of both OTAs to Magic's capacitors line for line and to the same totals per net of m W, junction areas and perimeters.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+Each bench was run at tt on both netlists with ``signoff sim signoff/slice.toml BENCH --corner tt --samples 0``, once as it is and once with ``-D merged=``, and the mismatch row with ``--samples 20``. The tolerance of each signed-off figure is set well under its margin, and for ota_settle at the 1 dB that its convergence is held to (OTA datasheet, Settling).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ota1 and ota2
+     - Magic's netlist
+     - Merged netlist
+     - Tolerance
+   * - ota_ac gain_db
+     - 77.2658, 78.879
+     - 77.2658, 78.879
+     - 0.01 dB
+   * - ota_ac pm_deg
+     - 64.6251, 65.173
+     - 64.6251, 65.173
+     - 0.01 deg
+   * - ota_ac vin_cm, V
+     - 0.350277, 0.350201
+     - 0.350277, 0.350201
+     - 0.01 mV
+   * - ota_ac ugf_mhz, noise_uv, current_ua
+     - 96.4155, 23.0079, 79.1417
+     - 96.4156, 23.0079, 79.1417
+     - 0.1 %
+   * - ota_range swing_mv
+     - 248.78, 231.59
+     - 248.90, 231.35
+     - 1 mV
+   * - ota_settle step_distortion_dbc
+     - -103.27, -111.24
+     - -103.80, -111.24
+     - 1 dB
+   * - ota_settle settle_ns
+     - 26.84, 18.19
+     - 26.84, 18.19
+     - 0.1 ns
+   * - ota_settle scatter_uv
+     - 4.96, 3.43
+     - 4.96, 3.43
+     - 0.1 uV
+
+Every figure lies within its tolerance. The swings differ by up to 0.24 mV because the bench finds the edge of the range on the derivative of a sweep in 2 mV steps, where the tolerance of the DC solution is amplified. The outputs of ota_settle at the 200 sampling instants agree within 0.025 uV for ota1 and 0.0001 uV for ota2, and ota1's figure moves by 0.53 dB because it lies 8 dB from the loop's own third harmonic, where the law's fit picks up such changes (OTA datasheet, Settling).
+
+The 20 mismatch samples of ota_gain_mismatch spread further on the merged netlist, since the kit draws one width and length deviation for all m fingers of an instance, while its threshold mismatch scales with 1/sqrt(m W L) as for separate fingers. The row is therefore judged on the safe side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ota_gain_mismatch at tt, 20 samples
+     - Magic's netlist
+     - Merged netlist
+   * - ota1, least to greatest gain
+     - 76.68 to 77.55 dB
+     - 76.25 to 77.52 dB
+   * - ota1, standard deviation
+     - 0.25 dB
+     - 0.33 dB
+   * - ota2, least to greatest gain
+     - 77.43 to 79.83 dB
+     - 77.29 to 80.26 dB
+   * - ota2, standard deviation
+     - 0.67 dB
+     - 0.79 dB
+
+The run times of one ngspice run with one thread follow. ota_ac and ota_range ran alone on the machine, ota_settle beside seven other runs on its 8 cores, and the 21 runs of the mismatch row on two cores each way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Magic's netlist, s
+     - Merged netlist, s
+   * - ota_ac
+     - 6.2
+     - 1.5
+   * - ota_range
+     - 8.0
+     - 1.8
+   * - ota_settle, 200 periods
+     - 1411
+     - 220
+   * - ota_ac with 20 mismatch samples, processor seconds
+     - 166
+     - 36
+
