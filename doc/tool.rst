@@ -516,3 +516,130 @@ The run times of one ngspice run with one thread follow. ota_ac and ota_range ra
      - 166
      - 36
 
+Budget
+------
+
+CI is planned in core-seconds, with the longest single run beside them. The plan's limits are 60 minutes for ``.ci/run`` on 8 cores and under 100 minutes on 2, views in at most 600 s and tests in at most 200 s on 8 cores, and a sign-off of at most 9,000 core-seconds for the finished slice with its faults, with no run over 900 s. ``.ci/run`` prints each stage's wall time and its core-seconds, the processor time of every command that the stage ran. The seconds of each ngspice run below are the time from its deck to its last log in signoff's run folder.
+
+The measured column is the clean-clone ``.ci/run`` of commit c7878a1 with an empty HOME on this machine's 8 cores, in 799 s in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Runs
+     - Wall, s
+     - Core-seconds
+     - Plan
+   * - ``make views``, of which the gm/ID tables 112 s of wall time
+     -
+     - 510
+     - 1245
+     - at most 600 s on 8 cores
+   * - ``make test``, 8 xdist workers
+     -
+     - 72
+     - 412
+     - at most 200 s on 8 cores
+   * - ``signoff run signoff/slice.toml``
+     -
+     - 217
+     - 1016
+     - at most 9,000 core-seconds
+   * - ota_ac, each corner
+     - 5
+     - 1.0 to 3.0
+     - 9
+     -
+   * - ota_ac, mismatch samples at tt
+     - 20
+     - 1.2 to 2.7
+     - 35
+     -
+   * - ota_range, each corner
+     - 5
+     - 1.3 to 3.9
+     - 11
+     -
+   * - ota_settle, each corner
+     - 5
+     - 184 to 191
+     - 929
+     - no run over 900 s
+   * - short_cascode, ``make cells`` in its copy
+     - 1
+     - 11.5
+     - about 12
+     -
+   * - short_cascode, ota_ac at each corner
+     - 5
+     - 1.1 to 2.3
+     - 9
+     -
+
+The longest single run is ota_settle at sf, 191 s. The rest of the sign-off's core-seconds go into DRC, LVS, Magic's extraction and signoff itself. The same ota_settle run took about 1,400 s on Magic's netlists (Extracted netlists), and the whole CI run 41 minutes at commit 4873614.
+
+Planned lines
+~~~~~~~~~~~~~
+
+The benches that are not built yet are planned from ota_settle's cost on the merged netlists. Its 200 periods of 70 merged instances took 184 to 191 s a run with five runs sharing the cores, 13.2 to 13.6 ms an instance a period. The plan takes 17 ms, the figure of the earlier measurement on a loaded machine, since the slice's runs will carry clock edges and logic that the OTA bench does not. The instance counts of the integrators are the groups that the merge key makes of their schematics, 87 and 77 transistors. The comparator, the clock generator, the bias network and the chopper switches are not drawn yet, and are estimated at 20, 50, 20 and 16 instances, about 270 for the slice. The unit capacitors are not counted. Each row runs at the five corners, and each fault runs its row again at the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Instances
+     - Periods
+     - Runs
+     - Seconds a run
+     - Core-seconds
+   * - the present sign-off, measured
+     - 70
+     -
+     - 40
+     - up to 191
+     - 1016
+   * - coefficients, corners and 10 samples, 40 periods and the reset
+     - 180
+     - 45
+     - 15
+     - 138
+     - 2070
+   * - slice_wake
+     - 270
+     - 90
+     - 5
+     - 413
+     - 2065
+   * - slice_tran, fitted periods only
+     - 270
+     - 300
+     - 5
+     - 1377
+     - 6885
+   * - open_feedback_cap, coefficients
+     - 180
+     - 45
+     - 5
+     - 138
+     - 690
+   * - held_chopper, coefficients
+     - 180
+     - 45
+     - 5
+     - 138
+     - 690
+   * - blocked_enable, slice_wake
+     - 270
+     - 90
+     - 5
+     - 413
+     - 2065
+   * - swapped_coefficient_caps, LVS
+     -
+     -
+     - 1
+     - about 10
+     - about 10
+
+These lines add up to about 15,500 core-seconds against the 9,000 of the plan, and one slice_tran run would take 1,377 s against the 900 s limit; at the 13.2 ms measured here they are about 12,000 core-seconds and 1,070 s. The slice does not fit the budget with 300 fitted periods at every corner. At 17 ms a period of 270 instances, a run of 900 s holds 196 periods. The slice's instance count and its seconds a period are to be measured at tt and ss_hot before the lengths of slice_tran and slice_wake are fixed, and only periods that no figure needs may be cut.
