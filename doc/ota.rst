@@ -208,7 +208,7 @@ The phase margin is predicted with the layout's wiring allowances, so it lies 6.
 After extraction
 ----------------
 
-``signoff run signoff/slice.toml`` judges the two cells on the netlists it extracts from their layouts. In the clean-clone ``.ci/run`` of commit 282772b, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row was met, and the verdict was SIGNOFF OPEN on the rows of the slice that are not built yet.
+``signoff run signoff/slice.toml`` judges the two cells on the merged netlists of their extraction (tool document, Extracted netlists). In the clean-clone ``.ci/run`` of commit c7878a1, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row was met, and the verdict was SIGNOFF OPEN on the rows of the slice that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -230,9 +230,9 @@ After extraction
      - 3.85 deg
    * - ota_gain_mismatch
      - at least 60 dB in each of 20 samples
-     - 76.68 dB
-     - tt sample 12
-     - 16.68 dB
+     - 76.25 dB
+     - tt sample 4
+     - 16.25 dB
    * - ota_vin_cm
      - 0.345 to 0.355 V
      - 0.35035 V
@@ -240,14 +240,14 @@ After extraction
      - 4.65 mV
    * - ota_swing
      - at least 150 mV
-     - 190.2 mV
+     - 190.1 mV
      - ss_hot, ota2
-     - 40.2 mV
+     - 40.1 mV
    * - ota_settle
      - at most -91 dBc
-     - -98.85 dBc
+     - -98.93 dBc
      - ss_hot, ota1
-     - 7.85 dB
+     - 7.93 dB
 
 .. list-table::
    :header-rows: 1
@@ -306,52 +306,52 @@ Settling
      - ota2 settling ns, predicted / extracted
      - first release's sizing, ota1 and ota2 dBc
    * - tt
-     - -103.27
-     - -102.76
+     - -103.80
+     - -102.66
      - 4.96
      - 25.2 / 26.8
      - -111.24
      - 28.3 / 18.2
      - -115.35, -112.13
    * - ss_hot
-     - -98.85
-     - -97.15
-     - 16.39
+     - -98.93
+     - -97.05
+     - 16.40
      - 28.8 / 31.2
      - -112.15
      - 35.4 / 22.0
      - -98.44, -111.28
    * - ff_cold
-     - -107.64
-     - -106.98
+     - -107.10
+     - -107.36
      - 1.39
      - 23.5 / 24.2
      - -112.07
      - 24.0 / 15.3
      - -115.22, -112.21
    * - sf
-     - -103.53
-     - -102.35
+     - -103.56
+     - -102.08
      - 5.09
      - 25.8 / 27.4
      - -111.14
      - 28.9 / 18.8
      - -115.35, -112.56
    * - fs
-     - -103.69
-     - -103.11
+     - -103.62
+     - -102.87
      - 5.27
      - 24.8 / 26.4
      - -111.22
      - 27.7 / 17.6
      - -114.34, -111.87
 
-The figures are from ``signoff run signoff/slice.toml`` in the clean-clone ``.ci/run`` of commit 282772b, on the netlists that it extracted. The last column holds the figures of the first release's sizing, whose parts were not drawn at the swept finger widths. Every corner meets the row. ota1 keeps 7.85 dB at ss_hot, and 6.15 dB for the largest of its draws there, and 12 dB or more elsewhere. ota2 reads the loop's own third harmonic, which lies near -111 dBc, so its figure tells only that its law adds nothing visible. ota1's scatter about its law is 16.4 uV at ss_hot, against 1.4 to 5.3 uV at the other corners; it depends on more of the history than the state, such as the step before, and it is what the draws spread. At tt, sf and fs ota1 now reads 10.7 to 12.1 dB above the first release's sizing, still 12 dB under the row.
+The figures are from ``signoff run signoff/slice.toml`` in the clean-clone ``.ci/run`` of commit c7878a1, on the merged extracted netlists. The last column holds the figures of the first release's sizing, whose parts were not drawn at the swept finger widths. Every corner meets the row. ota1 keeps 7.93 dB at ss_hot, and 6.05 dB for the largest of its draws there, and 12 dB or more elsewhere. At ff_cold the largest of the draws reads lower than the fitted law itself, as the draws may. ota2 reads the loop's own third harmonic, which lies near -111 dBc, so its figure tells only that its law adds nothing visible. ota1's scatter about its law is 16.4 uV at ss_hot, against 1.4 to 5.3 uV at the other corners; it depends on more of the history than the state, such as the step before, and it is what the draws spread. At tt, sf and fs ota1 now reads 10.7 to 11.8 dB above the first release's sizing, still 12 dB under the row.
 
 Convergence
 ~~~~~~~~~~~
 
-The settings of the bench were chosen from runs of ``sail-sizer characterise --benches ota_settle`` with ``--reltol`` and ``--max-step`` as below, on the netlists extracted for the first release's sizing, whose parts were not drawn at the swept finger widths. These runs were not repeated for the present sizing. The table gives ota1's figure; ota2's moved by 0.01 dB at most between any two settings. The seconds are each run's wall time with six to nine runs sharing the 8 cores of this machine.
+The settings of the bench were chosen from runs of ``sail-sizer characterise --benches ota_settle`` with ``--reltol`` and ``--max-step`` as below, on the netlists extracted for the first release's sizing, whose parts were not drawn at the swept finger widths. The runs on the present sizing, at tt and ss_hot, follow after them. The table gives ota1's figure; ota2's moved by 0.01 dB at most between any two settings. The seconds are each run's wall time with six to nine runs sharing the 8 cores of this machine.
 
 .. list-table::
    :header-rows: 1

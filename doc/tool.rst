@@ -521,68 +521,88 @@ Budget
 
 CI is planned in core-seconds, with the longest single run beside them. The plan's limits are 60 minutes for ``.ci/run`` on 8 cores and under 100 minutes on 2, views in at most 600 s and tests in at most 200 s on 8 cores, and a sign-off of at most 9,000 core-seconds for the finished slice with its faults, with no run over 900 s. ``.ci/run`` prints each stage's wall time and its core-seconds, the processor time of every command that the stage ran. The seconds of each ngspice run below are the time from its deck to its last log in signoff's run folder.
 
-The measured column is the clean-clone ``.ci/run`` of commit c7878a1 with an empty HOME on this machine's 8 cores, in 799 s in all.
+The measured columns are the clean-clone ``.ci/run`` of commit c7878a1 with an empty HOME on this machine's 8 cores, 799 s in all, and of commit 213cd79, which adds only the sampling study's tests and this document's budget, limited to 2 cores with ``taskset -c 0,1``, 1450 s in all. The seconds of a run are its wall time while it shared the cores with the other runs of its stage.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Runs
-     - Wall, s
-     - Core-seconds
+     - 8 cores, s
+     - 8 cores, core-seconds
+     - 2 cores, s
+     - 2 cores, core-seconds
      - Plan
-   * - ``make views``, of which the gm/ID tables 112 s of wall time
+   * - ``make views``, of which the gm/ID tables
      -
-     - 510
+     - 510, 112
      - 1245
+     - 703, 243
+     - 1153
      - at most 600 s on 8 cores
-   * - ``make test``, 8 xdist workers
+   * - ``make test``
      -
      - 72
      - 412
+     - 126
+     - 248
      - at most 200 s on 8 cores
    * - ``signoff run signoff/slice.toml``
      -
      - 217
      - 1016
+     - 622
+     - 1040
      - at most 9,000 core-seconds
    * - ota_ac, each corner
      - 5
      - 1.0 to 3.0
      - 9
+     - 1.0 to 6.3
+     - 21
      -
    * - ota_ac, mismatch samples at tt
      - 20
      - 1.2 to 2.7
      - 35
+     - 1.1 to 2.9
+     - 29
      -
    * - ota_range, each corner
      - 5
      - 1.3 to 3.9
+     - 11
+     - 1.4 to 3.7
      - 11
      -
    * - ota_settle, each corner
      - 5
      - 184 to 191
      - 929
+     - 189 to 194
+     - 954
      - no run over 900 s
    * - short_cascode, ``make cells`` in its copy
      - 1
      - 11.5
+     - about 12
+     - 11.3
      - about 12
      -
    * - short_cascode, ota_ac at each corner
      - 5
      - 1.1 to 2.3
      - 9
+     - 0.9 to 1.6
+     - 6
      -
 
-The longest single run is ota_settle at sf, 191 s. The rest of the sign-off's core-seconds go into DRC, LVS, Magic's extraction and signoff itself. The same ota_settle run took about 1,400 s on Magic's netlists (Extracted netlists), and the whole CI run 41 minutes at commit 4873614.
+With 8 workers the tests take more core-seconds than with 2, because each worker loads the gm/ID tables that its tests read. The longest single run is ota_settle at sf, 191 s on 8 cores and 194 s on 2. The rest of the sign-off's core-seconds go into DRC, LVS, Magic's extraction and signoff itself. The same ota_settle run took about 1,400 s on Magic's netlists (Extracted netlists), and the whole CI run 41 minutes on 8 cores at commit 4873614 and 7125 s on 2 at commit 551b96e.
 
 Planned lines
 ~~~~~~~~~~~~~
 
-The benches that are not built yet are planned from ota_settle's cost on the merged netlists. Its 200 periods of 70 merged instances took 184 to 191 s a run with five runs sharing the cores, 13.2 to 13.6 ms an instance a period. The plan takes 17 ms, the figure of the earlier measurement on a loaded machine, since the slice's runs will carry clock edges and logic that the OTA bench does not. The instance counts of the integrators are the groups that the merge key makes of their schematics, 87 and 77 transistors. The comparator, the clock generator, the bias network and the chopper switches are not drawn yet, and are estimated at 20, 50, 20 and 16 instances, about 270 for the slice. The unit capacitors are not counted. Each row runs at the five corners, and each fault runs its row again at the five corners.
+The benches that are not built yet are planned from ota_settle's cost on the merged netlists. Its 200 periods of 70 merged instances took 184 to 194 s a run, 13.2 to 13.9 ms an instance a period, both with five runs on 8 cores and with two on 2. The plan takes 17 ms, the figure of the earlier measurement on a loaded machine, since the slice's runs will carry clock edges and logic that the OTA bench does not. The instance counts of the integrators are the groups that the merge key makes of their schematics, 87 and 77 transistors. The comparator, the clock generator, the bias network and the chopper switches are not drawn yet, and are estimated at 20, 50, 20 and 16 instances, about 270 for the slice. The unit capacitors are not counted. Each row runs at the five corners, and each fault runs its row again at the five corners.
 
 .. list-table::
    :header-rows: 1
