@@ -18,6 +18,9 @@ endif
 
 MAGIC = $(CELLS:%=build/magic/%.spice)
 MERGED = $(CELLS:%=build/merged/%.spice)
+# Magic's netlists come from signoff with the merged netlists unset, since with them set it would copy them back
+EXTRACT = signoff extract signoff/slice.toml -D merged= $(CELLS) --to build/magic
+MERGE = $(SAIL) merge $(MAGIC) --out build/merged
 
 .PHONY: all views tables design netlists layouts extracted cells check characterise test signoff accept studies fixtures clean
 
@@ -58,19 +61,18 @@ $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) &: build/design/ota.toml s
 
 extracted: $(MERGED)
 
-# Magic's netlists come from signoff with the merged netlists unset, since with them set it would copy them back
-$(MAGIC) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice)
-	signoff extract signoff/slice.toml -D merged= $(CELLS) --to build/magic
+$(MAGIC) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice) signoff/slice.toml
+	$(EXTRACT)
 
 $(MERGED) &: $(MAGIC) sail_sizer/extracted.py
-	$(SAIL) merge $(MAGIC) --out build/merged
+	$(MERGE)
 
 # views of the committed sizing, built without the tables for faults that touch only the cells or the layout
 cells: $(STAMP)
 	$(SAIL) netlists --design design/ota.toml --out build/netlists
 	$(SAIL) layouts --design design/ota.toml --gds build/gds --lef build/lef
-	signoff extract signoff/slice.toml -D merged= $(CELLS) --to build/magic
-	$(SAIL) merge $(MAGIC) --out build/merged
+	$(EXTRACT)
+	$(MERGE)
 
 check: views
 	$(SAIL) check $(WORKERS_OPTION)

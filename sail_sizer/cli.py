@@ -234,7 +234,8 @@ def parser():
 
     one = commands.add_parser("merge", help="merge the equal fingers of Magic's extracted netlists into one instance "
                                             "each")
-    one.add_argument("netlists", nargs="+", metavar="NETLIST", help="flat netlists written by `signoff extract` (default: none, give one or more)")
+    one.add_argument("netlists", nargs="+", metavar="NETLIST",
+                     help="flat netlists written by `signoff extract` (default: none, give one or more)")
     one.add_argument("--out", default=str(BUILD / "merged"), help="folder for the merged netlists "
                                                                   "(default: %(default)s)")
     one.set_defaults(run=command_merge)
