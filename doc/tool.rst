@@ -404,7 +404,7 @@ Every cell that a bench simulates after extraction is simulated on a merged netl
 
 ``-D merged=`` leaves ``extracted`` unset. With it set, ``signoff extract`` would copy the merged netlist back instead of extracting, and fail on a clean clone where it does not exist yet (design review, finding 30). ``make cells`` runs both steps too, so that the fault ``short_cascode`` is judged on a merged netlist of the patched cell.
 
-Magic writes one instance for each finger. ``merge`` joins the instances that share the model, W, L, every other parameter, gate and bulk, and the pair of nets at drain and source in either order, into the first of them with m equal to their count. The drain and source areas and perimeters of the fingers are summed for the net that each touches and divided by m, since the model multiplies them by m again. A dummy with drain and source on one net gets half of that net's sum on each side. Every other line is kept as Magic wrote it, in its order, wiring capacitors and resistors included. With resistance extraction the fingers sit on nets of their own and stay apart. A missing or unreadable file, a second ``.subckt``, a device line that is neither a kit transistor, a kit passive nor a wiring R or C, or a value that is not a finite number stops the command. The first line names Magic's netlist and its SHA-256.
+Magic writes one instance for each finger. ``merge`` joins the instances that share the model, W, L, every other parameter, gate and bulk, and the pair of nets at drain and source in either order, into the first of them with m equal to their count. The drain and source areas and perimeters of the fingers are summed for the net that each touches and divided by m, since the model multiplies them by m again. A dummy with drain and source on one net gets half of that net's sum on each side. Every other line is kept as Magic wrote it, in its order, wiring capacitors and resistors included. With resistance extraction the fingers sit on nets of their own and stay apart. Every row is therefore held on capacitance-only extraction, and signoff ignores a cell's ``parasitics`` setting while ``extracted`` is set (design review, finding 34). A missing or unreadable file, a second ``.subckt``, a device line that is neither a kit transistor, a kit passive nor a wiring R or C, or a value that is not a finite number stops the command. The first line names Magic's netlist and its SHA-256.
 
 .. list-table::
    :header-rows: 1
