@@ -3,8 +3,8 @@
 .param vdd=1.2
 * the recycling mirrors lose the operating point between sweep points unless every node has a path to ground;
 * 1 Gohm draws at most a nanoampere
-* gmin is raised to 10 pS because the merged netlist has one gmin an instance where Magic's had one a finger, and
-* the operating point at sf and fs was lost without it; the swing moves by 2 uV at most
+* gmin is raised to 10 pS, since the merged netlist has one gmin an instance where Magic's had one a finger and the
+* operating point at sf and fs was lost without it. The swing moves by 2 uV at most.
 .options reltol=1e-5 vntol=1e-8 abstol=1e-14 rshunt=1e9 gmin=1e-11
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-# generated tests/cases/loop_record.npz with the numpy sample loop of sail_sizer/loop.py at commit 4873614
+# writes tests/cases/loop_record.npz, which was generated with the numpy sample loop of sail_sizer/loop.py at commit 4873614
 from pathlib import Path
 
 import numpy as np
