@@ -105,11 +105,14 @@ def command_netlists(args):
 
     # the integrators also follow the loop design beside the sizing and their own targets
     loop_path = Path(args.design).parent / "loop.toml"
-    beside = f"{first} with {source_name(loop_path)} and {source_name(args.integrators)}"
-    files += [(out / f"{cell.name}.spice", spice.netlist(cell, beside))
-              for cell in integrator.integrator_cells(args.design, loop_path, args.integrators)]
+    if loop_path.is_file():
+        beside = f"{first} with {source_name(loop_path)} and {source_name(args.integrators)}"
+        files += [(out / f"{cell.name}.spice", spice.netlist(cell, beside))
+                  for cell in integrator.integrator_cells(args.design, loop_path, args.integrators)]
     refuse_other_design([path for path, _ in files], args.design)
     write_all(files)
+    if not loop_path.is_file():
+        print(f"the integrators were not written: no loop design was found at {loop_path}, beside the sizing")
 
 
 def command_layouts(args):

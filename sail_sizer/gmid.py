@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import itertools
 import math
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, spice
+from . import interpolate, kit, spice
 
 FOLDER = "build/gmid"
 LAYOUT = 3
@@ -280,6 +281,69 @@ def locate(axis, values):
     return index, fraction
 
 
+def blend(picked, weights, logarithmic):
+    """Weighted sum of grid values along axis 1, in log where they are all positive."""
+    linear = np.sum(weights * picked, axis=1)
+    if not logarithmic:
+        return linear
+    positive = picked > 0
+    logs = np.exp(np.sum(weights * np.log(np.where(positive, picked, 1.0)), axis=1))
+    return np.where(np.all(positive, axis=1), logs, linear)
+
+
+def gm_id_crossing(curve, gm_id, grid, describe):
+    """VGS on the strong-inversion side of the peak of each row of gm/ID curves on the VGS grid.
+
+    describe(row) gives the table and the bias (l, vds, vsb) of a row for an error.
+    """
+    rows = np.arange(curve.shape[0])
+    peak_index = np.argmax(curve, axis=1)
+    peak = curve[rows, peak_index]
+    low = curve[:, -1]
+    bad = ~(gm_id <= peak)
+    if np.any(bad):
+        first = np.flatnonzero(bad)[0]
+        table, *bias = describe(first)
+        raise GmidError(f"gm_id={gm_id[first]:g} 1/V is above the peak gm/ID of the {table.model} "
+                        f"{table.corner.name} table, {peak[first]:g} 1/V at {table.bias(*bias)}")
+    bad = gm_id < low
+    if np.any(bad):
+        first = np.flatnonzero(bad)[0]
+        table, *bias = describe(first)
+        raise GmidError(f"gm_id={gm_id[first]:g} 1/V is below the {low[first]:g} 1/V that the {table.model} "
+                        f"{table.corner.name} table reaches at vgs={grid[-1]:g} V, {table.bias(*bias)}")
+
+    # first grid point past the peak at or below the target
+    columns = np.arange(grid.size)
+    crossed = (columns[None, :] > peak_index[:, None]) & (curve <= gm_id[:, None])
+    after = np.where(gm_id >= peak, peak_index, np.argmax(crossed, axis=1))
+    before = np.maximum(after - 1, 0)
+    upper = curve[rows, before]
+    span = upper - curve[rows, after]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        fraction = np.where(span > 0, (upper - gm_id) / span, 0.0)
+    return np.where(gm_id >= peak, grid[peak_index], grid[before] + fraction * (grid[after] - grid[before]))
+
+
+def current_crossing(curve, id_w, grid, describe):
+    """VGS at which each row of log(id_w) curves on the VGS grid reaches its current density."""
+    target = np.log(id_w)
+    for bad, edge, word in ((target < curve[:, 0], 0, "below"), (target > curve[:, -1], -1, "above")):
+        if np.any(bad):
+            first = np.flatnonzero(bad)[0]
+            table, *bias = describe(first)
+            raise GmidError(f"id_w={id_w[first]:g} A/um is {word} the {math.exp(curve[first, edge]):g} A/um "
+                            f"that the {table.model} {table.corner.name} table gives at vgs={grid[edge]:g} V, "
+                            f"{table.bias(*bias)}")
+
+    # id_w rises with VGS in every table, so the last point at or below the target opens the cell
+    before = np.clip(np.sum(curve <= target[:, None], axis=1) - 1, 0, grid.size - 2)
+    rows = np.arange(curve.shape[0])
+    lower = curve[rows, before]
+    fraction = np.clip((target - lower) / (curve[rows, before + 1] - lower), 0.0, 1.0)
+    return grid[before] + fraction * (grid[before + 1] - grid[before])
+
+
 class Table:
     """One kind at one corner: per-um quantities over the finger width and (L, VGS, VDS, VSB).
 
@@ -301,6 +365,7 @@ class Table:
         self.ngspice = meta["ngspice"]
         self.stored = data
         self.derived = {}
+        self.finger_index = {}
 
     @classmethod
     def load(cls, path):
@@ -358,12 +423,15 @@ class Table:
 
     def finger(self, width):
         """Index of a swept finger width (um); other finger widths are refused."""
-        found = np.flatnonzero(np.isclose(self.finger_widths, float(width), rtol=0, atol=1e-6))
-        if found.size != 1:
-            swept = ", ".join(f"{value:g}" for value in self.finger_widths)
-            raise GmidError(f"finger width {float(width):g} um is not swept in the {self.model} {self.corner.name} "
-                            f"table, which holds {swept} um ({self.path})")
-        return int(found[0])
+        width = float(width)
+        if width not in self.finger_index:
+            found = np.flatnonzero(np.isclose(self.finger_widths, width, rtol=0, atol=1e-6))
+            if found.size != 1:
+                swept = ", ".join(f"{value:g}" for value in self.finger_widths)
+                raise GmidError(f"finger width {width:g} um is not swept in the {self.model} {self.corner.name} "
+                                f"table, which holds {swept} um ({self.path})")
+            self.finger_index[width] = int(found[0])
+        return self.finger_index[width]
 
     def values(self, quantity):
         """The full array of one quantity, per um where it scales with the width."""
@@ -414,13 +482,7 @@ class Table:
 
     def blend(self, quantity, index, weights):
         """Weighted sum of the surrounding grid values along axis 1, in log where they are all positive."""
-        picked = self.values(quantity)[index]
-        linear = np.sum(weights * picked, axis=1)
-        if quantity not in LOGARITHMIC:
-            return linear
-        positive = picked > 0
-        logarithmic = np.exp(np.sum(weights * np.log(np.where(positive, picked, 1.0)), axis=1))
-        return np.where(np.all(positive, axis=1), logarithmic, linear)
+        return blend(self.values(quantity)[index], weights, quantity in LOGARITHMIC)
 
     def lookup(self, quantity, l, vgs, vds, vsb=0.0, *, finger):
         """A quantity at L (um), the bias magnitudes VGS, VDS, VSB (V) and a swept finger width (um)."""
@@ -476,33 +538,7 @@ class Table:
 
     def gm_id_crossing(self, gm_id, l, vds, vsb, finger):
         curve = self.curves("gm_id", l, vds, vsb, finger)
-        rows = np.arange(l.size)
-        grid = self.vgs_axis
-        peak_index = np.argmax(curve, axis=1)
-        peak = curve[rows, peak_index]
-        low = curve[:, -1]
-        bad = ~(gm_id <= peak)
-        if np.any(bad):
-            first = np.flatnonzero(bad)[0]
-            raise GmidError(f"gm_id={gm_id[first]:g} 1/V is above the peak gm/ID of the {self.model} "
-                            f"{self.corner.name} table, {peak[first]:g} 1/V at {self.bias(l[first], vds[first], vsb[first])}")
-        bad = gm_id < low
-        if np.any(bad):
-            first = np.flatnonzero(bad)[0]
-            raise GmidError(f"gm_id={gm_id[first]:g} 1/V is below the {low[first]:g} 1/V that the {self.model} "
-                            f"{self.corner.name} table reaches at vgs={grid[-1]:g} V, "
-                            f"{self.bias(l[first], vds[first], vsb[first])}")
-
-        # first grid point past the peak at or below the target
-        columns = np.arange(grid.size)
-        crossed = (columns[None, :] > peak_index[:, None]) & (curve <= gm_id[:, None])
-        after = np.where(gm_id >= peak, peak_index, np.argmax(crossed, axis=1))
-        before = np.maximum(after - 1, 0)
-        upper = curve[rows, before]
-        span = upper - curve[rows, after]
-        with np.errstate(divide="ignore", invalid="ignore"):
-            fraction = np.where(span > 0, (upper - gm_id) / span, 0.0)
-        return np.where(gm_id >= peak, grid[peak_index], grid[before] + fraction * (grid[after] - grid[before]))
+        return gm_id_crossing(curve, gm_id, self.vgs_axis, lambda first: (self, l[first], vds[first], vsb[first]))
 
     def at_gm_id(self, quantity, gm_id, l, vds, vsb=0.0, *, finger):
         """A quantity at the VGS that sets gm/ID; the quantity 'vgs' gives that VGS."""
@@ -533,21 +569,212 @@ class Table:
         if not np.all(id_w > 0):
             raise GmidError(f"id_w={id_w[~(id_w > 0)][0]:g} A/um: the current density must be above 0")
         curve = np.log(self.curves("id_w", l, vds, vsb, finger))
-        target = np.log(id_w)
-        grid = self.vgs_axis
-        for bad, edge, word in ((target < curve[:, 0], 0, "below"), (target > curve[:, -1], -1, "above")):
-            if np.any(bad):
-                first = np.flatnonzero(bad)[0]
-                raise GmidError(f"id_w={id_w[first]:g} A/um is {word} the {math.exp(curve[first, edge]):g} A/um "
-                                f"that the {self.model} {self.corner.name} table gives at vgs={grid[edge]:g} V, "
-                                f"{self.bias(l[first], vds[first], vsb[first])}")
+        return current_crossing(curve, id_w, self.vgs_axis, lambda first: (self, l[first], vds[first], vsb[first]))
 
-        # id_w rises with VGS in every table, so the last point at or below the target opens the cell
-        before = np.clip(np.sum(curve <= target[:, None], axis=1) - 1, 0, grid.size - 2)
-        rows = np.arange(l.size)
-        lower = curve[rows, before]
-        fraction = np.clip((target - lower) / (curve[rows, before + 1] - lower), 0.0, 1.0)
-        return grid[before] + fraction * (grid[before + 1] - grid[before])
+
+class Stack:
+    """The tables of one kind at several corners on the same axes, for look-ups and searches over arrays of corners
+    and finger widths at once.
+
+    Every quantity of every table is held in one array with the quantities last, so that one gather serves all the
+    quantities of a look-up. The tables then read their values from that array, so that they are held once. Each
+    result equals the table's own look-up at the same point to the last bit.
+    """
+
+    def __init__(self, tables):
+        tables = tuple(tables)
+        if not tables:
+            raise GmidError("a stack of gm/ID tables needs one table or more")
+        first = tables[0]
+        for table in tables[1:]:
+            if table.kind != first.kind or not np.array_equal(table.finger_widths, first.finger_widths) or not all(
+                    np.array_equal(table.axis(name), first.axis(name)) for name in AXES):
+                raise GmidError(f"{table.path} does not have the kind and axes of {first.path}")
+        self.tables = tables
+        self.kind = first.kind
+        self.corners = {table.corner.name: row for row, table in enumerate(tables)}
+        self.vgs_axis = first.vgs_axis
+        self.axes = {name: first.axis(name) for name in AXES}
+        self.searched = dict(self.axes, lengths=np.log(first.lengths))
+        self.bounds = {name: (axis[0], axis[-1], 1e-9 * max(1.0, abs(axis[-1]))) for name, axis in self.axes.items()}
+        self.columns = {name: column for column, name in enumerate(QUANTITIES)}
+        self.log_columns = {name: len(QUANTITIES) + place for place, name in enumerate(LOGARITHMIC)}
+        columns = len(QUANTITIES) + len(LOGARITHMIC)
+        self.data = np.empty((len(tables),) + first.stored["id_w"].shape + (columns,), dtype=np.float32)
+
+        # NumPy lets go of the interpreter while it copies, so the tables are filled in on threads
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(tables), spice.cores())) as pool:
+            list(pool.map(self.fill, range(len(tables))))
+
+        # a gather is made on the flat array from each point's offset and those of its grid cell's corners
+        self.flat_data = self.data.reshape(-1)
+        self.strides = np.array(self.data.strides) // self.data.itemsize
+        self.cell_offsets = CORNERS @ self.strides[2:6]
+        self.curve_offsets = CORNERS[:8, 1:] @ self.strides[[2, 4, 5]]
+        self.curve_strides = self.strides[[0, 1, 2, 4, 5]]
+        self.vgs_offsets = np.arange(self.vgs_axis.size) * self.strides[3]
+        self.selections = {}
+        self.places = {}
+        self.finger_rows = {}
+
+    def __repr__(self):
+        return f"Stack({self.tables[0].model} at {', '.join(self.corners)})"
+
+    def fill(self, row):
+        """One table's values and the logarithms of those interpolated in log, after which it reads them here."""
+        table = self.tables[row]
+        for name, column in self.columns.items():
+            self.data[row, ..., column] = table.values(name)
+        for name, column in self.log_columns.items():
+            values = self.data[row, ..., self.columns[name]]
+            self.data[row, ..., column] = np.log(np.where(values > 0, values, 1.0))
+        table.stored = {name: self.data[row, ..., self.columns[name]] for name, _, _ in STORED}
+        table.derived = {name: self.data[row, ..., self.columns[name]] for name in DERIVED}
+
+    def rows(self, corners):
+        """Row of each corner name."""
+        return np.array([self.corners[name] for name in corners], dtype=int)
+
+    def fingers(self, widths):
+        """Index of each swept finger width (um), as an array of one dimension."""
+        if np.ndim(widths) == 0:
+            width = float(widths)
+            if width not in self.finger_rows:
+                self.finger_rows[width] = np.array([self.tables[0].finger(width)])
+            return self.finger_rows[width]
+        return np.array([self.tables[0].finger(width) for width in np.asarray(widths, dtype=float).flat], dtype=int)
+
+    def place(self, rows, name, values):
+        """Grid cell and fraction along one axis, with the table's own check of the range, as arrays of one
+        dimension.
+
+        A single value's place is kept, since the sizing asks again and again at the same lengths and voltages.
+        """
+        single = np.ndim(values) == 0
+        if single:
+            key = (name, float(values))
+            if key in self.places:
+                return self.places[key]
+        values = np.asarray(values, dtype=float).reshape(-1)
+        low, high, margin = self.bounds[name]
+        if name == "lengths":
+            found = self.place_length(rows, values)
+        else:
+            index, fraction, bad = interpolate.locate(self.searched[name], values, low, high, margin)
+            if bad >= 0:
+                self.refuse(rows, name, values, bad)
+            found = index, fraction
+        if single:
+            if len(self.places) > 65536:
+                self.places.clear()
+            self.places[key] = found
+        return found
+
+    def place_length(self, rows, values):
+        low, high, margin = self.bounds["lengths"]
+        bad = np.flatnonzero(~((values >= low - margin) & (values <= high + margin)))
+        if bad.size:
+            self.refuse(rows, "lengths", values, bad[0])
+        logs = np.log(np.clip(values, low, high))
+        axis = self.searched["lengths"]
+        index = np.minimum(np.maximum(np.searchsorted(axis, logs, side="right") - 1, 0), axis.size - 2)
+        return index, (logs - axis[index]) / (axis[index + 1] - axis[index])
+
+    def refuse(self, rows, name, values, first):
+        """Raises the error of the first point's own table for a value outside an axis."""
+        rows = np.reshape(rows, -1)
+        self.tables[rows[first] if rows.size > 1 else rows[0]].inside(name, values[first:first + 1])
+
+    def selection(self, quantities):
+        if quantities not in self.selections:
+            unknown = [name for name in quantities if name not in self.columns]
+            if unknown:
+                raise GmidError(f"unknown quantity {unknown[0]!r}; the tables hold {', '.join(QUANTITIES)}")
+            self.selections[quantities] = (np.array([self.columns[name] for name in quantities]),
+                                           np.array([self.log_columns.get(name, -1) for name in quantities]))
+        return self.selections[quantities]
+
+    @staticmethod
+    def shape(*values):
+        """The shape of the results: one value, or arrays of one dimension and one length with single values."""
+        found = ()
+        for value in values:
+            shape = value.shape if isinstance(value, np.ndarray) else np.shape(value)
+            if len(shape) > 1 or (shape and found and shape != found and 1 not in (shape[0], found[0])):
+                raise GmidError("a stacked look-up takes single values and arrays of one dimension and one length")
+            if shape and (not found or found[0] == 1):
+                found = shape
+        return found
+
+    def interpolated(self, quantities, rows, widths, l, vgs, vds, vsb):
+        """Each quantity as a column of an array of one row a point."""
+        shape = self.shape(rows, widths, l, vgs, vds, vsb)
+        columns, log_columns = self.selection(quantities)
+        rows = rows.reshape(-1) if isinstance(rows, np.ndarray) else np.reshape(rows, -1)
+        places = [self.place(rows, name, values) for name, values in zip(AXES, (l, vgs, vds, vsb))]
+        linear, logs, use = interpolate.cell(
+            math.prod(shape), self.flat_data, self.strides, rows, self.fingers(widths),
+            (places[0][0], places[1][0], places[2][0], places[3][0]),
+            (places[0][1], places[1][1], places[2][1], places[3][1]), self.cell_offsets, CORNERS, columns,
+            log_columns)
+        if log_columns.max() >= 0:
+            linear = np.where(use, np.exp(logs), linear)
+        return shape, linear
+
+    def lookup(self, quantity, rows, widths, l, vgs, vds, vsb=0.0):
+        """One quantity at the points of arrays of corner rows, finger widths (um), L (um) and bias (V)."""
+        shape, found = self.interpolated((quantity,), rows, widths, l, vgs, vds, vsb)
+        return found[:, 0].reshape(shape)
+
+    def lookup_many(self, quantities, rows, widths, l, vgs, vds, vsb=0.0):
+        """Several quantities at the points of arrays of corner rows, finger widths (um), L (um) and bias (V)."""
+        quantities = tuple(quantities)
+        shape, found = self.interpolated(quantities, rows, widths, l, vgs, vds, vsb)
+        return {name: found[:, column].reshape(shape) for column, name in enumerate(quantities)}
+
+    def curves(self, quantity, rows, widths, l, vds, vsb, count=None):
+        """Interpolated in L, VDS and VSB, kept on the VGS grid: shape (points, vgs)."""
+        count = count or math.prod(self.shape(rows, widths, l, vds, vsb))
+        rows = rows.reshape(-1) if isinstance(rows, np.ndarray) else np.reshape(rows, -1)
+        places = [self.place(rows, name, values) for name, values in (("lengths", l), ("vds", vds), ("vsb", vsb))]
+        log_column = self.log_columns.get(quantity, -1)
+        linear, logs, use = interpolate.curve_cell(
+            count, self.flat_data, self.curve_strides, rows, self.fingers(widths),
+            (places[0][0], places[1][0], places[2][0]), (places[0][1], places[1][1], places[2][1]),
+            self.curve_offsets, CORNERS[:8, 1:], self.vgs_offsets, self.columns[quantity], log_column)
+        return np.where(use, np.exp(logs), linear) if log_column >= 0 else linear
+
+    def describe(self, shape, rows, l, vds, vsb):
+        """For an error: the table and bias of a point."""
+        spread = [np.broadcast_to(np.asarray(value), shape or (1,)).reshape(-1) for value in (rows, l, vds, vsb)]
+        return lambda first: (self.tables[spread[0][first]], *(float(value[first]) for value in spread[1:]))
+
+    def vgs(self, id_w, rows, widths, l, vds, vsb=0.0):
+        """VGS (V) that gives each current density id_w (A/um)."""
+        shape = self.shape(rows, widths, id_w, l, vds, vsb)
+        id_w = np.ascontiguousarray(np.broadcast_to(np.asarray(id_w, dtype=float), shape or (1,)))
+        if not np.all(id_w > 0):
+            raise GmidError(f"id_w={id_w[~(id_w > 0)][0]:g} A/um: the current density must be above 0")
+        curve = np.log(self.curves("id_w", rows, widths, l, vds, vsb, id_w.size))
+        found, outside = interpolate.crossing(curve, np.log(id_w), self.vgs_axis)
+        if outside >= 0:
+            current_crossing(curve, id_w, self.vgs_axis, self.describe(shape, rows, l, vds, vsb))
+        return found.reshape(shape)
+
+    def gm_id_vgs(self, gm_id, rows, widths, l, vds, vsb=0.0):
+        """VGS where gm/ID has each given value, on the strong-inversion side of its peak."""
+        shape = self.shape(rows, widths, gm_id, l, vds, vsb)
+        gm_id = np.broadcast_to(np.asarray(gm_id, dtype=float), shape or (1,))
+        curve = self.curves("gm_id", rows, widths, l, vds, vsb, gm_id.size)
+        return gm_id_crossing(curve, gm_id, self.vgs_axis, self.describe(shape, rows, l, vds, vsb)).reshape(shape)
+
+    def size(self, current, gm_id, rows, widths, l, vds, vsb=0.0):
+        """Width (um) and VGS (V) that carry each drain current (A) at its gm/ID."""
+        current = np.asarray(current, dtype=float)
+        if not np.all(current > 0):
+            raise GmidError(f"id={current[~(current > 0)].flat[0]:g} A: the drain current must be above 0")
+        vgs = self.gm_id_vgs(gm_id, rows, widths, l, vds, vsb)
+        return current / self.lookup_many(("id_w",), rows, widths, l, vgs, vds, vsb)["id_w"], vgs
 
 
 def load(kind, corner_name, folder=FOLDER):

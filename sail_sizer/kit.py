@@ -84,11 +84,22 @@ class Corner:
         ]
 
 
+SPECIFICATIONS = {}
+
+
 def corners(spec=SPEC):
-    """The corners of the specification, in its order."""
+    """The corners of the specification, in its order, read again only when the file changes."""
     path = Path(spec)
     if not path.is_file():
         raise KitError(f"no specification at {path}")
+    status = path.stat()
+    key = (str(path.resolve()), status.st_mtime_ns, status.st_size)
+    if key not in SPECIFICATIONS:
+        SPECIFICATIONS[key] = read_corners(path)
+    return dict(SPECIFICATIONS[key])
+
+
+def read_corners(path):
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:

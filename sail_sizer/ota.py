@@ -8,7 +8,6 @@ from pathlib import Path
 
 import numpy as np
 import scipy.linalg
-import scipy.optimize
 
 from . import cells, gmid, kit, layout, spice
 
@@ -42,6 +41,8 @@ GATE_WIRING = 6e-15
 INNER_WIRING = 7e-15
 INNER_NETS = ("common", "left", "right", "mirror")
 SETTLE_ERROR = 1e-3
+# entries of each cache of a worker's tables before it is emptied
+CACHED = 4096
 
 # the sizer's search space; the first of each list is the starting point
 # tails are tried as multiples of the target's tail_ua, which is also the least tail that a candidate may carry
@@ -219,12 +220,17 @@ class Design:
 
 
 class Tables:
-    """The gm/ID tables of both kinds at every corner, loaded on first use."""
+    """The gm/ID tables of both kinds at every corner, loaded on first use, with the operating points, boosters
+    and diode curves solved on them, each kept under its exact arguments."""
 
     def __init__(self, folder=gmid.FOLDER, corners=None):
         self.folder = folder
         self.corners = corners if corners is not None else kit.corners()
         self.loaded = {}
+        self.stacks = {}
+        self.points = {}
+        self.boosters = {}
+        self.diodes = {}
 
     def __call__(self, kind, corner):
         key = (kind, corner)
@@ -237,10 +243,34 @@ class Tables:
                 raise SizingError(str(error)) from None
         return self.loaded[key]
 
+    def stack(self, kind):
+        """The tables of one kind at every corner, stacked in the order of the corners."""
+        if kind not in self.stacks:
+            # the tables are read on threads, since zlib lets go of the interpreter while it unpacks them
+            with concurrent.futures.ThreadPoolExecutor(max_workers=spice.cores()) as pool:
+                tables = list(pool.map(lambda corner: self(kind, corner), self.corners))
+            self.stacks[kind] = gmid.Stack(tables)
+        return self.stacks[kind]
+
+    def prepare(self):
+        """Every table read and stacked, so that a missing one stops the sizing before the workers start."""
+        for kind in ("nmos", "pmos"):
+            stack = self.stack(kind)
+
+            # one look-up and one search load the compiled loops here, before the workers fork
+            finger, length = stack.tables[0].finger_widths[0], stack.tables[0].lengths[0]
+            stack.vgs(stack.lookup("id_w", 0, finger, length, 0.5, 0.5), 0, finger, length, 0.5)
+
 
 def part(kind, width, length, current):
     """A part of about the given width; see fitted()."""
     return fitted(kind, length, current, lambda finger: width)
+
+
+def drawable(length):
+    """The swept finger widths up to FINGER_LIMIT that a row of the cell holds at this length."""
+    return tuple(finger for finger in gmid.FINGER_WIDTHS
+                 if finger <= FINGER_LIMIT and layout.max_fingers(length, finger) >= 1)
 
 
 def fitted(kind, length, current, width_at):
@@ -251,10 +281,8 @@ def fitted(kind, length, current, width_at):
     widest fingers is taken; where none comes that close, the nearest.
     """
     drawings = []
-    for finger in (value for value in gmid.FINGER_WIDTHS if value <= FINGER_LIMIT):
+    for finger in drawable(length):
         room = layout.max_fingers(length, finger)
-        if room < 1:
-            continue
         width = width_at(finger)
         for count in range(1, math.ceil(2 * width / finger) + 2):
             error = round(abs(finger * count - width) / width, 9)
@@ -310,75 +338,190 @@ class Point:
 CHARGES = ("dd", "dg", "ds", "gd", "gg", "gs", "sd", "sg", "ss")
 
 
-def point(table, device, vgs, vds, vsb, current=None):
-    """A device at known VGS, or at a known current when vgs is None."""
+NAMES = ("id_w", "gm_w", "gds_w", "gmb_w", "vdsat", "cgsol_w", "cgdol_w", "cjd_w", "cjs_w", "sid_w", "sfl_w")
+NAMES += tuple(f"c{pair}_w" for pair in CHARGES)
+
+
+def points(stack, rows, device, vgs, vds, vsb, current=None):
+    """A device at known VGS, or at a known current when vgs is None, at each corner row: a dict of arrays."""
     if vgs is None:
-        vgs = table.vgs(current / device.w, device.l, vds, vsb, finger=device.finger)
-    names = ("id_w", "gm_w", "gds_w", "gmb_w", "vdsat", "cgsol_w", "cgdol_w", "cjd_w", "cjs_w", "sid_w", "sfl_w")
-    names += tuple(f"c{pair}_w" for pair in CHARGES)
-    value = table.lookup_many(names, device.l, vgs, vds, vsb, finger=device.finger)
+        vgs = stack.vgs(current / device.w, rows, device.finger, device.l, vds, vsb)
+    value = stack.lookup_many(NAMES, rows, device.finger, device.l, vgs, vds, vsb)
     width = device.w
     charge = {pair: value[f"c{pair}_w"] * width for pair in CHARGES}
     overlap = (value["cgsol_w"] * width, value["cgdol_w"] * width)
-    return Point(current=value["id_w"] * width, vgs=vgs, vds=vds, vsb=vsb, gm=value["gm_w"] * width,
-                 gds=value["gds_w"] * width, gmb=value["gmb_w"] * width, vdsat=value["vdsat"],
-                 cgg=charge["gg"] + sum(overlap), cgs=charge["gs"] + overlap[0], cgd=charge["gd"] + overlap[1],
-                 cdd=charge["dd"], cjd=value["cjd_w"] * width, cjs=value["cjs_w"] * width,
-                 sid=value["sid_w"] * width, sfl=value["sfl_w"] * width, intrinsic=charge, overlap=overlap)
+    size = len(rows)
+    found = {"current": value["id_w"] * width, "vgs": vgs, "vds": vds, "vsb": vsb, "gm": value["gm_w"] * width,
+             "gds": value["gds_w"] * width, "gmb": value["gmb_w"] * width, "vdsat": value["vdsat"],
+             "cgg": charge["gg"] + sum(overlap), "cgs": charge["gs"] + overlap[0], "cgd": charge["gd"] + overlap[1],
+             "cdd": charge["dd"], "cjd": value["cjd_w"] * width, "cjs": value["cjs_w"] * width,
+             "sid": value["sid_w"] * width, "sfl": value["sfl_w"] * width, "overlap_s": overlap[0],
+             "overlap_d": overlap[1]}
+    found |= {f"charge_{pair}": farad for pair, farad in charge.items()}
+    for name in ("vgs", "vds", "vsb"):
+        if np.ndim(found[name]) == 0:
+            found[name] = np.full(size, float(found[name]))
+    return found
 
 
-DIODES = {}
+SCALARS = ("current", "vgs", "vds", "vsb", "gm", "gds", "gmb", "vdsat", "cgg", "cgs", "cgd", "cdd", "cjd", "cjs",
+           "sid", "sfl")
 
 
-def diode_vgs(table, device, current):
-    """VGS of a diode-connected device, where VDS equals VGS, from its I-V curve sampled once."""
-    key = (id(table), device.l, device.w, device.ng)
-    if key not in DIODES:
-        low, high = max(table.vds_axis[0], 0.05), min(table.vgs_axis[-1], table.vds_axis[-1])
-        voltages = np.linspace(low, high, int(round((high - low) / 0.001)) + 1)
-        currents = table.lookup("id_w", device.l, voltages, voltages, 0.0, finger=device.finger) * device.w
-        keep = np.concatenate(([True], np.diff(currents) > 0))
-        DIODES[key] = (np.log(currents[keep]), voltages[keep])
-        if len(DIODES) > 4096:
-            DIODES.clear()
-    logs, voltages = DIODES[key]
-    target = math.log(current)
-    if not logs[0] <= target <= logs[-1]:
-        raise SizingError(f"a diode of w={device.w} l={device.l} um can't carry {current:.3g} A "
-                          f"inside the {table.model} {table.corner.name} table")
-    return float(np.interp(target, logs, voltages))
+def single(values, position):
+    """The Point of one corner of a dict of arrays from points()."""
+    return Point(**{name: float(values[name][position]) for name in SCALARS},
+                 intrinsic={pair: float(values[f"charge_{pair}"][position]) for pair in CHARGES},
+                 overlap=(float(values["overlap_s"][position]), float(values["overlap_d"][position])))
 
 
-def floating_vgs(table, device, current, vds_of, vsb_of):
-    """VGS of a device whose source moves with its VGS, as in a differential pair."""
-    vgs = 0.5
+def drain(stack, rows, device, vgs, vds, vsb=0.0):
+    """Drain current of a device at each corner row."""
+    return stack.lookup("id_w", rows, device.finger, device.l, vgs, vds, vsb) * device.w
+
+
+def diode_vgs(tables, stack, rows, device, currents):
+    """VGS of a diode-connected device at each corner row, where VDS equals VGS, from its I-V curve sampled once."""
+    found = np.empty(len(rows))
+    for position, (row, current) in enumerate(zip(rows, currents)):
+        key = (stack.kind, row, device.l, device.w, device.ng)
+        if key not in tables.diodes:
+            table = stack.tables[row]
+            low, high = max(table.vds_axis[0], 0.05), min(table.vgs_axis[-1], table.vds_axis[-1])
+            voltages = np.linspace(low, high, int(round((high - low) / 0.001)) + 1)
+            amps = table.lookup("id_w", device.l, voltages, voltages, 0.0, finger=device.finger) * device.w
+            keep = np.concatenate(([True], np.diff(amps) > 0))
+            tables.diodes[key] = (np.log(amps[keep]), voltages[keep])
+            if len(tables.diodes) > CACHED:
+                tables.diodes.clear()
+                tables.diodes[key] = (np.log(amps[keep]), voltages[keep])
+        logs, voltages = tables.diodes[key]
+        target = math.log(current)
+        if not logs[0] <= target <= logs[-1]:
+            table = stack.tables[row]
+            raise SizingError(f"a diode of w={device.w} l={device.l} um can't carry {current:.3g} A "
+                              f"inside the {table.model} {table.corner.name} table")
+        found[position] = np.interp(target, logs, voltages)
+    return found
+
+
+def floating_vgs(stack, rows, device, current, vds_of, vsb_of):
+    """VGS of a device whose source moves with its VGS, as in a differential pair, at each corner row.
+
+    vds_of and vsb_of give VDS and VSB from an array of VGS of every row; each row stops on its own.
+    """
+    vgs = np.full(len(rows), 0.5)
+    active = np.arange(len(rows))
     for _ in range(30):
-        new = table.vgs(current / device.w, device.l, vds_of(vgs), vsb_of(vgs), finger=device.finger)
-        if abs(new - vgs) < 1e-6:
+        new = stack.vgs(current[active] / device.w, rows[active], device.finger, device.l, vds_of(vgs)[active],
+                        vsb_of(vgs)[active])
+        moving = ~(np.abs(new - vgs[active]) < 1e-6)
+        vgs[active[moving]] = new[moving]
+        active = active[moving]
+        if not active.size:
             break
-        vgs = new
     return vgs
 
 
-BOOSTERS = {}
+def brent(function, low, high, tolerance, at_low, at_high, iterations=100):
+    """Roots of function over arrays of brackets by Brent's method, each element on its own path.
+
+    function(x, where) gives the values at x of the elements where; at_low and at_high are its values at the
+    brackets, of opposite signs or zero. Each root equals that of scipy.optimize.brentq for the same element and
+    xtol to the last bit, so that arrays give what a loop of brentq gave.
+    """
+    relative = 4 * np.finfo(float).eps
+    size = len(low)
+    roots = np.full(size, math.nan)
+    earlier, latest = np.array(low, dtype=float), np.array(high, dtype=float)
+    at_earlier, at_latest = np.array(at_low, dtype=float), np.array(at_high, dtype=float)
+    block, at_block = np.zeros(size), np.zeros(size)
+    previous_step, step = np.zeros(size), np.zeros(size)
+    roots[at_earlier == 0] = earlier[at_earlier == 0]
+    ends = (at_latest == 0) & (at_earlier != 0)
+    roots[ends] = latest[ends]
+    active = np.flatnonzero((at_earlier != 0) & (at_latest != 0))
+    for _ in range(iterations):
+        if not active.size:
+            return roots
+        these = active
+        x_earlier, x_latest, x_block = earlier[these], latest[these], block[these]
+        f_earlier, f_latest, f_block = at_earlier[these], at_latest[these], at_block[these]
+        s_previous, s_now = previous_step[these], step[these]
+
+        # a sign change opens a new bracket against the earlier point
+        opened = (f_earlier != 0) & (f_latest != 0) & (np.signbit(f_earlier) != np.signbit(f_latest))
+        x_block = np.where(opened, x_earlier, x_block)
+        f_block = np.where(opened, f_earlier, f_block)
+        s_previous = np.where(opened, x_latest - x_earlier, s_previous)
+        s_now = np.where(opened, x_latest - x_earlier, s_now)
+
+        # the latest point is the one of the smaller value
+        swap = np.abs(f_block) < np.abs(f_latest)
+        x_earlier = np.where(swap, x_latest, x_earlier)
+        x_latest = np.where(swap, x_block, x_latest)
+        x_block = np.where(swap, x_earlier, x_block)
+        f_earlier = np.where(swap, f_latest, f_earlier)
+        f_latest = np.where(swap, f_block, f_latest)
+        f_block = np.where(swap, f_earlier, f_block)
+
+        half = (tolerance[these] + relative * np.abs(x_latest)) / 2
+        bisection = (x_block - x_latest) / 2
+        done = (f_latest == 0) | (np.abs(bisection) < half)
+        roots[these[done]] = x_latest[done]
+
+        with np.errstate(all="ignore"):
+            secant = -f_latest * (x_latest - x_earlier) / (f_latest - f_earlier)
+            slope_earlier = (f_earlier - f_latest) / (x_earlier - x_latest)
+            slope_block = (f_block - f_latest) / (x_block - x_latest)
+            inverse = -f_latest * (f_block * slope_block - f_earlier * slope_earlier) / (
+                slope_block * slope_earlier * (f_block - f_earlier))
+        trial = np.where(x_earlier == x_block, secant, inverse)
+        hoped = (np.abs(s_previous) > half) & (np.abs(f_latest) < np.abs(f_earlier))
+        limit = 3 * np.abs(bisection) - half
+        limit = np.where(np.abs(s_previous) < limit, np.abs(s_previous), limit)
+        short = hoped & (2 * np.abs(trial) < limit)
+        s_previous = np.where(short, s_now, bisection)
+        s_now = np.where(short, trial, bisection)
+
+        x_earlier, f_earlier = x_latest, f_latest
+        x_latest = x_latest + np.where(np.abs(s_now) > half, s_now, np.where(bisection > 0, half, -half))
+
+        going = ~done
+        these = these[going]
+        earlier[these], latest[these], block[these] = x_earlier[going], x_latest[going], x_block[going]
+        at_earlier[these], at_block[these] = f_earlier[going], f_block[going]
+        previous_step[these], step[these] = s_previous[going], s_now[going]
+        if these.size:
+            at_latest[these] = function(latest[these], these)
+        active = these
+    if active.size:
+        raise SizingError(f"Brent's method did not converge in {iterations} iterations")
+    return roots
 
 
-def booster_point(own, other, parts, family, tail_vgs, reference, output, vdd):
-    """One booster at its balance, kept for the next call with the same devices and voltages.
+def booster_points(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd):
+    """Each corner row's booster at its balance, kept for the next call with the same devices and voltages.
 
     The key holds the exact voltages, so that a result never depends on what the same worker solved before.
     """
-    names = [f"{family}_{role}" for role in ("tail", "input", "load", "mirror")]
-    key = (id(own), family, tuple(parts[name] for name in names), tail_vgs, reference, output, vdd)
-    if key not in BOOSTERS:
-        if len(BOOSTERS) > 4096:
-            BOOSTERS.clear()
-        BOOSTERS[key] = solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd)
-    return BOOSTERS[key]
+    names = tuple(parts[f"{family}_{role}"] for role in ("tail", "input", "load", "mirror"))
+    keys = [(own.tables[row].corner.name, family, names, float(tail_vgs[position]), float(reference[position]),
+             float(output[position]), float(vdd[position])) for position, row in enumerate(rows)]
+    missing = [position for position, key in enumerate(keys) if key not in tables.boosters]
+    if missing:
+        if len(tables.boosters) > CACHED:
+            tables.boosters.clear()
+        where = np.array(missing)
+        solved = solve_booster(tables, own, other, rows[where], parts, family, tail_vgs[where], reference[where],
+                               output[where], vdd[where])
+        for position, result in zip(missing, solved):
+            tables.boosters[keys[position]] = result
+    return [tables.boosters[key] for key in keys]
 
 
-def solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd):
-    """One booster's devices at its balance, with the voltage that it holds its sense node at.
+def solve_booster(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd):
+    """One booster's devices at its balance at each corner row, with the voltage that it holds its sense node at.
 
     Voltages are distances from the input devices' rail (own) or from the loads' rail (other), so that both
     boosters are solved alike. The split of the tail current is set where pull and push carry the same current;
@@ -386,150 +529,224 @@ def solve_booster(own, other, parts, family, tail_vgs, reference, output, vdd):
     """
     tail_part, input_part = parts[f"{family}_tail"], parts[f"{family}_input"]
     load_part, mirror_part = parts[f"{family}_load"], parts[f"{family}_mirror"]
-    found = {}
+    size = len(rows)
 
-    def drain(table, part, vgs, vds):
-        return table.lookup("id_w", part.l, vgs, vds, 0.0, finger=part.finger) * part.w
-
-    def mirror_turn(left):
+    def mirror_turn(left, where):
         """Current of the turn device and VGS of the mirror diode above it, solved together."""
-        current = drain(other, load_part, left, 0.5)
+        current = drain(other, rows[where], load_part, left, 0.5)
+        mirror = np.empty(len(where))
+        active = np.arange(len(where))
         for _ in range(30):
-            mirror = diode_vgs(own, mirror_part, current)
-            settled = drain(other, load_part, left, vdd - mirror)
-            if abs(settled - current) < current * 1e-6:
+            turned = diode_vgs(tables, own, rows[where[active]], mirror_part, current[active])
+            settled = drain(other, rows[where[active]], load_part, left[active], vdd[where[active]] - turned)
+            mirror[active] = turned
+            moving = ~(np.abs(settled - current[active]) < current[active] * 1e-6)
+            current[active[moving]] = settled[moving]
+            active = active[moving]
+            if not active.size:
                 break
-            current = settled
         return mirror
 
-    def imbalance(share):
-        left = diode_vgs(other, load_part, share)
-        right = diode_vgs(other, load_part, total - share)
-        mirror = mirror_turn(left)
-        return drain(own, mirror_part, mirror, vdd - output) - drain(other, load_part, right, output)
+    def imbalance(share, where):
+        left = diode_vgs(tables, other, rows[where], load_part, share)
+        right = diode_vgs(tables, other, rows[where], load_part, total[where] - share)
+        mirror = mirror_turn(left, where)
+        return (drain(own, rows[where], mirror_part, mirror, vdd[where] - output[where])
+                - drain(other, rows[where], load_part, right, output[where]))
 
-    total = drain(own, tail_part, tail_vgs, 0.4)
+    total = drain(own, rows, tail_part, tail_vgs, 0.4)
+    share, left, right, mirror, reference_vgs, common = (np.empty(size) for _ in range(6))
+    active = np.arange(size)
     for _ in range(30):
-        low, high = total * 0.02, total * 0.98
-        if imbalance(low) * imbalance(high) > 0:
+        these = active
+        low, high = total[these] * 0.02, total[these] * 0.98
+        at_low, at_high = imbalance(low, these), imbalance(high, these)
+        if np.any(at_low * at_high > 0):
             raise SizingError(f"{family}: the pull and push currents of the booster never balance")
-        share = scipy.optimize.brentq(imbalance, low, high, xtol=total * 1e-5)
-        left = diode_vgs(other, load_part, share)
-        right = diode_vgs(other, load_part, total - share)
-        mirror = mirror_turn(left)
-        reference_vgs = floating_vgs(own, input_part, total - share, lambda vgs: vdd - (reference - vgs) - right,
-                                     lambda vgs: reference - vgs)
-        common = reference - reference_vgs
-        settled = drain(own, tail_part, tail_vgs, common)
-        if abs(settled - total) < total * 1e-5:
+        share[these] = brent(lambda x, inner: imbalance(x, these[inner]), low, high, total[these] * 1e-5, at_low,
+                             at_high)
+        left[these] = diode_vgs(tables, other, rows[these], load_part, share[these])
+        right[these] = diode_vgs(tables, other, rows[these], load_part, total[these] - share[these])
+        mirror[these] = mirror_turn(left[these], these)
+        supply, held, beside = vdd[these], reference[these], right[these]
+        reference_vgs[these] = floating_vgs(own, rows[these], input_part, total[these] - share[these],
+                                        lambda vgs: supply - (held - vgs) - beside, lambda vgs: held - vgs)
+        common[these] = reference[these] - reference_vgs[these]
+        settled = drain(own, rows[these], tail_part, tail_vgs[these], common[these])
+        moving = ~(np.abs(settled - total[these]) < total[these] * 1e-5)
+        total[these[moving]] = settled[moving]
+        active = these[moving]
+        if not active.size:
             break
-        total = settled
 
-    tail = point(own, tail_part, tail_vgs, common, 0.0)
-    turn = point(other, load_part, left, vdd - mirror, 0.0)
-    pull = point(own, mirror_part, mirror, vdd - output, 0.0)
-    push = point(other, load_part, right, output, 0.0)
-    sense_vgs = own.vgs(share / input_part.w, input_part.l, vdd - common - left, common, finger=input_part.finger)
-    found[f"{family}_tail"] = tail
-    found[f"{family}_sense"] = point(own, input_part, sense_vgs, vdd - common - left, common)
-    found[f"{family}_reference"] = point(own, input_part, reference_vgs, vdd - common - right, common)
-    found[f"{family}_left"] = point(other, load_part, left, left, 0.0)
-    found[f"{family}_right"] = point(other, load_part, right, right, 0.0)
-    found[f"{family}_turn"] = turn
-    found[f"{family}_mirror"] = point(own, mirror_part, mirror, mirror, 0.0)
-    found[f"{family}_pull"] = pull
-    found[f"{family}_push"] = push
-    return found, common + sense_vgs
+    found = {"tail": points(own, rows, tail_part, tail_vgs, common, 0.0)}
+    sense_vgs = own.vgs(share / input_part.w, rows, input_part.finger, input_part.l, vdd - common - left, common)
+    found["sense"] = points(own, rows, input_part, sense_vgs, vdd - common - left, common)
+    found["reference"] = points(own, rows, input_part, reference_vgs, vdd - common - right, common)
+    found["left"] = points(other, rows, load_part, left, left, 0.0)
+    found["right"] = points(other, rows, load_part, right, right, 0.0)
+    found["turn"] = points(other, rows, load_part, left, vdd - mirror, 0.0)
+    found["mirror"] = points(own, rows, mirror_part, mirror, mirror, 0.0)
+    found["pull"] = points(own, rows, mirror_part, mirror, vdd - output, 0.0)
+    found["push"] = points(other, rows, load_part, right, output, 0.0)
+    distance = common + sense_vgs
+    return [({f"{family}_{name}": single(values, position) for name, values in found.items()},
+             float(distance[position])) for position in range(size)]
+
+
+def design_key(design):
+    """Everything of a design that its operating point depends on, compared exactly."""
+    return (design.targets, design.choice, tuple(design.parts.items()), design.tail_current, design.fold,
+            design.headroom, design.vcmo, design.cascode_gate_drop)
 
 
 def operating_point(design, corner, tables):
-    """Every device's small-signal values at one corner, with the node voltages.
+    """Every device's small-signal values at one corner, with the node voltages."""
+    return operating_points(design, (corner,), tables)[corner]
+
+
+def operating_points(design, corners, tables):
+    """The operating point of a design at each corner, made once for each design and corner and then kept."""
+    key = design_key(design)
+    missing = [corner for corner in corners if (key, corner) not in tables.points]
+    if missing:
+        if len(tables.points) > CACHED:
+            tables.points.clear()
+        for corner, result in zip(missing, solve_points(design, missing, tables)):
+            tables.points[key, corner] = result
+    return {corner: tables.points[key, corner] for corner in corners}
+
+
+def solve_points(design, corners, tables):
+    """Every device's small-signal values at each corner, with the node voltages, solved for all corners at once.
 
     The sinks are fixed mirrors, so the branch current follows from them and the input; the common-mode control
-    sets the PMOS sources to carry it.
+    sets the PMOS sources to carry it. Each corner iterates on its own and stops when its own nodes settle.
     """
     parts = design.parts
     target = design.targets
-    corners = kit.corners()
-    if corner not in corners:
-        raise SizingError(f"unknown corner {corner!r}")
-    vdd = corners[corner].vdd
-    nmos, pmos = tables("nmos", corner), tables("pmos", corner)
-    nodes = {"vdd": vdd, "fold": design.fold, "top": vdd - design.headroom, "out": design.vcmo}
-    found = {}
+    every = kit.corners()
+    unknown = [corner for corner in corners if corner not in every]
+    if unknown:
+        raise SizingError(f"unknown corner {unknown[0]!r}")
+    nmos, pmos = tables.stack("nmos"), tables.stack("pmos")
+    rows = pmos.rows(corners)
+    size = len(corners)
+    vdd = np.array([every[corner].vdd for corner in corners])
     shares = 4 if design.recycling else 2
+    results = [None] * size
 
     # bias diodes and mirror gates
-    vsg_bias = diode_vgs(pmos, parts["bias_p"], target.bias_ua * 1e-6)
-    vgs_bias = diode_vgs(nmos, parts["bias_n"], target.bias_ua * 1e-6)
-    nodes["vbp"], nodes["vbn"] = vdd - vsg_bias, vgs_bias
+    bias = np.full(size, target.bias_ua * 1e-6)
+    vsg_bias = diode_vgs(tables, pmos, rows, parts["bias_p"], bias)
+    vgs_bias = diode_vgs(tables, nmos, rows, parts["bias_n"], bias)
+    fold_node, top_node = np.full(size, design.fold), vdd - design.headroom
 
     # the boosters set the fold and top nodes, and the cascodes set the boosters' outputs
-    for _ in range(3):
-        fold, top = nodes["fold"], nodes["top"]
+    active = np.arange(size)
+    for attempt in range(3):
+        these = active
+        at, supply, count = rows[these], vdd[these], these.size
+        fold, top = fold_node[these], top_node[these].copy()
+        found = {}
 
         # input devices and tail, solved together because the tail current depends on the tail node
-        current = design.tail_current
+        current = np.full(count, design.tail_current)
+        vsg_in, tail_node = np.empty(count), np.empty(count)
+        inner = np.arange(count)
         for _ in range(30):
-            vsg_in = floating_vgs(pmos, parts["input"], current / shares, lambda vsg: target.vcmi + vsg - fold,
-                                  lambda vsg: vdd - target.vcmi - vsg)
-            tail_node = target.vcmi + vsg_in
-            tail = point(pmos, parts["tail"], vsg_bias, vdd - tail_node, 0.0)
-            if abs(tail.current - current) < 1e-10:
+            here, rail = fold[inner], supply[inner]
+            vsg = floating_vgs(pmos, at[inner], parts["input"], current[inner] / shares,
+                               lambda vsg: target.vcmi + vsg - here, lambda vsg: rail - target.vcmi - vsg)
+            node = target.vcmi + vsg
+            amps = drain(pmos, at[inner], parts["tail"], vsg_bias[these][inner], rail - node, 0.0)
+            vsg_in[inner], tail_node[inner] = vsg, node
+            moving = ~(np.abs(amps - current[inner]) < 1e-10)
+            current[inner[moving]] = amps[moving]
+            inner = inner[moving]
+            if not inner.size:
                 break
-            current = tail.current
-        found["tail"] = tail
-        nodes["tail"] = tail_node
-        found["input"] = point(pmos, parts["input"], vsg_in, tail_node - fold, vdd - tail_node)
+        found["tail"] = points(pmos, at, parts["tail"], vsg_bias[these], supply - tail_node, 0.0)
+        found["input"] = points(pmos, at, parts["input"], vsg_in, tail_node - fold, supply - tail_node)
 
         # sinks: the recycling mirror's diode carries the cross device's current
         if design.recycling:
-            mirror = diode_vgs(nmos, parts["recycling"], current / shares)
+            mirror = diode_vgs(tables, nmos, at, parts["recycling"], current / shares)
+            used = mirror.copy()
+            inner = np.arange(count)
             for _ in range(30):
-                cross = point(pmos, parts["input"], vsg_in, tail_node - mirror, vdd - tail_node)
-                settled = diode_vgs(nmos, parts["recycling"], cross.current)
-                if abs(settled - mirror) < 1e-6:
+                used[inner] = mirror[inner]
+                crossing = drain(pmos, at[inner], parts["input"], vsg_in[inner], tail_node[inner] - mirror[inner],
+                                 supply[inner] - tail_node[inner])
+                settled = diode_vgs(tables, nmos, at[inner], parts["recycling"], crossing)
+                moving = ~(np.abs(settled - mirror[inner]) < 1e-6)
+                mirror[inner[moving]] = settled[moving]
+                inner = inner[moving]
+                if not inner.size:
                     break
-                mirror = settled
-            found["cross"] = cross
-            found["recycling"] = point(nmos, parts["recycling"], mirror, mirror, 0.0)
-            nodes["mirror"] = mirror
-            found["sink"] = point(nmos, parts["sink"], mirror, fold, 0.0)
+            found["cross"] = points(pmos, at, parts["input"], vsg_in, tail_node - used, supply - tail_node)
+            found["recycling"] = points(nmos, at, parts["recycling"], mirror, mirror, 0.0)
+            found["sink"] = points(nmos, at, parts["sink"], mirror, fold, 0.0)
         else:
-            found["sink"] = point(nmos, parts["sink"], vgs_bias, fold, 0.0)
-        branch = found["sink"].current - found["input"].current
-        if not branch > 0:
+            found["sink"] = points(nmos, at, parts["sink"], vgs_bias[these], fold, 0.0)
+        branch = found["sink"]["current"] - found["input"]["current"]
+        if not np.all(branch > 0):
+            corner = corners[these[np.flatnonzero(~(branch > 0))[0]]]
             raise SizingError(f"{design.cell}: the sinks carry no more than the input at {corner}")
 
         # an unboosted pmos cascode has its gate at vdd less a fixed drop, so the top node follows its VSG
         unboosted = not design.choice.pmos_boost and design.cascode_gate_drop
-        for _ in range(30 if unboosted else 1):
-            found["source"] = point(pmos, parts["source"], None, vdd - top, 0.0, branch)
-            found["pcascode"] = point(pmos, parts["pcascode"], None, top - design.vcmo, vdd - top, branch)
-            if not unboosted:
-                break
-            settled = min(vdd - design.cascode_gate_drop + found["pcascode"].vgs, vdd - gmid.GRID.vds[0])
-            if abs(settled - top) < 1e-6:
-                break
-            top = settled
-        nodes["top"] = top
-        nodes["cmc"] = vdd - found["source"].vgs
-        found["ncascode"] = point(nmos, parts["ncascode"], None, design.vcmo - fold, fold, branch)
-        nodes["ngate"] = fold + found["ncascode"].vgs
-        nodes["pgate"] = top - found["pcascode"].vgs
+        used_top = top.copy()
+        if unboosted:
+            inner = np.arange(count)
+            for _ in range(30):
+                used_top[inner] = top[inner]
+                vsg = pmos.vgs(branch[inner] / parts["pcascode"].w, at[inner], parts["pcascode"].finger,
+                               parts["pcascode"].l, top[inner] - design.vcmo, supply[inner] - top[inner])
+                settled = supply[inner] - design.cascode_gate_drop + vsg
+                ceiling = supply[inner] - gmid.GRID.vds[0]
+                settled = np.where(ceiling < settled, ceiling, settled)
+                moving = ~(np.abs(settled - top[inner]) < 1e-6)
+                top[inner[moving]] = settled[moving]
+                inner = inner[moving]
+                if not inner.size:
+                    break
+        found["source"] = points(pmos, at, parts["source"], None, supply - used_top, 0.0, branch)
+        found["pcascode"] = points(pmos, at, parts["pcascode"], None, used_top - design.vcmo, supply - used_top,
+                                   branch)
+        cmc = supply - found["source"]["vgs"]
+        found["ncascode"] = points(nmos, at, parts["ncascode"], None, design.vcmo - fold, fold, branch)
+        ngate = fold + found["ncascode"]["vgs"]
+        pgate = top - found["pcascode"]["vgs"]
 
-        booster, distance = booster_point(pmos, nmos, parts, "nbooster", vsg_bias, vdd - design.fold,
-                                          nodes["ngate"], vdd)
-        found |= booster
-        nodes["fold"] = vdd - distance
+        boosters = [booster_points(tables, pmos, nmos, at, parts, "nbooster", vsg_bias[these], supply - design.fold,
+                                   ngate, supply)]
+        new_fold = supply - np.array([distance for _, distance in boosters[0]])
+        new_top = top
         if design.choice.pmos_boost:
-            booster, distance = booster_point(nmos, pmos, parts, "pbooster", vgs_bias, vdd - design.headroom,
-                                              vdd - nodes["pgate"], vdd)
-            found |= booster
-            nodes["top"] = distance
-        if abs(nodes["fold"] - fold) < 2e-4 and abs(nodes["top"] - top) < 2e-4:
+            boosters.append(booster_points(tables, nmos, pmos, at, parts, "pbooster", vgs_bias[these],
+                                           supply - design.headroom, supply - pgate, supply))
+            new_top = np.array([distance for _, distance in boosters[1]])
+        settled = (np.abs(new_fold - fold) < 2e-4) & (np.abs(new_top - top) < 2e-4)
+        fold_node[these], top_node[these] = new_fold, new_top
+
+        # each corner keeps the pass in which its nodes settled, or the last
+        for inner in np.flatnonzero(settled | (attempt == 2)):
+            position = these[inner]
+            devices = {name: single(values, inner) for name, values in found.items()}
+            for booster in boosters:
+                devices |= booster[inner][0]
+            nodes = {"vdd": float(vdd[position]), "fold": float(new_fold[inner]), "top": float(new_top[inner]),
+                     "out": design.vcmo, "vbp": float(vdd[position] - vsg_bias[position]),
+                     "vbn": float(vgs_bias[position]), "tail": float(tail_node[inner])}
+            if design.recycling:
+                nodes["mirror"] = float(mirror[inner])
+            nodes |= {"cmc": float(cmc[inner]), "ngate": float(ngate[inner]), "pgate": float(pgate[inner])}
+            results[position] = (devices, nodes)
+        active = these[~settled]
+        if not active.size:
             break
-    return found, nodes
+    return results
 
 
 def booster_gain(found, family):
@@ -549,15 +766,23 @@ GROUND = {"vdd", "vss", "tail", "cmc", "vbp", "vbn", "vrn", "vrp"}
 DRIVEN = {"inn": 1.0, "inp": -1.0}
 
 
+CIRCUITS = {}
+
+
 def half_circuit(design):
     """The devices of the p half of the cell, one for each part, keyed by their operating-point names."""
-    cell = cells.ota(design.cell, design.parts, design.choice.pmos_boost, design.choice.topology)
-    found = {}
-    for device in cell.devices:
-        match = HALF.fullmatch(device.name)
-        if match:
-            found.setdefault(match[1] or f"{match[2]}booster_{match[3]}", device)
-    return found
+    key = (design.cell, tuple(design.parts.items()), design.choice.pmos_boost, design.choice.topology)
+    if key not in CIRCUITS:
+        if len(CIRCUITS) > CACHED:
+            CIRCUITS.clear()
+        cell = cells.ota(design.cell, design.parts, design.choice.pmos_boost, design.choice.topology)
+        found = {}
+        for device in cell.devices:
+            match = HALF.fullmatch(device.name)
+            if match:
+                found.setdefault(match[1] or f"{match[2]}booster_{match[3]}", device)
+        CIRCUITS[key] = found
+    return dict(CIRCUITS[key])
 
 
 def stamp(devices, found, ground, loads=()):
@@ -931,7 +1156,8 @@ def predict(design, corner, tables):
 def size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, input_width):
     """Widths of every part at the design corner for one choice."""
     design_corner = target.design_corner
-    nmos, pmos = tables("nmos", design_corner), tables("pmos", design_corner)
+    nmos, pmos = tables.stack("nmos"), tables.stack("pmos")
+    row = pmos.rows([design_corner])[0]
     vdd = kit.corners()[design_corner].vdd
     recycling = choice.topology == "recycling"
     quarter = tail_current / 4
@@ -939,15 +1165,19 @@ def size_parts(target, choice, tables, tail_current, fold, headroom, vcmo, input
     sink_current = choice.ratio * quarter if recycling else tail_current / 2 + branch
     booster = choice.booster_ua * 1e-6
 
-    def by_gm_id(table, kind, current, gm_id, length, vds, vsb=0.0):
-        return fitted(kind, length, current,
-                      lambda finger: table.size(current, gm_id, length, vds, vsb, finger=finger)[0])
+    # the widths that the tables ask for at every finger width that the part may be drawn in, at once
+    def by_gm_id(stack, kind, current, gm_id, length, vds, vsb=0.0):
+        fingers = drawable(length)
+        widths = stack.size(current, gm_id, row, np.array(fingers), length, vds, vsb)[0] if fingers else []
+        return fitted(kind, length, current, dict(zip(fingers, widths)).__getitem__)
 
-    def mirrored(table, reference, current, vds):
+    def mirrored(stack, reference, current, vds):
         # a mirror's member carries its current at the gate voltage of the family's reference
-        vgs = table.vgs(reference.current / reference.w, reference.l, vds, 0.0, finger=reference.finger)
+        vgs = stack.vgs(reference.current / reference.w, row, reference.finger, reference.l, vds, 0.0)
+        fingers = drawable(reference.l)
+        amps = stack.lookup("id_w", row, np.array(fingers), reference.l, vgs, vds, 0.0) if fingers else []
         return fitted(reference.kind, reference.l, current,
-                      lambda finger: current / table.lookup("id_w", reference.l, vgs, vds, 0.0, finger=finger))
+                      dict(zip(fingers, (current / value for value in amps))).__getitem__)
 
     parts = {}
     try:
@@ -1042,27 +1272,25 @@ def input_width(design, tables, factor=1.0):
     target = design.targets
     shares = 4 if design.recycling else 2
     gain = 1 + design.choice.ratio if design.recycling else 1
-    needs = []
-    for corner in tables.corners:
-        found, nodes = operating_point(design, corner, tables)
-        load = design.load + output_capacitance(found)
-        needs.append((corner, found["tail"].current / shares, 2 * math.pi * target.gbw_mhz * 1e6 * factor * load,
-                      nodes))
+    corners = tuple(tables.corners)
+    solved = operating_points(design, corners, tables)
+    currents = np.array([solved[corner][0]["tail"].current / shares for corner in corners])
+    needs = np.array([2 * math.pi * target.gbw_mhz * 1e6 * factor * (design.load + output_capacitance(found))
+                      for found, _ in solved.values()])
+    vdd = np.array([nodes["vdd"] for _, nodes in solved.values()])
+    pmos = tables.stack("pmos")
+    rows = pmos.rows(corners)
 
     def enough(width):
         device = part("pmos", width, design.choice.input_length, 0)
-        for corner, current, gm, nodes in needs:
-            pmos = tables("pmos", corner)
-            try:
-                vsg = floating_vgs(pmos, device, current, lambda vsg: target.vcmi + vsg - design.fold,
-                                   lambda vsg: nodes["vdd"] - target.vcmi - vsg)
-                tail = target.vcmi + vsg
-                reached = gain * point(pmos, device, vsg, tail - design.fold, nodes["vdd"] - tail).gm
-            except gmid.GmidError:
-                return False
-            if reached < gm:
-                return False
-        return True
+        try:
+            vsg = floating_vgs(pmos, rows, device, currents, lambda vsg: target.vcmi + vsg - design.fold,
+                               lambda vsg: vdd - target.vcmi - vsg)
+            tail = target.vcmi + vsg
+            reached = gain * points(pmos, rows, device, vsg, tail - design.fold, vdd - tail)["gm"]
+        except gmid.GmidError:
+            return False
+        return not np.any(reached < needs)
 
     low, high = 1.0, MAX_INPUT_WIDTH
     if not enough(high):
@@ -1097,11 +1325,15 @@ def design_for(target, choice, tables, bias=None):
         design.load = effective_load(target, 0.0)
         if not choice.pmos_boost and bias is not None:
             design.cascode_gate_drop = bias.cascode_gate_drop
-        found, nodes = operating_point(design, target.design_corner, tables)
-        if not choice.pmos_boost and bias is None:
+
+        # the search goes on to every corner of the built design, so they are all solved at once
+        every = tuple(tables.corners)
+        dropped = not choice.pmos_boost and bias is None
+        found, _ = operating_points(design, (target.design_corner,) if dropped else every, tables)[target.design_corner]
+        if dropped:
             # the gate drop that puts the top node at its headroom at the design corner
             design.cascode_gate_drop = round(headroom + found["pcascode"].vgs, 3)
-            found, nodes = operating_point(design, target.design_corner, tables)
+            found, _ = operating_points(design, every, tables)[target.design_corner]
         design.load = effective_load(target, input_capacitance(design, found))
         return design
 
@@ -1113,7 +1345,7 @@ def design_for(target, choice, tables, bias=None):
         if width is None:
             break
         design = build(width)
-        slowest = min(gbw(design, corner, tables) for corner in tables.corners)
+        slowest = slowest_gbw(design, tables)
         if slowest >= target.gbw_mhz:
             return build(width * choice.input_scale) if choice.input_scale != 1 else design
         factor *= target.gbw_mhz / slowest * 1.01
@@ -1127,6 +1359,12 @@ def gbw(design, corner, tables):
     return unity(frequencies, response(design, found, frequencies))[0] / 1e6
 
 
+def slowest_gbw(design, tables):
+    """The least GBW over the corners, in MHz."""
+    operating_points(design, tuple(tables.corners), tables)
+    return min(gbw(design, corner, tables) for corner in tables.corners)
+
+
 def area(design):
     return sum(part.w * part.l for part in design.parts.values())
 
@@ -1136,6 +1374,7 @@ def candidate(target, choice, bias=None, folder=gmid.FOLDER):
     tables = worker_tables(folder)
     try:
         design = design_for(target, choice, tables, bias)
+        operating_points(design, tuple(tables.corners), tables)
         figures = {corner: predict(design, corner, tables) for corner in tables.corners}
     except (SizingError, gmid.GmidError) as error:
         return None, None, [str(error)]
@@ -1181,17 +1420,15 @@ def size(target, tables, bias=None, workers=None, space=None):
     Choice but pmos_boost and topology.
     """
     # a missing or unreadable table stops the search here, before the workers start
-    for kind in ("nmos", "pmos"):
-        for corner in tables.corners:
-            for quantity in gmid.DERIVED:
-                tables(kind, corner).values(quantity)
+    tables.prepare()
 
     # the forked workers share the tables loaded here rather than each loading its own
     WORKER_TABLES[tables.folder] = tables
     workers = workers or spice.cores()
     overall = None
     tried = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+    pool = concurrent.futures.ProcessPoolExecutor(max_workers=workers)
+    try:
         for topology in cells.TOPOLOGIES:
             for pmos_boost in (False, True):
                 options = dict(space or search_space(target, topology))
@@ -1203,15 +1440,15 @@ def size(target, tables, bias=None, workers=None, space=None):
                     options["pcascode_gm_id"] = (bias.choice.pcascode_gm_id,)
                 current = Choice(**{name: values[0] for name, values in options.items()}, pmos_boost=pmos_boost,
                                  topology=topology)
-                best = candidate(target, current, bias, tables.folder)
+                candidates = Candidates(pool, workers, target, bias, tables.folder)
+                best, = candidates.results([current], upcoming(current, options, -1))
                 seen = {current: best}
                 for _ in range(PASSES):
                     moved = False
-                    for name, values in options.items():
+                    for index, (name, values) in enumerate(options.items()):
                         trials = [dataclasses.replace(current, **{name: value}) for value in values]
                         fresh = [trial for trial in trials if trial not in seen]
-                        for trial, result in zip(fresh, pool.map(candidate, [target] * len(fresh), fresh,
-                                                                 [bias] * len(fresh), [tables.folder] * len(fresh))):
+                        for trial, result in zip(fresh, candidates.results(fresh, upcoming(current, options, index))):
                             seen[trial] = result
                         for option in trials:
                             result = seen[option]
@@ -1224,6 +1461,9 @@ def size(target, tables, bias=None, workers=None, space=None):
                 if overall is None or cost(target, best) < cost(target, overall):
                     overall = best
                 tried.update(seen)
+    finally:
+        # the candidates made ahead that the search no longer needs are dropped
+        pool.shutdown(cancel_futures=True)
     design, figures, _ = overall
     if design is None:
         reasons = collections.Counter(result[2][0] for result in tried.values())
@@ -1234,6 +1474,45 @@ def size(target, tables, bias=None, workers=None, space=None):
     more = f"; and {len(found) - 6} more" if len(found) > 6 else ""
     raise SizingError(f"{target.cell}: no size meets the targets ({'; '.join(found[:6])}{more}) in the best of the "
                       f"{len(tried)} candidates tried")
+
+
+class Candidates:
+    """The candidates of one OTA's search, made by a pool of workers and kept by choice.
+
+    Each field's options depend on the choice that the field before left, so the search asks for a few candidates
+    at a time. While it waits, the idle workers make those that it will ask for next if its current choice holds.
+    The search's path depends on the results alone, so it is the same with any number of workers.
+    """
+
+    def __init__(self, pool, workers, target, bias, folder):
+        self.pool, self.workers = pool, workers
+        self.target, self.bias, self.folder = target, bias, folder
+        self.futures = {}
+
+    def submit(self, choice):
+        if choice not in self.futures:
+            self.futures[choice] = self.pool.submit(candidate, self.target, choice, self.bias, self.folder)
+
+    def results(self, choices, ahead=()):
+        """The result of each choice; ahead lists choices to start on workers that would otherwise wait."""
+        for choice in choices:
+            self.submit(choice)
+        busy = sum(not future.done() for future in self.futures.values())
+        for choice in ahead:
+            if busy >= self.workers:
+                break
+            if choice not in self.futures:
+                self.submit(choice)
+                busy += 1
+        return [self.futures[choice].result() for choice in choices]
+
+
+def upcoming(current, options, field):
+    """The trials of the fields after the given one and of the next pass, if the current choice holds."""
+    names = list(options)
+    for name in names[field + 1:] + names[:field + 1]:
+        for value in options[name]:
+            yield dataclasses.replace(current, **{name: value})
 
 
 def shortfalls(target, figures, topology="recycling"):

@@ -325,3 +325,104 @@ def test_grid_must_suit_the_sweep():
     with pytest.raises(gmid.GmidError, match="finger width 0.1 um is below the kit's 0.15 um"):
         gmid.Grid(lengths=(0.13, 1.0), vgs=(0.0, 0.1), vds=(0.1, 0.2), vsb=(0.0, 0.2), fingers=(0.1, 1.0))
     assert gmid.Grid(lengths=(0.13, 1.0), vgs=(0.0, 0.1), vds=(0.1, 0.2), vsb=(0.0, 0.2), fingers=(0.15,))
+
+
+# stacked look-ups
+
+@pytest.fixture
+def stacked(tmp_path):
+    """Synthetic tables at tt and at ss_hot, where the current per um is 0.8 times and the threshold 50 mV higher."""
+    tables = []
+    for name, scale, shift in (("tt", 1.0, 0.0), ("ss_hot", 0.8, 0.05)):
+        data = synthetic_data(SYNTHETIC)
+        for quantity in ("id_w", "gm_w", "gds_w", "gmb_w"):
+            data[quantity] = data[quantity] * scale
+        data["vth"] = data["vth"] + shift
+        path = gmid.table_path("nmos", name, tmp_path)
+        gmid.write(path, "nmos", kit.corner(name), SYNTHETIC, data, "45")
+        tables.append(gmid.load("nmos", name, tmp_path))
+    return tables, gmid.Stack(tables)
+
+
+def grid_and_off_grid_points(grid, count, seed):
+    rng = np.random.default_rng(seed)
+    points = {"l": np.exp(rng.uniform(math.log(grid.lengths[0]), math.log(grid.lengths[-1]), count)),
+              "vgs": rng.uniform(grid.vgs[0], grid.vgs[-1], count),
+              "vds": rng.uniform(grid.vds[0], grid.vds[-1], count),
+              "vsb": rng.uniform(grid.vsb[0], grid.vsb[-1], count)}
+    for name, axis in (("l", grid.lengths), ("vgs", grid.vgs), ("vds", grid.vds), ("vsb", grid.vsb)):
+        points[name][: count // 2] = rng.choice(axis, count // 2)
+    return points
+
+
+@pytest.mark.parametrize("rows", [[0, 1], [1, 0]])
+def test_stack_equals_each_table(stacked, rows):
+    tables, stack = stacked
+    points = grid_and_off_grid_points(SYNTHETIC, 40, 7)
+    rows = np.resize(rows, 40)
+    fingers = np.resize([1.0, 2.0, 2.0], 40)
+    found = stack.lookup_many(gmid.QUANTITIES, rows, fingers, points["l"], points["vgs"], points["vds"], points["vsb"])
+    for index, row in enumerate(rows):
+        one = tables[row].lookup_many(gmid.QUANTITIES, points["l"][index], points["vgs"][index],
+                                      points["vds"][index], points["vsb"][index], finger=fingers[index])
+        for quantity in gmid.QUANTITIES:
+            value = found[quantity][index]
+            assert value == one[quantity] or math.isnan(value) and math.isnan(one[quantity]), (quantity, index)
+
+    id_w = np.array([tables[row].lookup("id_w", l, 0.6, vds, vsb, finger=finger)
+                     for row, l, vds, vsb, finger in zip(rows, points["l"], points["vds"], points["vsb"], fingers)])
+    vgs = stack.vgs(id_w, rows, fingers, points["l"], points["vds"], points["vsb"])
+    assert vgs == pytest.approx(0.6, abs=1e-12)
+    for index, row in enumerate(rows):
+        assert vgs[index] == tables[row].vgs(id_w[index], points["l"][index], points["vds"][index],
+                                             points["vsb"][index], finger=fingers[index])
+    widths, gate = stack.size(1e-6, 20.0, rows, fingers, points["l"], points["vds"], points["vsb"])
+    for index, row in enumerate(rows):
+        assert (widths[index], gate[index]) == tables[row].size(1e-6, 20.0, points["l"][index], points["vds"][index],
+                                                                points["vsb"][index], finger=fingers[index])
+
+
+def test_stack_takes_single_values_and_one_length(stacked):
+    tables, stack = stacked
+    assert stack.lookup("vth", 1, 2.0, 1.0, 0.5, 0.5) == tables[1].lookup("vth", 1.0, 0.5, 0.5, finger=2.0)
+    assert np.shape(stack.lookup("vth", 1, 2.0, 1.0, 0.5, 0.5)) == ()
+    assert stack.lookup("vth", [0, 1], 2.0, 1.0, 0.5, 0.5).shape == (2,)
+    with pytest.raises(gmid.GmidError, match="arrays of one dimension and one length"):
+        stack.lookup("vth", [0, 1], 2.0, 1.0, [0.5, 0.6, 0.7], 0.5)
+    with pytest.raises(gmid.GmidError, match="arrays of one dimension"):
+        stack.lookup("vth", [[0, 1]], 2.0, 1.0, 0.5, 0.5)
+
+
+@pytest.mark.parametrize("rows, corner", [([0, 1], "ss_hot"), ([1, 0], "tt")])
+def test_stack_names_the_table_of_a_point_outside(stacked, rows, corner):
+    _, stack = stacked
+    with pytest.raises(gmid.GmidError, match=f"vds=1.5 V is outside the sg13_lv_nmos {corner} table"):
+        stack.lookup("id_w", rows, 2.0, 1.0, 0.5, [0.5, 1.5])
+    with pytest.raises(gmid.GmidError, match=f"l=9 um is outside the sg13_lv_nmos {corner} table"):
+        stack.vgs(1e-6, rows, 2.0, [1.0, 9.0], 0.5, 0.0)
+
+
+def test_stack_refuses_what_its_tables_refuse(stacked):
+    _, stack = stacked
+    with pytest.raises(gmid.GmidError, match="unknown quantity 'gain'"):
+        stack.lookup("gain", 0, 2.0, 1.0, 0.5, 0.5)
+    with pytest.raises(gmid.GmidError, match="finger width 0.5 um is not swept"):
+        stack.lookup("id_w", 0, 0.5, 1.0, 0.5, 0.5)
+    with pytest.raises(gmid.GmidError, match="current density must be above 0"):
+        stack.vgs([1e-6, 0.0], [0, 1], 2.0, 1.0, 0.5)
+    with pytest.raises(gmid.GmidError, match="is below the .* that the sg13_lv_nmos ss_hot table gives"):
+        stack.vgs([1e-6, 1e-20], [0, 1], 2.0, 1.0, 0.5)
+    with pytest.raises(gmid.GmidError, match="gm_id=35 1/V is above the peak gm/ID of the sg13_lv_nmos tt table"):
+        stack.gm_id_vgs([20.0, 35.0], [1, 0], 2.0, 1.0, 0.5)
+
+
+def test_stack_refuses_tables_of_other_axes(stacked, tmp_path):
+    tables, _ = stacked
+    other = gmid.Grid(lengths=(0.13, 1.0), vgs=SYNTHETIC.vgs, vds=SYNTHETIC.vds, vsb=SYNTHETIC.vsb,
+                      fingers=SYNTHETIC.fingers)
+    path = gmid.table_path("nmos", "tt", tmp_path / "other")
+    gmid.write(path, "nmos", kit.corner("tt"), other, synthetic_data(other), "45")
+    with pytest.raises(gmid.GmidError, match="does not have the kind and axes of"):
+        gmid.Stack([tables[0], gmid.load("nmos", "tt", tmp_path / "other")])
+    with pytest.raises(gmid.GmidError, match="needs one table or more"):
+        gmid.Stack([])

@@ -7,7 +7,9 @@ import tomllib
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
+import scipy.optimize
 
 from sail_sizer import check, gmid, kit, ota, spice
 
@@ -367,16 +369,29 @@ def committed_choice():
     return {name: (value,) for name, value in entry["choice"].items()}, entry["pmos_boost"], entry["topology"]
 
 
+# the tests on the full tables share one worker, which reads them once
+on_tables = pytest.mark.xdist_group("tables")
+
+
 @pytest.fixture(scope="module")
-def sized():
+def tables():
+    if not TABLES.is_dir():
+        pytest.fail(f"no gm/ID tables in {TABLES}; `make views` builds them")
+    found = ota.Tables(str(TABLES))
+    found.prepare()
+    return found
+
+
+@pytest.fixture(scope="module")
+def sized(tables):
     space, _, _ = committed_choice()
     target = ota.targets()["ota1"]
-    tables = ota.Tables(str(TABLES))
     design, figures = ota.size(target, tables, None, 1, space)
     return target, tables, design, figures
 
 
 @needs_tables
+@on_tables
 def test_committed_choice_meets_the_targets(sized):
     target, tables, design, figures = sized
     space, pmos_boost, topology = committed_choice()
@@ -387,6 +402,7 @@ def test_committed_choice_meets_the_targets(sized):
 
 
 @needs_tables
+@on_tables
 def test_impossible_gain_names_the_shortfall(sized):
     target, tables, _, _ = sized
     space, _, _ = committed_choice()
@@ -395,6 +411,7 @@ def test_impossible_gain_names_the_shortfall(sized):
 
 
 @needs_tables
+@on_tables
 def test_impossible_gbw_names_the_shortfall(sized):
     target, tables, _, _ = sized
     space, _, _ = committed_choice()
@@ -403,6 +420,7 @@ def test_impossible_gbw_names_the_shortfall(sized):
 
 
 @needs_tables
+@on_tables
 @pytest.mark.parametrize("options", [(45.0, 56.0), (56.0, 45.0)])
 def test_search_keeps_the_met_choice_over_the_smaller_one(sized, options):
     # 56 uA of tail current makes a smaller design that overruns the current budget
@@ -422,6 +440,98 @@ def test_missing_tables_fail_before_the_workers(tmp_path, monkeypatch):
     tables = ota.Tables(tmp_path / "nokit_tables")
     with pytest.raises(ota.SizingError, match=r"no gm/ID table at .*nokit_tables/sg13_lv_nmos_tt\.npz"):
         ota.size(made_up_target(), tables, None, 1, space)
+
+
+# corners at once
+
+def committed_designs(tables):
+    data = tomllib.loads(DESIGN.read_text())
+    targets = ota.targets()
+    choices = {cell: ota.Choice(**data[cell]["choice"], pmos_boost=data[cell]["pmos_boost"],
+                                topology=data[cell]["topology"]) for cell in ("ota1", "ota2")}
+    first = ota.design_for(targets["ota1"], choices["ota1"], tables)
+    return {"ota1": first, "ota2": ota.design_for(targets["ota2"], choices["ota2"], tables, first)}
+
+
+def forget(tables):
+    for kept in (tables.points, tables.boosters, tables.diodes):
+        kept.clear()
+
+
+@needs_tables
+@on_tables
+def test_stacked_look_ups_equal_the_tables_at_every_corner(tables):
+    rng = np.random.default_rng(11)
+    for kind in ("nmos", "pmos"):
+        stack = tables.stack(kind)
+        for row, table in enumerate(stack.tables):
+            count = 24
+            l = np.exp(rng.uniform(math.log(0.13), math.log(8.0), count))
+            vgs, vds, vsb = rng.uniform(0.2, 1.2, count), rng.uniform(0.05, 1.2, count), rng.uniform(0, 0.8, count)
+            # the first half on grid points
+            half = count // 2
+            l[:half], vgs[:half] = rng.choice(table.lengths, half), rng.choice(table.vgs_axis, half)
+            vds[:half], vsb[:half] = rng.choice(table.vds_axis, half), rng.choice(table.vsb_axis, half)
+            fingers = rng.choice(table.finger_widths, count)
+            found = stack.lookup_many(gmid.QUANTITIES, row, fingers, l, vgs, vds, vsb)
+            id_w = found["id_w"]
+            vgs_found = stack.vgs(id_w, row, fingers, l, vds, vsb)
+            for index in range(count):
+                one = table.lookup_many(gmid.QUANTITIES, l[index], vgs[index], vds[index], vsb[index],
+                                        finger=fingers[index])
+                for quantity, value in one.items():
+                    stacked = found[quantity][index]
+                    assert stacked == value or math.isnan(stacked) and math.isnan(value), (table, quantity, index)
+                assert vgs_found[index] == table.vgs(id_w[index], l[index], vds[index], vsb[index],
+                                                     finger=fingers[index])
+
+
+@needs_tables
+@on_tables
+def test_all_corners_at_once_equal_one_corner_at_a_time(tables):
+    corners = list(tables.corners)
+    for cell, design in committed_designs(tables).items():
+        forget(tables)
+        together = ota.solve_points(design, corners, tables)
+        for corner, (found, nodes) in zip(corners, together):
+            forget(tables)
+            (alone_found, alone_nodes), = ota.solve_points(design, [corner], tables)
+            assert nodes == alone_nodes, (cell, corner)
+            assert list(found) == list(alone_found) and all(found[name] == alone_found[name] for name in found), (
+                cell, corner)
+
+
+@needs_tables
+@on_tables
+def test_an_operating_point_is_made_once(tables):
+    design = committed_designs(tables)["ota1"]
+    first = ota.operating_point(design, "ss_hot", tables)
+    assert ota.operating_point(design, "ss_hot", tables) is first
+    moved = dataclasses.replace(design, fold=design.fold + 0.001)
+    assert ota.operating_point(moved, "ss_hot", tables) is not first
+    assert ota.operating_point(moved, "ss_hot", tables)[1]["fold"] != first[1]["fold"]
+
+
+def test_brent_equals_brentq_element_by_element():
+    # a cubic, a kink and roots at either end of the bracket
+    shifts = np.array([0.3, -0.7, 0.05, 2.0, 0.0, 1.0])
+    low = np.array([0.0, -1.0, -1.0, 0.0, 0.0, -3.0])
+    high = np.array([1.0, 1.0, 0.2, 3.0, 1.0, 1.0])
+    tolerance = np.array([1e-5, 1e-9, 1e-12, 1e-3, 1e-6, 1e-8])
+
+    def one(x, shift):
+        return x * x * x - shift if shift != 0.05 else (2 * (x - shift) if x < shift else 0.5 * (x - shift))
+
+    def many(x, where):
+        return np.array([one(value, shift) for value, shift in zip(x, shifts[where])])
+
+    everything = np.arange(shifts.size)
+    found = ota.brent(many, low, high, tolerance, many(low, everything), many(high, everything))
+    for index, shift in enumerate(shifts):
+        expected = scipy.optimize.brentq(one, low[index], high[index], args=(shift,), xtol=tolerance[index])
+        assert found[index] == expected, index
+    with pytest.raises(ota.SizingError, match="did not converge in 3 iterations"):
+        ota.brent(many, low, high, tolerance, many(low, everything), many(high, everything), iterations=3)
 
 
 # predicted current against ngspice
@@ -583,11 +693,11 @@ def test_bias_spice_holds_the_bench_names():
         "with the look-up at the drawn finger widths the steered cascode keeps 14.7 uA, 0.216 of its 67.9 uA, "
         "under the quarter; at 1.3 it keeps 0.216 too, and from 1.4 the GBW is out of reach"))),
 ])
-def test_class_a_sizing_at_a_fully_steered_point(share, refused):
+@on_tables
+def test_class_a_sizing_at_a_fully_steered_point(tables, share, refused):
     # a class-A cell needs a 70 uA tail for its GBW; a branch of half the tail leaves the steered cascode nothing,
     # and at 1.2 times the tail it kept a quarter with its mirrors 3 sigma apart in the tables of one finger width
     target = ota.targets()["ota1"]
-    tables = ota.Tables(str(TABLES))
     choice = ota.Choice(tail_ua=70.0, ratio=2.0, branch_share=share, input_length=0.5, nmos_length=0.7,
                         pmos_length=2.0, ncascode_length=0.3, pcascode_length=1.0, sink_gm_id=14.0,
                         source_gm_id=11.0, ncascode_gm_id=18.0, pcascode_gm_id=21.0, booster_length=0.3,
