@@ -88,7 +88,7 @@ A targets file holds a ``[common]`` table and a table for each cell with the key
    .venv/bin/python -m sail_sizer layouts --design mine/ota.toml
    .venv/bin/python -m sail_sizer check --design mine/ota.toml
 
-``size`` writes ``mine/ota.toml`` and ``mine/ota_bias.spice``, so the targets file must not be named ``ota.toml`` in the same folder. The views go into ``mine/netlists``, ``mine/gds`` and ``mine/lef``, and ``check`` compares the predictions with ngspice on them. With exactly these targets the search stops after 361 candidates with ``sail-sizer: ota1: no size meets the targets (settling 30.9 ns at ss_hot above 30 ns) in the best of the 361 candidates tried``, in 42 minutes with two workers on a loaded machine: the lower GBW no longer settles the largest step in 30 ns, so ``settle_ns`` must be relaxed with it, and the error names the target and the limit that bind.
+``size`` writes ``mine/ota.toml`` and ``mine/ota_bias.spice``, so the targets file must not be named ``ota.toml`` in the same folder. The views go into ``mine/netlists``, ``mine/gds`` and ``mine/lef``, and ``check`` compares the predictions with ngspice on them. ``netlists`` writes the integrators as well only where a loop design, ``loop.toml``, lies beside the sizing; without one it writes the OTAs and says that the integrators were not written because no loop design was found. With exactly these targets the search stops after 361 candidates with ``sail-sizer: ota1: no size meets the targets (settling 30.9 ns at ss_hot above 30 ns) in the best of the 361 candidates tried``, in 81 s with 8 workers on this machine at commit 2b21594, against 42 minutes with two workers on a loaded machine before the sizing took its corners at once (Sizing speed): the lower GBW no longer settles the largest step in 30 ns, so ``settle_ns`` must be relaxed with it, and the error names the target and the limit that bind.
 
 gm/ID tables
 ------------
@@ -172,7 +172,7 @@ The PSP model reports PMOS currents, conductances and voltages as positive magni
 Table files
 ~~~~~~~~~~~
 
-Each kind and corner has one compressed file, ``build/gmid/sg13_lv_nmos_tt.npz`` and so on, ten files of 928 MB in all. A file holds the axes ``finger_widths``, ``lengths``, ``vgs``, ``vds`` and ``vsb``, one float32 array of shape (finger width, L, VGS, VDS, VSB) for each stored quantity, the corner (``corner``, ``process``, ``vdd``, ``temp``, ``res``, ``cap``), the device (``model`` and ``fingers``, the finger count of each swept device), the ngspice version and a layout number. The arrays stay in single precision once loaded, 1.4 GB for the ten tables. The four ratios ``gm_id``, ``gm_gds``, ``ft`` and ``gmb_gm`` are computed on first use. The sizer loads every table and its ratios before it starts its workers, which are forked and share them. A file that is missing, unreadable or truncated, or that lacks an array or has one of the wrong shape, raises ``GmidError`` with the path of the file. So does a table that holds another kind or corner than the one asked for.
+Each kind and corner has one compressed file, ``build/gmid/sg13_lv_nmos_tt.npz`` and so on, ten files of 928 MB in all. A file holds the axes ``finger_widths``, ``lengths``, ``vgs``, ``vds`` and ``vsb``, one float32 array of shape (finger width, L, VGS, VDS, VSB) for each stored quantity, the corner (``corner``, ``process``, ``vdd``, ``temp``, ``res``, ``cap``), the device (``model`` and ``fingers``, the finger count of each swept device), the ngspice version and a layout number. The arrays stay in single precision once loaded, 1.4 GB for the ten tables. The four ratios ``gm_id``, ``gm_gds``, ``ft`` and ``gmb_gm`` are computed on first use. The sizer stacks every table with its ratios before it starts its workers, which are forked and share the stacks (Corners at once). A file that is missing, unreadable or truncated, or that lacks an array or has one of the wrong shape, raises ``GmidError`` with the path of the file. So does a table that holds another kind or corner than the one asked for.
 
 Look-up
 ~~~~~~~
@@ -198,6 +198,33 @@ Look-up
      - sweeps both kinds at the given corners, all by default, and returns the table paths
 
 Every argument but the finger width may be an array, and arrays are broadcast against each other. The finger width is a keyword that every call must give, and it must be one of the swept widths. The interpolation is multilinear in log L, VGS, VDS and VSB. ``id_w``, ``gm_w``, ``gds_w``, ``gmb_w``, ``sid_w``, ``sfl_w``, ``gm_gds`` and ``ft`` are interpolated in log wherever the sixteen surrounding grid values are all positive. The gm/ID searches take the crossing on the strong-inversion side of the gm/ID peak. An argument outside the grid raises ``GmidError`` with the name of the argument and the range of the table, and so does a gm/ID above the peak or below the value at VGS = 1.35 V. Nothing is clipped or extrapolated.
+
+Corners at once
+~~~~~~~~~~~~~~~
+
+The sizer looks up both kinds through ``gmid.Stack``, which holds the tables of one kind at every corner in one float32 array of shape (corner, finger width, L, VGS, VDS, VSB, column). The 25 quantities fill the first columns and the logarithms of the eight quantities that are interpolated in log fill eight more, so that one gather serves every quantity of a point. The tables then read their values from this array, which holds both kinds in 2.26 GB. ``ota.Tables`` reads the ten files and fills the two stacks on threads, in about 4 s on this machine's 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Result
+   * - ``gmid.Stack(tables)``
+     - the stack of tables of one kind on the same axes, in the order given
+   * - ``stack.rows(corners)``
+     - the row of each corner
+   * - ``stack.lookup(quantity, rows, widths, l, vgs, vds, vsb=0)``
+     - the quantity at each point
+   * - ``stack.lookup_many(quantities, rows, widths, l, vgs, vds, vsb=0)``
+     - a dict of the quantities at each point
+   * - ``stack.vgs(id_w, rows, widths, l, vds, vsb=0)``
+     - the VGS that gives the current density at each point
+   * - ``stack.gm_id_vgs(gm_id, rows, widths, l, vds, vsb=0)``
+     - the VGS of the gm/ID at each point
+   * - ``stack.size(id, gm_id, rows, widths, l, vds, vsb=0)``
+     - ``(w, vgs)`` at each point
+
+Each argument is a single value or an array of one dimension, and the arrays share one length. A point's row selects its corner and its width one of the swept finger widths, so one call serves every corner and every finger width. Each result equals the ``Table`` call at the same point to the last bit. The loops of ``sail_sizer/interpolate.py``, compiled by Numba and cached beside the module, take the products and sums in the order of NumPy's own expressions in ``Table``: the 16 corners of a grid cell in NumPy's pairwise order and the 8 corners of a curve one after another. Logarithms and exponentials are left to NumPy, whose implementations may differ from the compiled ones in the last bit. The logarithms of the table values are taken once when a stack is filled, and the exponentials of the sums after the loops. A value outside an axis raises the error of the ``Table`` of the first point at fault, which names its corner.
 
 Finger width
 ~~~~~~~~~~~~
@@ -234,6 +261,69 @@ The figures below were measured with ``.venv/bin/python benchmarks/gmid.py`` on 
      - 314,446 per second
    * - Largest error of ``id_w``, ``gm_id`` and ``gm_gds`` at 160 points
      - 1.46 %, 0.96 % and 4.41 %
+
+Sizing speed
+------------
+
+A candidate costs the sizing of its parts at the design corner, its operating point at every corner and its predictions. Most of it goes into the operating points, whose booster balances nest three iterations: a root in the share of the booster's tail current, the turn device's current and its mirror's VGS at each trial share, and the tail current that the balance leaves.
+
+Each of these is solved in one pass over arrays on the stacked tables for all the corners at which it is asked (Corners at once). Every corner iterates on its own and leaves a loop when its own tolerance is met, with the tolerances and limits of a solve at one corner, so that its figures equal those of a solve at that corner alone to the last bit. The root in the booster's share is found by ``ota.brent``, Brent's method over arrays, in which every element follows the path of ``scipy.optimize.brentq`` with the same bracket and tolerance. The search for the narrowest input device tests all corners at once, and each part's width is looked up at every finger width that it may be drawn in with one call. A design that the search goes on to evaluate at every corner is solved at every corner when it is built. The design with the trial gate drop of an unboosted cascode, which only sets the drop, is solved at the design corner alone.
+
+Nothing is solved twice. Each worker keeps the results below under exact keys, and empties each store but the last when it passes 4096 entries. A kept result is the one that the same arguments give anew, so the sizing depends neither on what a worker made before nor on the number of workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kept
+     - Key
+   * - operating point at one corner
+     - the corner and every field of the design that the operating point depends on
+   * - booster balance at one corner
+     - the corner, the booster's four parts and its four voltages
+   * - I-V curve of a diode
+     - the kind, the corner and the device's W, L and fingers
+   * - half circuit of the nodal analysis
+     - the cell's parts, topology and boosting
+   * - corners of the specification
+     - the file, its time and its size, so that it is read again only when it changes
+
+The pool of workers is kept busy. Each field's options depend on the choice that the field before left, so the search asks for two or three candidates at a time. While it waits, ``ota.Candidates`` gives the idle workers the candidates that the search will ask for next if its current choice holds, those of the following fields and of the next pass. The search's path depends on the results alone and it counts only the candidates that it asked for, so its choice and the count in its errors are those of a search with one worker. The candidates made ahead that the search never asks for are dropped. The second OTA waits for the first, whose bias voltages it shares.
+
+With these, ``sail-sizer size`` writes ``design/ota.toml`` and ``design/ota_bias.spice`` byte for byte as before, and the example of other targets (Sizing to other targets) ends with the same error after the same 361 candidates.
+
+The table gives ``.venv/bin/python benchmarks/sizing.py`` at commit 10f0e6f, before, and at commit 2b21594, after, on this machine's 8 cores. A candidate is the committed choice of each OTA, timed three times in a fresh process forked after the tables were read, and its best time is given. ota_ac is the bench on both committed OTAs, one corner after another on one core. After, the sizing is the whole of ``sail-sizer size`` with the reading of the tables. Before, the script timed the same sizing inside its own process, without the start of the interpreter, and other runs shared the machine during parts of that run; its candidate rows are from a second run of the script at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - one candidate of ota1 at five corners, one core
+     - 6.66 s
+     - 0.57 s
+   * - one candidate of ota2 at five corners, one core
+     - 4.45 s
+     - 0.28 s
+   * - ota_ac at five corners, both OTAs, one core
+     - 12.26 s
+     - 10.61 s
+   * - ota_ac over one candidate of each OTA
+     - 1.1
+     - 12.5
+   * - sizing, 1 worker
+     - 574.9 s
+     - 48.5 s
+   * - sizing, 4 workers
+     - 298.5 s
+     - 19.9 s
+   * - sizing, 8 workers
+     - 304.8 s
+     - 14.4 s
+
+The aim of one candidate under 0.3 s is met by ota2 and missed by ota1, and the whole sizing on 8 cores lies well under the aim of 60 s. Most of ota1's time is now the interpreter's own work around arrays of five corners in the nested booster loops, about ten solves of 30 to 50 ms each. Compiling those loops whole would move the logarithms and exponentials into compiled code, which may differ from NumPy's in the last bit and so move the committed sizing.
+
+``tests/test_gmid.py`` compares a stack with each of its tables on made-up tables at two corners, with the rows in both orders, on grid points and between them, for every quantity and each search, and holds its errors. ``tests/test_ota.py`` compares the stacked look-ups with the tables on the full tables at every corner, half of the points on grid points, solves the committed OTAs at all corners at once and at one corner at a time with the stores emptied in between, compares ``ota.brent`` with ``scipy.optimize.brentq`` on a cubic, a kink and roots at either end of a bracket, and holds an operating point to be made once. ``tests/test_cli.py`` runs a made-up search with one worker and with four, and holds the same choice, the same count of candidates tried and no candidate made twice.
 
 Netlists
 --------
@@ -596,6 +686,8 @@ The measured columns are the clean-clone ``.ci/run`` of commit c7878a1 with an e
      - 0.9 to 1.6
      - 6
      -
+
+The clean-clone run of commit 2b21594, whose sizing takes its corners at once (Sizing speed), took 163 s and 593 core-seconds for ``make views`` on 8 cores, of which 101 s for the tables, 45 s and 344 core-seconds for the tests, and 205 s and 981 core-seconds for the sign-off. It was not repeated on 2 cores.
 
 With 8 workers the tests take more core-seconds than with 2, because each worker loads the gm/ID tables that its tests read. The longest single run is ota_settle at sf, 191 s on 8 cores and 194 s on 2. The rest of the sign-off's core-seconds go into DRC, LVS, Magic's extraction and signoff itself. The same ota_settle run took about 1,400 s on Magic's netlists (Extracted netlists), and the whole CI run 41 minutes on 8 cores at commit 4873614 and 7125 s on 2 at commit 551b96e.
 

@@ -21,7 +21,7 @@ On a machine with the prerequisites, from the repository's root:
 make
 ```
 
-builds the project's Python environment, the gm/ID tables, the OTA sizing, the loop, the netlists, the layouts, the LEF and the merged extracted netlists that the sign-off simulates, and prints the OTAs' predicted figures against ngspice on their schematics at every corner. On a clean clone limited to 2 cores, `make views` took 703 s in the CI run of commit 213cd79, of which the sweep of the tables took 243 s and the sizing most of the rest. In the CI run of commit c7f549d, `sail-sizer check` took 24 s on one core. `make WORKERS=N` caps the parallel runs of every command at N.
+builds the project's Python environment, the gm/ID tables, the OTA sizing, the loop, the netlists, the layouts, the LEF and the merged extracted netlists that the sign-off simulates, and prints the OTAs' predicted figures against ngspice on their schematics at every corner. On a clean clone with 8 cores, `make views` took 163 s in the CI run of commit 2b21594, of which the sweep of the tables took 101 s; limited to 2 cores it took 703 s at commit 213cd79, when the sizing took most of the time after the sweep. In the CI run of commit c7f549d, `sail-sizer check` took 24 s on one core. `make WORKERS=N` caps the parallel runs of every command at N.
 
 ```
 make test
