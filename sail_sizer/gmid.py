@@ -613,6 +613,12 @@ class Stack:
         self.curve_offsets = CORNERS[:8, 1:] @ self.strides[[2, 4, 5]]
         self.curve_strides = self.strides[[0, 1, 2, 4, 5]]
         self.vgs_offsets = np.arange(self.vgs_axis.size) * self.strides[3]
+
+        # what the compiled balance of a booster reads of the stack besides its values
+        self.grid = (self.strides, self.cell_offsets, CORNERS, tuple(self.axes[name] for name in AXES[1:]),
+                     np.array([self.bounds[name] for name in AXES[1:]]), self.columns["id_w"],
+                     self.log_columns["id_w"], self.curve_offsets, np.ascontiguousarray(CORNERS[:8, 1:]),
+                     self.vgs_offsets, self.vgs_axis)
         self.selections = {}
         self.places = {}
         self.finger_rows = {}
@@ -643,6 +649,12 @@ class Stack:
                 self.finger_rows[width] = np.array([self.tables[0].finger(width)])
             return self.finger_rows[width]
         return np.array([self.tables[0].finger(width) for width in np.asarray(widths, dtype=float).flat], dtype=int)
+
+    def device(self, finger, length, width):
+        """A device for the compiled balance: the index of its finger width, its place along the lengths and its
+        width."""
+        index, fraction = self.place(0, "lengths", length)
+        return float(self.fingers(finger)[0]), float(index[0]), float(fraction[0]), float(width)
 
     def place(self, rows, name, values):
         """Grid cell and fraction along one axis, with the table's own check of the range, as arrays of one

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import scipy.linalg
 
-from . import cells, gmid, kit, layout, spice
+from . import cells, gmid, interpolate, kit, layout, spice
 
 TARGETS = kit.ROOT / "targets" / "ota.toml"
 
@@ -284,7 +284,11 @@ def fitted(kind, length, current, width_at):
     for finger in drawable(length):
         room = layout.max_fingers(length, finger)
         width = width_at(finger)
-        for count in range(1, math.ceil(2 * width / finger) + 2):
+
+        # no count far from the asked width can be taken, since the nearest two of each finger width rank first
+        first = max(1, math.floor(width / finger * (1 - 2 * WIDTH_TOLERANCE)))
+        last = min(math.ceil(2 * width / finger) + 1, math.ceil(width / finger * (1 + 2 * WIDTH_TOLERANCE)) + 1)
+        for count in range(first, last + 1):
             error = round(abs(finger * count - width) / width, 9)
             drawings.append((finger, count, math.ceil(count / room), error))
     if not drawings:
@@ -380,22 +384,27 @@ def drain(stack, rows, device, vgs, vds, vsb=0.0):
     return stack.lookup("id_w", rows, device.finger, device.l, vgs, vds, vsb) * device.w
 
 
+def diode_curve(tables, stack, row, device):
+    """The I-V curve of a diode-connected device at one corner row, where VDS equals VGS, sampled once: the
+    logarithm of its current and its VGS, over the points where the current rises."""
+    key = (stack.kind, row, device.l, device.w, device.ng)
+    if key not in tables.diodes:
+        if len(tables.diodes) > CACHED:
+            tables.diodes.clear()
+        table = stack.tables[row]
+        low, high = max(table.vds_axis[0], 0.05), min(table.vgs_axis[-1], table.vds_axis[-1])
+        voltages = np.linspace(low, high, int(round((high - low) / 0.001)) + 1)
+        amps = table.lookup("id_w", device.l, voltages, voltages, 0.0, finger=device.finger) * device.w
+        keep = np.concatenate(([True], np.diff(amps) > 0))
+        tables.diodes[key] = (np.log(amps[keep]), voltages[keep])
+    return tables.diodes[key]
+
+
 def diode_vgs(tables, stack, rows, device, currents):
-    """VGS of a diode-connected device at each corner row, where VDS equals VGS, from its I-V curve sampled once."""
+    """VGS of a diode-connected device at each corner row, from its I-V curve."""
     found = np.empty(len(rows))
     for position, (row, current) in enumerate(zip(rows, currents)):
-        key = (stack.kind, row, device.l, device.w, device.ng)
-        if key not in tables.diodes:
-            table = stack.tables[row]
-            low, high = max(table.vds_axis[0], 0.05), min(table.vgs_axis[-1], table.vds_axis[-1])
-            voltages = np.linspace(low, high, int(round((high - low) / 0.001)) + 1)
-            amps = table.lookup("id_w", device.l, voltages, voltages, 0.0, finger=device.finger) * device.w
-            keep = np.concatenate(([True], np.diff(amps) > 0))
-            tables.diodes[key] = (np.log(amps[keep]), voltages[keep])
-            if len(tables.diodes) > CACHED:
-                tables.diodes.clear()
-                tables.diodes[key] = (np.log(amps[keep]), voltages[keep])
-        logs, voltages = tables.diodes[key]
+        logs, voltages = diode_curve(tables, stack, row, device)
         target = math.log(current)
         if not logs[0] <= target <= logs[-1]:
             table = stack.tables[row]
@@ -421,6 +430,20 @@ def floating_vgs(stack, rows, device, current, vds_of, vsb_of):
         if not active.size:
             break
     return vgs
+
+
+def input_vgs(stack, rows, device, current, vcmi, drain, vdd):
+    """VGS of an input device at each corner row, whose source sits VGS above vcmi, with its drain at a node and
+    its bulk at vdd. Each row is solved by interpolate.pair(); where that fails, floating_vgs() solves them all
+    again and raises the error of the table at fault."""
+    grid, density = stack.grid, current / device.w
+    part = stack.device(device.finger, device.l, device.w)
+    try:
+        return np.array([interpolate.pair(stack.flat_data, grid, row, part, density[position], vcmi,
+                                          drain[position], vdd[position]) for position, row in enumerate(rows)])
+    except ValueError:
+        return floating_vgs(stack, rows, device, current, lambda vgs: vcmi + vgs - drain,
+                            lambda vgs: vdd - vcmi - vgs)
 
 
 def brent(function, low, high, tolerance, at_low, at_high, iterations=100):
@@ -520,13 +543,57 @@ def booster_points(tables, own, other, rows, parts, family, tail_vgs, reference,
     return [tables.boosters[key] for key in keys]
 
 
-def solve_booster(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd):
+def solve_booster(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd, compiled=True):
     """One booster's devices at its balance at each corner row, with the voltage that it holds its sense node at.
 
     Voltages are distances from the input devices' rail (own) or from the loads' rail (other), so that both
     boosters are solved alike. The split of the tail current is set where pull and push carry the same current;
     it is uneven because the loads' mirrors see different drain voltages.
+
+    The balance is found by interpolate.balance() one corner at a time; where it fails, and with compiled=False,
+    it is found again in NumPy by balance(), which gives the same bits and raises the error of the step at fault.
     """
+    tail_part, input_part = parts[f"{family}_tail"], parts[f"{family}_input"]
+    load_part, mirror_part = parts[f"{family}_load"], parts[f"{family}_mirror"]
+    size = len(rows)
+    found = None
+    if compiled and own.data.shape == other.data.shape:
+        devices = (own.device(tail_part.finger, tail_part.l, tail_part.w),
+                   own.device(input_part.finger, input_part.l, input_part.w),
+                   other.device(load_part.finger, load_part.l, load_part.w),
+                   own.device(mirror_part.finger, mirror_part.l, mirror_part.w))
+        try:
+            found = [interpolate.balance(own.flat_data, other.flat_data, own.grid, row, devices,
+                                         (diode_curve(tables, other, row, load_part),
+                                          diode_curve(tables, own, row, mirror_part)),
+                                         tail_vgs[position], reference[position], output[position], vdd[position])
+                     for position, row in enumerate(rows)]
+        except ValueError:
+            found = None
+    if found is None:
+        found = balance(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd)
+    else:
+        found = [np.array(values) for values in zip(*found)]
+    share, left, right, mirror, reference_vgs, common = found
+
+    found = {"tail": points(own, rows, tail_part, tail_vgs, common, 0.0)}
+    sense_vgs = own.vgs(share / input_part.w, rows, input_part.finger, input_part.l, vdd - common - left, common)
+    found["sense"] = points(own, rows, input_part, sense_vgs, vdd - common - left, common)
+    found["reference"] = points(own, rows, input_part, reference_vgs, vdd - common - right, common)
+    found["left"] = points(other, rows, load_part, left, left, 0.0)
+    found["right"] = points(other, rows, load_part, right, right, 0.0)
+    found["turn"] = points(other, rows, load_part, left, vdd - mirror, 0.0)
+    found["mirror"] = points(own, rows, mirror_part, mirror, mirror, 0.0)
+    found["pull"] = points(own, rows, mirror_part, mirror, vdd - output, 0.0)
+    found["push"] = points(other, rows, load_part, right, output, 0.0)
+    distance = common + sense_vgs
+    return [({f"{family}_{name}": single(values, position) for name, values in found.items()},
+             float(distance[position])) for position in range(size)]
+
+
+def balance(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd):
+    """The booster's balance at each corner row in NumPy: the share of its tail current on the sense side, the VGS
+    of its left and right loads, of its mirror and of its reference input, and its common source node."""
     tail_part, input_part = parts[f"{family}_tail"], parts[f"{family}_input"]
     load_part, mirror_part = parts[f"{family}_load"], parts[f"{family}_mirror"]
     size = len(rows)
@@ -578,20 +645,7 @@ def solve_booster(tables, own, other, rows, parts, family, tail_vgs, reference, 
         active = these[moving]
         if not active.size:
             break
-
-    found = {"tail": points(own, rows, tail_part, tail_vgs, common, 0.0)}
-    sense_vgs = own.vgs(share / input_part.w, rows, input_part.finger, input_part.l, vdd - common - left, common)
-    found["sense"] = points(own, rows, input_part, sense_vgs, vdd - common - left, common)
-    found["reference"] = points(own, rows, input_part, reference_vgs, vdd - common - right, common)
-    found["left"] = points(other, rows, load_part, left, left, 0.0)
-    found["right"] = points(other, rows, load_part, right, right, 0.0)
-    found["turn"] = points(other, rows, load_part, left, vdd - mirror, 0.0)
-    found["mirror"] = points(own, rows, mirror_part, mirror, mirror, 0.0)
-    found["pull"] = points(own, rows, mirror_part, mirror, vdd - output, 0.0)
-    found["push"] = points(other, rows, load_part, right, output, 0.0)
-    distance = common + sense_vgs
-    return [({f"{family}_{name}": single(values, position) for name, values in found.items()},
-             float(distance[position])) for position in range(size)]
+    return share, left, right, mirror, reference_vgs, common
 
 
 def design_key(design):
@@ -655,9 +709,9 @@ def solve_points(design, corners, tables):
         vsg_in, tail_node = np.empty(count), np.empty(count)
         inner = np.arange(count)
         for _ in range(30):
-            here, rail = fold[inner], supply[inner]
-            vsg = floating_vgs(pmos, at[inner], parts["input"], current[inner] / shares,
-                               lambda vsg: target.vcmi + vsg - here, lambda vsg: rail - target.vcmi - vsg)
+            rail = supply[inner]
+            vsg = input_vgs(pmos, at[inner], parts["input"], current[inner] / shares, target.vcmi, fold[inner],
+                            rail)
             node = target.vcmi + vsg
             amps = drain(pmos, at[inner], parts["tail"], vsg_bias[these][inner], rail - node, 0.0)
             vsg_in[inner], tail_node[inner] = vsg, node
@@ -1284,8 +1338,7 @@ def input_width(design, tables, factor=1.0):
     def enough(width):
         device = part("pmos", width, design.choice.input_length, 0)
         try:
-            vsg = floating_vgs(pmos, rows, device, currents, lambda vsg: target.vcmi + vsg - design.fold,
-                               lambda vsg: vdd - target.vcmi - vsg)
+            vsg = input_vgs(pmos, rows, device, currents, target.vcmi, np.full(len(rows), design.fold), vdd)
             tail = target.vcmi + vsg
             reached = gain * points(pmos, rows, device, vsg, tail - design.fold, vdd - tail)["gm"]
         except gmid.GmidError:

@@ -501,6 +501,69 @@ def test_all_corners_at_once_equal_one_corner_at_a_time(tables):
                 cell, corner)
 
 
+def booster_inputs(design, tables, corners):
+    """Each booster family of a design with its stacks and the voltages that the operating point gave it."""
+    solved = ota.operating_points(design, corners, tables)
+    node = {name: np.array([solved[corner][1][name] for corner in corners]) for name in ("vdd", "vbp", "vbn",
+                                                                                        "ngate", "pgate")}
+    vdd = node["vdd"]
+    nmos, pmos = tables.stack("nmos"), tables.stack("pmos")
+    found = [("nbooster", pmos, nmos, vdd - node["vbp"], vdd - design.fold, node["ngate"], vdd)]
+    if design.choice.pmos_boost:
+        found.append(("pbooster", nmos, pmos, node["vbn"], vdd - design.headroom, vdd - node["pgate"], vdd))
+    return found
+
+
+@needs_tables
+@on_tables
+def test_compiled_balance_equals_the_numpy_balance(tables):
+    corners = list(tables.corners)
+    rows = tables.stack("pmos").rows(corners)
+    designs = committed_designs(tables)
+    boosted = ota.design_for(designs["ota1"].targets, dataclasses.replace(designs["ota1"].choice, pmos_boost=True),
+                             tables)
+    for design in (designs["ota1"], designs["ota2"], boosted):
+        for family, own, other, *voltages in booster_inputs(design, tables, corners):
+            forget(tables)
+            compiled = ota.solve_booster(tables, own, other, rows, design.parts, family, *voltages)
+            forget(tables)
+            assert compiled == ota.solve_booster(tables, own, other, rows, design.parts, family, *voltages,
+                                                 compiled=False), (design.cell, family)
+
+
+@needs_tables
+@on_tables
+def test_a_balance_outside_the_tables_gives_the_tables_error(tables):
+    corners = list(tables.corners)
+    rows = tables.stack("pmos").rows(corners)
+    design = committed_designs(tables)["ota1"]
+    family, own, other, tail_vgs, reference, output, vdd = booster_inputs(design, tables, corners)[0]
+    output = output.copy()
+    output[1] = 1.5
+    forget(tables)
+    # the pull device of the mirror sees vdd less the output
+    with pytest.raises(gmid.GmidError, match="vds=-0.42 V is outside the sg13_lv_pmos ss_hot table"):
+        ota.solve_booster(tables, own, other, rows, design.parts, family, tail_vgs, reference, output, vdd)
+
+
+@needs_tables
+@on_tables
+def test_compiled_input_pair_equals_the_numpy_search(tables):
+    corners = list(tables.corners)
+    pmos = tables.stack("pmos")
+    rows = pmos.rows(corners)
+    for design in committed_designs(tables).values():
+        solved = ota.operating_points(design, corners, tables)
+        vdd, fold = (np.array([solved[corner][1][name] for corner in corners]) for name in ("vdd", "fold"))
+        current = np.array([solved[corner][0]["input"].current for corner in corners])
+        vcmi, device = design.targets.vcmi, design.parts["input"]
+        found = ota.input_vgs(pmos, rows, device, current, vcmi, fold, vdd)
+        assert np.array_equal(found, ota.floating_vgs(pmos, rows, device, current, lambda vgs: vcmi + vgs - fold,
+                                                      lambda vgs: vdd - vcmi - vgs)), design.cell
+    with pytest.raises(gmid.GmidError, match="A/um is above the .* that the sg13_lv_pmos tt table gives"):
+        ota.input_vgs(pmos, rows, device, current * 1e4, vcmi, fold, vdd)
+
+
 @needs_tables
 @on_tables
 def test_an_operating_point_is_made_once(tables):
