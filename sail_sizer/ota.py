@@ -261,6 +261,18 @@ class Tables:
             finger, length = stack.tables[0].finger_widths[0], stack.tables[0].lengths[0]
             stack.vgs(stack.lookup("id_w", 0, finger, length, 0.5, 0.5), 0, finger, length, 0.5)
 
+        # so does one call of each compiled solve, which a zero current and a negative VGS stop at once
+        stack, row = self.stacks["pmos"], np.int64(0)
+        device = stack.device(finger, length, 1.0)
+        curve = (np.zeros(2), np.zeros(2))
+        for call in (lambda: interpolate.pair(stack.flat_data, stack.grid, row, device, 0.0, 0.0, 0.0, 0.0),
+                     lambda: interpolate.balance(stack.flat_data, stack.flat_data, stack.grid, row, (device,) * 4,
+                                                 (curve, curve), -1.0, 0.0, 0.0, 0.0)):
+            try:
+                call()
+            except ValueError:
+                pass
+
 
 def part(kind, width, length, current):
     """A part of about the given width; see fitted()."""
