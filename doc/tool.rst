@@ -88,7 +88,7 @@ A targets file holds a ``[common]`` table and a table for each cell with the key
    .venv/bin/python -m sail_sizer layouts --design mine/ota.toml
    .venv/bin/python -m sail_sizer check --design mine/ota.toml
 
-``size`` writes ``mine/ota.toml`` and ``mine/ota_bias.spice``, so the targets file must not be named ``ota.toml`` in the same folder. The views go into ``mine/netlists``, ``mine/gds`` and ``mine/lef``, and ``check`` compares the predictions with ngspice on them. ``netlists`` writes the integrators as well only where a loop design, ``loop.toml``, lies beside the sizing; without one it writes the OTAs and says that the integrators were not written because no loop design was found. With exactly these targets the search stops after 361 candidates with ``sail-sizer: ota1: no size meets the targets (settling 30.9 ns at ss_hot above 30 ns) in the best of the 361 candidates tried``, in 81 s with 8 workers on this machine at commit 2b21594, against 42 minutes with two workers on a loaded machine before the sizing took its corners at once (Sizing speed): the lower GBW no longer settles the largest step in 30 ns, so ``settle_ns`` must be relaxed with it, and the error names the target and the limit that bind.
+``size`` writes ``mine/ota.toml`` and ``mine/ota_bias.spice``, so the targets file must not be named ``ota.toml`` in the same folder. The views go into ``mine/netlists``, ``mine/gds`` and ``mine/lef``, and ``check`` compares the predictions with ngspice on them. ``netlists`` writes the integrators as well only where a loop design, ``loop.toml``, lies beside the sizing; without one it writes the OTAs and says that the integrators were not written because no loop design was found. With exactly these targets the search stops after 361 candidates with ``sail-sizer: ota1: no size meets the targets (settling 30.9 ns at ss_hot above 30 ns) in the best of the 361 candidates tried``, in 25 s with 8 workers on this machine at commit 3577b1f, against 42 minutes with two workers on a loaded machine before the sizing took its corners at once (Sizing speed): the lower GBW no longer settles the largest step in 30 ns, so ``settle_ns`` must be relaxed with it, and the error names the target and the limit that bind.
 
 gm/ID tables
 ------------
@@ -224,7 +224,7 @@ The sizer looks up both kinds through ``gmid.Stack``, which holds the tables of 
    * - ``stack.size(id, gm_id, rows, widths, l, vds, vsb=0)``
      - ``(w, vgs)`` at each point
 
-Each argument is a single value or an array of one dimension, and the arrays share one length. A point's row selects its corner and its width one of the swept finger widths, so one call serves every corner and every finger width. Each result equals the ``Table`` call at the same point to the last bit. The loops of ``sail_sizer/interpolate.py``, compiled by Numba and cached beside the module, take the products and sums in the order of NumPy's own expressions in ``Table``: the 16 corners of a grid cell in NumPy's pairwise order and the 8 corners of a curve one after another. Logarithms and exponentials are left to NumPy, whose implementations may differ from the compiled ones in the last bit. The logarithms of the table values are taken once when a stack is filled, and the exponentials of the sums after the loops. A value outside an axis raises the error of the ``Table`` of the first point at fault, which names its corner.
+Each argument is a single value or an array of one dimension, and the arrays share one length. A point's row selects its corner and its width one of the swept finger widths, so one call serves every corner and every finger width. Each result equals the ``Table`` call at the same point to the last bit. The loops of ``sail_sizer/interpolate.py``, compiled by Numba and cached beside the module, take the products and sums in the order of NumPy's own expressions in ``Table``: the 16 corners of a grid cell in NumPy's pairwise order and the 8 corners of a curve one after another. The look-ups leave logarithms and exponentials to NumPy, which takes some of its own: the logarithms of the table values once when a stack is filled, and the exponentials of the sums after the loops. The compiled solves of the sizer take them from the C library (Sizing speed). A value outside an axis raises the error of the ``Table`` of the first point at fault, which names its corner.
 
 Finger width
 ~~~~~~~~~~~~
@@ -267,7 +267,9 @@ Sizing speed
 
 A candidate costs the sizing of its parts at the design corner, its operating point at every corner and its predictions. Most of it goes into the operating points, whose booster balances nest three iterations: a root in the share of the booster's tail current, the turn device's current and its mirror's VGS at each trial share, and the tail current that the balance leaves.
 
-Each of these is solved in one pass over arrays on the stacked tables for all the corners at which it is asked (Corners at once). Every corner iterates on its own and leaves a loop when its own tolerance is met, with the tolerances and limits of a solve at one corner, so that its figures equal those of a solve at that corner alone to the last bit. The root in the booster's share is found by ``ota.brent``, Brent's method over arrays, in which every element follows the path of ``scipy.optimize.brentq`` with the same bracket and tolerance. The search for the narrowest input device tests all corners at once, and each part's width is looked up at every finger width that it may be drawn in with one call. A design that the search goes on to evaluate at every corner is solved at every corner when it is built. The design with the trial gate drop of an unboosted cascode, which only sets the drop, is solved at the design corner alone.
+An operating point is solved in one pass over arrays on the stacked tables for all the corners at which it is asked (Corners at once). Every corner iterates on its own and leaves a loop when its own tolerance is met, with the tolerances and limits of a solve at one corner, so that its figures equal those of a solve at that corner alone to the last bit. The search for the narrowest input device tests all corners at once, each part's width is looked up at every finger width that it may be drawn in with one call, and a part's drawing is chosen among the finger counts near its asked width, which hold every drawing that can be taken. A design that the search goes on to evaluate at every corner is solved at every corner when it is built. The design with the trial gate drop of an unboosted cascode, which only sets the drop, is solved at the design corner alone.
+
+The two innermost solves are compiled whole. ``interpolate.balance`` finds a booster's balance and ``interpolate.pair`` the VGS of an input device whose source moves with it, each at one corner, in the steps of the NumPy solves ``ota.balance`` and ``ota.floating_vgs``. The root in the booster's share is found by Brent's method in the form of ``scipy.optimize.brentq``. ``ota.balance`` does the same over arrays of corners with ``ota.brent``, in which every element follows the path of brentq. The NumPy solves stay as the reference that the tests compare with, and they solve the corners again wherever a compiled loop meets a value that a look-up refuses, so that the error names the table and the value at fault. The compiled loops take their exponentials and logarithms from the C library. NumPy takes those of float64 from the C library too on processors without AVX-512F, such as this machine's, and there both give the same bits. The committed sizing was made on such processors; with AVX-512F NumPy uses its own, and the sizing may then move in its last digits with or without the compiled loops.
 
 Nothing is solved twice. Each worker keeps the results below under exact keys, and empties each store but the last when it passes 4096 entries. A kept result is the one that the same arguments give anew, so the sizing depends neither on what a worker made before nor on the number of workers.
 
@@ -291,7 +293,7 @@ The pool of workers is kept busy. Each field's options depend on the choice that
 
 With these, ``sail-sizer size`` writes ``design/ota.toml`` and ``design/ota_bias.spice`` byte for byte as before, and the example of other targets (Sizing to other targets) ends with the same error after the same 361 candidates.
 
-The table gives ``.venv/bin/python benchmarks/sizing.py`` at commit 10f0e6f, before, and at commit 2b21594, after, on this machine's 8 cores. A candidate is the committed choice of each OTA, timed three times in a fresh process forked after the tables were read, and its best time is given. ota_ac is the bench on both committed OTAs, one corner after another on one core. After, the sizing is the whole of ``sail-sizer size`` with the reading of the tables. Before, the script timed the same sizing inside its own process, without the start of the interpreter, and other runs shared the machine during parts of that run; its candidate rows are from a second run of the script at the same commit.
+The table gives ``.venv/bin/python benchmarks/sizing.py`` at commit 10f0e6f, before, and at commit 3577b1f, after, on this machine's 8 cores. A candidate is the committed choice of each OTA, timed three times in a fresh process forked after the tables were read, and its best time is given. ota_ac is the bench on both committed OTAs, one corner after another on one core. After, the sizing is the whole of ``sail-sizer size`` with the reading of the tables. Before, the script timed the same sizing inside its own process, without the start of the interpreter, and other runs shared the machine during parts of that run; its candidate rows are from a second run of the script at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -301,29 +303,29 @@ The table gives ``.venv/bin/python benchmarks/sizing.py`` at commit 10f0e6f, bef
      - After
    * - one candidate of ota1 at five corners, one core
      - 6.66 s
-     - 0.57 s
+     - 0.23 s
    * - one candidate of ota2 at five corners, one core
      - 4.45 s
-     - 0.28 s
+     - 0.15 s
    * - ota_ac at five corners, both OTAs, one core
      - 12.26 s
-     - 10.61 s
+     - 10.81 s
    * - ota_ac over one candidate of each OTA
      - 1.1
-     - 12.5
+     - 28.3
    * - sizing, 1 worker
      - 574.9 s
-     - 48.5 s
+     - 22.7 s
    * - sizing, 4 workers
      - 298.5 s
-     - 19.9 s
+     - 11.2 s
    * - sizing, 8 workers
      - 304.8 s
-     - 14.4 s
+     - 9.3 s
 
-The aim of one candidate under 0.3 s is met by ota2 and missed by ota1, and the whole sizing on 8 cores lies well under the aim of 60 s. Most of ota1's time is now the interpreter's own work around arrays of five corners in the nested booster loops, about ten solves of 30 to 50 ms each. Compiling those loops whole would move the logarithms and exponentials into compiled code, which may differ from NumPy's in the last bit and so move the committed sizing.
+Both OTAs meet the aim of one candidate under 0.3 s, and the whole sizing on 8 cores the aim of 60 s. At commit 2b21594, before the balance and the input pair were compiled, ota1 took 0.57 s and ota2 0.28 s, and the sizing 48.5 s with one worker and 14.4 s with 8.
 
-``tests/test_gmid.py`` compares a stack with each of its tables on made-up tables at two corners, with the rows in both orders, on grid points and between them, for every quantity and each search, and holds its errors. ``tests/test_ota.py`` compares the stacked look-ups with the tables on the full tables at every corner, half of the points on grid points, solves the committed OTAs at all corners at once and at one corner at a time with the stores emptied in between, compares ``ota.brent`` with ``scipy.optimize.brentq`` on a cubic, a kink and roots at either end of a bracket, and holds an operating point to be made once. ``tests/test_cli.py`` runs a made-up search with one worker and with four, and holds the same choice, the same count of candidates tried and no candidate made twice.
+``tests/test_gmid.py`` compares a stack with each of its tables on made-up tables at two corners, with the rows in both orders, on grid points and between them, for every quantity and each search, and holds its errors. ``tests/test_ota.py`` compares the stacked look-ups with the tables on the full tables at every corner, half of the points on grid points, solves the committed OTAs at all corners at once and at one corner at a time with the stores emptied in between, compares ``ota.brent`` with ``scipy.optimize.brentq`` on a cubic, a kink and roots at either end of a bracket, compares the compiled balance of each booster of the committed OTAs and of a boosted ota1, and the compiled input pair, with the NumPy solves at every corner, holds a balance outside the tables to the table's own error, and holds an operating point to be made once. ``tests/test_cli.py`` runs a made-up search with one worker and with four, and holds the same choice, the same count of candidates tried and no candidate made twice.
 
 Netlists
 --------

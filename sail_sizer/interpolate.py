@@ -7,7 +7,7 @@ import numpy as np
 # the same order, so that both give the same bits. The logarithms of the table's values are taken by NumPy once,
 # when a stack is made. The array kernels leave the exponentials of their sums to the caller, and the booster's
 # balance takes its logarithms and exponentials from the C library, as NumPy does for float64 on processors
-# without AVX-512 (Sizing speed in the tool document).
+# without AVX-512 (tool document, Sizing speed).
 
 
 @numba.njit(cache=True, error_model="numpy")
