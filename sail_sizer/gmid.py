@@ -786,7 +786,7 @@ class Stack:
         if not np.all(current > 0):
             raise GmidError(f"id={current[~(current > 0)].flat[0]:g} A: the drain current must be above 0")
         vgs = self.gm_id_vgs(gm_id, rows, widths, l, vds, vsb)
-        return current / self.lookup_many(("id_w",), rows, widths, l, vgs, vds, vsb)["id_w"], vgs
+        return current / self.lookup("id_w", rows, widths, l, vgs, vds, vsb), vgs
 
 
 def load(kind, corner_name, folder=FOLDER):

@@ -263,7 +263,7 @@ class Tables:
 
         # so does one call of each compiled solve, which a zero current and a negative VGS stop at once
         stack, row = self.stacks["pmos"], np.int64(0)
-        device = stack.device(finger, length, 1.0)
+        device = stack.device(stack.tables[0].finger_widths[0], stack.tables[0].lengths[0], 1.0)
         curve = (np.zeros(2), np.zeros(2))
         for call in (lambda: interpolate.pair(stack.flat_data, stack.grid, row, device, 0.0, 0.0, 0.0, 0.0),
                      lambda: interpolate.balance(stack.flat_data, stack.flat_data, stack.grid, row, (device,) * 4,
@@ -562,31 +562,31 @@ def solve_booster(tables, own, other, rows, parts, family, tail_vgs, reference, 
     boosters are solved alike. The split of the tail current is set where pull and push carry the same current;
     it is uneven because the loads' mirrors see different drain voltages.
 
-    The balance is found by interpolate.balance() one corner at a time; where it fails, and with compiled=False,
-    it is found again in NumPy by balance(), which gives the same bits and raises the error of the step at fault.
+    The balance is found by interpolate.balance() one corner at a time. Where that fails, or with compiled=False,
+    balance() finds it in NumPy, which gives the same bits and raises the error of the step at fault.
     """
     tail_part, input_part = parts[f"{family}_tail"], parts[f"{family}_input"]
     load_part, mirror_part = parts[f"{family}_load"], parts[f"{family}_mirror"]
     size = len(rows)
-    found = None
+    balanced = None
     if compiled and own.data.shape == other.data.shape:
         devices = (own.device(tail_part.finger, tail_part.l, tail_part.w),
                    own.device(input_part.finger, input_part.l, input_part.w),
                    other.device(load_part.finger, load_part.l, load_part.w),
                    own.device(mirror_part.finger, mirror_part.l, mirror_part.w))
         try:
-            found = [interpolate.balance(own.flat_data, other.flat_data, own.grid, row, devices,
+            balanced = [interpolate.balance(own.flat_data, other.flat_data, own.grid, row, devices,
                                          (diode_curve(tables, other, row, load_part),
                                           diode_curve(tables, own, row, mirror_part)),
                                          tail_vgs[position], reference[position], output[position], vdd[position])
                      for position, row in enumerate(rows)]
         except ValueError:
-            found = None
-    if found is None:
-        found = balance(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd)
+            balanced = None
+    if balanced is None:
+        balanced = balance(tables, own, other, rows, parts, family, tail_vgs, reference, output, vdd)
     else:
-        found = [np.array(values) for values in zip(*found)]
-    share, left, right, mirror, reference_vgs, common = found
+        balanced = [np.array(values) for values in zip(*balanced)]
+    share, left, right, mirror, reference_vgs, common = balanced
 
     found = {"tail": points(own, rows, tail_part, tail_vgs, common, 0.0)}
     sense_vgs = own.vgs(share / input_part.w, rows, input_part.finger, input_part.l, vdd - common - left, common)
