@@ -16,17 +16,20 @@ WORKERS_OPTION = --workers $(WORKERS)
 export SAIL_SIZER_WORKERS = $(WORKERS)
 endif
 
-MAGIC = $(CELLS:%=build/magic/%.spice)
-MERGED = $(CELLS:%=build/merged/%.spice)
+DRAWN = $(CELLS) $(INTEGRATORS)
+GDS = $(DRAWN:%=build/gds/%.gds)
+LEF = $(DRAWN:%=build/lef/%.lef)
+MAGIC = $(DRAWN:%=build/magic/%.spice)
+MERGED = $(DRAWN:%=build/merged/%.spice)
 # Magic's netlists come from signoff with the merged netlists unset, since with them set it would copy them back
-EXTRACT = signoff extract signoff/slice.toml -D merged= $(CELLS) --to build/magic
+EXTRACT = signoff extract signoff/slice.toml -D merged= $(DRAWN) --to build/magic
 MERGE = $(SAIL) merge $(MAGIC) --out build/merged
 
-.PHONY: all views tables design netlists layouts extracted cells check characterise test signoff accept studies fixtures clean
+.PHONY: all views tables design netlists layouts extracted loads cells check characterise test signoff accept studies fixtures clean
 
 all: views check
 
-views: design netlists layouts extracted
+views: design netlists layouts extracted loads
 
 # the project's own environment; python3.11 because hdl21 pins a pydantic without wheels for newer Pythons
 $(STAMP): pyproject.toml
@@ -54,18 +57,25 @@ $(NETLISTS) &: build/design/ota.toml build/design/loop.toml targets/integrator.t
 		sail_sizer/spice.py sail_sizer/integrator.py
 	$(SAIL) netlists
 
-layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(GDS)
 
-$(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) &: build/design/ota.toml sail_sizer/cells.py sail_sizer/layout.py
+$(GDS) $(LEF) &: build/design/ota.toml build/design/loop.toml targets/integrator.toml sail_sizer/cells.py \
+		sail_sizer/layout.py sail_sizer/floorplan.py sail_sizer/integrator.py
 	$(SAIL) layouts
 
 extracted: $(MERGED)
 
-$(MAGIC) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlists/%.spice) signoff/slice.toml
+$(MAGIC) &: $(GDS) $(NETLISTS) signoff/slice.toml
 	$(EXTRACT)
 
 $(MERGED) &: $(MAGIC) sail_sizer/extracted.py
 	$(MERGE)
+
+# the OTA benches' loads, from the extracted integrators
+loads: build/design/loads.spice
+
+build/design/loads.spice: $(MERGED) build/design/loop.toml sail_sizer/loads.py
+	$(SAIL) loads
 
 # views of the committed sizing, built without the tables for faults that touch only the cells or the layout
 cells: $(STAMP)
@@ -73,6 +83,7 @@ cells: $(STAMP)
 	$(SAIL) layouts --design design/ota.toml --gds build/gds --lef build/lef
 	$(EXTRACT)
 	$(MERGE)
+	$(SAIL) loads --loop design/loop.toml
 
 check: views
 	$(SAIL) check $(WORKERS_OPTION)
@@ -90,7 +101,7 @@ signoff: views
 accept: views
 	cp build/design/ota.toml build/design/ota_bias.spice build/design/loop.toml design/
 	cp $(NETLISTS) netlists/
-	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LEF) lef/
 
 # the studies of doc/studies.rst, from the committed sizing and loop; not part of the build
 studies: $(STAMP)

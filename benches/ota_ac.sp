@@ -1,5 +1,8 @@
 * ota_ac: open-loop gain, phase margin, unity-gain frequency, input noise and input common mode of each OTA
 .include $ROOT/build/design/ota_bias.spice
+* the extracted integrators' loads; a later .param takes the place of an earlier one of its name, so this one
+* replaces the sizing's ota1_load and ota2_load
+.include $ROOT/build/design/loads.spice
 .param vdd=1.2
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,9 @@
 * ota_settle: each OTA in its integration-phase circuit, driven through 200 periods of the loop at -6 dBFS
 .include $ROOT/build/design/ota_bias.spice
 .include $ROOT/tests/cases/ota_settle_steps.spice
+* the extracted integrators' capacitors and loads; a later .param takes the place of an earlier one of its name, so
+* these replace the fixture's cs1, ci1, load1, cs2, ci2 and load2
+.include $ROOT/build/design/loads.spice
 .param vdd=1.2
 .param vcm=0.6
 

@@ -198,6 +198,9 @@ def ota(name, parts, pmos_boost=True, topology="recycling"):
             fingers = part.ng // count + (index < part.ng % count)
             devices.append(Device(label, part.kind, drain, gate, source, bulk, round(finger * fingers, 6), part.l,
                                   fingers))
+    # the common-mode control moves with the outputs in the integrator, and a neighbour of one input only would
+    # couple it into that input alone
+    apart += [("cmc", "inp"), ("cmc", "inn")]
     return Cell(name, list(OTA_PORTS), devices, ota_rows(devices), apart)
 
 
@@ -268,13 +271,24 @@ class Switch:
             raise CellError(f"a switch of nmos {self.nmos} um and pmos {self.pmos} um has no device")
 
 
+def finger_count(width):
+    """The fewest fingers of at most FINGER_LIMIT that split a width into fingers on the kit's grid: 5 nm, or
+    10 nm under 0.3 um."""
+    nanometres = round(width * 1000)
+    for fingers in range(max(1, math.ceil(width / FINGER_LIMIT - 1e-9)), nanometres // 150 + 1):
+        finger, rest = divmod(nanometres, fingers)
+        if not rest and finger % (10 if finger < 300 else 5) == 0:
+            return fingers
+    raise CellError(f"a switch of {width} um splits into no fingers on the kit's grid")
+
+
 def switch_devices(name, a, b, on, off, switch):
     """A switch between a and b, closed while on is high and off is low."""
     found = []
     for kind, gate, width, bulk in (("nmos", on, switch.nmos, "vss"), ("pmos", off, switch.pmos, "vdd")):
         if width:
-            fingers = max(1, math.ceil(width / FINGER_LIMIT - 1e-9))
-            found.append(Device(f"{name}_{kind[0]}", kind, a, gate, b, bulk, width, SWITCH_LENGTH, fingers))
+            found.append(Device(f"{name}_{kind[0]}", kind, a, gate, b, bulk, width, SWITCH_LENGTH,
+                                finger_count(width)))
     return found
 
 
@@ -285,8 +299,8 @@ def integrator(name, ota_cell, units, unit, switches, first=True):
     Switch for each switch role. The first integrator samples its input in P1 and takes the DAC reference that
     the bit selects in P2; the second samples its input in P1 and shorts its two bottom plates in P2. The
     dynamic CMFB holds its common capacitors from the outputs to cmc and refreshes its other two between vcmo
-    and vbp in P2. reset ties the OTA inputs to vcmi and the outputs to vcmo and charges every CMFB capacitor to
-    its operating voltage, with the bias already up.
+    and vbp in P2. reset ties the OTA inputs to vcmi and the outputs to vcmo, charges every CMFB capacitor to
+    its operating voltage, with the bias already up, and holds the sampling capacitors as P1 does.
     """
     missing = [role for role in SWITCH_ROLES if role not in switches and (first or role != "steering")]
     missing += [role for role in CAPACITOR_ROLES if role not in units]
@@ -323,9 +337,11 @@ def integrator(name, ota_cell, units, unit, switches, first=True):
         devices += switch_devices(f"charge_out_{side}", near, "vcmo", "p2", "p2b", switches["cmfb"])
         devices += switch_devices(f"charge_cmc_{side}", far, "vbp", "p2", "p2b", switches["cmfb"])
 
-        # reset
+        # reset, with the sampling capacitor's plates held as in P1 so that no node floats
         devices += switch_devices(f"reset_input_{side}", virtual, "vcmi", "reset", "resetb",
                                   Switch(switches["reset"].nmos))
+        devices += switch_devices(f"reset_top_{side}", top, "vcmi", "reset", "resetb", switches["top"])
+        devices += switch_devices(f"reset_bottom_{side}", f"in{side}", bottom, "reset", "resetb", switches["input"])
         devices += switch_devices(f"reset_output_{side}", output, "vcmo", "reset", "resetb", switches["reset"])
         devices += switch_devices(f"reset_refresh_out_{side}", near, "vcmo", "reset", "resetb", switches["reset"])
         devices += switch_devices(f"reset_refresh_cmc_{side}", far, "vbp", "reset", "resetb", switches["reset"])

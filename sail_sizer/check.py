@@ -66,6 +66,8 @@ def deck(corner, cell_files, bias_file, bench=BENCH):
     if "$ROOT/build/design/ota_bias.spice" not in body or not re.search(r"(?m)^\.param vdd=", body):
         raise CheckError(f"{bench} no longer includes the sizing's bias file or sets a default vdd")
     body = body.replace("$ROOT/build/design/ota_bias.spice", str(Path(bias_file).resolve()))
+    # the predictions are of the sizing's own loads, not of the extracted integrators'
+    body = re.sub(r"(?m)^\.include \$ROOT/build/design/loads\.spice\n", "", body)
     body = body.replace("$ROOT/", f"{kit.ROOT}/")
     body = re.sub(r"(?m)^\.param vdd=\S+", f".param vdd={corner.vdd}", body)
     head = [title, *corner.lib_lines(), f".temp {corner.temp}"]

@@ -20,10 +20,12 @@ WIDTH = 9.5
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+# the capacitor plates' metals carry no labels but block routing over them
+OBSTRUCTIONS = METALS + ("Metal5", "TopMetal1")
 PIN_PURPOSE = 2
 
 # dimensions in nm, after the kit's PCells and rules
@@ -368,8 +370,8 @@ def connections(items, bulks):
     return nets
 
 
-def assign_tracks(cell, items, nets, width):
-    """Metal3 track x for each net that leaves its row or is a port, by the left-edge algorithm."""
+def track_spans(cell, items, nets):
+    """The first and last item of each net that needs a Metal3 track."""
     wanted = []
     for net, reach in nets.items():
         if len(reach) == 1 and net not in cell.ports:
@@ -379,7 +381,21 @@ def assign_tracks(cell, items, nets, width):
         if first == last and items[first].tap == "ptap1":
             first, last = first - 1, last + 1
         wanted.append((first, last, net))
-    wanted.sort()
+    return sorted(wanted)
+
+
+def track_positions(width):
+    count = tracks_available(width / 1000)
+    first = (width - (count - 1) * TRACK_PITCH) // 2 // GRID * GRID
+    return [first + TRACK_PITCH * index for index in range(count)]
+
+
+def assign_tracks(cell, items, nets, width, fixed=None):
+    """Metal3 track x for each net that leaves its row or is a port, by the left-edge algorithm, or by
+    assign_pinned where fixed gives the x of some nets, or none."""
+    if fixed is not None:
+        return assign_pinned(cell, items, nets, width, fixed)
+    wanted = track_spans(cell, items, nets)
     groups = []
     for first, last, net in wanted:
         for group in groups:
@@ -411,6 +427,46 @@ def assign_tracks(cell, items, nets, width):
         raise LayoutError(f"{cell.name}: {len(groups)} Metal3 tracks and {sum(gaps)} free ones between nets kept "
                           f"apart do not fit in the {count} that {width / 1000} um holds")
     return {net: positions[slot] for group, slot in zip(groups, chosen) for net in group["nets"]}
+
+
+def assign_pinned(cell, items, nets, width, fixed):
+    """Tracks with the nets of fixed at their x, and every other net on the free track nearest its columns, taken
+    in the order of their first rows."""
+    positions = track_positions(width)
+    pairs = {frozenset(pair) for pair in cell.apart}
+    taken = {x: [] for x in positions}
+    wanted = track_spans(cell, items, nets)
+    stray = sorted(set(fixed) - {net for _, _, net in wanted})
+    if stray:
+        raise LayoutError(f"{cell.name}: the nets {', '.join(stray)} are given tracks but need none")
+
+    def clashes(x, first, last, net):
+        for slot in (x - TRACK_PITCH, x, x + TRACK_PITCH):
+            for low, high, other in taken.get(slot, []):
+                overlap = low <= last and first <= high
+                if overlap and (slot == x or frozenset((net, other)) in pairs):
+                    return True
+        return False
+
+    found = {}
+    for first, last, net in sorted(wanted, key=lambda entry: (entry[2] not in fixed, entry)):
+        if net in fixed:
+            choices = [fixed[net]]
+            if fixed[net] not in taken:
+                raise LayoutError(f"{cell.name}: {fixed[net]} nm is not a track position of {width / 1000} um")
+        else:
+            xs = [x for reach in nets[net].values() for x in reach]
+            want = sum(xs) / len(xs) if xs else width / 2
+            choices = sorted(positions, key=lambda x: (abs(x - want), x))
+        for x in choices:
+            if not clashes(x, first, last, net):
+                taken[x].append((first, last, net))
+                found[net] = x
+                break
+        else:
+            raise LayoutError(f"{cell.name}: no Metal3 track is free for {net} with "
+                              f"{', '.join(sorted(fixed))} held at their x")
+    return found
 
 
 def ordered_match(wants, positions, gaps=None):
@@ -621,15 +677,16 @@ def segments(items, nets, tracks, taps):
     return found
 
 
-def draw(cell, width=WIDTH):
-    """Lays out a cell from its description and returns the drawing, PCells kept as instances."""
+def draw(cell, width=WIDTH, fixed=None):
+    """Lays out a cell from its description and returns the drawing, PCells kept as instances; fixed gives the
+    Metal3 track x in nm of some nets."""
     bulks = check(cell, width)
     width = nm(width)
     layout = new_layout()
     top = layout.create_cell(cell.name)
     items = plan(cell, layout, width)
     nets = connections(items, bulks)
-    tracks = assign_tracks(cell, items, nets, width)
+    tracks = assign_tracks(cell, items, nets, width, fixed)
     assign_lanes(items, nets, tracks, width, cell.apart)
     stack(items)
 
@@ -759,7 +816,7 @@ def write_lef(cell, gds_path, lef_path, first_line):
 
     # metal and port labels
     metal = {}
-    for name in METALS:
+    for name in OBSTRUCTIONS:
         index = layout.find_layer(*LAYERS[name])
         metal[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
     labels = {}
@@ -799,7 +856,7 @@ def write_lef(cell, gds_path, lef_path, first_line):
         lines += [f"        RECT {' '.join(um_text(v) for v in b)} ;" for b in boxes]
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for name in METALS:
+    for name in OBSTRUCTIONS:
         boxes = rectangles(obstructions[name])
         if boxes:
             lines.append(f"    LAYER {name} ;")

@@ -706,6 +706,14 @@ def summing(ci1, cs1, ci2, cs2):
     return cf0, int(a1 * cf0), int(a2 * cf0)
 
 
+def network_loads(unit, counts):
+    """The summing network's loads on v1 and on v2 in farads: Cf1 and Cf2 each in series with the rest of the
+    network, for a unit capacitance in farads."""
+    total = counts.cf0 + counts.cf1 + counts.cf2
+    return (unit * counts.cf1 * (counts.cf0 + counts.cf2) / total,
+            unit * counts.cf2 * (counts.cf0 + counts.cf1) / total)
+
+
 def candidates(targets, c1_max, product_max, sampling_min):
     """Whole unit counts whose coefficients fit the ranges, ordered by the height of the capacitors."""
     cmim = kit.cmim()

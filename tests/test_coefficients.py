@@ -7,8 +7,9 @@ from sail_sizer.coefficients import CoefficientError
 C1, C2 = 0.25, 1 / 3
 
 
-def synthetic(folder, c1=C1, c2=C2, bits=None, vref=0.6, corrupt=None):
-    """A record of ideal integrators with the given coefficients, stepping in the middle of each P2."""
+def synthetic(folder, c1=C1, c2=C2, bits=None, vref=0.6, corrupt=None, offsets=(0.0, 0.0)):
+    """A record of ideal integrators with the given coefficients and offsets a period, stepping in the middle of
+    each P2."""
     bits = coefficients.read_bits() if bits is None else bits
     step = 100
     time_ps = np.arange(0, coefficients.START_PS + coefficients.PERIODS * coefficients.PERIOD_PS + step, step)
@@ -17,7 +18,8 @@ def synthetic(folder, c1=C1, c2=C2, bits=None, vref=0.6, corrupt=None):
     state1 = state2 = 0.0
     for period, bit in enumerate(bits):
         at = coefficients.START_PS + period * coefficients.PERIOD_PS + coefficients.P2_RISE_PS + 20_000
-        state1, state2 = state1 + c1 * (coefficients.INPUT_V - vref * bit), state2 + c2 * state1
+        state1, state2 = (state1 + c1 * (coefficients.INPUT_V - vref * bit) + offsets[0],
+                          state2 + c2 * state1 + offsets[1])
         v1[time_ps >= at] = state1
         v2[time_ps >= at] = state2
     cm1 = np.full(time_ps.size, 0.35)
@@ -73,6 +75,31 @@ def test_the_larger_error_of_either_integrator_is_taken(tmp_path, scale1, scale2
     assert found["error1_pct"] == pytest.approx(abs(scale1 - 1) * 100, abs=1e-4)
     assert found["error2_pct"] == pytest.approx(abs(scale2 - 1) * 100, abs=1e-4)
     assert found["error_pct"] == pytest.approx(worst, abs=1e-4)
+
+
+@pytest.mark.parametrize("offsets", [(0.5e-3, -2e-3), (-2e-3, 0.5e-3)])
+def test_offsets_are_read_and_left_out_of_the_error(tmp_path, offsets):
+    found = coefficients.figures(synthetic(tmp_path, C1 * 1.03, C2, offsets=offsets))
+    assert found["offset1_mv"] == pytest.approx(offsets[0] * 1e3, abs=1e-6)
+    assert found["offset2_mv"] == pytest.approx(offsets[1] * 1e3, abs=1e-6)
+    assert found["error1_pct"] == pytest.approx(3.0, abs=1e-4)
+    assert found["error2_pct"] == pytest.approx(0, abs=1e-4)
+
+
+def test_an_offset_by_hand():
+    # steps of 0.25 x drive plus 1 mV: the line through them meets zero drive at 1 mV
+    drives = np.array([-0.3, 0.9, -0.3, -0.3])
+    steps = C1 * drives + 1e-3
+    errors, judged, offset = coefficients.judged_errors(steps, drives, C1)
+    assert offset == pytest.approx(1e-3)
+    assert np.allclose(errors[judged], 0)
+    raw, _ = coefficients.ratio_errors(steps, drives, C1)
+    assert raw[0] == pytest.approx(1e-3 / (C1 * -0.3))
+
+
+def test_drives_of_one_value_give_no_offset():
+    with pytest.raises(CoefficientError, match="take a single value"):
+        coefficients.judged_errors(np.array([0.1, 0.1]), np.array([0.4, 0.4]), C1)
 
 
 def test_the_largest_error_over_the_periods_is_taken():

@@ -8,7 +8,7 @@ from sail_sizer.integrator import IntegratorError
 
 DESIGN = kit.ROOT / "design" / "ota.toml"
 LOOP = kit.ROOT / "design" / "loop.toml"
-TARGETS = """[switches]
+TARGETS = """[integrator1]
 input = {nmos = 2, pmos = 4}
 reference = {nmos = 2, pmos = 4}
 steering = {nmos = 1, pmos = 2}
@@ -16,11 +16,17 @@ top = {nmos = 1.5}
 cmfb = {nmos = 0.5, pmos = 1}
 reset = {nmos = 0.5, pmos = 1}
 
+[integrator2]
+input = {nmos = 0.26, pmos = 0.52}
+reference = {nmos = 0.26, pmos = 0.52}
+top = {nmos = 0.15}
+cmfb = {nmos = 0.5, pmos = 1}
+reset = {nmos = 0.5, pmos = 1}
+
 [units]
 common = 2
 refresh = 1
 """
-
 
 @pytest.fixture(scope="module")
 def built():
@@ -97,18 +103,23 @@ def test_committed_netlists_are_the_built_ones(built):
 
 def test_targets_are_read(tmp_path):
     switches, units = integrator.read_targets(write(tmp_path, TARGETS))
-    assert switches["top"] == Switch(1.5)
-    assert switches["steering"] == Switch(1.0, 2.0)
+    assert switches["integrator1"]["top"] == Switch(1.5)
+    assert switches["integrator1"]["steering"] == Switch(1.0, 2.0)
+    assert switches["integrator2"]["top"] == Switch(0.15)
+    assert "steering" not in switches["integrator2"]
     assert units == {"common": 2, "refresh": 1}
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("top = {nmos = 1.5}\n", "", "switch top needs an nmos width"),
-    ("top = {nmos = 1.5}", "top = {pmos = 1.5}", "switch top needs an nmos width"),
-    ("top = {nmos = 1.5}", "top = {nmos = 1.5, gate = 2}", "switch top needs an nmos width"),
-    ("top = {nmos = 1.5}", "top = {nmos = 0}", "switch top: a switch of nmos 0.0 um"),
-    ("top = {nmos = 1.5}", "top = {nmos = \"wide\"}", "switch top:"),
-    ("top = {nmos = 1.5}", "top = {nmos = 1.5}\nnokit = {nmos = 1}", "no switch role nokit"),
+    ("top = {nmos = 1.5}\n", "", "switch integrator1.top needs an nmos width"),
+    ("top = {nmos = 1.5}", "top = {pmos = 1.5}", "switch integrator1.top needs an nmos width"),
+    ("top = {nmos = 1.5}", "top = {nmos = 1.5, gate = 2}", "switch integrator1.top needs an nmos width"),
+    ("top = {nmos = 1.5}", "top = {nmos = 0}", "switch integrator1.top: a switch of nmos 0.0 um"),
+    ("top = {nmos = 1.5}", "top = {nmos = \"wide\"}", "switch integrator1.top:"),
+    ("top = {nmos = 1.5}", "top = {nmos = 1.5}\nnokit = {nmos = 1}", "integrator1 has no switch role nokit"),
+    ("top = {nmos = 0.15}", "top = {nmos = 0.15}\nsteering = {nmos = 1}", "integrator2 has no switch role steering"),
+    ("[integrator2]", "[integrator3]", "needs the tables \\[integrator1\\], \\[integrator2\\] and \\[units\\]"),
+    ("[units]", "[nokit]\nwidth = 1\n\n[units]", "no table nokit"),
     ("common = 2", "common = 1.5", "units.common must be a whole number"),
     ("refresh = 1", "refresh = 0", "units.refresh must be a whole number"),
     ("[units]", "[capacitors]", "needs the tables"),
@@ -128,6 +139,7 @@ def test_missing_targets_fail(tmp_path):
 def test_a_missing_size_or_unit_fails(built):
     ota_cell = built["integrator1"].instances[0].cell
     switches, units = integrator.read_targets()
+    switches = switches["integrator1"]
     del switches["reset"]
     with pytest.raises(CellError, match="no size for reset"):
         cells.integrator("trial", ota_cell, {"sampling": 1, "integrating": 3, "common": 1, "refresh": 1}, (8, 3.52),
@@ -144,3 +156,27 @@ def test_an_instance_must_name_every_port(built):
     del connections["cmc"]
     with pytest.raises(CellError, match="has the ports"):
         cells.Instance("ota", ota_cell, connections)
+
+
+@pytest.mark.parametrize("width, fingers", [(0.15, 1), (0.26, 1), (2.0, 1), (2.01, 2), (3.9, 2), (4.32, 3),
+                                            (8.64, 6), (8.0, 4)])
+def test_switch_fingers_lie_on_the_grid(width, fingers):
+    assert cells.finger_count(width) == fingers
+    (device,) = cells.switch_devices("input_p", "a", "b", "p1", "p1b", Switch(width))
+    assert device.ng == fingers and device.w / device.ng <= cells.FINGER_LIMIT
+
+
+def test_a_width_that_no_fingers_split_fails():
+    with pytest.raises(CellError, match="splits into no fingers on the kit's grid"):
+        cells.finger_count(0.155)
+
+
+def test_reset_holds_every_plate(built):
+    for cell in built.values():
+        found = {device.name: device for device in cell.devices}
+        for side in "pn":
+            top = found[f"reset_top_{side}_n"]
+            assert top.g == "reset" and {top.d, top.s} == {f"top_{side}", "vcmi"}
+            for kind, gate in (("n", "reset"), ("p", "resetb")):
+                bottom = found[f"reset_bottom_{side}_{kind}"]
+                assert bottom.g == gate and {bottom.d, bottom.s} == {f"in{side}", f"bottom_{side}"}
