@@ -25,7 +25,7 @@ MERGED = $(DRAWN:%=build/merged/%.spice)
 EXTRACT = signoff extract signoff/slice.toml -D merged= $(DRAWN) --to build/magic
 MERGE = $(SAIL) merge $(MAGIC) --out build/merged
 
-.PHONY: all views tables design netlists layouts extracted loads cells check characterise test signoff accept studies fixtures clean
+.PHONY: all views tables design netlists layouts extracted loads cells check characterise law test signoff accept studies fixtures clean
 
 all: views check
 
@@ -90,6 +90,11 @@ check: views
 
 characterise: views
 	$(SAIL) characterise $(WORKERS_OPTION)
+
+# the integration law of the extracted integrator1 at every corner, outside CI
+law: views
+	$(PYTHON) benches/integrator_law_corners.py build/merged/integrator1.spice build/design/ota_bias.spice build/law \
+		$(WORKERS_OPTION)
 
 test: $(STAMP) tables $(MERGED)
 	$(PYTHON) -m pytest -q -n $(or $(WORKERS),auto) --dist loadgroup

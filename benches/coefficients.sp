@@ -10,6 +10,15 @@ vinp inp vss {vcm + input / 2}
 vinn inn vss {vcm - input / 2}
 vrefp vrefp vss {vrefp}
 vrefn vrefn vss {vrefn}
+
+* the loop's ideal quantizer, which tracks x + a1 v1 + a2 v2 as P1 falls and holds its sign through P2
+bsum sum vss v = input + a1 * (v(v1p) - v(v1n)) + a2 * (v(v2p) - v(v2n))
+vdecide decide vss pulse(0 {vdd} {start + decide} {edge / 4} {edge / 4} {decide_width} {period})
+sdecide sum held decide vss track
+.model track sw vt={vdd / 2} vh=0 ron=1 roff=1e12
+cheld held vss 1p
+.ic v(held)={first_bit}
+bbit bit vss v = vdd * 0.5 * (1 + tanh(v(held) / 0.1m))
 bbitb bitb vss v = vdd - v(bit)
 
 * phases of the clock generator's plan, held low in reset
@@ -57,6 +66,6 @@ let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)
 let input_cm1 = (v(x1.virtual_p) + v(x1.virtual_n)) / 2
 let input_cm2 = (v(x2.virtual_p) + v(x2.virtual_n)) / 2
-wrdata coefficients.txt v1 v2 input_cm1 input_cm2
+wrdata coefficients.txt v1 v2 input_cm1 input_cm2 v(held)
 .endc
 .end

@@ -54,12 +54,12 @@ First review
      - A minimum-length transmission gate has a bit-dependent sampling memory at the slow and cold crossing.
      - serious
      - Switches at L = 0.3 um, sized at that crossing for a memory error below 0.05 mV.
-     - Comes with the integrators: a sampling run of the extracted switch and capacitor at that crossing.
+     - The sampling run of ``python -m sail_sizer.sampling`` at that crossing sets the widths of both integrators' input gates and top-plate switches, with 0.0049 and 0.0083 mV of memory at a P1 of 40 ns (integrator document, Sampling switches). It ran on the schematic switches with cap_cmim plates; the run on the extracted switch and capacitor was not made.
    * - 9
      - Shorting the integration capacitors in power-down wakes each OTA with its inputs at the output common mode.
      - serious
      - The reset ties the inputs to vcmi and the outputs to vcmo, and precharges the CMFB capacitors.
-     - Comes with the power-down input: slice_tran probes each OTA's input common mode in settle_us.
+     - The coefficients bench prints each OTA's input common mode as the first integration after reset starts: 0.400 to 0.429 V on the extracted integrators at the corners and at the slow and cold crossing (integrator document, Common mode). slice_tran's probe in settle_us comes with the power-down input.
    * - 10
      - A slice held in power-down by a broken enable reads as settled.
      - serious
@@ -142,7 +142,7 @@ The plan's review of the first OTA's settling found the cases below. They are ke
      - The extracted first ota1 was still 3.6 to 54 % of its step away 42 ns into the phase, with an error that changed sign with the step, which through the loop gives a third harmonic near -35 dBc.
      - serious
      - ota1 and ota2 are recycling folded cascodes with fast boosters; the sizer predicts the settling of the largest step and holds it to 30 ns (40 ns for ota2) at every corner; ota_settle is a signed-off row of its own at -91 dBc.
-     - ota_settle at every corner after extraction, met with ota1 at -98.59 dBc or lower and ota2 at -112.26 dBc or lower; the sizer's settling prediction against the bench (OTA datasheet, Settling).
+     - ota_settle at every corner after extraction, met with ota1 at -98.59 dBc or lower and ota2 at -112.26 dBc or lower; the sizer's settling prediction against the bench (OTA datasheet, Settling). The integration law of ``integrator1`` with its real switches and CMFB, played through the loop at every corner, gives 86.9 to 88.3 dB on the schematic and misses on the extracted layout (case 33; integrator document, Integration law).
    * - 21
      - A class-A branch of exactly half the tail leaves the steered cascode near zero current, with 1.46 % of error at 42 ns.
      - serious
@@ -162,7 +162,7 @@ The plan's review of the first OTA's settling found the cases below. They are ke
      - A limit in per cent on the end-of-phase error passes harmful kinks and one-sided errors and fails a harmless linear error.
      - serious
      - ota_settle drives 200 loop steps from the previous state, keeps the charge less its best straight line as a piecewise-linear table, plays it through the loop model and holds the larger of HD2 and HD3 at -91 dBc.
-     - The post script's tests with an exactly linear error, a kink above 0.6 V, an error on positive steps only, both orders of unequal harmonics, a cubic law against the hand value of HD3, and garbled records (``tests/test_settle.py``).
+     - The post script's tests with an exactly linear error, a kink above 0.6 V, an error on positive steps only, both orders of unequal harmonics, a cubic law against the hand value of HD3, and garbled records (``tests/test_settle.py``). The integrators' own law is kept the same way, as a table in the step and the state of the extracted ``integrator1`` at every corner (integrator document, Integration law).
    * - 25
      - At the class-A currents ota1's flicker noise rises to 18.7 uV at ss_hot.
      - serious
@@ -233,3 +233,24 @@ A fourth review, after a clean-clone CI run of 41 minutes on 8 cores and 7125 s 
      - serious
      - The budget is kept in core-seconds for every stage, bench, corner, sample and fault, beside the plan's limits, and the unbuilt benches are planned from the seconds a period of one merged instance measured here. The wake-up is planned as its own bench, slice_wake, in the locked rows.
      - The budget table (tool document, Budget); slice_wake's rows stay pending until the slice is built.
+
+Cases found while the integrators were built
+--------------------------------------------
+
+The integrators' characterisation found the case below. It was not part of a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 33
+     - The extracted ``integrator1`` couples its CMFB's nets unequally to its two sides, ``outp`` to ``refresh_cmc_n`` with 104.8 fF against 8.8 fF for the mirror pair and ``cmc`` to ``outn`` with 61.4 fF against 12.1 fF. The output common mode then follows v1 by 0.27 V per volt, and the integration law through the loop reads 53.6 to 55.2 dB with HD2 near -54 dBc, against 86.9 to 88.3 dB on the schematic.
+     - serious
+     - Not mended in this release. The layout keeps the lines of the plates' sensitive nets and of ``cmc`` a free track from other lines and the sensitive nets off the clocks' tracks in the switch rows, which brought the coefficient rows inside their limits, but lines of one side still pass under the other side's plates. A layout whose two sides mirror each other is the mend; the same netlist with each coupling set to the mean of itself and its mirror reads 88.6 dB at tt. Listed in the pending row of ``sndr``.
+     - The integration law of the extracted ``integrator1`` at every corner (integrator document, Integration law).
+

@@ -208,7 +208,7 @@ The phase margin is predicted with the layout's wiring allowances, so it lies 6.
 After extraction
 ----------------
 
-``signoff run signoff/slice.toml`` judges the two cells on the merged netlists of their extraction (tool document, Extracted netlists). In the clean-clone ``.ci/run`` of commit c7878a1, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row was met, and the verdict was SIGNOFF OPEN on the rows of the slice that are not built yet.
+``signoff run signoff/slice.toml`` judges the two cells on the merged netlists of their extraction (tool document, Extracted netlists). In the clean-clone ``.ci/run`` of commit c7878a1, lock, drc, lvs, pex, lef, rebuilt and faults passed, every OTA row was met, and the verdict was SIGNOFF OPEN on the rows of the slice that are not built yet. The tables of this document are from that run, with the loads of the sizing. Since the integrators were drawn, ``ota_ac`` and ``ota_settle`` take the loads of the extracted integrators instead, and ota2's common-mode control keeps off the tracks beside its inputs (Layout). With those, every OTA row is still met, ota1 at 61.38 deg of phase margin at ff_cold and -93.07 dBc of ``ota_settle`` at ss_hot (integrator document, OTA loads).
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +537,7 @@ The crossings of the operating range are in the crossings document.
 Layout
 ------
 
-The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the NMOS bias diode, the p side's booster as a block of its PMOS and NMOS rows, the p side's NMOS cascode, sink and mirror diode, and then the PMOS core. The core holds the p side's PMOS cascode, source, input and cross devices, the tail with the PMOS bias diode in its middle, and the n side's devices in the reverse order. The n side's NMOS rows and booster follow above it as a mirror image of the p side's. A net and its twin on the other side therefore span mirrored rows and see nearly the same wiring, which the distortion of ota_settle needs (Layout variants). Each booster's output devices face its cascode. A first order, with the boosters of both sides together at the bottom, left 12 to 20 fF of wiring on each booster output and inner net and cost 25 deg of phase margin on extraction. The blocks bring that to 2 to 7 fF. Each booster's sense input and output are kept off the Metal3 tracks and Metal2 lanes beside its left diode and beside each other. Without that, the booster loops of the extracted ota1 rang near 250 MHz after the largest steps, and ota_settle read -89.15 dBc at ff_cold, against -106.58 dBc with it (Layout variants). Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free.
+The cells are drawn by ``sail-sizer layouts`` through the kit's ``SG13_dev`` PCells, one PCell for each device of the description, in rows from the bottom up: the NMOS bias diode, the p side's booster as a block of its PMOS and NMOS rows, the p side's NMOS cascode, sink and mirror diode, and then the PMOS core. The core holds the p side's PMOS cascode, source, input and cross devices, the tail with the PMOS bias diode in its middle, and the n side's devices in the reverse order. The n side's NMOS rows and booster follow above it as a mirror image of the p side's. A net and its twin on the other side therefore span mirrored rows and see nearly the same wiring, which the distortion of ota_settle needs (Layout variants). Each booster's output devices face its cascode. A first order, with the boosters of both sides together at the bottom, left 12 to 20 fF of wiring on each booster output and inner net and cost 25 deg of phase margin on extraction. The blocks bring that to 2 to 7 fF. Each booster's sense input and output are kept off the Metal3 tracks and Metal2 lanes beside its left diode and beside each other. Without that, the booster loops of the extracted ota1 rang near 250 MHz after the largest steps, and ota_settle read -89.15 dBc at ff_cold, against -106.58 dBc with it (Layout variants). The common-mode control ``cmc`` is kept off the tracks and lanes beside both inputs, since in the integrator the dynamic CMFB moves it with the outputs' common mode and a neighbour of one input alone couples that into the difference. In ota2 it had run beside ``inp`` only, with 6.9 fF to ``inp`` and none to ``inn``. Each run of rows of one kind is a well region with its own taps. Nets run on Metal3 tracks and devices reach them on Metal2; Metal4 and above stay free for the integrator that holds the OTA.
 
 .. list-table::
    :header-rows: 1

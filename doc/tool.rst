@@ -23,6 +23,8 @@ Commands
      - ``build/design/loop.toml``, the loop's coefficients and capacitors (loop document)
    * - ``merge``
      - ``CELL.spice`` in ``build/merged``, Magic's extracted netlist of each cell with its equal fingers merged (Extracted netlists)
+   * - ``loads``
+     - ``build/design/loads.spice``, the OTA benches' loads from the merged extracted integrators (integrator document, OTA loads)
    * - ``check``
      - ``build/check/ota_check.txt``, the predictions against ngspice on the schematics
    * - ``characterise``
@@ -51,11 +53,13 @@ Build
    * - ``make``
      - builds the views (``make views``) and runs ``check``
    * - ``make views``
-     - the gm/ID tables, the sizing, the loop, the netlists, the layouts, the LEF and the merged extracted netlists in ``build``
+     - the gm/ID tables, the sizing, the loop, the netlists, the layouts, the LEF, the merged extracted netlists and the OTA benches' loads in ``build``
    * - ``make extracted``
      - Magic's extracted netlists in ``build/magic`` and the merged ones in ``build/merged``, after the layouts
    * - ``make cells``
-     - the netlists, the layouts, the LEF and both extracted netlists in ``build`` from the committed sizing ``design/ota.toml``, without the tables
+     - the netlists, the layouts, the LEF, both extracted netlists and the loads in ``build`` from the committed sizing ``design/ota.toml``, without the tables
+   * - ``make law``
+     - the integration law of the extracted ``integrator1`` at every corner, in ``build/law`` (integrator document, Integration law)
    * - ``make test``
      - the tests, after the tables
    * - ``make characterise``
@@ -337,7 +341,9 @@ hdl21 7.0.0 pins a pydantic release whose compiled part has no wheels for Python
 Layout
 ------
 
-``layout.build`` draws a cell from the same description as its netlist, with one ``SG13_dev`` PCell for each device, and ``layout.write_lef`` writes its LEF from the drawn GDS. Rows are placed from the bottom up in the description's order, each run of rows of one kind is a well region with full-width taps, and the devices are centred in their rows with a Metal1 gate strap on the left. Each net gets one horizontal Metal2 bar in every row it touches, packed into lanes by the left-edge algorithm, and a net that leaves its row or is a port gets a vertical Metal3 track, shared between nets by the left-edge algorithm over the rows they span. Metal4 and above are not used. Every port is labelled once on Metal3.text, on its track. The GDS is flat and has no time stamps, so two runs give equal files.
+``layout.build`` draws a cell from the same description as its netlist, with one ``SG13_dev`` PCell for each device, and ``layout.write_lef`` writes its LEF from the drawn GDS. Rows are placed from the bottom up in the description's order, each run of rows of one kind is a well region with full-width taps, and the devices are centred in their rows with a Metal1 gate strap on the left. Each net gets one horizontal Metal2 bar in every row it touches, packed into lanes by the left-edge algorithm, and a net that leaves its row or is a port gets a vertical Metal3 track, shared between nets by the left-edge algorithm over the rows they span. A caller may hold some nets at given tracks, and the others then take the free track nearest their columns, in the order of their first rows. Metal4 and above are not used. Every port is labelled once on Metal3.text, on its track. The GDS is flat and has no time stamps, so two runs give equal files.
+
+``floorplan.draw_integrator`` lays out an integrator from its description: the OTA's own drawing, the switches drawn by the row generator as a cell of their own, and the capacitor column, joined by Metal4 lines (integrator document, Layout). ``layout.write_lef`` also writes Metal5 and TopMetal1 as obstructions.
 
 ``layout.max_fingers`` and ``layout.row_width`` tell the sizer how many fingers of a length fit one row, and the sizer splits a wide part into instances that fit. The drawn width is 9.5 um.
 

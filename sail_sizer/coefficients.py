@@ -1,5 +1,3 @@
-import csv
-import io
 import os
 import sys
 from pathlib import Path
@@ -11,11 +9,9 @@ from . import kit, loop
 LOOP_FILE = kit.ROOT / "design" / "loop.toml"
 CASES = kit.ROOT / "tests" / "cases"
 INCLUDE_NAME = "coefficient_bits.spice"
-BITS_NAME = "coefficient_bits.csv"
 GENERATOR = ".venv/bin/python benches/coefficient_bits.py"
 RECORD_NAME = "coefficients.txt"
-VECTORS = ("v1", "v2", "input_cm1", "input_cm2")
-COLUMNS = ("period", "bit")
+VECTORS = ("v1", "v2", "input_cm1", "input_cm2", "held")
 
 # a dc input at half the reference, the -6 dBFS peak, and the bits of the ideal loop for it
 PERIODS = 40
@@ -41,6 +37,11 @@ PICO = 1e-12
 
 # a period whose drive lies under this share of the record's largest is not judged, since its ratio is noise
 FLOOR = 0.25
+# the first periods after reset are not judged, while the dynamic CMFB's common-mode control settles from vbp,
+# and warmup_error_pct shows their largest error
+WARMUP = 2
+# the bench's bit turns fully within 1 mV of the held sum's zero, so a sum nearer zero than that has not decided
+HELD_V = 1e-3
 
 
 class CoefficientError(Exception):
@@ -58,8 +59,15 @@ def bits(loop_path=LOOP_FILE):
     return data, counts, run.bits.astype(int)
 
 
+def timing_lines(stop_ps):
+    """The clock timing's parameters as include lines, for a run that ends at stop_ps."""
+    return [f".param period={ns(PERIOD_PS)} edge={ns(EDGE_PS)} delay={ns(DELAY_PS)} p1_high={ns(P1_HIGH_PS)} "
+            f"p2_rise={ns(P2_RISE_PS)} p2_high={ns(P2_HIGH_PS)}",
+            f".param reset_end={ns(RESET_PS)} start={ns(START_PS)} stop={ns(stop_ps)}"]
+
+
 def fixture(loop_path=LOOP_FILE):
-    """The bench's include and the post script's table of bits, as texts."""
+    """The bench's include, as text."""
     data, counts, found = bits(loop_path)
     vref = float(data["loop"]["vref"])
     load1, load2 = loop.network_loads(float(data["unit"]["capacitance_ff"]) * 1e-15, counts)
@@ -72,53 +80,18 @@ def fixture(loop_path=LOOP_FILE):
                f"{data['unit']['capacitance_ff']} fF",
                f".param load1={load1 * 1e15:.7g}f load2={load2 * 1e15:.7g}f",
                f".param input={INPUT_V:g} vrefp={0.6 + vref / 2:g} vrefn={0.6 - vref / 2:g}",
-               f".param period={ns(PERIOD_PS)} edge={ns(EDGE_PS)} delay={ns(DELAY_PS)} p1_high={ns(P1_HIGH_PS)} "
-               f"p2_rise={ns(P2_RISE_PS)} p2_high={ns(P2_HIGH_PS)}",
-               f".param reset_end={ns(RESET_PS)} start={ns(START_PS)} stop={ns(stop)}",
-               f"* the bits of the ideal loop for the dc input, changed {ns(DECIDE_PS - P1_HIGH_PS - EDGE_PS)}s "
-               f"after P1 has fallen",
-               "vbit bit 0 pwl("]
-    level = 0.0
-    for period, bit in enumerate(found):
-        at = START_PS + period * PERIOD_PS + DECIDE_PS
-        new = 1.0 if bit > 0 else 0.0
-        include.append(f"+ {ns(at)} {{{level:g} * vdd}} {ns(at + EDGE_PS)} {{{new:g} * vdd}}")
-        level = new
-    include.append("+ )")
-
-    table = io.StringIO()
-    table.write(f"# {first}\n")
-    writer = csv.writer(table, lineterminator="\n")
-    writer.writerow(COLUMNS)
-    for period, bit in enumerate(found):
-        writer.writerow([period, int(bit)])
-    return "\n".join(include) + "\n", table.getvalue()
+               *timing_lines(stop),
+               f"* the loop's quantizer: the bit follows x + a1 v1 + a2 v2 from P1's fall for "
+               f"{ns(DECIDE_PS - P1_HIGH_PS - EDGE_PS)}s and is held through P2; it starts as the ideal loop's first",
+               f".param a1={data['loop']['a1']} a2={data['loop']['a2']} decide={ns(P1_HIGH_PS + EDGE_PS)} "
+               f"decide_width={ns(DECIDE_PS - P1_HIGH_PS - EDGE_PS)} first_bit={int(found[0])}"]
+    return "\n".join(include) + "\n"
 
 
 def write_fixture(folder=CASES, loop_path=LOOP_FILE):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    include, table = fixture(loop_path)
-    (folder / INCLUDE_NAME).write_text(include)
-    (folder / BITS_NAME).write_text(table)
-
-
-def read_bits(path=CASES / BITS_NAME):
-    """The fixture's bits, as 1 and -1, one a period."""
-    path = Path(path)
-    if not path.is_file():
-        raise CoefficientError(f"no table of bits at {path}")
-    rows = list(csv.reader(line for line in path.read_text().splitlines() if not line.startswith("#")))
-    if not rows or tuple(rows[0]) != COLUMNS:
-        raise CoefficientError(f"{path}: the header is not {','.join(COLUMNS)}")
-    found = []
-    for number, row in enumerate(rows[1:], 1):
-        if len(row) != len(COLUMNS) or row[0] != str(number - 1) or row[1] not in ("1", "-1"):
-            raise CoefficientError(f"{path}: row {number} is not its period and a bit of 1 or -1")
-        found.append(int(row[1]))
-    if len(found) != PERIODS:
-        raise CoefficientError(f"{path}: {len(found)} periods, not {PERIODS}")
-    return np.array(found)
+    (folder / INCLUDE_NAME).write_text(fixture(loop_path))
 
 
 def read_record(path, end):
@@ -159,9 +132,9 @@ def samples(time, value, offset_ps):
     return before, np.interp(instants * PICO, time, value)
 
 
-def ratio_errors(steps, drives, coefficient, offset=0.0):
+def ratio_errors(steps, drives, coefficient, offset=0.0, warmup=0):
     """The relative error of each judged period's step, less the offset, over its drive against the coefficient,
-    and the mask of the periods judged."""
+    and the mask of the periods judged, which leaves out the first warmup periods."""
     steps, drives = np.asarray(steps, dtype=float), np.asarray(drives, dtype=float)
     if steps.shape != drives.shape or steps.size == 0:
         raise CoefficientError(f"{steps.size} steps against {drives.size} drives")
@@ -170,7 +143,7 @@ def ratio_errors(steps, drives, coefficient, offset=0.0):
     largest = np.max(np.abs(drives))
     if largest <= 0:
         raise CoefficientError("every drive is zero, so no period can be judged")
-    judged = np.abs(drives) >= FLOOR * largest
+    judged = (np.abs(drives) >= FLOOR * largest) & (np.arange(steps.size) >= warmup)
     errors = np.full(steps.shape, np.nan)
     errors[judged] = (steps[judged] - offset) / (coefficient * drives[judged]) - 1
     return errors, judged
@@ -186,22 +159,33 @@ def offset_of(steps, drives, judged):
     return float(offset)
 
 
-def judged_errors(steps, drives, coefficient):
-    """The errors against the coefficient once the line's offset is taken out, the mask judged and the offset."""
-    _, judged = ratio_errors(steps, drives, coefficient)
+def judged_errors(steps, drives, coefficient, warmup=0):
+    """The errors against the coefficient once the line's offset is taken out, the mask judged and the offset; the
+    first warmup periods are neither judged nor fitted."""
+    _, judged = ratio_errors(steps, drives, coefficient, warmup=warmup)
     offset = offset_of(steps, drives, judged)
     errors, _ = ratio_errors(steps, drives, coefficient, offset)
     return errors, judged, offset
 
 
-def figures(folder, bits_path=CASES / BITS_NAME, loop_path=LOOP_FILE):
+def decisions(time, held):
+    """The bit of each period, 1 or -1, from the quantizer's held value in the middle of its P2."""
+    _, values = samples(time, held, P2_RISE_PS + EDGE_PS + P2_HIGH_PS // 2)
+    undecided = np.flatnonzero(np.abs(values) < HELD_V)
+    if undecided.size:
+        raise CoefficientError(f"the quantizer held {values[undecided[0]]:.3g} V in period {undecided[0]}, "
+                               f"under the {HELD_V:g} V of a decision")
+    return np.where(values > 0, 1, -1)
+
+
+def figures(folder, loop_path=LOOP_FILE):
     """The coefficient errors of both integrators and the OTA input common modes after reset."""
     data, counts, _ = loop.read_loop(loop_path)
     vref = float(data["loop"]["vref"])
     # the coefficients as the capacitor counts give them, which the file rounds to six digits
     c1, c2 = counts.cs1 / counts.ci1, counts.cs2 / counts.ci2
-    found = read_bits(bits_path)
     time, record = read_record(Path(folder) / RECORD_NAME, (START_PS + PERIODS * PERIOD_PS) * PICO)
+    found = decisions(time, record["held"])
 
     # v1 and v2 at the end of each P2, v1 also at the end of each P1, when the second integrator samples it
     p2_end = P2_RISE_PS + EDGE_PS + P2_HIGH_PS - BEFORE_PS
@@ -211,24 +195,26 @@ def figures(folder, bits_path=CASES / BITS_NAME, loop_path=LOOP_FILE):
     steps1 = np.diff(np.concatenate([[before1], end1]))
     steps2 = np.diff(np.concatenate([[before2], end2]))
     drives1 = INPUT_V - vref * found
-    errors1, judged1, offset1 = judged_errors(steps1, drives1, c1)
-    errors2, judged2, offset2 = judged_errors(steps2, held1, c2)
+    errors1, judged1, offset1 = judged_errors(steps1, drives1, c1, WARMUP)
+    errors2, judged2, offset2 = judged_errors(steps2, held1, c2, WARMUP)
 
     worst1 = float(np.max(np.abs(errors1[judged1])))
     worst2 = float(np.max(np.abs(errors2[judged2])))
+    early = [np.abs(errors[:WARMUP][np.isfinite(errors[:WARMUP])]) for errors in (errors1, errors2)]
+    warmup = float(max((np.max(values) for values in early if values.size), default=0.0))
     # the input common modes as the first integration after reset starts
     first_p1 = (START_PS + P1_HIGH_PS + EDGE_PS - BEFORE_PS) * PICO
     cm1 = float(np.interp(first_p1, time, record["input_cm1"]))
     cm2 = float(np.interp(first_p1, time, record["input_cm2"]))
     return {"error_pct": 100 * max(worst1, worst2), "error1_pct": 100 * worst1, "error2_pct": 100 * worst2,
             "judged1": int(judged1.sum()), "judged2": int(judged2.sum()),
-            "offset1_mv": 1e3 * offset1, "offset2_mv": 1e3 * offset2,
+            "offset1_mv": 1e3 * offset1, "offset2_mv": 1e3 * offset2, "warmup_error_pct": 100 * warmup,
             "input_cm1_v": cm1, "input_cm2_v": cm2}
 
 
 def report(found):
     names = ("error_pct", "error1_pct", "error2_pct", "judged1", "judged2", "offset1_mv", "offset2_mv",
-             "input_cm1_v", "input_cm2_v")
+             "warmup_error_pct", "input_cm1_v", "input_cm2_v")
     return "".join(f"{name} = {found[name]:.6g}\n" for name in names)
 
 

@@ -69,8 +69,8 @@ def side(plates, wiring, unit, side, common, own):
 
 def loads(first, second, amplifiers, loop_path):
     """Each OTA's loads from the extracted integrators: the sampling and integrating capacitors, the output load in
-    the integration phase, and the effective load of the open-loop bench, all the mean of the two sides. The
-    OTAs' own extracted netlists are given as amplifiers."""
+    the integration phase, and the effective load of the open-loop bench, all the mean of the sides that hold both
+    capacitors. The OTAs' own extracted netlists are given as amplifiers."""
     data, counts, _ = loop.read_loop(loop_path)
     unit = float(data["unit"]["capacitance_ff"]) * 1e-15
     network = dict(zip(("ota1", "ota2"), loop.network_loads(unit, counts)))
@@ -81,9 +81,19 @@ def loads(first, second, amplifiers, loop_path):
         common = max(plates[frozenset(("cmc", f"out{side}"))] for side in SIDES) * unit
         # the p side's virtual ground is the OTA's inverting input
         inputs = {"p": "inn", "n": "inp"}
-        sides = [side(plates, wiring, unit, each, common + network[name],
-                      (total(own, inputs[each]), total(own, f"out{each}"))) for each in SIDES]
-        mean = Side(*(sum(getattr(item, field.name) for item in sides) / 2 for field in dataclasses.fields(Side)))
+        # a side without both capacitors, as in a fault that opens one, is left out of the mean
+        sides = []
+        for each in SIDES:
+            try:
+                sides.append(side(plates, wiring, unit, each, common + network[name],
+                                  (total(own, inputs[each]), total(own, f"out{each}"))))
+            except LoadError:
+                continue
+        if not sides:
+            raise LoadError(f"{path}: neither side has sampling and integrating plates between top, bottom, virtual "
+                            f"and out nets")
+        mean = Side(*(sum(getattr(item, field.name) for item in sides) / len(sides)
+                      for field in dataclasses.fields(Side)))
         series = mean.integrating * (mean.sampling + mean.virtual) / (mean.integrating + mean.sampling + mean.virtual)
         found[name] = (mean, mean.output + series)
     return found

@@ -10,23 +10,26 @@ C1, C2 = 0.25, 1 / 3
 def synthetic(folder, c1=C1, c2=C2, bits=None, vref=0.6, corrupt=None, offsets=(0.0, 0.0)):
     """A record of ideal integrators with the given coefficients and offsets a period, stepping in the middle of
     each P2."""
-    bits = coefficients.read_bits() if bits is None else bits
+    bits = coefficients.bits()[2] if bits is None else bits
     step = 100
     time_ps = np.arange(0, coefficients.START_PS + coefficients.PERIODS * coefficients.PERIOD_PS + step, step)
     v1 = np.zeros(time_ps.size)
     v2 = np.zeros(time_ps.size)
+    held = np.full(time_ps.size, float(bits[0]))
     state1 = state2 = 0.0
     for period, bit in enumerate(bits):
+        decided = coefficients.START_PS + period * coefficients.PERIOD_PS + coefficients.DECIDE_PS
         at = coefficients.START_PS + period * coefficients.PERIOD_PS + coefficients.P2_RISE_PS + 20_000
         state1, state2 = (state1 + c1 * (coefficients.INPUT_V - vref * bit) + offsets[0],
                           state2 + c2 * state1 + offsets[1])
+        held[time_ps >= decided] = 0.4 * bit
         v1[time_ps >= at] = state1
         v2[time_ps >= at] = state2
     cm1 = np.full(time_ps.size, 0.35)
     cm2 = np.full(time_ps.size, 0.36)
     seconds = time_ps * 1e-12
-    lines = [" ".join(f"{value:.12g}" for pair in zip([t] * 4, values) for value in pair)
-             for t, values in zip(seconds, zip(v1, v2, cm1, cm2))]
+    lines = [" ".join(f"{value:.12g}" for pair in zip([t] * 5, values) for value in pair)
+             for t, values in zip(seconds, zip(v1, v2, cm1, cm2, held))]
     if corrupt is not None:
         lines[corrupt[0]] = corrupt[1]
     (folder / coefficients.RECORD_NAME).write_text("\n".join(lines) + "\n")
@@ -34,13 +37,12 @@ def synthetic(folder, c1=C1, c2=C2, bits=None, vref=0.6, corrupt=None, offsets=(
 
 
 def test_fixture_is_the_committed_one():
-    include, table = coefficients.fixture()
-    assert (coefficients.CASES / coefficients.INCLUDE_NAME).read_text() == include
-    assert (coefficients.CASES / coefficients.BITS_NAME).read_text() == table
+    assert (coefficients.CASES / coefficients.INCLUDE_NAME).read_text() == coefficients.fixture()
 
 
 def test_bits_are_the_ideal_loops_and_keep_its_integrators_in_range():
-    bits = coefficients.read_bits()
+    _, _, bits = coefficients.bits()
+    assert f"first_bit={bits[0]}" in (coefficients.CASES / coefficients.INCLUDE_NAME).read_text()
     data, _, found = loop.read_loop(coefficients.LOOP_FILE)
     run = loop.simulate(np.full(coefficients.PERIODS, coefficients.INPUT_V), found)
     assert np.array_equal(bits, run.bits)
@@ -62,8 +64,9 @@ def test_timing_leaves_the_plans_integration_phase():
 def test_ideal_integrators_read_no_error(tmp_path):
     found = coefficients.figures(synthetic(tmp_path))
     assert found["error_pct"] == pytest.approx(0, abs=1e-6)
-    assert found["judged1"] == coefficients.PERIODS
-    assert 0 < found["judged2"] <= coefficients.PERIODS
+    assert found["judged1"] == coefficients.PERIODS - coefficients.WARMUP
+    assert 0 < found["judged2"] <= coefficients.PERIODS - coefficients.WARMUP
+    assert found["warmup_error_pct"] == pytest.approx(0, abs=1e-6)
     assert found["input_cm1_v"] == pytest.approx(0.35)
     assert found["input_cm2_v"] == pytest.approx(0.36)
 
@@ -135,11 +138,11 @@ def test_missing_or_garbled_records_fail(tmp_path):
     with pytest.raises(CoefficientError, match="no record at"):
         coefficients.figures(tmp_path)
     with pytest.raises(CoefficientError, match="line 7 holds a field that is not a number"):
-        coefficients.figures(synthetic(tmp_path, corrupt=(6, "0 0 0 nan? 0 0 0 0")))
-    with pytest.raises(CoefficientError, match="line 3 has 3 fields, not 8"):
+        coefficients.figures(synthetic(tmp_path, corrupt=(6, "0 0 0 nan? 0 0 0 0 0 0")))
+    with pytest.raises(CoefficientError, match="line 3 has 3 fields, not 10"):
         coefficients.figures(synthetic(tmp_path, corrupt=(2, "1e-10 0 1e-10")))
     with pytest.raises(CoefficientError, match="differs between columns"):
-        coefficients.figures(synthetic(tmp_path, corrupt=(2, "2e-10 0 3e-10 0 2e-10 0.35 2e-10 0.36")))
+        coefficients.figures(synthetic(tmp_path, corrupt=(2, "2e-10 0 3e-10 0 2e-10 0.35 2e-10 0.36 2e-10 0.4")))
 
 
 def test_a_short_record_fails(tmp_path):
@@ -150,17 +153,41 @@ def test_a_short_record_fails(tmp_path):
         coefficients.figures(tmp_path)
 
 
-def test_missing_or_garbled_bits_fail(tmp_path):
-    with pytest.raises(CoefficientError, match="no table of bits"):
-        coefficients.read_bits(tmp_path / "nokit.csv")
-    text = (coefficients.CASES / coefficients.BITS_NAME).read_text()
-    path = tmp_path / "bits.csv"
-    path.write_text(text.replace("\n3,", "\n3,2,", 1) if "\n3,1" in text else text.replace("\n3,-1", "\n3,0", 1))
-    with pytest.raises(CoefficientError, match="row 4 is not its period and a bit"):
-        coefficients.read_bits(path)
-    path.write_text("\n".join(text.splitlines()[:-1]) + "\n")
-    with pytest.raises(CoefficientError, match="39 periods, not 40"):
-        coefficients.read_bits(path)
+@pytest.mark.parametrize("period, judged", [(coefficients.WARMUP - 1, False), (coefficients.WARMUP, True)])
+def test_the_first_periods_are_shown_but_not_judged(period, judged):
+    drives = np.array([1.0, -2.0, 1.0, -2.0, 1.0, -2.0])
+    steps = C1 * drives
+    steps[period] *= 1.2
+    errors, mask, _ = coefficients.judged_errors(steps, drives, C1, coefficients.WARMUP)
+    assert mask.tolist() == [False] * coefficients.WARMUP + [True] * (drives.size - coefficients.WARMUP)
+    assert (np.nanmax(np.abs(errors[mask])) > 0.1) == judged
+    assert abs(errors[period]) > 0.1
+
+
+def test_the_bits_come_from_the_record(tmp_path):
+    _, _, bits = coefficients.bits()
+    flipped = bits.copy()
+    flipped[5] = -flipped[5]
+    found = coefficients.figures(synthetic(tmp_path, bits=flipped))
+    assert found["error_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("level, fails", [(0.99e-3, True), (1.01e-3, False)])
+def test_an_undecided_bit_fails(tmp_path, level, fails):
+    synthetic(tmp_path)
+    path = tmp_path / coefficients.RECORD_NAME
+    rows = [line.split() for line in path.read_text().splitlines()]
+    middle = (coefficients.START_PS + 7 * coefficients.PERIOD_PS + coefficients.P2_RISE_PS
+              + coefficients.EDGE_PS + coefficients.P2_HIGH_PS // 2) * 1e-12
+    for row in rows:
+        if abs(float(row[0]) - middle) < 30e-9:
+            row[9] = f"{level:.6g}"
+    path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    if fails:
+        with pytest.raises(CoefficientError, match="the quantizer held .* in period 7"):
+            coefficients.figures(tmp_path)
+    else:
+        coefficients.figures(tmp_path)
 
 
 def test_post_script_without_a_folder_fails(monkeypatch, capsys):

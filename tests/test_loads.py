@@ -73,8 +73,21 @@ def test_missing_plates_fail(tmp_path):
     path = tmp_path / "integrator1.spice"
     path.write_text(".subckt integrator1\nC1 outp vss 1f\n.ends\n")
     second = integrator(tmp_path, "integrator2")
-    with pytest.raises(loads.LoadError, match="no sampling or no integrating plates"):
+    with pytest.raises(loads.LoadError, match="neither side has sampling and integrating plates"):
         loads.loads(path, second, (amplifier(tmp_path, "ota1"), amplifier(tmp_path, "ota2")), LOOP)
+
+
+def test_a_side_without_its_integrating_plates_is_left_out(tmp_path):
+    amplifiers = (amplifier(tmp_path, "ota1"), amplifier(tmp_path, "ota2"))
+    second = integrator(tmp_path, "integrator2")
+    whole = loads.loads(integrator(tmp_path, "integrator1"), second, amplifiers, LOOP)["ota1"][0]
+    path = integrator(tmp_path, "opened")
+    path.write_text(path.read_text().replace(" virtual_p outp cap_cmim", " virtual_p unconnected cap_cmim"))
+    found = loads.loads(path, second, amplifiers, LOOP)["ota1"][0]
+    assert found.integrating == pytest.approx(whole.integrating)
+    with pytest.raises(loads.LoadError, match="no sampling or no integrating plates"):
+        plates, wiring = loads.read(path)
+        loads.side(plates, wiring, 43e-15, "p", 0.0, (0.0, 0.0))
 
 
 @pytest.mark.parametrize("line, message", [("C9 outp vss 1q2f", "is not a number"),

@@ -1,6 +1,6 @@
 # sail-sizer
 
-sail-sizer sizes column-parallel delta-sigma ADCs on IHP SG13G2 with the 1.2 V sg13_lv devices. It sweeps its own gm/ID tables in ngspice, sizes the OTAs from them, writes their SPICE netlists, draws their layouts through the kit's PCells and writes their LEF. Its first product is one column slice of a single-bit second-order CIFF modulator in a 10 um pitch; this release holds the slice's two OTA cells and the loop's coefficients and capacitors, chosen with a behavioural model of the modulator.
+sail-sizer sizes column-parallel delta-sigma ADCs on IHP SG13G2 with the 1.2 V sg13_lv devices. It sweeps its own gm/ID tables in ngspice, sizes the OTAs from them, writes their SPICE netlists, draws their layouts through the kit's PCells and writes their LEF. Its first product is one column slice of a single-bit second-order CIFF modulator in a 10 um pitch; this release holds the slice's two OTA cells, its two switched-capacitor integrators around them, and the loop's coefficients and capacitors, chosen with a behavioural model of the modulator.
 
 ## Prerequisites
 
@@ -21,7 +21,7 @@ On a machine with the prerequisites, from the repository's root:
 make
 ```
 
-builds the project's Python environment, the gm/ID tables, the OTA sizing, the loop, the netlists, the layouts, the LEF and the merged extracted netlists that the sign-off simulates, and prints the OTAs' predicted figures against ngspice on their schematics at every corner. On a clean clone with 8 cores, `make views` took 163 s in the CI run of commit 2b21594, of which the sweep of the tables took 101 s; limited to 2 cores it took 703 s at commit 213cd79, when the sizing took most of the time after the sweep. In the CI run of commit c7f549d, `sail-sizer check` took 24 s on one core. `make WORKERS=N` caps the parallel runs of every command at N.
+builds the project's Python environment, the gm/ID tables, the OTA sizing, the loop, the netlists, the layouts, the LEF, the merged extracted netlists that the sign-off simulates and the OTA benches' loads taken from them, and prints the OTAs' predicted figures against ngspice on their schematics at every corner. On a clean clone with 8 cores, `make views` took 163 s in the CI run of commit 2b21594, of which the sweep of the tables took 101 s; limited to 2 cores it took 703 s at commit 213cd79, when the sizing took most of the time after the sweep. In the CI run of commit c7f549d, `sail-sizer check` took 24 s on one core. `make WORKERS=N` caps the parallel runs of every command at N.
 
 ```
 make test
