@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from sail_sizer import kit, law, loop, settle
+from sail_sizer import coefficients, kit, law, loop, settle
 from sail_sizer.law import LawError
 
 STEPS = settle.read_steps()
@@ -222,10 +222,10 @@ def test_the_fixture_drives_the_sequence_of_ota_settle():
 
 def test_an_input_changes_while_the_input_switches_are_open():
     # the input switches follow P1D, which falls a delay and two edges after P1's high time
-    p1d_low = law.DELAY_PS + law.P1_HIGH_PS + 2 * law.EDGE_PS
+    p1d_low = coefficients.DELAY_PS + law.P1_HIGH_PS + 2 * law.EDGE_PS
     assert p1d_low <= law.INPUT_PS + law.PERIOD_PS
-    assert law.INPUT_PS + law.EDGE_PS < law.DELAY_PS
-    assert law.P1_HIGH_PS + law.EDGE_PS < law.DECIDE_PS < law.P2_RISE_PS + law.DELAY_PS
+    assert law.INPUT_PS + law.EDGE_PS < coefficients.DELAY_PS
+    assert law.P1_HIGH_PS + law.EDGE_PS < law.DECIDE_PS < law.P2_RISE_PS + coefficients.DELAY_PS
 
 
 @pytest.mark.parametrize("arguments", [["--corners", "typical"], ["--corners", "tt", "--reltol", "1e-5"]])
