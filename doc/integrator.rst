@@ -132,7 +132,7 @@ Layout
 
 ``floorplan.draw_integrator`` draws each integrator from its description. The OTA sits at the bottom as its own drawing, unchanged from the cell that the OTA rows sign off. The switches sit above it in rows drawn by the OTA's row generator, first the sampling and DAC switches and then those at the virtual grounds and of the CMFB, each group's NMOS rows below its PMOS rows and the p side's devices ahead of the n side's. The capacitor column stands over both, since cap_cmim lies between Metal5 and TopMetal1 and the circuits below keep to Metal1 to Metal3.
 
-Each capacitor is a group of unit plates 0.6 um apart under one Metal5 bottom plate and one TopMetal1 sheet. The groups follow each other from the bottom as integrating, common, refresh and sampling, the p side first. A group's connections sit in a 3.1 um gap beside it: the bottom plate drops through Via4 in the Metal5 enclosure, and the top plate runs on a 1.64 um strip of TopMetal1 to a Metal5 island with TopVia1 and Via4. A group that starts below the top of the switches takes its gap above it, and the others below, so that in ``integrator1`` both integrating capacitors meet at one gap near the OTA.
+Each capacitor is a group of unit plates 0.6 um apart under one Metal5 bottom plate and one TopMetal1 sheet. The groups follow each other from the bottom as integrating, sampling, common and refresh, the p side first. A group's connections sit in a 3.1 um gap beside it: the bottom plate drops through Via4 in the Metal5 enclosure, and the top plate runs on a 1.64 um strip of TopMetal1 to a Metal5 island with TopVia1 and Via4. A group that starts below the top of the switches takes its gap above it and the others below, so that the lines of the virtual grounds stay short.
 
 Every net that joins the OTA, the switches and the plates runs on one vertical Metal4 line on the Metal3 track grid. A line lands on the OTA's Metal3 track of its port, with a short jog where ports share a track, and on the switches' track of its net, which the switch rows hold at the line's x. The lines of the integrating and sampling capacitors' top plates, the nets that meet an OTA input in P2, keep a free track from every other net's line except their own side's partner. In the switch rows these nets keep off the tracks and lanes beside a clock's. A first layout without either rule read 13.9 % of coefficient error at tt in ``integrator2`` and 6.1 % in ``integrator1``. With the couplings of the virtual grounds and top plates taken out of each one's extracted netlist in turn, the same bench read 0.9 % and 0.34 %. Those runs were made by hand outside signoff.
 
@@ -336,7 +336,29 @@ On the schematics with the widths of the sampling run the law gives 86.9 to 88.3
 
 The extracted ``integrator1`` misses 80 dB at every corner. The extracted columns are from the merged netlist of this release's layout. The run gives no SNDR with the range check on, since an offset of 1.6 to 3.2 mV a step walks the bench's fixed-bit states 79 to 157 mV away from the loop's, and the table holds its figures with the check lifted. The cause is wiring capacitance that differs between the two sides at the CMFB's nets. ``outp`` couples 104.8 fF to ``refresh_cmc_n`` where ``outn`` couples 8.8 fF to ``refresh_cmc_p``, ``bottom_n`` 89.6 fF to ``refresh_cmc_p`` against 2.1 fF, and ``cmc`` 61.4 fF to ``outn`` against 12.1 fF to ``outp``. The output common mode of ``ota1`` then follows v1 by 0.27 V per volt, against 0.014 on the schematic, and the differential error follows the common mode, which is a second harmonic near -54 dBc. With the same netlist's wiring made equal on both sides, each coupling set to the mean of itself and its mirror, the law reads 88.6 dB at tt. Taking out only the couplings between p and n nets of an earlier layout left 74.1 dB, and taking out only those of the CMFB's nets 67.0 dB, so no single group of couplings accounts for it.
 
-The mend is a layout whose two sides mirror each other: the CMFB's nets, the bottom plates and the outputs drawn as mirror images, and no line of one side under the other side's plates or beside its outputs. It is not built in this release; the row ``sndr`` stays pending with these figures, and the design review holds the case.
+Three layouts were run through the law at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - ``sndr_db``
+     - HD2, dBc
+     - ``coefficient_error``
+   * - An earlier one, with the first switch widths and ``cmc``'s line beside others
+     - 63.6 to 65.8
+     - -63.8 to -66.5
+     - not run on the same netlist
+   * - This release: lines of the sensitive nets and of ``cmc`` a track apart, sensitive nets off the clocks in the switch rows
+     - 53.6 to 55.2, range check lifted
+     - -53.7 to -55.4
+     - 2.31 to 2.51 %
+   * - The CMFB's capacitors beside the switches, the first integrating capacitor split round them
+     - 65.3 to 66.2
+     - -66.2 to -67.1
+     - 4.33 to 5.56 %, over the limit at ff_cold
+
+The third brought ``cmc``'s couplings to the two outputs to 7.9 and 8.0 fF, but its longer lines between the sampling capacitors' plates added 23 and 40 fF to Cs1 on the two sides, and ``coefficient_error`` failed in the clean-clone ``.ci/run`` of commit fe861cd, so this release keeps the second. The law misses by 12 dB or more in all three, and the diagnosis above shows that no one group of couplings carries it. The mend is a layout whose two sides mirror each other: the CMFB's nets, the bottom plates and the outputs drawn as mirror images, and no line of one side under the other side's plates or beside its outputs. It is not built in this release; the row ``sndr`` stays pending with these figures, and the design review holds the case.
 
 Not done yet
 ------------

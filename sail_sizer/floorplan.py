@@ -19,8 +19,6 @@ CAPACITOR_ORDER = ("integrating", "sampling", "common", "refresh")
 # the top plates of the first two meet an OTA input in P2, and that of the common CMFB capacitor is the OTA's
 # common-mode control, which must couple to both outputs alike, so their lines keep away from others
 SENSITIVE = ("integrating", "sampling", "common")
-# the CMFB's capacitors, whose nets are kept short beside the switches that charge them
-CMFB = ("common", "refresh")
 CLOCKS = (*cells.PHASES, "reset", "resetb", "bit", "bitb")
 # nets held at a DC voltage, which may stand beside a sensitive line
 QUIET = ("vdd", "vss", "vbp", "vbn", "vrn", "vrp", "vcmi", "vcmo")
@@ -270,7 +268,6 @@ class Group:
     bottom: int
     top: int
     below: bool = False
-    units: int = 0
 
     def bottom_via(self):
         return self.bottom - PLATE_ENCLOSURE // 2 if self.below else self.top + PLATE_ENCLOSURE // 2
@@ -290,32 +287,21 @@ class Group:
         return self.bottom + inset, self.top_via() + TOP_VIA // 2 + TOP_ENCLOSURE
 
 
-def column(capacitors, unit_height, start=0, turn=None, anchor=None):
+def column(capacitors, unit_height, start=0, turn=None):
     """The capacitor groups from the bottom up. A group that would start above turn, the top of the circuits under
-    the column, takes its connections below it, nearer the lines that come up to it. With anchor, the first group
-    is split so that the CMFB's groups start near anchor, the foot of the switches whose nets they take, and its
-    second part follows them with its connections below it."""
-    ordered = capacitor_order(capacitors)
-    plan = [(capacitor, capacitor.units, False) for capacitor in ordered]
-    if anchor is not None:
-        feedback = [capacitor for capacitor in ordered if capacitor.name.rsplit("_", 1)[0] in CMFB]
-        first, rest = ordered[0], [capacitor for capacitor in ordered[1:] if capacitor not in feedback]
-        fit = (anchor - start - PLATE_ENCLOSURE - GROUP_GAP + UNIT_SPACE) // (unit_height + UNIT_SPACE)
-        if 0 < fit < first.units and first not in feedback:
-            plan = ([(first, fit, False)] + [(capacitor, capacitor.units, False) for capacitor in feedback]
-                    + [(first, first.units - fit, True)] + [(capacitor, capacitor.units, False) for capacitor in rest])
+    the column, takes its connections below it, nearer the lines that come up to it."""
     groups = []
-    for capacitor, units, after_split in plan:
-        height = units * unit_height + (units - 1) * UNIT_SPACE
+    for capacitor in capacitor_order(capacitors):
+        height = capacitor.units * unit_height + (capacitor.units - 1) * UNIT_SPACE
         if groups:
             previous = groups[-1]
             floor = previous.top + (GROUP_SPACE if previous.below else GROUP_GAP)
         else:
             floor = start + PLATE_ENCLOSURE
-        below = after_split or turn is not None and floor >= turn
+        below = turn is not None and floor >= turn
         if below:
             floor = floor - GROUP_SPACE + GROUP_GAP if groups and groups[-1].below else floor + GROUP_GAP
-        groups.append(Group(capacitor, floor, floor + height, below, units))
+        groups.append(Group(capacitor, floor, floor + height, below))
     return groups
 
 
@@ -349,7 +335,7 @@ def draw_integrator(cell, width=layout.WIDTH):
     # that the lines of the nets that share a track in the OTA all run upwards from their landings
     start = 0
     for _ in range(3):
-        groups = column(cell.capacitors, plate.height(), start, above[1], above[0])
+        groups = column(cell.capacitors, plate.height(), start, above[1])
         short = max([top_via(ports[net]) + LANDING_CLEARANCE - min(group.bottom_via(), group.island()[0])
                      for group in groups for net in group.capacitor.nets.values() if net in ports], default=0)
         if short <= 0:
@@ -425,7 +411,7 @@ def draw_integrator(cell, width=layout.WIDTH):
     # plates
     for group in groups:
         capacitor = group.capacitor
-        for index in range(group.units):
+        for index in range(capacitor.units):
             y = group.bottom + index * (plate.height() + UNIT_SPACE)
             top.insert(db.CellInstArray(variant.cell_index(), db.Trans(left - plate.left, y - plate.bottom)))
         rectangle(top, target, "Metal5", db.Box(left - PLATE_ENCLOSURE, group.bottom - PLATE_ENCLOSURE,

@@ -222,15 +222,3 @@ def test_two_held_nets_on_one_track_that_overlap_fail():
     with pytest.raises(layout.LayoutError, match="no Metal3 track is free for b"):
         held_tracks({"a": positions[5], "b": positions[5]})
 
-
-def test_the_first_group_is_split_so_that_the_cmfb_sits_at_the_anchor():
-    capacitors = [plate("integrating_p", 20), plate("common_p", 2), plate("refresh_p", 1), plate("sampling_p", 2)]
-    groups = floorplan.column(capacitors, 3520, anchor=40000)
-    names = [(group.capacitor.name, group.units, group.below) for group in groups]
-    assert names[0][0] == "integrating_p" and names[1][0] == "common_p" and names[2][0] == "refresh_p"
-    assert names[3][0] == "integrating_p" and names[3][2]
-    assert names[0][1] + names[3][1] == 20
-    assert groups[0].top + floorplan.GROUP_GAP <= 40000 < groups[0].top + floorplan.GROUP_GAP + 3520 + 600
-    unsplit = floorplan.column(capacitors, 3520, anchor=500000)
-    assert [(group.capacitor.name, group.units) for group in unsplit] == [
-        ("integrating_p", 20), ("sampling_p", 2), ("common_p", 2), ("refresh_p", 1)]
