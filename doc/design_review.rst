@@ -251,6 +251,6 @@ The integrators' characterisation found the case below. It was not part of a rev
    * - 33
      - The extracted ``integrator1`` couples its CMFB's nets unequally to its two sides, ``outp`` to ``refresh_cmc_n`` with 104.8 fF against 8.8 fF for the mirror pair and ``cmc`` to ``outn`` with 61.4 fF against 12.1 fF. The output common mode then follows v1 by 0.27 V per volt, and the integration law through the loop reads 53.6 to 55.2 dB with HD2 near -54 dBc, against 86.9 to 88.3 dB on the schematic.
      - serious
-     - Not mended in this release. The layout keeps the lines of the plates' sensitive nets and of ``cmc`` a free track from other lines and the sensitive nets off the clocks' tracks in the switch rows, which brought the coefficient rows inside their limits, but lines of one side still pass under the other side's plates. A layout whose two sides mirror each other is the mend; the same netlist with each coupling set to the mean of itself and its mirror reads 88.6 dB at tt. Listed in the pending row of ``sndr``.
+     - Not mended in this release. The layout keeps the lines of the plates' sensitive nets and of ``cmc`` a free track from other lines and the sensitive nets off the clocks' tracks in the switch rows, which brought the coefficient rows inside their limits, but lines of one side still pass under the other side's plates. Of three layouts run through the law, the best read 65.3 to 66.2 dB with the CMFB's capacitors beside the switches, and failed ``coefficient_error`` at ff_cold. A layout whose two sides mirror each other is the mend; the same netlist with each coupling set to the mean of itself and its mirror reads 88.6 dB at tt. Listed in the pending row of ``sndr``.
      - The integration law of the extracted ``integrator1`` at every corner (integrator document, Integration law).
 

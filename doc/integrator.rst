@@ -174,7 +174,7 @@ The post script ``benches/coefficients.py`` reads v1 and v2 at the end of each P
 
 The offset is taken out because it is not a coefficient. It is charge that the clock edges and switches leave on the virtual grounds each period, unequally on the two sides, and the loop sees it as a DC error. ``integrator2``'s is 4 to 6 mV a period at the corners, which read as errors of up to 23 % of its smallest judged steps when it was left in. Referred to the slice's input it lies behind ``integrator1``'s gain, and ``integrator1``'s own is 0.3 mV a period, 1.2 mV at the input.
 
-The coefficient rows are signed off on the merged extracted netlists. The table gives the figures of ``signoff run signoff/slice.toml`` on the layouts of this release, and of the same deck at the slow and cold crossing (ss, -40 C, 1.08 V) run by hand through ``check.deck``.
+The coefficient rows are signed off on the merged extracted netlists. The table gives the figures of ``signoff run signoff/slice.toml`` in the clean-clone ``.ci/run`` of commit f9d892e, and of the same deck at the slow and cold crossing (ss, -40 C, 1.08 V) run by hand through ``check.deck``. That run also caught the fault ``open_feedback_cap``, whose bench read 1233 to 1398 % at the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,7 @@ The coefficient rows are signed off on the merged extracted netlists. The table 
 
 ``coefficient_error`` keeps 2.49 % of margin at ff_cold, and ``coefficient_error_mismatch`` 1.71 % in its worst sample. The slow and cold crossing reads 4.30 %, inside the row's limit by 0.70 %. The schematics read 0.41 to 0.68 % at the corners with the first switch widths; the rest is the layout's wiring, most of it in ``integrator2``, whose Ci of three units takes 3.3 fF of wiring between its virtual ground and its output on one side and 6.0 fF on the other. ``integrator1``'s extracted plates with the wiring between their nets give 739.9 fF for Cs1 and 2966.5 fF for Ci1, a ratio of 0.2494. By hand, a period with the bit high takes 0.2494 (0.3 - 0.6) V = -74.83 mV, and the bench's fourth period at tt took -74.76 mV, or -74.23 mV less the offset.
 
-With reltol ten times tighter, 1e-5, ``error_pct`` at tt read 2.352 % against 2.353 %. One period of both extracted integrators took 2.6 s of one core in a run of the five corners at once, 45 periods of 100 ns in 119 s each with ``.options method=gear reltol=1e-4``, a largest step of 0.1 ns and edges of 0.2 ns, and 3.5 s when fifteen runs shared the eight cores in the sign-off. The merged netlists hold 93 transistors, 176 plates and 681 wiring capacitors in ``integrator1``, and 83, 14 and 544 in ``integrator2``.
+With reltol ten times tighter, 1e-5, ``error_pct`` at tt read 2.352 % against 2.353 %. One period of both extracted integrators takes 4.1 s of one core: the run at tt, 45 periods of 100 ns with ``.options method=gear reltol=1e-4``, a largest step of 0.1 ns and edges of 0.2 ns, took 185.6 s alone on the machine, and the fifteen runs of that sign-off took 178 to 205 s each on its eight cores. The merged netlists hold 93 transistors, 176 plates and 681 wiring capacitors in ``integrator1``, and 83, 14 and 544 in ``integrator2``.
 
 Common mode
 -----------

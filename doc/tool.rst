@@ -697,6 +697,8 @@ The measured columns are the clean-clone ``.ci/run`` of commit c7878a1 with an e
 
 The clean-clone run of commit 2b21594, whose sizing takes its corners at once (Sizing speed), took 163 s and 593 core-seconds for ``make views`` on 8 cores, of which 101 s for the tables, 45 s and 344 core-seconds for the tests, and 205 s and 981 core-seconds for the sign-off. It was not repeated on 2 cores.
 
+The clean-clone run of commit f9d892e, the first with the integrators, took 1421 s on 8 cores: ``make views`` 223 s and 752 core-seconds, the tests 68 s and 504 core-seconds, and the sign-off 1130 s and 5453 core-seconds. Of the sign-off, the coefficients bench's fifteen runs, five corners and ten mismatch samples, took 178 to 205 s each and 2853 s together, and the faults' stage 474 s, which holds ``make cells`` and the coefficients bench at the five corners for ``open_feedback_cap``. The longest single run is still ota_settle.
+
 With 8 workers the tests take more core-seconds than with 2, because each worker loads the gm/ID tables that its tests read. The longest single run is ota_settle at sf, 191 s on 8 cores and 194 s on 2. The rest of the sign-off's core-seconds go into DRC, LVS, Magic's extraction and signoff itself. The same ota_settle run took about 1,400 s on Magic's netlists (Extracted netlists), and the whole CI run 41 minutes on 8 cores at commit 4873614 and 7125 s on 2 at commit 551b96e.
 
 Planned lines

@@ -13,7 +13,7 @@ GENERATOR = ".venv/bin/python benches/coefficient_bits.py"
 RECORD_NAME = "coefficients.txt"
 VECTORS = ("v1", "v2", "input_cm1", "input_cm2", "held")
 
-# a dc input at half the reference, the -6 dBFS peak, and the bits of the ideal loop for it
+# a dc input at half the reference, the -6 dBFS peak, over 40 periods
 PERIODS = 40
 INPUT_V = 0.3
 

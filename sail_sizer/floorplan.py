@@ -318,8 +318,8 @@ def draw_integrator(cell, width=layout.WIDTH):
         raise LayoutError(f"{cell.name}: the capacitors are not all of one unit")
     amplifier = layout.draw(instance.cell, width)
     capacitor_nets = {net for capacitor in cell.capacitors for net in capacitor.nets.values()}
-    quiet = {capacitor.top for capacitor in cell.capacitors if capacitor.name.rsplit("_", 1)[0] in SENSITIVE}
-    block = switch_block(cell, set(cell.ports) | set(to_cell.values()) | capacitor_nets, width, quiet)
+    guarded = {capacitor.top for capacitor in cell.capacitors if capacitor.name.rsplit("_", 1)[0] in SENSITIVE}
+    block = switch_block(cell, set(cell.ports) | set(to_cell.values()) | capacitor_nets, width, guarded)
 
     # the switches' height before their tracks are held, which only sets how far the lines reach
     trial = layout.draw(block, width, {})

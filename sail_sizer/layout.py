@@ -420,8 +420,7 @@ def assign_tracks(cell, items, nets, width, fixed=None):
     gaps = [any(frozenset((one, two)) in pairs for one in before["nets"] for two in after["nets"])
             for before, after in zip(groups, groups[1:])]
 
-    first = (width - (count - 1) * TRACK_PITCH) // 2 // GRID * GRID
-    positions = [first + TRACK_PITCH * index for index in range(count)]
+    positions = track_positions(width)
     chosen = ordered_match([group["want"] for group in groups], positions, gaps)
     if chosen is None:
         raise LayoutError(f"{cell.name}: {len(groups)} Metal3 tracks and {sum(gaps)} free ones between nets kept "
