@@ -59,7 +59,7 @@ First review
      - Shorting the integration capacitors in power-down wakes each OTA with its inputs at the output common mode.
      - serious
      - The reset ties the inputs to vcmi and the outputs to vcmo, and precharges the CMFB capacitors.
-     - The coefficients bench prints each OTA's input common mode as the first integration after reset starts: 0.400 to 0.429 V on the extracted integrators at the corners and at the slow and cold crossing (integrator document, Common mode). slice_tran's probe in settle_us comes with the power-down input.
+     - The coefficients bench prints each OTA's input common mode as the first integration after reset starts: 0.392 to 0.444 V on the extracted integrators at the corners and at the slow and cold crossing (integrator document, Common mode). slice_tran's probe in settle_us comes with the power-down input.
    * - 10
      - A slice held in power-down by a broken enable reads as settled.
      - serious

@@ -12,7 +12,7 @@ In ``integrator1`` the bottom plate takes in P2 the reference that the bit selec
 
 The common-mode feedback is dynamic. A common capacitor from each output to ``cmc`` carries the output common mode to the gates of the OTA's PMOS sources. A refresh capacitor on each side is charged between vcmo and ``vbp`` in P2 and placed across the common capacitor in P1, which sets the output common mode at vcmo plus the difference between the gate voltage that the sources need and ``vbp``.
 
-``reset`` ties both OTA inputs to vcmi and both outputs to vcmo, ties ``cmc`` to ``vbp``, and charges the refresh capacitors between vcmo and ``vbp`` (design review, finding 9). It also holds each sampling capacitor as P1 does, its top plate at vcmi and its bottom plate on the input, so that no plate floats while the phases are low; without that the coefficients bench's operating point converged only through ngspice's transient fallback. ``reset`` is a port of its own, apart from power-down, because the capacitors can only be charged to their operating voltages once the bias is up.
+``reset`` ties both OTA inputs to vcmi and both outputs to vcmo, ties ``cmc`` to ``vbp``, and charges the refresh capacitors between vcmo and ``vbp`` (design review, case 9). It also holds each sampling capacitor as P1 does, its top plate at vcmi and its bottom plate on the input, so that no plate floats while the phases are low; without that the coefficients bench's operating point converged only through ngspice's transient fallback. ``reset`` is a port of its own, apart from power-down, because the capacitors can only be charged to their operating voltages once the bias is up.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ Layout
 
 Each capacitor is a group of unit plates 0.6 um apart under one Metal5 bottom plate and one TopMetal1 sheet. The groups follow each other from the bottom as integrating, sampling, common and refresh, the p side first. A group's connections sit in a 3.1 um gap beside it: the bottom plate drops through Via4 in the Metal5 enclosure, and the top plate runs on a 1.64 um strip of TopMetal1 to a Metal5 island with TopVia1 and Via4. A group that starts below the top of the switches takes its gap above it and the others below, so that the lines of the virtual grounds stay short.
 
-Every net that joins the OTA, the switches and the plates runs on one vertical Metal4 line on the Metal3 track grid. A line lands on the OTA's Metal3 track of its port, with a short jog where ports share a track, and on the switches' track of its net, which the switch rows hold at the line's x. The lines of the integrating and sampling capacitors' top plates, the nets that meet an OTA input in P2, keep a free track from every other net's line except their own side's partner. In the switch rows these nets keep off the tracks and lanes beside a clock's. A first layout without either rule read 13.9 % of coefficient error at tt in ``integrator2`` and 6.1 % in ``integrator1``. With the couplings of the virtual grounds and top plates taken out of each one's extracted netlist in turn, the same bench read 0.9 % and 0.34 %. Those runs were made by hand outside signoff.
+Every net that joins the OTA, the switches and the plates runs on one vertical Metal4 line on the Metal3 track grid. A line lands on the OTA's Metal3 track of its port, with a short jog where ports share a track, and on the switches' track of its net, which the switch rows hold at the line's x. The lines of the integrating and sampling capacitors' top plates, the nets that meet an OTA input in P2, and that of ``cmc``, the common capacitors' top plate, keep a free track from every other net's line except their own side's partner and the lines held at a DC voltage. In the switch rows the top plates' nets keep off the tracks and lanes beside a clock's. A first layout without either rule read 13.9 % of coefficient error at tt in ``integrator2`` and 6.1 % in ``integrator1``. With the couplings of the virtual grounds and top plates taken out of each one's extracted netlist in turn, the same bench read 0.9 % and 0.34 %. Those runs were made by hand outside signoff.
 
 .. list-table::
    :header-rows: 1
@@ -236,16 +236,16 @@ The coefficient rows are signed off on the merged extracted netlists. The table 
      - 1.83 to 6.32
      - 0.395 to 0.457 / 0.378 to 0.479
 
-``coefficient_error`` keeps 2.49 % of margin at ff_cold, and ``coefficient_error_mismatch`` 1.71 % in its worst sample. The slow and cold crossing reads 4.30 %, inside the row's limit by 0.70 %. The schematics read 0.41 to 0.68 % at the corners with the first switch widths; the rest is the layout's wiring, most of it in ``integrator2``, whose Ci of three units takes 3.3 fF of wiring between its virtual ground and its output on one side and 6.0 fF on the other. ``integrator1``'s extracted plates with the wiring between their nets give 739.9 fF for Cs1 and 2966.5 fF for Ci1, a ratio of 0.2494. By hand, a period with the bit high takes 0.2494 (0.3 - 0.6) V = -74.83 mV, and the bench's fourth period at tt took -74.76 mV, or -74.23 mV less the offset.
+``coefficient_error`` keeps 2.49 % of margin at ff_cold, and ``coefficient_error_mismatch`` 1.71 % in its worst sample. The slow and cold crossing reads 4.30 %, inside the row's limit by 0.70 %. The schematics read 0.41 to 0.68 % at the corners with the first switch widths; the rest is the layout's wiring, most of it in ``integrator2``, whose Ci of three units takes 2.8 fF of wiring between its virtual ground and its output on one side and 6.0 fF on the other. ``integrator1``'s extracted plates with the wiring between their nets give 739.9 fF for Cs1 and 2966.5 fF for Ci1, a ratio of 0.2494. By hand, a period with the bit high takes 0.2494 (0.3 - 0.6) V = -74.83 mV, and the bench's fourth period at tt took -74.76 mV, or -74.23 mV less the offset.
 
 With reltol ten times tighter, 1e-5, ``error_pct`` at tt read 2.352 % against 2.353 %. One period of both extracted integrators takes 4.1 s of one core: the run at tt, 45 periods of 100 ns with ``.options method=gear reltol=1e-4``, a largest step of 0.1 ns and edges of 0.2 ns, took 185.6 s alone on the machine, and the fifteen runs of that sign-off took 178 to 205 s each on its eight cores. The merged netlists hold 93 transistors, 176 plates and 681 wiring capacitors in ``integrator1``, and 83, 14 and 544 in ``integrator2``.
 
 Common mode
 -----------
 
-The dynamic CMFB holds the common mode loosely. At tt the input common mode of ``ota1`` at the end of P2 lies between 0.29 and 0.40 V against vcmi of 0.35 V, and between 0.26 and 0.38 V at the slow and cold crossing; that of ``ota2`` stays within 0.34 to 0.41 V. The earlier schematic run showed the outputs of ``ota1`` 22 mV above vcmo in reset, because the reset gates are small against the current that the OTA's sources and sinks leave unbalanced with ``cmc`` at ``vbp``, and ``cmc`` settling 10 to 30 mV above ``vbp`` after release.
+The dynamic CMFB holds the common mode loosely. At tt the input common mode of ``ota1`` at the end of P2 lies between 0.31 and 0.41 V against vcmi of 0.35 V, and between 0.29 and 0.40 V at the slow and cold crossing; that of ``ota2`` stays within 0.34 to 0.41 V. The earlier schematic run showed the outputs of ``ota1`` 22 mV above vcmo in reset, because the reset gates are small against the current that the OTA's sources and sinks leave unbalanced with ``cmc`` at ``vbp``, and ``cmc`` settling 10 to 30 mV above ``vbp`` after release.
 
-From reset, each OTA's input common mode as the first integration starts lies between 0.400 and 0.429 V at the corners and at the slow and cold crossing, and within 0.376 to 0.469 V over the mismatch samples (design review, case 9). The schematics of the first switch widths had left ``ota1``'s at 0.654 V at the slow and cold crossing, where its tail is nearly cut off; with the widths of the sampling run and the layout it reads 0.407 V there.
+From reset, each OTA's input common mode as the first integration starts lies between 0.392 and 0.432 V at the corners, at 0.444 and 0.424 V at the slow and cold crossing, and within 0.378 to 0.479 V over the mismatch samples (design review, case 9). The schematics of the first switch widths had left ``ota1``'s at 0.654 V at the slow and cold crossing, where its tail is nearly cut off; with the widths of the sampling run and the layout it reads 0.444 V there.
 
 Two causes of the loose common mode are known. The gates of the PMOS sources load ``cmc`` with several hundred femtofarads, so the two common capacitors of 86 fF carry only a fraction of an output step to it. And a recycling OTA that the largest steps steer fully unbalances its common-mode current while it slews. The output range at ss_hot leaves little room for a common mode that moves by 50 mV. The ota_settle bench holds the common mode with an ideal fast loop, so its figures do not include this effect.
 
