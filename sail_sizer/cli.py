@@ -313,8 +313,7 @@ def main(argv=None):
         args.run(args)
     except (kit.KitError, gmid.GmidError, ota.SizingError, cells.CellError, spice.SimulationError, layout.LayoutError,
             check.CheckError, loop.LoopError, measure.MeasureError, studies.StudyError, integrator.IntegratorError,
-            loads.LoadError,
-            extracted.MergeError, ViewError) as error:
+            loads.LoadError, extracted.MergeError, ViewError) as error:
         print(f"sail-sizer: {error}", file=sys.stderr)
         return 1
     return 0

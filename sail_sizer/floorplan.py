@@ -25,8 +25,9 @@ QUIET = ("vdd", "vss", "vbp", "vbn", "vrn", "vrp", "vcmi", "vcmo")
 
 # dimensions in nm, after the kit's MIM and top metal rules
 BLOCK_GAP = 2000
-RISER = 200
-METAL4_SPACE = 210
+# the lines are as wide and as far apart as the Metal3 tracks under them
+RISER = layout.TRACK
+METAL4_SPACE = layout.METAL_SPACE
 # a sensitive line and another net's metal4 leave a track free between them, though a landing's pad may stand there
 KEEP_APART = 2 * layout.TRACK_PITCH - RISER // 2 - VIA_REACH
 SEARCH_STEPS = 200_000
@@ -205,9 +206,9 @@ def choose(risers, width, strips, sensitive=None):
     # sensitive lines go first, and then lines that land on the OTA, from the highest landing down, since its
     # ports share tracks and a line passes every landing below its own
     def order(riser):
-        bottom, top = riser.span()
         if riser.landings:
             return riser.net not in sensitive, 0, -max(y for _, y in riser.landings), riser.net
+        bottom, top = riser.span()
         return riser.net not in sensitive, 1, bottom - top, riser.net
 
     # a depth-first search in that order, which gives up a choice once a later line has no track left

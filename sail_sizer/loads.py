@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import extracted, loop
 
-# the nets of each integrator as its description names them, per side
+# the sides of an integrator, as its nets' names end
 SIDES = ("p", "n")
 
 
